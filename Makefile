@@ -1,0 +1,51 @@
+# custom-retimer-rx
+
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHONPATH := $(CURDIR)
+export TMPDIR := /tmp
+
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all lane test pytest signoff pending plots pdn channel clean
+
+all: lane
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# MAIN JOB
+lane: $(VENV)/ready
+	python3 benches/lane.py --corner $(CORNER)
+
+# TESTS AND SIGN-OFF
+test: pytest signoff pending
+
+pytest: $(VENV)/ready
+	python3 -m pytest -q tests
+
+signoff: $(VENV)/ready
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@echo "== signoff/pending: figures and parts not met yet =="
+	@cat signoff/pending
+
+# BENCHES
+bench-%: $(VENV)/ready
+	python3 -m model.run benches/$*.sp --corner $(CORNER)
+
+pdn: bench-pdn
+
+channel: $(VENV)/ready
+	python3 -m model.channel --plot
+
+plots: $(VENV)/ready
+	python3 -m model.channel --plot
+	python3 -m model.pdn --plot
+
+clean:
+	rm -rf build/run build/lane build/signoff build/channel

@@ -1,0 +1,56 @@
+"""Corner conditions and ngspice set-up for runs outside signoff."""
+
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "rx.limits.toml"
+CONFIG = ROOT / "signoff" / "rx.toml"
+
+
+def corners():
+    """{name: corner table} from the locked limits."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def spice_options():
+    table = tomllib.loads(CONFIG.read_text())
+    return table.get("spice", {}).get("options", "")
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "asap7").is_dir():
+        raise SystemExit("PDK_ROOT does not hold asap7")
+    return root
+
+
+def header(name):
+    """Model, temperature and parameter lines of one corner, as signoff writes them."""
+    try:
+        corner = corners()[name]
+    except KeyError:
+        raise SystemExit(f"no corner {name!r}; there are {', '.join(corners())}") from None
+    lines = [f".include {pdk_root()}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+             f".option seed=1 {spice_options()}",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def parameters(name):
+    corner = corners()[name]
+    return {"vdd": corner["vdd"], "temp": corner["temp"], **corner.get("params", {})}
+
+
+def spiceinit(folder):
+    """Write the start-up file that loads the BSIM-CMG model, and return the environment that finds it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
+             f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
