@@ -96,7 +96,7 @@ def filtered_pulse(pulse, step, transfer, settle=1e-9):
 
 
 def read_pulse(path):
-    """Pad pulse response from two columns, time and volts (a wrdata file), resampled to its median step."""
+    """Pad pulse response from two columns, time and volts (a wrdata file), on a grid of its median step from time 0."""
     rows = []
     for line in Path(path).read_text().splitlines():
         try:
@@ -106,12 +106,15 @@ def read_pulse(path):
     data = np.array([row for row in rows if len(row) == 2])
     if data.ndim != 2 or data.shape[0] < 16:
         raise ValueError(f"{path} does not hold a pulse response as time and volts")
-    time, volts = data[:, 0] - data[0, 0], data[:, 1]
+    time, volts = data[:, 0], data[:, 1]
     step = float(np.median(np.diff(time)))
     if step <= 0:
         raise ValueError(f"{path}: time does not increase")
+    if time[-1] <= 0:
+        raise ValueError(f"{path}: the pulse ends before the bit starts at time 0")
+    # time 0 is the start of the bit, so a file that starts earlier or later keeps its origin
     uniform = np.arange(0, time[-1], step)
-    return np.interp(uniform, time, volts), step
+    return np.interp(uniform, time, volts, left=0.0), step
 
 
 # CURSORS AND SAMPLES

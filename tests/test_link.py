@@ -145,3 +145,18 @@ def test_command_line(tmp_path):
 def test_a_late_clkb_costs_odd_bits():
     setting = link.optimise(synthetic_pulse(), STEP, [flat], clkb_skew_ui=0.6)
     assert setting.errors > 0
+
+
+def test_pulse_file_keeps_its_time_origin(tmp_path):
+    # a file that starts before the bit must give the same sampling instant as one that starts at it
+    time = np.arange(0, 3e-9, STEP)
+    pulse = synthetic_pulse()
+    early = np.arange(-100e-12, 0, STEP)
+    for name, times, values in (("at_zero", time, pulse), ("early", np.concatenate([early, time]),
+                                                           np.concatenate([np.zeros(early.size), pulse]))):
+        np.savetxt(tmp_path / f"{name}.txt", np.column_stack([times, values]))
+    at_zero, step = link.read_pulse(tmp_path / "at_zero.txt")
+    shifted, _ = link.read_pulse(tmp_path / "early.txt")
+    assert step == pytest.approx(STEP)
+    assert time[np.argmax(at_zero)] == pytest.approx(PEAK, abs=STEP)
+    assert time[np.argmax(shifted)] == pytest.approx(PEAK, abs=STEP)

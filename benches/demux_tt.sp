@@ -1,0 +1,332 @@
+demux_tt: clock divider and the five demuxes of the lane on a PRBS7 stream
+.include "../circuits/rx_div.sp"
+.include "../circuits/rx_demux.sp"
+
+.param vdd=0.70 rscale=1 cscale=1
+.param tclock=9p
+.param tdriver=7p
+.param data_delay=79.5p
+.param edge_delay=66.25p
+.param monitor_delay=34p
+
+* STAND-IN DRIVERS
+* 1 kOhm source and two inverters. The data driver ends in four fins, as the
+* outputs of the DFE select do, the clock driver in six.
+.subckt bench_driver in out vdd vss
+r1 in gate 1k
+N1 mid gate vdd vdd pmos_lvt l=20n nfin=1
+N2 mid gate vss vss nmos_lvt l=20n nfin=1
+N3 out mid vdd vdd pmos_lvt l=20n nfin=4
+N4 out mid vss vss nmos_lvt l=20n nfin=4
+.ends bench_driver
+
+.subckt bench_clock in out vdd vss
+r1 in gate 1k
+N1 mid gate vdd vdd pmos_lvt l=20n nfin=2
+N2 mid gate vss vss nmos_lvt l=20n nfin=2
+N3 out mid vdd vdd pmos_lvt l=20n nfin=6
+N4 out mid vss vss nmos_lvt l=20n nfin=6
+.ends bench_clock
+
+* SUPPLIES
+vbench vdd 0 {vdd}
+vdiv vdd_div 0 {vdd}
+vdemux vdd_demux 0 {vdd}
+
+* CLOCKS AND RESET
+* clk rises at the pins at 75 ps and every 125 ps after
+vclk clk_src 0 pulse(0 {vdd} {70p-tclock} 10p 10p 52.5p 125p)
+vclkb clkb_src 0 pulse({vdd} 0 {70p-tclock} 10p 10p 52.5p 125p)
+xclk clk_src clk vdd 0 bench_clock
+xclkb clkb_src clkb vdd 0 bench_clock
+vreset reset_src 0 pwl(0 0 145p 0 155p {vdd})
+rreset reset_src rst_n 10k
+
+* STREAMS
+* Bit n is decided at 200 ps + n UI, even bits on clk and odd bits on clkb.
+* Data leave the DFE select 79.5 ps after their clock edge, edge samples
+* leave their slicer 35 ps after the edge clock (31.25 ps after the data
+* clock), and the monitor leaves its retime 34 ps after clk. Each stream
+* carries the data bits, so aligned words hold the same sequence.
+veven even_src 0 pwl(
++ 0p 0 570p 0 580p {vdd} 695p {vdd} 705p 0 945p 0 955p {vdd} 1070p {vdd} 1080p 0 1320p 0
++ 1330p {vdd} 1570p {vdd} 1580p 0 1695p 0 1705p {vdd} 1945p {vdd} 1955p 0 2070p 0 2080p {vdd}
++ 2195p {vdd} 2205p 0 2320p 0 2330p {vdd} 2570p {vdd} 2580p 0 2695p 0 2705p {vdd} 3195p {vdd}
++ 3205p 0 3320p 0 3330p {vdd} 3570p {vdd} 3580p 0 3945p 0 3955p {vdd} 4195p {vdd} 4205p 0 4320p 0
++ 4330p {vdd} 4445p {vdd} 4455p 0
++ ) td={data_delay - tdriver}
+vodd odd_src 0 pwl(
++ 0p 0 1007.5p 0 1017.5p {vdd} 1132.5p {vdd} 1142.5p 0 1757.5p 0 1767.5p {vdd} 2007.5p {vdd}
++ 2017.5p 0 2507.5p 0 2517.5p {vdd} 2632.5p {vdd} 2642.5p 0 2757.5p 0 2767.5p {vdd} 2882.5p {vdd}
++ 2892.5p 0 3257.5p 0 3267.5p {vdd} 3757.5p {vdd} 3767.5p 0 4007.5p 0 4017.5p {vdd} 4132.5p {vdd}
++ 4142.5p 0 4507.5p 0 4517.5p {vdd} 4632.5p {vdd} 4642.5p 0
++ ) td={data_delay - tdriver}
+vedge_even edge_even_src 0 pwl(
++ 0p 0 570p 0 580p {vdd} 695p {vdd} 705p 0 945p 0 955p {vdd} 1070p {vdd} 1080p 0 1320p 0
++ 1330p {vdd} 1570p {vdd} 1580p 0 1695p 0 1705p {vdd} 1945p {vdd} 1955p 0 2070p 0 2080p {vdd}
++ 2195p {vdd} 2205p 0 2320p 0 2330p {vdd} 2570p {vdd} 2580p 0 2695p 0 2705p {vdd} 3195p {vdd}
++ 3205p 0 3320p 0 3330p {vdd} 3570p {vdd} 3580p 0 3945p 0 3955p {vdd} 4195p {vdd} 4205p 0 4320p 0
++ 4330p {vdd} 4445p {vdd} 4455p 0
++ ) td={edge_delay - tdriver}
+vedge_odd edge_odd_src 0 pwl(
++ 0p 0 1007.5p 0 1017.5p {vdd} 1132.5p {vdd} 1142.5p 0 1757.5p 0 1767.5p {vdd} 2007.5p {vdd}
++ 2017.5p 0 2507.5p 0 2517.5p {vdd} 2632.5p {vdd} 2642.5p 0 2757.5p 0 2767.5p {vdd} 2882.5p {vdd}
++ 2892.5p 0 3257.5p 0 3267.5p {vdd} 3757.5p {vdd} 3767.5p 0 4007.5p 0 4017.5p {vdd} 4132.5p {vdd}
++ 4142.5p 0 4507.5p 0 4517.5p {vdd} 4632.5p {vdd} 4642.5p 0
++ ) td={edge_delay - tdriver}
+vmonitor monitor_src 0 pwl(
++ 0p 0 570p 0 580p {vdd} 695p {vdd} 705p 0 945p 0 955p {vdd} 1070p {vdd} 1080p 0 1320p 0
++ 1330p {vdd} 1570p {vdd} 1580p 0 1695p 0 1705p {vdd} 1945p {vdd} 1955p 0 2070p 0 2080p {vdd}
++ 2195p {vdd} 2205p 0 2320p 0 2330p {vdd} 2570p {vdd} 2580p 0 2695p 0 2705p {vdd} 3195p {vdd}
++ 3205p 0 3320p 0 3330p {vdd} 3570p {vdd} 3580p 0 3945p 0 3955p {vdd} 4195p {vdd} 4205p 0 4320p 0
++ 4330p {vdd} 4445p {vdd} 4455p 0
++ ) td={monitor_delay - tdriver}
+xeven even_src even_drive vdd 0 bench_driver
+xodd odd_src din_odd vdd 0 bench_driver
+xedge_even edge_even_src din_e0 vdd 0 bench_driver
+xedge_odd edge_odd_src din_e1 vdd 0 bench_driver
+xmonitor monitor_src din_mon vdd 0 bench_driver
+
+* BLOCKS
+xdiv clk clkb rst_n ck4i ck4ib ck4q ck4qb clk2g clk2gb vdd_div 0 rx_div
+xdemux_even din_even ck4i_even ck4ib clk2g_even dout0 dout2 dout4 dout6 vdd_demux 0 rx_demux
+xdemux_odd din_odd ck4q ck4qb clk2g dout1 dout3 dout5 dout7 vdd_demux 0 rx_demux
+xdemux_e0 din_e0 ck4i ck4ib clk2g eout0 eout2 eout4 eout6 vdd_demux 0 rx_demux
+xdemux_e1 din_e1 ck4q ck4qb clk2g eout1 eout3 eout5 eout7 vdd_demux 0 rx_demux
+xdemux_mon din_mon ck4q ck4qb clk2g mout0 mout1 mout2 mout3 vdd_demux 0 rx_demux
+vsense_din even_drive din_even 0
+vsense_ck4 ck4i ck4i_even 0
+vsense_2g clk2g clk2g_even 0
+
+* LOADS
+* 1 fF of wire on every clock, 2 fF of logic on clk2g, 0.5 fF of logic input
+* on every output.
+cl_i ck4i 0 1f
+cl_ib ck4ib 0 1f
+cl_q ck4q 0 1f
+cl_qb ck4qb 0 1f
+cl_2g clk2g 0 3f
+cl_2gb clk2gb 0 1f
+cl_d0 dout0 0 0.5f
+cl_d1 dout1 0 0.5f
+cl_d2 dout2 0 0.5f
+cl_d3 dout3 0 0.5f
+cl_d4 dout4 0 0.5f
+cl_d5 dout5 0 0.5f
+cl_d6 dout6 0 0.5f
+cl_d7 dout7 0 0.5f
+cl_e0 eout0 0 0.5f
+cl_e1 eout1 0 0.5f
+cl_e2 eout2 0 0.5f
+cl_e3 eout3 0 0.5f
+cl_e4 eout4 0 0.5f
+cl_e5 eout5 0 0.5f
+cl_e6 eout6 0 0.5f
+cl_e7 eout7 0 0.5f
+cl_m0 mout0 0 0.5f
+cl_m1 mout1 0 0.5f
+cl_m2 mout2 0 0.5f
+cl_m3 mout3 0 0.5f
+
+.control
+set noaskquit
+compose sent values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0
+let ui = 62.5e-12
+let step = 0.5e-12
+let words = 6
+tran 0.5p 4.7n 0 1p
+linearize
+let half = v(vdd)[10] / 2
+let stamp = time
+
+* WORDS
+* The logic takes every output at each clk2g rise. dout and eout must each
+* be eight successive bits of the stream and mout four successive even bits.
+let data = vector(8 * words)
+let edges = vector(8 * words)
+let monitor = vector(4 * words)
+let edge_time = vector(words)
+let after = 1.3n
+let w = 0
+while w lt words
+  let from = floor(after / step)
+  let to = floor((after + 600p) / step)
+  let level = v(clk2g)[from,to] gt half
+  let rising = (level[1,length(level)-1] - level[0,length(level)-2]) gt 0
+  let edge = vecmin(stamp[from+1,to] * rising + (1 - rising))
+  let look = floor((edge - 3p) / step)
+  let data[8*w] = v(dout0)[look] gt half
+  let data[8*w+1] = v(dout1)[look] gt half
+  let data[8*w+2] = v(dout2)[look] gt half
+  let data[8*w+3] = v(dout3)[look] gt half
+  let data[8*w+4] = v(dout4)[look] gt half
+  let data[8*w+5] = v(dout5)[look] gt half
+  let data[8*w+6] = v(dout6)[look] gt half
+  let data[8*w+7] = v(dout7)[look] gt half
+  let edges[8*w] = v(eout0)[look] gt half
+  let edges[8*w+1] = v(eout1)[look] gt half
+  let edges[8*w+2] = v(eout2)[look] gt half
+  let edges[8*w+3] = v(eout3)[look] gt half
+  let edges[8*w+4] = v(eout4)[look] gt half
+  let edges[8*w+5] = v(eout5)[look] gt half
+  let edges[8*w+6] = v(eout6)[look] gt half
+  let edges[8*w+7] = v(eout7)[look] gt half
+  let monitor[4*w] = v(mout0)[look] gt half
+  let monitor[4*w+1] = v(mout1)[look] gt half
+  let monitor[4*w+2] = v(mout2)[look] gt half
+  let monitor[4*w+3] = v(mout3)[look] gt half
+  let edge_time[w] = edge
+  let after = edge + 100p
+  let w = w + 1
+end
+let data_errors = 8 * words
+let edge_errors = 8 * words
+let monitor_errors = 4 * words
+let data_offset = -1
+let edge_offset = -1
+let monitor_offset = -1
+let candidate = 0
+while candidate le length(sent) - 8 * words
+  let expected = sent[candidate, candidate + 8*words - 1]
+  let misses = mean(abs(data - expected)) * 8 * words
+  if misses lt data_errors
+    let data_errors = misses
+    let data_offset = candidate
+  end
+  let misses = mean(abs(edges - expected)) * 8 * words
+  if misses lt edge_errors
+    let edge_errors = misses
+    let edge_offset = candidate
+  end
+  let misses = 0
+  let k = 0
+  while k lt 4 * words
+    let misses = misses + abs(monitor[k] - expected[2*k])
+    let k = k + 1
+  end
+  if misses lt monitor_errors
+    let monitor_errors = misses
+    let monitor_offset = candidate
+  end
+  let candidate = candidate + 1
+end
+let data_latency = (edge_time[0] - (200p + data_offset * ui)) * 1e12
+
+* Q DELAY AFTER THE CLK2G RISE
+let q_delay = 0
+let w = 1
+while w lt words
+  let from = floor(edge_time[w] / step)
+  let to = floor((edge_time[w] + 60p) / step)
+  foreach name dout0 dout1 dout6 dout7 eout0 eout7 mout0 mout3
+    let level = v($name)[from,to] gt half
+    let moved = abs(level - level[0])
+    let change = vecmin(stamp[from,to] * moved + (1 - moved)) - edge_time[w]
+    if change lt 60p
+      let q_delay = q_delay + (change - q_delay) * (change gt q_delay)
+    end
+  end
+  let w = w + 1
+end
+
+* SAMPLING SLACK
+* Time from the last input change to each sampling edge of the first
+* latches (setup) and from the edge to the next change (hold), for each
+* demux over the counted words. The margin is this less the latch aperture.
+foreach unit even odd e0 e1 mon
+  let setup_$unit = 1
+  let hold_$unit = 1
+end
+let on_q_even = 0
+let on_q_e0 = 0
+let on_q_odd = 1
+let on_q_e1 = 1
+let on_q_mon = 1
+let t = 1.3n
+while t lt 4.3n
+  let from = floor(t / step)
+  let to = floor((t + 125p) / step)
+  let i_level = v(ck4i)[from,to] gt half
+  let q_level = v(ck4q)[from,to] gt half
+  let i_moved = abs(i_level - i_level[0])
+  let q_moved = abs(q_level - q_level[0])
+  let i_edge = vecmin(stamp[from,to] * i_moved + (1 - i_moved))
+  let q_edge = vecmin(stamp[from,to] * q_moved + (1 - q_moved))
+  foreach unit even odd e0 e1 mon
+    let sample = i_edge * (1 - on_q_$unit) + q_edge * on_q_$unit
+    let from = floor((sample - 124p) / step)
+    let to = floor(sample / step)
+    let level = v(din_$unit)[from,to] gt half
+    let moved = abs(level - level[length(level)-1])
+    let last = vecmax(stamp[from,to] * moved)
+    if last gt 0
+      let setup_$unit = setup_$unit + (sample - last - setup_$unit) * ((sample - last) lt setup_$unit)
+    end
+    let from = floor(sample / step)
+    let to = floor((sample + 124p) / step)
+    let level = v(din_$unit)[from,to] gt half
+    let moved = abs(level - level[0])
+    let next = vecmin(stamp[from,to] * moved + (1 - moved))
+    if next lt 1
+      let hold_$unit = hold_$unit + (next - sample - hold_$unit) * ((next - sample) lt hold_$unit)
+    end
+  end
+  let t = t + 125p
+end
+
+* REPORT
+echo "words = $&words"
+echo "dout_errors = $&data_errors"
+echo "eout_errors = $&edge_errors"
+echo "mout_errors = $&monitor_errors"
+echo "dout_offset = $&data_offset"
+echo "eout_offset = $&edge_offset"
+echo "mout_offset = $&monitor_offset"
+echo "dout_latency_ps = $&data_latency"
+let q_ps = q_delay * 1e12
+echo "q_after_clk2g_ps = $&q_ps"
+foreach unit even odd e0 e1 mon
+  let setup_ps_$unit = setup_$unit * 1e12
+  let hold_ps_$unit = hold_$unit * 1e12
+end
+echo "setup_slack_even_ps = $&setup_ps_even"
+echo "hold_slack_even_ps = $&hold_ps_even"
+echo "setup_slack_odd_ps = $&setup_ps_odd"
+echo "hold_slack_odd_ps = $&hold_ps_odd"
+echo "setup_slack_e0_ps = $&setup_ps_e0"
+echo "hold_slack_e0_ps = $&hold_ps_e0"
+echo "setup_slack_e1_ps = $&setup_ps_e1"
+echo "hold_slack_e1_ps = $&hold_ps_e1"
+echo "setup_slack_mon_ps = $&setup_ps_mon"
+echo "hold_slack_mon_ps = $&hold_ps_mon"
+
+* POWER AND CLOCK INPUT CHARGE
+let from = floor(2000p / step)
+let to = floor(4000p / step)
+let div_uw = -mean(i(vdiv)[from,to]) * 2 * half * 1e6
+let demux_uw = -mean(i(vdemux)[from,to]) * 2 * half * 1e6 / 5
+echo "div_power_uw = $&div_uw"
+echo "demux_power_uw = $&demux_uw"
+let from = floor((edge_time[2] - 20p) / step)
+let to = floor((edge_time[2] + 40p) / step)
+let clk2g_ff = mean(i(vsense_2g)[from,to]) * (to - from + 1) * step / (2 * half) * 1e15
+echo "clk2g_input_ff = $&clk2g_ff"
+let from = floor((edge_time[2] - 60p) / step)
+let to = floor((edge_time[2] + 20p) / step)
+let level = v(ck4i)[from,to] gt half
+let moved = abs(level - level[length(level)-1])
+let ck4_rise = vecmax(stamp[from,to] * moved)
+let from = floor((ck4_rise - 20p) / step)
+let to = floor((ck4_rise + 40p) / step)
+let ck4_ff = abs(mean(i(vsense_ck4)[from,to])) * (to - from + 1) * step / (2 * half) * 1e15
+echo "ck4_input_ff = $&ck4_ff"
+let from = floor((edge_time[1] - 20p) / step)
+let to = floor((edge_time[5] + 20p) / step)
+let level = v(din_even)[from,to] gt half
+let rising = (level[1,length(level)-1] - level[0,length(level)-2]) gt 0
+let din_rise = vecmin(stamp[from+1,to] * rising + (1 - rising))
+let from = floor((din_rise - 25p) / step)
+let to = floor((din_rise + 40p) / step)
+let din_ff = mean(i(vsense_din)[from,to]) * (to - from + 1) * step / (2 * half) * 1e15
+echo "din_input_ff = $&din_ff"
+.endc

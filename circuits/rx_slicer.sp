@@ -1,0 +1,91 @@
+* THRESHOLD BIT
+* tc follows the code bit and pulls upper up, tb is its complement and pulls lower down.
+.subckt rx_slicer_bit t upper lower vdd vss r=20meg fins=1
+N1 tb t vdd vdd pmos_lvt l=20n nfin={fins}       $ unit, 2 on the largest leg to halve its level error
+N2 tb t vss vss nmos_lvt l=20n nfin={fins}       $ matches N1
+N3 tc tb vdd vdd pmos_lvt l=20n nfin={fins}      $ as N1
+N4 tc tb vss vss nmos_lvt l=20n nfin={fins}      $ matches N3
+rup tc upper {r*rscale}
+rdown tb lower {r*rscale}
+cw1 tb vss {0.15f*cscale}
+cw2 tc vss {0.15f*cscale}
+.ends rx_slicer_bit
+
+.subckt rx_slicer inp inn clk t6 t5 t4 t3 t2 t1 t0 q qb vbn vdd vss
+* vbn is not used. The threshold DAC is resistive and needs no tail bias.
+
+* STRONGARM
+N1 tail clk vss vss nmos_lvt l=20n nfin=8       $ foot for the input and threshold pairs together
+N2 xp inp tail vss nmos_lvt l=20n nfin=4        $ input pair, small to limit kickback on the summer
+N3 xn inn tail vss nmos_lvt l=20n nfin=4        $ matches N2
+N4 xp auxp tail vss nmos_lvt l=20n nfin=4       $ threshold pair, equal to N2, so the threshold is auxn - auxp
+N5 xn auxn tail vss nmos_lvt l=20n nfin=4       $ matches N4
+N6 op on xp vss nmos_lvt l=20n nfin=4           $ latch, as wide as the input pair
+N7 on op xn vss nmos_lvt l=20n nfin=4           $ matches N6
+N8 op on vdd vdd pmos_lvt l=20n nfin=2          $ latch, half the nmos
+N9 on op vdd vdd pmos_lvt l=20n nfin=2          $ matches N8
+N10 op clk vdd vdd pmos_lvt l=20n nfin=1        $ precharge, unit
+N11 on clk vdd vdd pmos_lvt l=20n nfin=1        $ matches N10
+N12 xp clk vdd vdd pmos_lvt l=20n nfin=2        $ precharge, xp within 2 mV of vdd by the next edge at ss
+N13 xn clk vdd vdd pmos_lvt l=20n nfin=2        $ matches N12
+
+* SR LATCH
+* Each output is pulled up straight from the StrongARM and pulled down through one
+* inverter, so op and on see equal loads whatever the latch holds.
+N14 set op vdd vdd pmos_lvt l=20n nfin=1        $ unit inverter keeps the load on op light
+N15 set op vss vss nmos_lvt l=20n nfin=1        $ matches N14
+N16 reset on vdd vdd pmos_lvt l=20n nfin=1      $ matches N14
+N17 reset on vss vss nmos_lvt l=20n nfin=1      $ matches N14
+N18 q op vdd vdd pmos_lvt l=20n nfin=4          $ drives q up, overrides the keeper 4 to 1
+N19 q reset vss vss nmos_lvt l=20n nfin=3       $ drives q down, overrides the keeper 3 to 1
+N20 qb on vdd vdd pmos_lvt l=20n nfin=4         $ matches N18
+N21 qb set vss vss nmos_lvt l=20n nfin=3        $ matches N19
+N22 q qb vdd vdd pmos_lvt l=20n nfin=1          $ keeper, unit
+N23 q qb vss vss nmos_lvt l=20n nfin=1          $ keeper, unit
+N24 qb q vdd vdd pmos_lvt l=20n nfin=1          $ keeper, unit
+N25 qb q vss vss nmos_lvt l=20n nfin=1          $ keeper, unit
+
+* THRESHOLD DAC
+* At code 0 upper and lower both sit at 0.786 vdd, near the summer output common
+* mode. Each code step raises upper and lowers lower by 2 mV (at 0.70 V), and the
+* sign switches choose which of them reaches auxn. The step scales with vdd.
+* The four end resistors balance the legs, so both nodes sit at the same level at
+* code 0 and both have a 57 kohm source resistance.
+xbit5 t5 upper lower vdd vss rx_slicer_bit r=625k fins=2
+xbit4 t4 upper lower vdd vss rx_slicer_bit r=1.25meg
+xbit3 t3 upper lower vdd vss rx_slicer_bit r=2.5meg
+xbit2 t2 upper lower vdd vss rx_slicer_bit r=5meg
+xbit1 t1 upper lower vdd vss rx_slicer_bit r=10meg
+xbit0 t0 upper lower vdd vss rx_slicer_bit r=20meg
+rupper1 upper vdd {72.7k*rscale}
+rupper2 upper vss {1.67meg*rscale}
+rlower1 lower vdd {94.3k*rscale}
+rlower2 lower vss {267k*rscale}
+
+* SIGN
+N26 signb t6 vdd vdd pmos_lvt l=20n nfin=1      $ buffers the 10 kohm register line
+N27 signb t6 vss vss nmos_lvt l=20n nfin=1      $ matches N26
+N28 sign signb vdd vdd pmos_lvt l=20n nfin=1    $ drives four switch gates only
+N29 sign signb vss vss nmos_lvt l=20n nfin=1    $ matches N28
+N30 auxn sign upper vdd pmos_lvt l=20n nfin=1   $ carries no dc current, unit
+N31 auxp sign lower vdd pmos_lvt l=20n nfin=1   $ as N30
+N32 auxp signb upper vdd pmos_lvt l=20n nfin=1  $ as N30
+N33 auxn signb lower vdd pmos_lvt l=20n nfin=1  $ as N30
+caux1 auxp vss {40f*cscale}                     $ kickback ripple near 2 mV, common to both
+caux2 auxn vss {40f*cscale}                     $ matches caux1
+
+* LOCAL NETS
+cw1 tail vss {0.15f*cscale}
+cw2 xp vss {0.15f*cscale}
+cw3 xn vss {0.15f*cscale}
+cw4 op vss {0.15f*cscale}
+cw5 on vss {0.15f*cscale}
+cw6 set vss {0.15f*cscale}
+cw7 reset vss {0.15f*cscale}
+cw8 upper vss {0.15f*cscale}
+cw9 lower vss {0.15f*cscale}
+cw10 sign vss {0.15f*cscale}
+cw11 signb vss {0.15f*cscale}
+cw12 auxp vss {0.15f*cscale}
+cw13 auxn vss {0.15f*cscale}
+.ends rx_slicer
