@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane test pytest signoff pending plots pdn channel clean
+.PHONY: all lane test pytest signoff pending plots pdn channel codes clean
 
 all: lane
 
@@ -49,3 +49,9 @@ plots: $(VENV)/ready
 
 clean:
 	rm -rf build/run build/lane build/signoff build/channel
+
+# Link model on the channel and the front end's AC responses: CTLE code, h1, h2 and data phase
+codes: $(VENV)/ready
+	python3 -m model.run benches/ctle_ac.sp --corner $(CORNER)
+	python3 -m model.link --channel $(CORNER) --summer 0.8 60e9 \
+	  --ctle $(foreach code,0 1 2 3 4 5 6 7,build/run/ctle_ac-$(CORNER)/front_code$(code).dat)

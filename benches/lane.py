@@ -262,8 +262,8 @@ def plot_eye(setting, raw_path, vdd, path, corner):
         for edge in measure.crossings(times, vectors[clock], vdd / 2, "rising"):
             if start < edge < stop:
                 window = (times > edge - UI) & (times < edge + UI)
-                axes.plot((times[window] - edge) / UI, wave[window], color="tab:blue", linewidth=0.4, alpha=0.4)
-    axes.axvline(0, color="tab:red", linewidth=1, label="data clock edge at the slicer")
+                axes.plot((times[window] - edge) / UI, wave[window], color="tab:blue", linewidth=0.5)
+    axes.axvline(0, color="black", linewidth=1, label="data clock edge at the slicer")
     axes.set_xlabel("time from the data clock edge (UI)")
     axes.set_ylabel("summer output, differential (mV)")
     axes.set_title(f"DFE summer eye, transistor lane, {corner}")
@@ -271,7 +271,11 @@ def plot_eye(setting, raw_path, vdd, path, corner):
     axes.grid(alpha=0.3)
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=80)
+
+    # a palette of 32 colours keeps the committed plot small
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
 def _decide(times, halves, instants, h1):

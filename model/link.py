@@ -230,7 +230,9 @@ def optimise(pulse, step, transfers, h2_step=4e-3, clkb_skew_ui=0.0, periods=2, 
 
 def main():
     parser = argparse.ArgumentParser(description="Choose CTLE code, h1, h2 and data phase on the link model.")
-    parser.add_argument("--pulse", required=True, help="pad pulse response, columns time and volts")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--pulse", help="pad pulse response, columns time and volts")
+    source.add_argument("--channel", metavar="CORNER", help="simulate the backplane's pad pulse response at this corner")
     parser.add_argument("--ctle", nargs="+", help="pad-to-stage H(f) table of each CTLE code, code 0 first; "
                         "without them the behavioural front end is used")
     parser.add_argument("--stage", nargs="*", default=[], help="tables of the stages after the CTLE tables")
@@ -239,7 +241,13 @@ def main():
     parser.add_argument("--h2-step", type=float, default=4e-3, help="h2 DAC step, V")
     args = parser.parse_args()
 
-    pulse, step = read_pulse(args.pulse)
+    if args.channel:
+        from model import channel
+        time, volts = channel.pulse_response(args.channel)
+        step = float(time[1] - time[0])
+        pulse = np.interp(np.arange(0, time[-1], step), time, volts, left=0.0)
+    else:
+        pulse, step = read_pulse(args.pulse)
     if args.ctle:
         after = [table(path) for path in args.stage]
         if args.summer:
