@@ -1,7 +1,4 @@
-"""Whole transistor lane: PRBS7 from the far-end transmitter through the channel and the supply model.
-
-Run by signoff as the lane bench, or by hand: python3 benches/lane.py --corner tt
-"""
+"""Whole transistor lane: PRBS7 from the far-end transmitter through the channel and the supply model."""
 
 import argparse
 import os
@@ -26,6 +23,7 @@ UI = 62.5e-12
 WORD = 500e-12
 LOGIC_LOAD = "1f"     # rx_core flop input and wire on each demux output
 BIT_RESISTOR = "10k"  # register bits reach the lane through this
+CHANNEL_DELAY = 3.5e-9  # pad pulse peak after the bit leaves the source, rounded up
 
 # vectors written to the raw file
 SAVED = ["padp", "padn", "xlane.sump_e", "xlane.sumn_e", "xlane.sump_o", "xlane.sumn_o", "xlane.clk_d", "xlane.clkb_d",
@@ -96,9 +94,7 @@ def sent_bits(setting):
 
 
 def stop_time(setting):
-    timing = setting["timing"]
-    bits = timing["lead_in_bits"] + timing["counted_bits"]
-    return count_start(setting) + (bits - timing["lead_in_bits"]) * UI + 2 * WORD
+    return count_start(setting) + setting["timing"]["counted_bits"] * UI + 2 * WORD
 
 
 def count_start(setting):
@@ -106,9 +102,6 @@ def count_start(setting):
     timing = setting["timing"]
     return max(timing["reset_release_ns"] * 1e-9 + 1e-9, timing["tx_start_ns"] * 1e-9 + CHANNEL_DELAY) \
         + timing["lead_in_bits"] * UI
-
-
-CHANNEL_DELAY = 3.5e-9   # pad pulse peak of the backplane model after the bit leaves the source, rounded up
 
 
 def deck(setting, header, netlist):

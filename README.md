@@ -20,21 +20,22 @@ supply model: 8-site die mesh and decap, package decap tuned to the anti-resonan
 
 ## Results
 
-Every figure below is from a simulation of the transistor schematics (no layout is drawn on this kit) unless it says model. Runs are named by the command that makes them.
+Every figure below is from a simulation of the transistor schematics (no layout is drawn on this kit) unless it says model. Runs are named by the command that makes them. The lane figures at ss and ff come from the `lane` bench of `signoff run signoff/rx.toml` (inside `make test`), with the codes chosen at tt.
 
-| Figure | Limit | Result | Source and run |
-|---|---|---|---|
-| PRBS7 bits counted, tt | at least 127 | 168 | transistors, `make lane` |
-| PRBS7 errors, tt | 0 | 0 | transistors, `make lane` |
-| Eye at the summer output, conditioned on the previous bit, tt | (40 mV, 0.35 UI at ss) | 257 mV, 0.79 UI | transistors, `make lane` |
-| Data clock edge against the summer-eye centre, tt | | −0.07 UI | transistors, `make lane` |
-| Energy, tt | at most 1.0 pJ/bit | 0.375 pJ/bit | transistors, `make lane` |
-| Mean die supply drift over the counted window, tt | at most 3 mV | 0.03 mV | transistors, `make lane` |
-| Anti-resonance against the analytic value, tt / ss / ff | at most 1 % | 0.067 / 0.046 / 0.056 % | supply model, `pdn` bench |
-| Anti-resonance peak reduction by the package decap, tt / ss / ff | at least 50 % | 87.7 / 85.2 / 89.0 % | supply model, `pdn` bench |
-| Channel loss at 8 GHz | 14.0 ± 0.3 dB | 14.00 dB | channel model, `make channel` |
+| Figure | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| PRBS7 bits counted | at least 127 | 168 | 168 | 168 | transistors, `make lane` and `signoff run` |
+| PRBS7 errors | 0 | 0 | 0 | 0 | transistors, `make lane` and `signoff run` |
+| Summer eye height, conditioned on the previous bit | at least 40 mV at ss | 257 mV | 185 mV | 247 mV | transistors, `make lane` and `signoff run` |
+| Summer eye width, conditioned on the previous bit | at least 0.35 UI at ss | 0.79 UI | 0.71 UI | 0.88 UI | transistors, `make lane` and `signoff run` |
+| Data clock edge against the summer-eye centre | | −0.07 UI | +0.21 UI | −0.31 UI | transistors, `make lane` and `signoff run` |
+| Energy | at most 1.0 pJ/bit at tt | 0.375 pJ/bit | 0.270 pJ/bit | 0.534 pJ/bit | transistors, `make lane` and `signoff run` |
+| Drift of the mean die supply over the counted window | at most 3 mV | 0.03 mV | 0.03 mV | 0.01 mV | transistors, `make lane` and `signoff run` |
+| Anti-resonance against the analytic value | at most 1 % | 0.067 % | 0.046 % | 0.056 % | supply model, `pdn` bench |
+| Anti-resonance peak reduction by the package decap | at least 50 % | 87.7 % | 85.2 % | 89.0 % | supply model, `pdn` bench |
+| Channel loss at 8 GHz | 14.0 ± 0.3 dB | 14.00 dB | | | channel model, `make channel` |
 
-The lane figures at tt come from 168 counted bits, so they show that the lane carries data and prove no error rate. Every other row of the specification is still open and is listed, with its reason, in `signoff/pending`. The datasheet (`doc/datasheet.md`) has the block figures and plots.
+Each lane run counts 168 bits, so it shows that the lane carries data and proves no error rate. The interpolator codes were placed at tt, and the clock path moves the sampling instant by +0.21 UI at ss and −0.31 UI at ff. Every other row of the specification is still open and is listed, with its reason, in `signoff/pending`. The datasheet (`doc/datasheet.md`) has the block figures and plots.
 
 ## Tools
 

@@ -4,20 +4,22 @@
 
 Figures are from the transistor schematics in ngspice 45 on ASAP7 unless marked model. No layout is drawn, and the doubled-load stand-in of the DFE slicer block is not built yet, so no figure is at doubled load. Runs are named by their command.
 
-| Figure | Limit | tt | Source and run |
-|---|---|---|---|
-| PRBS7 bits counted | at least 127 | 168 | transistors, `make lane` |
-| PRBS7 errors | 0 | 0 | transistors, `make lane` |
-| Summer eye height, conditioned on the previous bit | at least 40 mV at ss | 257 mV | transistors, `make lane` |
-| Summer eye width, conditioned on the previous bit | at least 0.35 UI at ss | 0.79 UI | transistors, `make lane` |
-| Data clock edge against the summer-eye centre | | −0.07 UI (early) | transistors, `make lane` |
-| Energy, clock buffers and interpolators included | at most 1.0 pJ/bit | 0.375 pJ/bit | transistors, `make lane` |
-| Mean lane supply current | | 8.6 mA | transistors, `make lane` |
-| Drift of the mean die supply, first against last 2 ns | at most 3 mV | 0.03 mV | transistors, `make lane` |
-| Summer output common mode, calibration against mission | under 10 mV | 1.3 mV | transistors, `make bench-cal_cm` |
-| Link model eye at the summer output | | 268 mV, 0.80 UI | model, `make codes` |
+| Figure | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| PRBS7 bits counted | at least 127 | 168 | 168 | 168 | transistors, lane |
+| PRBS7 errors | 0 | 0 | 0 | 0 | transistors, lane |
+| Summer eye height, conditioned on the previous bit | at least 40 mV at ss | 257 mV | 185 mV | 247 mV | transistors, lane |
+| Summer eye width, conditioned on the previous bit | at least 0.35 UI at ss | 0.79 UI | 0.71 UI | 0.88 UI | transistors, lane |
+| Data clock edge against the summer-eye centre | | −0.07 UI | +0.21 UI | −0.31 UI | transistors, lane |
+| Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.375 pJ/bit | 0.270 pJ/bit | 0.534 pJ/bit | transistors, lane |
+| Mean lane supply current | | 8.6 mA | 6.5 mA | 11.7 mA | transistors, lane |
+| Drift of the mean die supply, first against last 2 ns | at most 3 mV | 0.03 mV | 0.03 mV | 0.01 mV | transistors, lane |
+| Summer output common mode, calibration against mission | under 10 mV | 1.3 mV | | | transistors, `make bench-cal_cm` |
+| Link model eye at the summer output | | 268 mV, 0.80 UI | | | model, `make codes` |
 
-The lane ran 272 UI of simulated time (17 ns) for its 168 counted bits, in 1010 CPU seconds at tt: 3.7 CPU seconds per simulated UI, or 6.0 per counted bit. 168 bits show that the lane carries data and prove no error rate. The model's eye is an estimate with no noise and no jitter, on 254 bits.
+The lane figures at tt are from `make lane`, and those at ss and ff from the `lane` bench of `signoff run signoff/rx.toml`, which gave the same figures at tt. Every corner runs with the codes chosen at tt.
+
+The lane ran 272 UI of simulated time (17 ns) for its 168 counted bits, in 1010 CPU seconds at tt (990 at ss, 1150 at ff): 3.7 CPU seconds per simulated UI, or 6.0 per counted bit. 168 bits show that the lane carries data and prove no error rate. The model's eye is an estimate with no noise and no jitter, on 254 bits.
 
 | Supply model | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -73,4 +75,4 @@ Register bits reach the lane from the bench through 10 kΩ, and `rst_n` alone st
 
 ## Open items
 
-Every figure not met yet, and every part not built, is listed with its reason in `signoff/pending`. In particular the lane has been run at tt only, without mismatch, with constant codes from the behavioural model and without the logic.
+Every figure not met yet, and every part not built, is listed with its reason in `signoff/pending`. In particular the lane runs without mismatch, with constant codes chosen on the behavioural model at tt and without the logic. The sampling instant is not yet placed per corner, which leaves it 0.31 UI early at ff.
