@@ -207,7 +207,7 @@ def measure_lane(setting, raw_path, vdd):
     check = measure.compare_prbs(stream, order=7)
     figures["bits"], figures["errors"] = check.bits, check.errors
 
-    # eye at the summer outputs, conditioned on the previous sent bit
+    # threshold-free eye at the summer outputs, conditioned on the previous sent bit
     h1 = 4e-3 * round(abs(codes["h1_mv"]) / 4)
     halves = []
     for name, clock in (("e", "xlane.clk_d"), ("o", "xlane.clkb_d")):
@@ -227,9 +227,10 @@ def measure_lane(setting, raw_path, vdd):
         moments.append(own[keep])
         bits.append(sent[index[keep]])
         previous.append(sent[index[keep] - 1])
-    eye = measure.conditioned_eye(times, waves, moments, bits, previous, h1)
+    eye = measure.free_eye(times, waves, moments, bits, previous)
     figures["eye_height_mv"] = eye.height_mv
     figures["eye_width_ui"] = eye.width_ui
+    figures["h1_mv"] = eye.h1_mv
     figures["sampling_offset_ui"] = measure.sampling_phase(instants, instants, eye.centre_ui)
 
     # supply

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import ndimage
 
 from model import prbs
 
@@ -133,6 +134,14 @@ class Eye:
     best_ui: float          # phase where the height is taken
     phases_ui: np.ndarray
     openings_mv: np.ndarray  # row 0 after a 0, row 1 after a 1
+    centres_mv: np.ndarray | None = None  # mid-eye voltage of each condition at best_ui, threshold-free eye only
+
+    @property
+    def h1_mv(self):
+        """Half the distance from the eye centre after a 0 to the one after a 1."""
+        if self.centres_mv is None:
+            raise ValueError("this eye was taken against thresholds and has no eye centres; use free_eye")
+        return float(self.centres_mv[1] - self.centres_mv[0]) / 2
 
 
 def eye_bounds(samples, bits, previous):
@@ -142,8 +151,12 @@ def eye_bounds(samples, bits, previous):
     """
     samples = np.asarray(samples, dtype=float)
     bits, previous = np.asarray(bits), np.asarray(previous)
-    if samples.ndim != 2 or bits.shape != (samples.shape[0],) or previous.shape != bits.shape:
+    if samples.ndim != 2 or samples.shape[1] == 0 or bits.shape != (samples.shape[0],) or previous.shape != bits.shape:
         raise ValueError(f"samples {samples.shape}, bits {bits.shape} and previous bits {previous.shape} do not match")
+    if not np.all(np.isfinite(samples)):
+        raise WaveformError("eye samples hold values that are not finite")
+    if not (np.isin(bits, (0, 1)).all() and np.isin(previous, (0, 1)).all()):
+        raise ValueError("bits and previous bits must be 0 or 1")
     lowest = np.empty((2, samples.shape[1]))
     highest = np.empty((2, samples.shape[1]))
     for condition in (0, 1):
@@ -156,18 +169,20 @@ def eye_bounds(samples, bits, previous):
     return lowest, highest
 
 
-def eye_from_bounds(lowest, highest, h1, phases):
-    """Conditioned eye from eye_bounds at slicer thresholds -h1 (after a 0) and +h1 (after a 1).
+def _checked_bounds(lowest, highest, phases):
+    lowest, highest, phases = (np.asarray(values, dtype=float) for values in (lowest, highest, phases))
+    if phases.ndim != 1 or phases.size < 2 or lowest.shape != (2, phases.size) or highest.shape != lowest.shape:
+        raise ValueError(f"eye bounds {lowest.shape} and {highest.shape} need two rows of one value "
+                         f"for each of the {phases.shape} phases")
+    if not (np.isfinite(lowest).all() and np.isfinite(highest).all() and np.isfinite(phases).all()):
+        raise WaveformError("eye bounds or phases hold values that are not finite")
+    if np.any(np.diff(phases) <= 0):
+        raise ValueError("eye phases must increase")
+    return lowest, highest, phases
 
-    The opening of one condition at one phase is twice the smaller margin of its ones and
-    zeros from that condition's threshold, so a misplaced threshold costs opening. The
-    height is the largest over phase of the worse condition. The width is the span of
-    phases around that point where both openings stay positive, with linear
-    interpolation at its ends, and the centre is the middle of that span. Volts in, mV out.
-    """
-    phases = np.asarray(phases, dtype=float)
-    thresholds = np.array([[-h1], [h1]])
-    openings = 2 * np.minimum(lowest - thresholds, thresholds - highest)
+
+def _eye(openings, phases, middles=None):
+    """Height, width and centre of the worse of two opening rows (volts)."""
     worst = openings.min(axis=0)
     best = int(np.argmax(worst))
     height = worst[best]
@@ -188,20 +203,42 @@ def eye_from_bounds(lowest, highest, h1, phases):
             last = np.interp(0, [worst[right + 1], worst[right]], [phases[right + 1], phases[right]])
 
     return Eye(height_mv=1e3 * height, width_ui=float(last - first), centre_ui=float((first + last) / 2),
-               best_ui=float(phases[best]), phases_ui=phases, openings_mv=1e3 * openings)
+               best_ui=float(phases[best]), phases_ui=phases, openings_mv=1e3 * openings,
+               centres_mv=None if middles is None else 1e3 * middles[:, best])
+
+
+def eye_from_bounds(lowest, highest, h1, phases):
+    """Conditioned eye from eye_bounds at slicer thresholds -h1 (after a 0) and +h1 (after a 1).
+
+    The opening of one condition at one phase is twice the smaller margin of its ones and
+    zeros from that condition's threshold, so a misplaced threshold costs opening. The
+    height is the largest over phase of the worse condition. The width is the span of
+    phases around that point where both openings stay positive, with linear
+    interpolation at its ends, and the centre is the middle of that span. Volts in, mV out.
+    """
+    lowest, highest, phases = _checked_bounds(lowest, highest, phases)
+    thresholds = np.array([[-h1], [h1]])
+    return _eye(2 * np.minimum(lowest - thresholds, thresholds - highest), phases)
+
+
+def free_eye_from_bounds(lowest, highest, phases):
+    """Conditioned eye from eye_bounds, taken without thresholds.
+
+    Each condition opens from its highest zero to its lowest one, and an offset that moves
+    both bounds together costs nothing. Height, width and centre phase are taken as in
+    eye_from_bounds, and centres_mv gives the middle of each condition's opening at the
+    height's phase. Volts in, mV out.
+    """
+    lowest, highest, phases = _checked_bounds(lowest, highest, phases)
+    return _eye(lowest - highest, phases, middles=(lowest + highest) / 2)
 
 
 def eye_phases(span=1.0, points_per_ui=32):
     return np.linspace(-span, span, int(round(2 * span * points_per_ui)) + 1)
 
 
-def conditioned_eye(time, waves, instants, bits, previous, h1, ui=UI, span=1.0, points_per_ui=32):
-    """Conditioned eye of differential summer outputs (see eye_from_bounds).
-
-    waves holds one waveform a half (even, odd), and instants, bits and previous hold for
-    each half its data sampling instants, the sent bit decided at each and the sent bit
-    before it. Phases run over +-span UI around the instants.
-    """
+def _sampled_bounds(time, waves, instants, bits, previous, ui, span, points_per_ui):
+    """eye_bounds of waveforms sampled over +-span UI around their instants, with the phases."""
     if np.ndim(waves) == 1:
         waves, instants, bits, previous = [waves], [instants], [bits], [previous]
     if not len(waves) == len(instants) == len(bits) == len(previous):
@@ -218,7 +255,50 @@ def conditioned_eye(time, waves, instants, bits, previous, h1, ui=UI, span=1.0, 
             raise WaveformError(f"a sampling instant lies within {span} UI of the end of the waveform")
         rows.append(np.interp(moments[:, None] + phases[None, :] * ui, time, wave))
     lowest, highest = eye_bounds(np.concatenate(rows), np.concatenate(bits), np.concatenate(previous))
+    return lowest, highest, phases
+
+
+def conditioned_eye(time, waves, instants, bits, previous, h1, ui=UI, span=1.0, points_per_ui=32):
+    """Conditioned eye of differential summer outputs at thresholds +-h1 (see eye_from_bounds).
+
+    waves holds one waveform a half (even, odd), and instants, bits and previous hold for
+    each half its data sampling instants, the sent bit decided at each and the sent bit
+    before it. Phases run over +-span UI around the instants.
+    """
+    lowest, highest, phases = _sampled_bounds(time, waves, instants, bits, previous, ui, span, points_per_ui)
     return eye_from_bounds(lowest, highest, h1, phases)
+
+
+def free_eye(time, waves, instants, bits, previous, ui=UI, span=1.0, points_per_ui=32):
+    """Threshold-free conditioned eye of differential summer outputs (see free_eye_from_bounds and conditioned_eye)."""
+    lowest, highest, phases = _sampled_bounds(time, waves, instants, bits, previous, ui, span, points_per_ui)
+    return free_eye_from_bounds(lowest, highest, phases)
+
+
+def sign_magnitude(code, width=7):
+    """Signed value of a sign-magnitude code, negative when its top bit is set."""
+    if not 0 <= code < 1 << width:
+        raise ValueError(f"code {code} does not fit in {width} bits")
+    magnitude = code & ((1 << (width - 1)) - 1)
+    return -magnitude if code >> (width - 1) else magnitude
+
+
+def threshold_error(eye, condition, code, step_mv, offset_mv):
+    """A slicer's effective threshold less its condition's eye centre, in mV.
+
+    code is the signed threshold code (see sign_magnitude), step_mv the DAC step measured
+    at the corner and offset_mv the slicer's own offset, so the slicer gives 1 above
+    code x step_mv + offset_mv. The dp slicers belong to condition 1 and the dn slicers to 0.
+    """
+    if eye.centres_mv is None:
+        raise ValueError("this eye was taken against thresholds and has no eye centres; use free_eye")
+    if condition not in (0, 1):
+        raise ValueError(f"condition is the previous bit, 0 or 1, not {condition!r}")
+    if abs(code) > 63:
+        raise ValueError(f"threshold code {code} is beyond +-63; pass the signed value (see sign_magnitude)")
+    if not (np.isfinite(step_mv) and step_mv > 0 and np.isfinite(offset_mv)):
+        raise ValueError(f"DAC step {step_mv} mV and offset {offset_mv} mV must be finite, the step positive")
+    return code * step_mv + offset_mv - float(eye.centres_mv[condition])
 
 
 def sampling_phase(clock_edges, instants, centre_ui, ui=UI):
@@ -234,6 +314,137 @@ def sampling_phase(clock_edges, instants, centre_ui, ui=UI):
     if np.any(np.abs(offsets) > 0.5):
         raise WaveformError("a clock edge lies more than 0.5 UI from every sampling instant")
     return float(np.mean(offsets) - centre_ui)
+
+
+# EYE SCAN
+
+@dataclass
+class ScanOpening:
+    height_mv: float         # worse condition
+    width_ui: float          # worse condition
+    heights_mv: np.ndarray   # after a 0, after a 1
+    widths_ui: np.ndarray
+    centres_mv: np.ndarray   # middle of the open offsets at each condition's best phase
+    regions: np.ndarray      # open points joined to each seed, (condition, offset, phase)
+
+
+def _scan_axis(codes, name):
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size < 2 or not np.issubdtype(codes.dtype, np.integer):
+        raise ValueError(f"{name} codes must be a 1-D array of two integers or more")
+    spacing = np.diff(codes)
+    if spacing[0] <= 0 or np.any(spacing != spacing[0]):
+        raise ValueError(f"{name} codes must increase in equal steps")
+    return codes, int(spacing[0])
+
+
+def _scan_counts(disagreements, compared, shape):
+    disagreements, compared = np.asarray(disagreements, dtype=float), np.asarray(compared, dtype=float)
+    if disagreements.shape != shape or compared.shape != shape:
+        raise ValueError(f"disagreements {disagreements.shape} and compared bits {compared.shape} "
+                         f"must have shape {shape} (condition, offset, phase)")
+    if not (np.isfinite(disagreements).all() and np.isfinite(compared).all()):
+        raise ValueError("scan counts hold values that are not finite")
+    if np.any(disagreements % 1) or np.any(compared % 1):
+        raise ValueError("scan counts must be whole numbers")
+    if np.any(disagreements < 0) or np.any(compared <= 0):
+        raise ValueError("a scan point has negative disagreements or no compared bits")
+    if np.any(disagreements > compared):
+        raise ValueError("a scan point has more disagreements than compared bits")
+    return disagreements, compared
+
+
+def scan_opening(disagreements, compared, phase_codes, offset_codes, h1_code, target=0.0,
+                 phase_step_ui=1 / 32, offset_step_mv=4.0):
+    """Eye-scan opening of the worse condition from monitor/data disagreement counts.
+
+    The counts have shape (2, offsets, phases), row 0 after a 0 and row 1 after a 1.
+    phase_codes are monitor interpolator codes less the data code. offset_codes are the
+    scan offsets added to the monitor's trim, so offset k sets the monitor threshold k DAC
+    steps from the trimmed zero, where the data slicers sit at -h1_code (after a 0) and
+    +h1_code (after a 1). A point is open when its disagreement ratio is at most target.
+    Each condition's region holds the open points 4-connected to phase 0 at its data
+    slicer's threshold, and a closed seed gives no opening. The height is the largest
+    count of open offsets at one phase times the offset step, and the width the largest
+    count of open phases at one offset times the phase step. A condition's centre is the
+    middle of its open offsets at its best phase, and estimates its eye centre in the
+    data slicers' frame.
+    """
+    phase_codes, phase_spacing = _scan_axis(phase_codes, "phase")
+    offset_codes, offset_spacing = _scan_axis(offset_codes, "offset")
+    disagreements, compared = _scan_counts(disagreements, compared, (2, offset_codes.size, phase_codes.size))
+    if not 0 <= target < 1:
+        raise ValueError(f"the target disagreement ratio must lie in [0, 1), not {target}")
+    seeds = [np.flatnonzero(offset_codes == code) for code in (-h1_code, h1_code)]
+    phase_zero = np.flatnonzero(phase_codes == 0)
+    if phase_zero.size == 0 or any(seed.size == 0 for seed in seeds):
+        raise ValueError(f"the scan grid must hold phase 0 and offsets {-h1_code} and {h1_code}")
+
+    open_points = disagreements <= target * compared
+    regions = np.zeros(open_points.shape, dtype=bool)
+    heights, widths, centres = np.zeros(2), np.zeros(2), np.full(2, np.nan)
+    for condition, seed in enumerate(seeds):
+        labels, _ = ndimage.label(open_points[condition])
+        label = labels[seed[0], phase_zero[0]]
+        if label == 0:
+            continue
+        region = regions[condition] = labels == label
+        if region[[0, -1], :].any() or region[:, [0, -1]].any():
+            raise ValueError(f"the open region after a {condition} reaches the edge of the scan; widen the scan")
+
+        columns = region.sum(axis=0)
+        best = int(np.argmax(columns))
+        heights[condition] = columns[best] * offset_spacing * offset_step_mv
+        widths[condition] = region.sum(axis=1).max() * phase_spacing * phase_step_ui
+        opened = offset_codes[region[:, best]]
+        centres[condition] = (opened.min() + opened.max()) / 2 * offset_step_mv
+
+    return ScanOpening(height_mv=float(heights.min()), width_ui=float(widths.min()), heights_mv=heights,
+                       widths_ui=widths, centres_mv=centres, regions=regions)
+
+
+# JITTER
+
+@dataclass
+class EdgeJitter:
+    peak_to_peak_ps: float
+    mean_ps: float          # positive when the wave's edges come after the reference's
+    edges: int              # reference edges counted
+    period_ps: float        # median spacing of the reference edges
+
+
+def edge_jitter(time, wave, reference, level, direction="rising", start=None, stop=None, reference_level=None):
+    """Delay of each edge of wave from the matching edge of reference, as peak to peak and mean.
+
+    Every reference edge from start to stop is paired with the nearest edge of wave. Each
+    pair must lie within a quarter of the reference period and the paired wave edges must
+    be consecutive, so an inverted or half-period stream, a missing edge or an extra edge
+    fails instead of giving a number.
+    """
+    time, (wave, reference) = _waveform(time, wave, reference)
+    references = crossings(time, reference, level if reference_level is None else reference_level, direction)
+    edges = crossings(time, wave, level, direction)
+    if references.size < 3 or edges.size < 2:
+        raise WaveformError(f"{references.size} reference and {edges.size} wave edges are too few to pair")
+    period = float(np.median(np.diff(references)))
+
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    counted = references[(references >= start) & (references <= stop)]
+    if counted.size < 2:
+        raise WaveformError(f"{counted.size} reference edges between {start:.4g} and {stop:.4g} s")
+
+    after = np.clip(np.searchsorted(edges, counted), 1, edges.size - 1)
+    nearest = np.where(counted - edges[after - 1] < edges[after] - counted, after - 1, after)
+    delays = edges[nearest] - counted
+    if np.any(np.abs(delays) > period / 4):
+        worst = delays[np.argmax(np.abs(delays))]
+        raise WaveformError(f"an edge lies {worst * 1e12:.1f} ps from its reference, beyond a quarter of the "
+                            f"{period * 1e12:.1f} ps period (an inverted stream, the other edge or a lost edge)")
+    if np.any(np.diff(nearest) != 1):
+        raise WaveformError("the streams do not pair one to one over the counted edges (an extra or missing edge)")
+    return EdgeJitter(peak_to_peak_ps=float(np.ptp(delays)) * 1e12, mean_ps=float(np.mean(delays)) * 1e12,
+                      edges=int(counted.size), period_ps=period * 1e12)
 
 
 # SUPPLY

@@ -226,6 +226,373 @@ def test_sampling_phase_sign():
         measure.sampling_phase(instants + 40e-12, instants[:2], 0.0)
 
 
+# THRESHOLD-FREE EYE
+
+def bounds_around(openings, centres):
+    """Lowest one and highest zero of two conditions with given openings and mid-eye voltages."""
+    lowest = np.array([centres[c] + openings[c] / 2 for c in (0, 1)])
+    highest = np.array([centres[c] - openings[c] / 2 for c in (0, 1)])
+    return lowest, highest
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_free_eye_takes_the_worse_condition(order):
+    phases = measure.eye_phases(1.0, 1024)
+    profiles = [triangle(phases, 0.100, -0.1, 0.3), triangle(phases, 0.060, 0.1, 0.4)]
+    lowest, highest = bounds_around([profiles[order[0]], profiles[order[1]]], [-0.038, 0.062])
+
+    eye = measure.free_eye_from_bounds(lowest, highest, phases)
+    crossing = (66.6667 - 45) / (150 + 333.333)
+    assert eye.height_mv == pytest.approx(45 + 150 * crossing, abs=0.3)
+    assert eye.best_ui == pytest.approx(crossing, abs=2e-3)
+    assert eye.width_ui == pytest.approx(0.5, abs=1e-3)
+    assert eye.centre_ui == pytest.approx(-0.05, abs=1e-3)
+    assert eye.centres_mv == pytest.approx([-38, 62])
+    assert eye.h1_mv == pytest.approx(50)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.028, -0.052])
+def test_free_eye_ignores_an_offset_that_the_trims_cancel(offset):
+    phases = measure.eye_phases(1.0, 64)
+    h1, step = 0.048, 4.0
+    profile = triangle(phases, 0.200, 0.0, 0.5)
+    lowest, highest = bounds_around([profile, profile], [offset - h1, offset + h1])
+
+    eye = measure.free_eye_from_bounds(lowest, highest, phases)
+    assert eye.height_mv == pytest.approx(200)
+    assert eye.width_ui == pytest.approx(1.0)
+    assert eye.centres_mv == pytest.approx([1e3 * (offset - h1), 1e3 * (offset + h1)])
+    assert eye.h1_mv == pytest.approx(48)
+
+    # slicers trimmed onto the offset sit on the eye centres
+    trim = 3
+    own_offset = 1e3 * offset - step * trim
+    assert measure.threshold_error(eye, 1, 12 + trim, step, own_offset) == pytest.approx(0, abs=1e-9)
+    assert measure.threshold_error(eye, 0, -12 + trim, step, own_offset) == pytest.approx(0, abs=1e-9)
+    assert measure.threshold_error(eye, 1, 12 + trim + 2, step, own_offset) == pytest.approx(8)
+
+    # nominal thresholds would charge the offset to the eye
+    assert measure.eye_from_bounds(lowest, highest, h1, phases).height_mv == pytest.approx(200 - 2e3 * abs(offset))
+
+
+def test_free_eye_scales_with_its_opening():
+    phases = measure.eye_phases(1.0, 64)
+    profile = triangle(phases, 0.080, 0.0, 0.5)
+    single = measure.free_eye_from_bounds(*bounds_around([profile, profile], [-0.02, 0.02]), phases)
+    double = measure.free_eye_from_bounds(*bounds_around([2 * profile, 2 * profile], [-0.02, 0.02]), phases)
+    assert single.height_mv == pytest.approx(80)
+    assert double.height_mv == pytest.approx(160)
+    assert double.width_ui == pytest.approx(single.width_ui)
+
+
+def test_free_eye_shows_swapped_labels_and_conditions():
+    phases = measure.eye_phases(1.0, 64)
+    profile = np.full(phases.size, 0.100)
+    lowest, highest = bounds_around([profile, profile], [-0.04, 0.04])
+
+    # ones and zeros swapped close the eye
+    swapped_bits = measure.free_eye_from_bounds(highest, lowest, phases)
+    assert swapped_bits.height_mv < 0 and swapped_bits.width_ui == 0
+
+    # conditions swapped keep the height but put each slicer 2 h1 from its eye centre
+    swapped = measure.free_eye_from_bounds(lowest[::-1], highest[::-1], phases)
+    assert swapped.height_mv == pytest.approx(100)
+    assert swapped.h1_mv == pytest.approx(-40)
+    assert measure.threshold_error(swapped, 1, 10, 4.0, 0.0) == pytest.approx(80)
+    assert measure.threshold_error(swapped, 0, -10, 4.0, 0.0) == pytest.approx(-80)
+
+
+def test_free_eye_of_a_waveform_with_an_offset():
+    main, cursor, offset = 0.1, 0.05, 0.023
+    bits, symbols, instants = stream()
+    values = main * symbols + cursor * np.concatenate([[1], symbols[:-1]]) + offset
+    time, wave = plateau_wave(instants, values)
+    picked = slice(3, -3)
+
+    late = instants[picked] + 0.1 * UI
+    eye = measure.free_eye(time, wave, late, bits[picked], bits[2:-4])
+
+    # over a ramp x from 0 to 1 the opening is 2 main - x (4 main - 2 cursor), so it closes at x = 2/3
+    assert eye.width_ui == pytest.approx(0.5 + 2 * 0.5 * 2 / 3, abs=0.01)
+    assert eye.height_mv == pytest.approx(200, abs=0.5)
+    assert eye.centre_ui == pytest.approx(-0.1, abs=0.01)
+    assert eye.centres_mv == pytest.approx([-27, 73], abs=0.01)
+    assert eye.h1_mv == pytest.approx(50, abs=0.01)
+
+    # a wrong previous bit swaps the centres, and a wrong bit closes the eye
+    assert measure.free_eye(time, wave, late, bits[picked], 1 - bits[2:-4]).h1_mv == pytest.approx(-50, abs=0.01)
+    assert measure.free_eye(time, wave, late, 1 - bits[picked], bits[2:-4]).height_mv < 0
+
+
+def test_free_eye_fails_clearly():
+    phases = measure.eye_phases(1.0, 8)
+    lowest, highest = bounds_around([np.full(phases.size, 0.1)] * 2, [-0.04, 0.04])
+    with pytest.raises(ValueError, match="two rows"):
+        measure.free_eye_from_bounds([], [], [])
+    with pytest.raises(ValueError, match="two rows"):
+        measure.free_eye_from_bounds(lowest, highest[:, :-1], phases)
+    with pytest.raises(ValueError, match="two rows"):
+        measure.free_eye_from_bounds(lowest[:1], highest[:1], phases)
+    with pytest.raises(WaveformError, match="not finite"):
+        measure.free_eye_from_bounds(np.where(phases > 0.5, np.nan, lowest), highest, phases)
+    with pytest.raises(ValueError, match="increase"):
+        measure.free_eye_from_bounds(lowest, highest, phases[::-1])
+
+    samples = np.ones((4, 3))
+    with pytest.raises(ValueError, match="no 1 after a 1"):
+        measure.eye_bounds(samples, [1, 0, 0, 1], [0, 0, 1, 0])
+    with pytest.raises(ValueError, match="do not match"):
+        measure.eye_bounds(np.empty((0, 0)), [], [])
+    with pytest.raises(ValueError, match="no 1 after a 0"):
+        measure.eye_bounds(np.empty((0, 3)), [], [])
+    with pytest.raises(WaveformError, match="not finite"):
+        measure.eye_bounds(np.where(samples > 0, np.nan, 0), [1, 0, 1, 0], [0, 0, 1, 1])
+    with pytest.raises(ValueError, match="0 or 1"):
+        measure.eye_bounds(samples, [1, 0, 2, 0], [0, 0, 1, 1])
+
+    bits, symbols, instants = stream(40)
+    time, wave = plateau_wave(instants, symbols * 0.1)
+    with pytest.raises(ValueError, match="no 0 after a 1"):
+        measure.free_eye(time, wave, instants[5:8], [1, 0, 1], [0, 0, 1])
+    with pytest.raises(WaveformError, match="shape"):
+        measure.free_eye(time, wave[:-1], instants[5:30], bits[5:30], bits[4:29])
+
+
+def test_threshold_error_rejects_bad_input():
+    phases = measure.eye_phases(1.0, 8)
+    lowest, highest = bounds_around([np.full(phases.size, 0.1)] * 2, [-0.04, 0.04])
+    eye = measure.free_eye_from_bounds(lowest, highest, phases)
+    with pytest.raises(ValueError, match="no eye centres"):
+        measure.threshold_error(measure.eye_from_bounds(lowest, highest, 0.04, phases), 1, 10, 4.0, 0.0)
+    with pytest.raises(ValueError, match="previous bit"):
+        measure.threshold_error(eye, 2, 10, 4.0, 0.0)
+    with pytest.raises(ValueError, match="signed value"):
+        measure.threshold_error(eye, 0, 0b1001010, 4.0, 0.0)
+    with pytest.raises(ValueError, match="finite"):
+        measure.threshold_error(eye, 0, -10, np.nan, 0.0)
+
+
+def test_sign_magnitude():
+    assert measure.sign_magnitude(0b0001010) == 10
+    assert measure.sign_magnitude(0b1001010) == -10
+    assert measure.sign_magnitude(0b1000000) == 0
+    with pytest.raises(ValueError, match="does not fit"):
+        measure.sign_magnitude(128)
+
+
+# EYE SCAN
+
+PHASE_CODES = np.arange(-32, 33)
+OFFSET_CODES = np.arange(-40, 41)
+COMPARED = 1000
+
+
+def rectangle(offsets, phases):
+    """Open points of one condition: offset codes first to last, phase codes first to last."""
+    return ((OFFSET_CODES[:, None] >= offsets[0]) & (OFFSET_CODES[:, None] <= offsets[1])
+            & (PHASE_CODES[None, :] >= phases[0]) & (PHASE_CODES[None, :] <= phases[1]))
+
+
+def counts(open_points):
+    disagreements = np.where(open_points, 0, 37)
+    return disagreements, np.full(disagreements.shape, COMPARED)
+
+
+SMALL = rectangle((-14, -6), (-5, 5))    # 9 offsets and 11 phases around -h1 (code -10)
+LARGE = rectangle((6, 18), (-8, 8))      # 13 offsets and 17 phases around +h1 (code 10), centre at 12
+STRAY = rectangle((22, 38), (-30, 30))   # wider and taller, but not joined to the seed
+
+
+def test_scan_of_rectangles():
+    scan = measure.scan_opening(*counts(np.stack([SMALL, LARGE | STRAY])), PHASE_CODES, OFFSET_CODES, 10)
+    assert scan.heights_mv == pytest.approx([36, 52])
+    assert scan.widths_ui == pytest.approx([11 / 32, 17 / 32])
+    assert (scan.height_mv, scan.width_ui) == pytest.approx((36, 11 / 32))
+    assert scan.centres_mv == pytest.approx([-40, 48])
+    assert not scan.regions[1][STRAY].any()
+
+    # the offset and phase steps scale the answer
+    doubled = measure.scan_opening(*counts(np.stack([SMALL, LARGE])), PHASE_CODES, OFFSET_CODES, 10,
+                                   phase_step_ui=1 / 16, offset_step_mv=8.0)
+    assert (doubled.height_mv, doubled.width_ui) == pytest.approx((72, 22 / 32))
+
+
+@pytest.mark.parametrize("sizes", [((6, 12), (9, 14)), ((9, 14), (6, 12))])
+def test_scan_takes_the_worse_condition(sizes):
+    regions = [rectangle((centre - sizes[c][0], centre + sizes[c][0]), (-sizes[c][1], sizes[c][1]))
+               for c, centre in enumerate((-10, 10))]
+    scan = measure.scan_opening(*counts(np.stack(regions)), PHASE_CODES, OFFSET_CODES, 10)
+    assert scan.heights_mv == pytest.approx([4 * (2 * sizes[c][0] + 1) for c in (0, 1)])
+    assert scan.height_mv == pytest.approx(4 * 13)
+    assert scan.width_ui == pytest.approx(25 / 32)
+
+
+def test_scan_of_a_diamond_eye_from_bit_samples():
+    # two levels a condition: s A (1 - |phase| / w) + h1 q, with s the bit's symbol and q the previous one
+    bits = prbs.sequence(7, 254)
+    symbols, previous = 2.0 * bits[1:] - 1, 2.0 * bits[:-1] - 1
+    h1, peaks, half_widths = 40.0, (30.0, 42.0), (0.3, 0.4)
+
+    condition = (previous > 0).astype(int)
+    peak, half_width = np.array(peaks)[condition], np.array(half_widths)[condition]
+    phases_ui = PHASE_CODES / 32
+    samples = symbols[:, None] * peak[:, None] * (1 - np.abs(phases_ui[None, :]) / half_width[:, None]) \
+        + h1 * previous[:, None]
+    decided = symbols > 0
+
+    disagreements = np.zeros((2, OFFSET_CODES.size, PHASE_CODES.size))
+    compared = np.zeros_like(disagreements)
+    for c in (0, 1):
+        mine = condition == c
+        monitor = samples[mine][None, :, :] > 4.0 * OFFSET_CODES[:, None, None]
+        disagreements[c] = (monitor != decided[mine][None, :, None]).sum(axis=1)
+        compared[c] = mine.sum()
+
+    scan = measure.scan_opening(disagreements, compared, PHASE_CODES, OFFSET_CODES, 10)
+    # |4 k -+ 40| < 30 opens 15 codes and |phase| < 0.3 UI 19 phases after a 0, 21 and 25 after a 1
+    assert scan.heights_mv == pytest.approx([60, 84])
+    assert scan.widths_ui == pytest.approx([19 / 32, 25 / 32])
+    assert scan.centres_mv == pytest.approx([-40, 40])
+    assert (scan.height_mv, scan.width_ui) == pytest.approx((60, 19 / 32))
+
+
+def test_scan_target_ratio():
+    disagreements, compared = counts(np.stack([SMALL, LARGE]))
+    disagreements[1][LARGE & (OFFSET_CODES >= 15)[:, None]] = 1
+    strict = measure.scan_opening(disagreements, compared, PHASE_CODES, OFFSET_CODES, 10)
+    loose = measure.scan_opening(disagreements, compared, PHASE_CODES, OFFSET_CODES, 10, target=1 / COMPARED)
+    assert strict.heights_mv[1] == pytest.approx(4 * 9)
+    assert loose.heights_mv[1] == pytest.approx(4 * 13)
+
+
+def test_scan_with_a_closed_seed():
+    closed = LARGE.copy()
+    closed[OFFSET_CODES == 10, PHASE_CODES == 0] = False
+    scan = measure.scan_opening(*counts(np.stack([SMALL, closed])), PHASE_CODES, OFFSET_CODES, 10)
+    assert scan.heights_mv[1] == 0 and scan.height_mv == 0 and scan.width_ui == 0
+    assert np.isnan(scan.centres_mv[1])
+
+
+def test_scan_rejects_bad_grids():
+    disagreements, compared = counts(np.stack([SMALL, LARGE]))
+    with pytest.raises(ValueError, match="must have shape"):
+        measure.scan_opening(disagreements.transpose(0, 2, 1), compared.transpose(0, 2, 1),
+                             PHASE_CODES, OFFSET_CODES, 10)
+    with pytest.raises(ValueError, match="must have shape"):
+        measure.scan_opening(disagreements, compared, OFFSET_CODES, PHASE_CODES, 10)
+    with pytest.raises(ValueError, match="must have shape"):
+        measure.scan_opening(disagreements[1:], compared[1:], PHASE_CODES, OFFSET_CODES, 10)
+    with pytest.raises(ValueError, match="must have shape"):
+        measure.scan_opening(None, compared, PHASE_CODES, OFFSET_CODES, 10)
+    with pytest.raises(ValueError, match="equal steps"):
+        measure.scan_opening(disagreements, compared, PHASE_CODES[::-1], OFFSET_CODES, 10)
+    with pytest.raises(ValueError, match="integers"):
+        measure.scan_opening(disagreements, compared, PHASE_CODES / 32, OFFSET_CODES, 10)
+    with pytest.raises(ValueError, match="phase 0 and offsets -45 and 45"):
+        measure.scan_opening(disagreements, compared, PHASE_CODES, OFFSET_CODES, 45)
+    with pytest.raises(ValueError, match="target"):
+        measure.scan_opening(disagreements, compared, PHASE_CODES, OFFSET_CODES, 10, target=1.0)
+    with pytest.raises(ValueError, match="edge of the scan"):
+        measure.scan_opening(*counts(np.stack([SMALL, rectangle((6, 18), (-8, 40))])), PHASE_CODES, OFFSET_CODES, 10)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda d, c: d.__setitem__((0, 0, 0), -1), "negative"),
+    (lambda d, c: d.__setitem__((1, 3, 4), COMPARED + 1), "more disagreements"),
+    (lambda d, c: d.__setitem__((0, 5, 5), np.nan), "not finite"),
+    (lambda d, c: c.__setitem__((1, 2, 2), 0), "no compared bits"),
+    (lambda d, c: d.__setitem__((1, 2, 2), 0.5), "whole numbers"),
+])
+def test_scan_rejects_garbled_counts(garble, message):
+    disagreements, compared = counts(np.stack([SMALL, LARGE]))
+    disagreements, compared = disagreements.astype(float), compared.astype(float)
+    garble(disagreements, compared)
+    with pytest.raises(ValueError, match=message):
+        measure.scan_opening(disagreements, compared, PHASE_CODES, OFFSET_CODES, 10)
+
+
+# JITTER
+
+CLOCK_PERIOD = 125e-12
+CLOCK_TIME = np.arange(0, 10e-9, 0.1e-12)
+
+
+def clock(rising, rise=10e-12, high=0.7):
+    """Clock on CLOCK_TIME that rises through mid-level at each given time and falls half a period later."""
+    corners = []
+    for edge in rising:
+        for moment, value in ((edge - rise / 2, 0), (edge + rise / 2, high),
+                              (edge + CLOCK_PERIOD / 2 - rise / 2, high), (edge + CLOCK_PERIOD / 2 + rise / 2, 0)):
+            corners.append((moment, value))
+    moments, values = zip(*corners)
+    return np.interp(CLOCK_TIME, moments, values, left=0, right=0)
+
+
+EDGE_INDEX = np.arange(76)
+IDEAL_EDGES = 200e-12 + CLOCK_PERIOD * EDGE_INDEX
+
+
+@pytest.mark.parametrize("amplitude", [1.5e-12, 3e-12])
+@pytest.mark.parametrize("direction", ["rising", "falling"])
+def test_jitter_of_a_sinusoidal_modulation(amplitude, direction):
+    # a 2 ns modulation puts edges on its peaks, so the peak to peak is exactly twice the amplitude
+    modulated = IDEAL_EDGES + 2e-12 + amplitude * np.sin(2 * np.pi * EDGE_INDEX / 16)
+    jitter = measure.edge_jitter(CLOCK_TIME, clock(modulated), clock(IDEAL_EDGES), 0.35, direction,
+                                 start=1e-9, stop=9e-9)
+    assert jitter.peak_to_peak_ps == pytest.approx(2e12 * amplitude, abs=1e-3)
+    assert jitter.mean_ps == pytest.approx(2, abs=1e-3)
+    assert jitter.edges == 64
+    assert jitter.period_ps == pytest.approx(125)
+
+
+def test_jitter_of_a_constant_delay_and_its_sign():
+    late, ideal = clock(IDEAL_EDGES + 4e-12), clock(IDEAL_EDGES)
+    jitter = measure.edge_jitter(CLOCK_TIME, late, ideal, 0.35)
+    assert jitter.peak_to_peak_ps == pytest.approx(0, abs=1e-3)
+    assert jitter.mean_ps == pytest.approx(4, abs=1e-3)
+    assert measure.edge_jitter(CLOCK_TIME, ideal, late, 0.35).mean_ps == pytest.approx(-4, abs=1e-3)
+
+    # a replica on a higher supply crosses its own mid-level
+    jitter = measure.edge_jitter(CLOCK_TIME, late, clock(IDEAL_EDGES, high=0.8), 0.35, reference_level=0.4)
+    assert jitter.peak_to_peak_ps == pytest.approx(0, abs=1e-3)
+
+
+def test_jitter_rejects_the_other_edge():
+    ideal = clock(IDEAL_EDGES)
+    with pytest.raises(WaveformError, match="quarter of the 125.0 ps period"):
+        measure.edge_jitter(CLOCK_TIME, clock(IDEAL_EDGES + 1e-12), 0.7 - ideal, 0.35)
+    with pytest.raises(WaveformError, match="quarter"):
+        measure.edge_jitter(CLOCK_TIME, clock(IDEAL_EDGES + CLOCK_PERIOD / 2), ideal, 0.35)
+
+
+def test_jitter_rejects_edges_that_do_not_pair():
+    ideal = clock(IDEAL_EDGES)
+    with pytest.raises(WaveformError, match="quarter"):
+        measure.edge_jitter(CLOCK_TIME, clock(np.delete(IDEAL_EDGES, 30)), ideal, 0.35)
+    with pytest.raises(WaveformError, match="extra or missing"):
+        measure.edge_jitter(CLOCK_TIME, ideal, clock(np.delete(IDEAL_EDGES, 30)), 0.35)
+
+    glitch = np.where((CLOCK_TIME > IDEAL_EDGES[30] + 70e-12) & (CLOCK_TIME < IDEAL_EDGES[30] + 90e-12), 0.5, ideal)
+    with pytest.raises(WaveformError, match="extra or missing"):
+        measure.edge_jitter(CLOCK_TIME, glitch, ideal, 0.35)
+
+
+def test_jitter_fails_on_missing_waveforms():
+    ideal = clock(IDEAL_EDGES)
+    with pytest.raises(WaveformError, match="not finite"):
+        measure.edge_jitter(CLOCK_TIME, np.where(CLOCK_TIME > 5e-9, np.nan, ideal), ideal, 0.35)
+    with pytest.raises(WaveformError, match="shape"):
+        measure.edge_jitter(CLOCK_TIME, ideal[:-10], ideal, 0.35)
+    with pytest.raises(WaveformError, match="shape"):
+        measure.edge_jitter(CLOCK_TIME, None, ideal, 0.35)
+    with pytest.raises(WaveformError, match="no rising crossing"):
+        measure.edge_jitter(CLOCK_TIME, np.zeros(CLOCK_TIME.size), ideal, 0.35)
+    with pytest.raises(WaveformError, match="0 reference edges"):
+        measure.edge_jitter(CLOCK_TIME, ideal, ideal, 0.35, start=9.8e-9)
+    with pytest.raises(ValueError, match="direction"):
+        measure.edge_jitter(CLOCK_TIME, ideal, ideal, 0.35, "up")
+
+
 # SUPPLY
 
 def test_energy_per_bit():
