@@ -39,6 +39,7 @@ cd2b d2b 0 {0.15f*cscale}
 
 * REGISTER BITS
 * CTLE code 7 and tap-2 code 15; cal_en high on the first chain, low on the second.
+* cal_sign and the offset trim are low on both.
 vhi hi 0 {vdd}
 rc2 c2 hi 10k
 rc1 c1 hi 10k
@@ -49,14 +50,16 @@ rh1 h1 hi 10k
 rh0 h0 hi 10k
 rcalon calon hi 10k
 rcaloff caloff 0 10k
+rsign sign 0 10k
+rtrim trim 0 10k
 
 * CHAIN UNDER CALIBRATION
 xtermc cpadp cpadn vcm 0 rx_term
 xctlec cpadp cpadn cctlep cctlen c2 c1 c0 calon vbn vdd 0 rx_ctle
-xgainc cctlep cctlen cgainp cgainn vbn vdd 0 rx_gain
-xsumc cgainp cgainn d2 d2b h3 h2 h1 h0 calon csump csumn vbn vdd 0 rx_summer
-xsumcx cgainp cgainn 0 vdd 0 0 0 0 0 cxp cxn vbn vdd 0 rx_summer
-xsumcy cgainp cgainn 0 vdd 0 0 0 0 0 cyp cyn vbn vdd 0 rx_summer
+xgainc cctlep cctlen cgainp cgainn trim trim trim trim trim trim trim vbn vdd 0 rx_gain
+xsumc cgainp cgainn d2 d2b h3 h2 h1 h0 calon sign csump csumn vbn vdd 0 rx_summer
+xsumcx cgainp cgainn 0 vdd 0 0 0 0 0 0 cxp cxn vbn vdd 0 rx_summer
+xsumcy cgainp cgainn 0 vdd 0 0 0 0 0 0 cyp cyn vbn vdd 0 rx_summer
 xslc1 csump csumn 0 0 0 0 0 0 0 0 cq1 cqb1 vbn vdd 0 rx_slicer
 xslc2 csump csumn 0 0 0 0 0 0 0 0 cq2 cqb2 vbn vdd 0 rx_slicer
 xslc3 csump csumn 0 0 0 0 0 0 0 0 cq3 cqb3 vbn vdd 0 rx_slicer
@@ -64,10 +67,10 @@ xslc3 csump csumn 0 0 0 0 0 0 0 0 cq3 cqb3 vbn vdd 0 rx_slicer
 * CHAIN IN MISSION MODE
 xtermm mpadp mpadn vcm 0 rx_term
 xctlem mpadp mpadn mctlep mctlen c2 c1 c0 caloff vbn vdd 0 rx_ctle
-xgainm mctlep mctlen mgainp mgainn vbn vdd 0 rx_gain
-xsumm mgainp mgainn d2 d2b h3 h2 h1 h0 caloff msump msumn vbn vdd 0 rx_summer
-xsummx mgainp mgainn 0 vdd 0 0 0 0 0 mxp mxn vbn vdd 0 rx_summer
-xsummy mgainp mgainn 0 vdd 0 0 0 0 0 myp myn vbn vdd 0 rx_summer
+xgainm mctlep mctlen mgainp mgainn trim trim trim trim trim trim trim vbn vdd 0 rx_gain
+xsumm mgainp mgainn d2 d2b h3 h2 h1 h0 caloff sign msump msumn vbn vdd 0 rx_summer
+xsummx mgainp mgainn 0 vdd 0 0 0 0 0 0 mxp mxn vbn vdd 0 rx_summer
+xsummy mgainp mgainn 0 vdd 0 0 0 0 0 0 myp myn vbn vdd 0 rx_summer
 xslm1 msump msumn 0 0 0 0 0 0 0 0 mq1 mqb1 vbn vdd 0 rx_slicer
 xslm2 msump msumn 0 0 0 0 0 0 0 0 mq2 mqb2 vbn vdd 0 rx_slicer
 xslm3 msump msumn 0 0 0 0 0 0 0 0 mq3 mqb3 vbn vdd 0 rx_slicer

@@ -26,7 +26,7 @@ ccn acn padn 100n
 xterm padp padn vcm 0 rx_term
 xbias vddb 0 vcm vbn rx_bias
 xctle padp padn ctlep ctlen c2 c1 c0 cal vbn vddc 0 rx_ctle
-xgain ctlep ctlen gainp gainn vbn vddg 0 rx_gain
+xgain ctlep ctlen gainp gainn trim trim trim trim trim trim trim vbn vddg 0 rx_gain
 
 * SUMMER LOAD
 * Each rx_summer main pair (even, odd, edge replica) stands as 5.5 fF a side.
@@ -48,6 +48,7 @@ rc2 c2s c2 10k
 rc1 c1s c1 10k
 rc0 c0s c0 10k
 rcal cals cal 10k
+rtrim trim 0 10k                $ offset trim at zero
 
 * INPUT ADMITTANCE
 * A second CTLE, driven straight from vcm, gives the capacitance that its
@@ -55,7 +56,7 @@ rcal cals cal 10k
 vyp yinp vcm dc 0 ac 0.5
 vyn yinn vcm dc 0 ac -0.5
 xctley yinp yinn yctlep yctlen c2 c1 c0 cal vbn vddy 0 rx_ctle
-xgainy yctlep yctlen ygainp ygainn vbn vddy 0 rx_gain
+xgainy yctlep yctlen ygainp ygainn trim trim trim trim trim trim trim vbn vddy 0 rx_gain
 cyp ygainp 0 16.5f
 cyn ygainn 0 16.5f
 

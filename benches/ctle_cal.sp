@@ -31,14 +31,14 @@ cmn macn mpadn 100n
 * CHAIN UNDER CALIBRATION
 xterm padp padn vcm 0 rx_term
 xctle padp padn ctlep ctlen c2 c1 c0 calon vbn vddc 0 rx_ctle
-xgain ctlep ctlen gainp gainn vbn vddc 0 rx_gain
+xgain ctlep ctlen gainp gainn trim trim trim trim trim trim trim vbn vddc 0 rx_gain
 clp gainp 0 16.5f
 cln gainn 0 16.5f
 
 * CHAIN IN MISSION MODE
 xtermm mpadp mpadn vcm 0 rx_term
 xctlem mpadp mpadn mctlep mctlen c2 c1 c0 caloff vbn vddc 0 rx_ctle
-xgainm mctlep mctlen mgainp mgainn vbn vddc 0 rx_gain
+xgainm mctlep mctlen mgainp mgainn trim trim trim trim trim trim trim vbn vddc 0 rx_gain
 cmlp mgainp 0 16.5f
 cmln mgainn 0 16.5f
 
@@ -46,7 +46,7 @@ cmln mgainn 0 16.5f
 xbias vddb 0 vcm vbn rx_bias
 
 * REGISTER BITS
-* Code 3, with cal_en high on the first chain and low on the second
+* Code 3, with cal_en high on the first chain and low on the second, offset trim at zero
 vc2 c2s 0 0
 vc1 c1s 0 {vdd}
 vc0 c0s 0 {vdd}
@@ -57,6 +57,7 @@ rc1 c1s c1 10k
 rc0 c0s c0 10k
 rcalon calons calon 10k
 rcaloff caloffs caloff 10k
+rtrim trim 0 10k
 
 .control
 tran 1p 3n 1n 1p

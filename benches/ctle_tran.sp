@@ -42,14 +42,14 @@ rhn hsrcn hpadn 50
 * FULL CHAIN
 xterm padp padn vcm 0 rx_term
 xctle padp padn ctlep ctlen c2 c1 c0 cal vbn vddc 0 rx_ctle
-xgain ctlep ctlen gainp gainn vbn vddc 0 rx_gain
+xgain ctlep ctlen gainp gainn trim trim trim trim trim trim trim vbn vddc 0 rx_gain
 clp gainp 0 16.5f
 cln gainn 0 16.5f
 
 * HALF CHAIN
 xtermh hpadp hpadn vcm 0 rx_term
 xctleh hpadp hpadn hctlep hctlen c2 c1 c0 cal vbn vddc 0 rx_ctle
-xgainh hctlep hctlen hgainp hgainn vbn vddc 0 rx_gain
+xgainh hctlep hctlen hgainp hgainn trim trim trim trim trim trim trim vbn vddc 0 rx_gain
 chp hgainp 0 16.5f
 chn hgainn 0 16.5f
 
@@ -57,7 +57,7 @@ chn hgainn 0 16.5f
 xbias vddb 0 vcm vbn rx_bias
 
 * REGISTER BITS
-* Code 3 with cal_en low
+* Code 3 with cal_en low and the offset trim at zero
 vc2 c2s 0 0
 vc1 c1s 0 {vdd}
 vc0 c0s 0 {vdd}
@@ -66,6 +66,7 @@ rc2 c2s c2 10k
 rc1 c1s c1 10k
 rc0 c0s c0 10k
 rcal cals cal 10k
+rtrim trim 0 10k
 
 .save v(padp) v(padn) v(ctlep) v(ctlen) v(gainp) v(gainn)
 .save v(hpadp) v(hpadn) v(hctlep) v(hctlen) v(hgainp) v(hgainn)

@@ -70,8 +70,10 @@ def register_bits(codes):
         put(f"thr_{slicer}_", threshold_bits(millivolts))
     for name in ("pi_data", "pi_edge", "pi_mon"):
         put(name, binary_bits(codes[name] % 64, 6))
+    put("fe_trim", [int(codes["fe_trim"] < 0)] + binary_bits(abs(codes["fe_trim"]), 6))
     put("sel_force", binary_bits(codes["sel_force"], 2))
     bits["cal_en"] = codes["cal_en"]
+    bits["cal_sign"] = codes["cal_sign"]
     bits["mon_edge"] = codes["mon_edge"]
     return bits
 

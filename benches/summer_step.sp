@@ -1,4 +1,4 @@
-* summer_step: rx_summer into three clocked rx_slicer loads, input step and tap-2 step
+* summer_step: rx_summer into three clocked rx_slicer loads, input step, tap-2 step and calibration sign
 .include "../circuits/rx_bias.sp"
 .include "../circuits/rx_summer.sp"
 .include "../circuits/rx_slicer.sp"
@@ -39,22 +39,24 @@ cd2 d2_out 0 {0.15f*cscale}
 cd2b d2b 0 {0.15f*cscale}
 
 * REGISTER BITS
-* The control loop sets h2c and cal_en. Every slicer code bit has its own 10 kohm.
+* The control loop sets h2c, cal_en and cal_sign. Every slicer code bit has its own 10 kohm.
 vh2c3 h2c3_source 0 0
 vh2c2 h2c2_source 0 0
 vh2c1 h2c1_source 0 0
 vh2c0 h2c0_source 0 0
 vcal cal_source 0 0
+vsign sign_source 0 0
 vhigh high 0 {vdd}
 rh2c3 h2c3_source h2c3 10k
 rh2c2 h2c2_source h2c2 10k
 rh2c1 h2c1_source h2c1 10k
 rh2c0 h2c0_source h2c0 10k
 rcal cal_source cal_en 10k
+rsign sign_source cal_sign 10k
 
 * SUMMER
 * The output nets carry the same 0.15 fF of wire as in rx_lane.
-xsummer inp inn d2 d2b h2c3 h2c2 h2c1 h2c0 cal_en outp outn vbn vdd_summer 0 rx_summer
+xsummer inp inn d2 d2b h2c3 h2c2 h2c1 h2c0 cal_en cal_sign outp outn vbn vdd_summer 0 rx_summer
 coutp outp 0 {0.15f*cscale}
 coutn outn 0 {0.15f*cscale}
 
@@ -103,7 +105,8 @@ let half = supply/2
 
 * BANDWIDTH
 * Source to summer output, with the slicer clocks at their initial low level.
-ac dec 40 100meg 200g
+* The sweep runs to 500 GHz, because the bandwidth passes 200 GHz at ff.
+ac dec 40 100meg 500g
 let gain_db = db(v(outp) - v(outn))
 meas ac gain_dc_db find gain_db at=100meg
 let level = gain_dc_db - 3
@@ -113,28 +116,29 @@ print bandwidth_ghz
 destroy
 
 * CONFIGURATIONS
-* h2c = 0, 1, 8, 15, then 15 with cal_en high.
-let codes = vector(5)
+* h2c = 0, 1, 8, 15, then 15 with cal_en high and cal_sign low, then high.
+let codes = vector(6)
 let codes[0] = 0
 let codes[1] = 1
 let codes[2] = 8
 let codes[3] = 15
 let codes[4] = 15
-let trough = vector(5)
-let peak = vector(5)
-let peak_tapped = vector(5)
-let center_tapped = vector(5)
-let center = vector(5)
-let common = vector(5)
-let current = vector(5)
-let kick_low = vector(5)
-let kick_zero = vector(5)
-let rise = vector(5)
-let settle = vector(5)
-let tap_settle = vector(5)
-let d2_charge = vector(5)
+let codes[5] = 15
+let trough = vector(6)
+let peak = vector(6)
+let peak_tapped = vector(6)
+let center_tapped = vector(6)
+let center = vector(6)
+let common = vector(6)
+let current = vector(6)
+let kick_low = vector(6)
+let kick_zero = vector(6)
+let rise = vector(6)
+let settle = vector(6)
+let tap_settle = vector(6)
+let d2_charge = vector(6)
 let index = 0
-while index < 5
+while index < 6
   let magnitude = codes[index]
   let level = (magnitude - 2*floor(magnitude/2))*supply
   alter vh2c0 dc = level
@@ -146,10 +150,15 @@ while index < 5
   alter vh2c2 dc = level
   let magnitude = floor(magnitude/2)
   alter vh2c3 dc = magnitude*supply
-  if index = 4
+  if index > 3
     alter vcal dc = supply
   else
     alter vcal dc = 0
+  end
+  if index = 5
+    alter vsign dc = supply
+  else
+    alter vsign dc = 0
   end
   tran 0.5p 1400p 0 0.5p
   let vout = v(outp) - v(outn)
@@ -203,7 +212,9 @@ end
 * RESULTS
 * out = in - h2 (2 d2 - 1), so d2 falling raises the output by 2 h2. The h2 figures
 * are taken with the input at 0, where the slicer thresholds lie. The top figure is
-* taken with the output near its positive peak.
+* taken with the output near its positive peak. Under cal_en the output should not
+* follow d2 (h2_cal_mv near 0) but move by -h2 (2 cal_sign - 1) against code 0, so
+* cal_sign_step_mv is near -2 h2_c15_mv.
 let swing_mvppd = 1000*(peak[0] - trough[0])
 let cm_c0_mv = 1000*common[0]
 let cm_c15_mv = 1000*common[3]
@@ -213,6 +224,11 @@ let h2_c1_mv = 500*(center[1] - center_tapped[1])
 let h2_c8_mv = 500*(center[2] - center_tapped[2])
 let h2_c15_mv = 500*(center[3] - center_tapped[3])
 let h2_cal_mv = 500*(center[4] - center_tapped[4])
+let h2_cal_sign_mv = 500*(center[5] - center_tapped[5])
+let cal_sign_low_mv = 1000*(center[4] - center[0])
+let cal_sign_high_mv = 1000*(center[5] - center[0])
+let cal_sign_step_mv = 1000*(center[5] - center[4])
+let cm_cal_sign_mv = 1000*common[5]
 let h2_c15_top_mv = 500*(peak[3] - peak_tapped[3])
 let h2_step_mv = h2_c15_mv/15
 let rise_10_90_ps = 1e12*rise[0]
@@ -223,8 +239,9 @@ let kick_zero_mvpp = 1000*kick_zero[0]
 let current_c0_ma = 1000*current[0]
 let current_c15_ma = 1000*current[3]
 let c_d2_ff = 1e15*d2_charge[3]/supply
-print swing_mvppd cm_c0_mv cm_c15_mv cm_cal_mv
+print swing_mvppd cm_c0_mv cm_c15_mv cm_cal_mv cm_cal_sign_mv
 print h2_c0_mv h2_c1_mv h2_c8_mv h2_c15_mv h2_cal_mv h2_c15_top_mv h2_step_mv
+print h2_cal_sign_mv cal_sign_low_mv cal_sign_high_mv cal_sign_step_mv
 print rise_10_90_ps settle_90_ps h2_settle_90_ps kick_low_mvpp kick_zero_mvpp
 print current_c0_ma current_c15_ma c_d2_ff
 .endc

@@ -6,7 +6,8 @@
 + thr_dn1_0 thr_e0_6 thr_e0_5 thr_e0_4 thr_e0_3 thr_e0_2 thr_e0_1 thr_e0_0 thr_e1_6 thr_e1_5 thr_e1_4 thr_e1_3
 + thr_e1_2 thr_e1_1 thr_e1_0 thr_mon_6 thr_mon_5 thr_mon_4 thr_mon_3 thr_mon_2 thr_mon_1 thr_mon_0 pi_data5
 + pi_data4 pi_data3 pi_data2 pi_data1 pi_data0 pi_edge5 pi_edge4 pi_edge3 pi_edge2 pi_edge1 pi_edge0 pi_mon5
-+ pi_mon4 pi_mon3 pi_mon2 pi_mon1 pi_mon0 cal_en sel_force1 sel_force0 mon_edge dout7 dout6 dout5 dout4 dout3
++ pi_mon4 pi_mon3 pi_mon2 pi_mon1 pi_mon0 fe_trim6 fe_trim5 fe_trim4 fe_trim3 fe_trim2 fe_trim1 fe_trim0
++ cal_en cal_sign sel_force1 sel_force0 mon_edge dout7 dout6 dout5 dout4 dout3
 + dout2 dout1 dout0 eout7 eout6 eout5 eout4 eout3 eout2 eout1 eout0 mout3 mout2 mout1 mout0 clk_2g
 
 * BIAS AND TERMINATION
@@ -15,13 +16,13 @@ xterm padp padn vcm vss rx_term
 
 * FRONT END
 xctle padp padn ctlep ctlen ctle_code2 ctle_code1 ctle_code0 cal_en vbn vdd vss rx_ctle
-xgain ctlep ctlen gainp gainn vbn vdd vss rx_gain
+xgain ctlep ctlen gainp gainn fe_trim6 fe_trim5 fe_trim4 fe_trim3 fe_trim2 fe_trim1 fe_trim0 vbn vdd vss rx_gain
 
 * SUMMERS
-* The edge replica has its tap off and its own calibration input low, so it keeps the data summers' delay.
-xsum_e gainp gainn d_even d_evenb h2_code3 h2_code2 h2_code1 h2_code0 cal_en sump_e sumn_e vbn vdd vss rx_summer
-xsum_o gainp gainn d_odd d_oddb h2_code3 h2_code2 h2_code1 h2_code0 cal_en sump_o sumn_o vbn vdd vss rx_summer
-xsum_x gainp gainn vss vdd vss vss vss vss vss sump_x sumn_x vbn vdd vss rx_summer
+* The edge replica has its tap off and its own calibration inputs low, so it keeps the data summers' delay.
+xsum_e gainp gainn d_even d_evenb h2_code3 h2_code2 h2_code1 h2_code0 cal_en cal_sign sump_e sumn_e vbn vdd vss rx_summer
+xsum_o gainp gainn d_odd d_oddb h2_code3 h2_code2 h2_code1 h2_code0 cal_en cal_sign sump_o sumn_o vbn vdd vss rx_summer
+xsum_x gainp gainn vss vdd vss vss vss vss vss vss sump_x sumn_x vbn vdd vss rx_summer
 
 * DATA SLICERS
 xdp0 sump_e sumn_e clk_d thr_dp0_6 thr_dp0_5 thr_dp0_4 thr_dp0_3 thr_dp0_2 thr_dp0_1 thr_dp0_0 dp0 dp0b vbn vdd vss rx_slicer

@@ -7,7 +7,7 @@ N3 on off vdd vdd pmos_lvt l=20n nfin=1        $ static, drives two switch gates
 N4 on off vss vss nmos_lvt l=20n nfin=1        $ matches N3
 .ends rx_summer_bit
 
-.subckt rx_summer inp inn d2 d2b h2c3 h2c2 h2c1 h2c0 cal_en outp outn vbn vdd vss
+.subckt rx_summer inp inn d2 d2b h2c3 h2c2 h2c1 h2c0 cal_en cal_sign outp outn vbn vdd vss
 
 * LOADS
 * 360 ohm makes one DAC tail fin (11 uA at its 0.25 V drain) worth 4 mV at the output.
@@ -50,19 +50,42 @@ xbit1 h2c1 on1 off1 vdd vss rx_summer_bit
 xbit2 h2c2 on2 off2 vdd vss rx_summer_bit
 xbit3 h2c3 on3 off3 vdd vss rx_summer_bit
 
-* TAP 2 GATES
-* gatep = d2 or cal_en, gaten = d2b or cal_en. Under cal_en both tap gates are
-* high and the tap current splits evenly.
+* CALIBRATION CONTROL
+* lowp is cal_en and not cal_sign, lown is cal_en and cal_sign. Each forces its tap
+* gate low under cal_en, while the other gate is pulled high, so the whole tap
+* current flows in one device of the pair as in mission mode.
 N21 calb cal_en vdd vdd pmos_lvt l=20n nfin=1       $ buffers the 10 kohm register line
 N22 calb cal_en vss vss nmos_lvt l=20n nfin=1       $ matches N21
-N23 gatep d2b vdd vdd pmos_lvt l=20n nfin=3         $ d2 path, fanout near 3 into the tap gate
-N24 gatep calb vdd vdd pmos_lvt l=20n nfin=3        $ matches N23
+N31 signb cal_sign vdd vdd pmos_lvt l=20n nfin=1    $ buffers the 10 kohm register line
+N32 signb cal_sign vss vss nmos_lvt l=20n nfin=1    $ matches N31
+N33 sign signb vdd vdd pmos_lvt l=20n nfin=1        $ static
+N34 sign signb vss vss nmos_lvt l=20n nfin=1        $ matches N33
+N35 lowp_stack calb vdd vdd pmos_lvt l=20n nfin=1   $ static NOR of calb and sign
+N36 lowp sign lowp_stack vdd pmos_lvt l=20n nfin=1  $ as N35
+N37 lowp calb vss vss nmos_lvt l=20n nfin=1         $ as N35
+N38 lowp sign vss vss nmos_lvt l=20n nfin=1         $ as N35
+N39 lown_stack calb vdd vdd pmos_lvt l=20n nfin=1   $ static NOR of calb and signb
+N40 lown signb lown_stack vdd pmos_lvt l=20n nfin=1 $ as N39
+N41 lown calb vss vss nmos_lvt l=20n nfin=1         $ as N39
+N42 lown signb vss vss nmos_lvt l=20n nfin=1        $ as N39
+
+* TAP 2 GATES
+* gatep = not (d2b and calb or lowp), gaten = not (d2 and calb or lown). Outside
+* cal_en they follow d2 and d2b through one gate.
+* The static devices in series with the d2 path (N43, N45 at the supply and N26, N30
+* at ground) are wide, so the tap settles as fast as behind a plain NAND.
+N43 highp lowp vdd vdd pmos_lvt l=20n nfin=36       $ on in mission mode, 12 times N23
+N23 gatep d2b highp vdd pmos_lvt l=20n nfin=3       $ d2 path, fanout near 3 into the tap gate
+N24 gatep calb highp vdd pmos_lvt l=20n nfin=3      $ matches N23
 N25 gatep d2b stackp vss nmos_lvt l=20n nfin=3      $ as N23
-N26 stackp calb vss vss nmos_lvt l=20n nfin=3       $ matches N25
-N27 gaten d2 vdd vdd pmos_lvt l=20n nfin=3          $ matches N23
-N28 gaten calb vdd vdd pmos_lvt l=20n nfin=3        $ matches N23
+N26 stackp calb vss vss nmos_lvt l=20n nfin=12      $ 4 times N25
+N44 gatep lowp vss vss nmos_lvt l=20n nfin=1        $ static, small to keep gatep light
+N45 highn lown vdd vdd pmos_lvt l=20n nfin=36       $ matches N43
+N27 gaten d2 highn vdd pmos_lvt l=20n nfin=3        $ matches N23
+N28 gaten calb highn vdd pmos_lvt l=20n nfin=3      $ matches N23
 N29 gaten d2 stackn vss nmos_lvt l=20n nfin=3       $ matches N25
-N30 stackn calb vss vss nmos_lvt l=20n nfin=3       $ matches N25
+N30 stackn calb vss vss nmos_lvt l=20n nfin=12      $ matches N26
+N46 gaten lown vss vss nmos_lvt l=20n nfin=1        $ matches N44
 
 * LOCAL NETS
 cw1 sourcep vss {0.15f*cscale}
@@ -86,4 +109,12 @@ cw18 off0 vss {0.15f*cscale}
 cw19 off1 vss {0.15f*cscale}
 cw20 off2 vss {0.15f*cscale}
 cw21 off3 vss {0.15f*cscale}
+cw22 signb vss {0.15f*cscale}
+cw23 sign vss {0.15f*cscale}
+cw24 lowp vss {0.15f*cscale}
+cw25 lown vss {0.15f*cscale}
+cw26 lowp_stack vss {0.15f*cscale}
+cw27 lown_stack vss {0.15f*cscale}
+cw28 highp vss {0.15f*cscale}
+cw29 highn vss {0.15f*cscale}
 .ends rx_summer

@@ -31,12 +31,21 @@ def test_every_register_bit_is_a_lane_port_and_the_deck_drives_it_once():
     setting = lane.settings()
     bits = lane.register_bits(setting["codes"])
     ports = lane.lane_ports()
-    assert len(ports) == len(set(ports)) == 108
+    assert len(ports) == len(set(ports)) == 116
     assert set(bits) <= set(ports)
     assert bits["pi_data4"] == (setting["codes"]["pi_data"] >> 4) & 1
     text = lane.deck(setting, corners.header("tt"), "cells.spice")
     for port in bits:
         assert text.count(f"\nrbit_{port} {port} ") == 1
+
+
+def test_offset_trim_is_sign_magnitude():
+    codes = {**lane.settings()["codes"], "fe_trim": -5, "cal_sign": 1}
+    bits = lane.register_bits(codes)
+    assert [bits[f"fe_trim{bit}"] for bit in range(6, -1, -1)] == [1, 0, 0, 0, 1, 0, 1]
+    assert bits["cal_sign"] == 1
+    with pytest.raises(lane.LaneError):
+        lane.register_bits({**codes, "fe_trim": 64})
 
 
 def test_decisions_are_aligned_to_the_sent_sequence():
