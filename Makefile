@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane test pytest signoff pending plots pdn channel codes clean
+.PHONY: all lane test pytest signoff pending plots pdn channel codes clean crossed
 
 all: lane
 
@@ -39,6 +39,10 @@ bench-%: $(VENV)/ready
 	python3 -m model.run benches/$*.sp --corner $(CORNER)
 
 pdn: bench-pdn
+
+# Each block's shortest bench at the crossed corners, outside CI (make crossed CROSSED="--block rx_div")
+crossed: $(VENV)/ready
+	python3 -m model.crossed $(CROSSED)
 
 channel: $(VENV)/ready
 	python3 -m model.channel --plot

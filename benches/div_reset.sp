@@ -36,7 +36,7 @@ rreset reset_src rst_n 10k
 xdut clk clkb rst_n ck4i ck4ib ck4q ck4qb clk2g clk2gb vdd_block 0 rx_div
 
 * LOADS
-* Clock inputs of the demuxes as measured in demux_tt (0.29 fF on ck4 and
+* Clock inputs of the demuxes as measured in the demux bench (0.29 fF on ck4 and
 * ck4b, 0.84 fF on clk2g), 1 fF of wire on each phase, and 2 fF for the logic
 * on clk2g. ck4i takes the even data and even edge demuxes, ck4q the odd
 * data, odd edge and monitor demuxes.

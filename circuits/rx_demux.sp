@@ -5,8 +5,8 @@
 .subckt rx_demux_latch d ck ckb q vdd vss
 N1 x ck d vss nmos_lvt l=20n nfin=1               $ input gate, unit
 N2 x ckb d vdd pmos_lvt l=20n nfin=1              $ input gate, unit
-N3 q x vdd vdd pmos_lvt l=20n nfin=1              $ drives the next latch, unit
-N4 q x vss vss nmos_lvt l=20n nfin=1              $ drives the next latch, unit
+N3 q x vdd vdd pmos_lvt l=20n nfin=1              $ next latch or 1 fF of logic, unit as an output has 200 ps to the capture
+N4 q x vss vss nmos_lvt l=20n nfin=1              $ matches N3
 N5 keep_p q vdd vdd pmos_lvt l=20n nfin=1         $ keeper, unit
 N6 x ck keep_p vdd pmos_lvt l=20n nfin=1          $ keeper, unit
 N7 x ckb keep_n vss nmos_lvt l=20n nfin=1         $ keeper, unit
@@ -17,7 +17,7 @@ cw3 keep_n vss {0.15f*cscale}
 .ends rx_demux_latch
 
 .subckt rx_demux_inv a y vdd vss fins=1
-N1 y a vdd vdd pmos_lvt l=20n nfin={fins}         $ unit, 2 for the local clock
+N1 y a vdd vdd pmos_lvt l=20n nfin={fins}         $ unit for an output, 2 for the local clock of ten latches
 N2 y a vss vss nmos_lvt l=20n nfin={fins}         $ matches N1
 .ends rx_demux_inv
 
@@ -34,19 +34,20 @@ xb2 b1 ck4 ck4b b2 vdd vss rx_demux_latch
 xb3 b2 ck4b ck4 b3 vdd vss rx_demux_latch
 
 * 2 GHZ SPLIT
-* The late pairs sample as clk2g rises, the early triples as it falls, and
-* every output latch opens on the rise.
+* The early triples sample as clk2g rises, the late pairs as it falls, and
+* every output latch opens on the fall. The words then change half a clk2g
+* period ahead of the logic's capture on the rise.
 xclock clk2g clk2gb vdd vss rx_demux_inv fins=2
-xal1 a2 clk2gb clk2g al1 vdd vss rx_demux_latch
-xal2 al1 clk2g clk2gb q3 vdd vss rx_demux_latch
-xae1 a2 clk2g clk2gb ae1 vdd vss rx_demux_latch
-xae2 ae1 clk2gb clk2g ae2 vdd vss rx_demux_latch
-xae3 ae2 clk2g clk2gb ae3 vdd vss rx_demux_latch
-xbl1 b3 clk2gb clk2g bl1 vdd vss rx_demux_latch
-xbl2 bl1 clk2g clk2gb bl2 vdd vss rx_demux_latch
-xbe1 b3 clk2g clk2gb be1 vdd vss rx_demux_latch
-xbe2 be1 clk2gb clk2g be2 vdd vss rx_demux_latch
-xbe3 be2 clk2g clk2gb q0 vdd vss rx_demux_latch
+xal1 a2 clk2g clk2gb al1 vdd vss rx_demux_latch
+xal2 al1 clk2gb clk2g q3 vdd vss rx_demux_latch
+xae1 a2 clk2gb clk2g ae1 vdd vss rx_demux_latch
+xae2 ae1 clk2g clk2gb ae2 vdd vss rx_demux_latch
+xae3 ae2 clk2gb clk2g ae3 vdd vss rx_demux_latch
+xbl1 b3 clk2g clk2gb bl1 vdd vss rx_demux_latch
+xbl2 bl1 clk2gb clk2g bl2 vdd vss rx_demux_latch
+xbe1 b3 clk2gb clk2g be1 vdd vss rx_demux_latch
+xbe2 be1 clk2g clk2gb be2 vdd vss rx_demux_latch
+xbe3 be2 clk2gb clk2g q0 vdd vss rx_demux_latch
 
 * OUTPUTS
 * q1 and q2 leave an odd number of latches and take an inverter. q0 and q3

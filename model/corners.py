@@ -9,10 +9,37 @@ LIMITS = ROOT / "signoff" / "rx.limits.toml"
 CONFIG = ROOT / "signoff" / "rx.toml"
 
 
+# CROSSED CORNERS
+# Crossings of the specification's ranges (0.70 V +-5 %, 0 to 100 C, passives +-20 %) that the locked
+# three do not cover. They run outside signoff, so they are kept here and not in the locked limits.
+CROSSED = [
+    {"name": "ss_cold", "process": "ss", "vdd": 0.665, "temp": 0, "params": {"rscale": 1.2, "cscale": 1.2}},
+    {"name": "ff_hot_low", "process": "ff", "vdd": 0.665, "temp": 100, "params": {"rscale": 0.8, "cscale": 0.8}},
+    {"name": "ss_rc_low", "process": "ss", "vdd": 0.665, "temp": 100, "params": {"rscale": 0.8, "cscale": 0.8}},
+    {"name": "ff_rc_high", "process": "ff", "vdd": 0.735, "temp": 0, "params": {"rscale": 1.2, "cscale": 1.2}},
+]
+
+
 def corners():
     """{name: corner table} from the locked limits."""
     table = tomllib.loads(LIMITS.read_text())
     return {entry["name"]: entry for entry in table["corner"]}
+
+
+def crossed():
+    return {entry["name"]: entry for entry in CROSSED}
+
+
+def find(name):
+    """One corner table, locked or crossed."""
+    locked = corners()
+    clash = set(locked) & set(crossed())
+    if clash:
+        raise SystemExit(f"crossed corners {sorted(clash)} shadow locked ones")
+    try:
+        return {**locked, **crossed()}[name]
+    except KeyError:
+        raise SystemExit(f"no corner {name!r}; there are {', '.join([*locked, *crossed()])}") from None
 
 
 def spice_options():
@@ -29,10 +56,7 @@ def pdk_root():
 
 def header(name):
     """Model, temperature and parameter lines of one corner, as signoff writes them."""
-    try:
-        corner = corners()[name]
-    except KeyError:
-        raise SystemExit(f"no corner {name!r}; there are {', '.join(corners())}") from None
+    corner = find(name)
     lines = [f".include {pdk_root()}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
              f".option seed=1 {spice_options()}",
              f".temp {corner['temp']}",
@@ -42,7 +66,7 @@ def header(name):
 
 
 def parameters(name):
-    corner = corners()[name]
+    corner = find(name)
     return {"vdd": corner["vdd"], "temp": corner["temp"], **corner.get("params", {})}
 
 

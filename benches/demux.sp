@@ -1,4 +1,4 @@
-demux_tt: clock divider and the five demuxes of the lane on a PRBS7 stream
+demux: clock divider and the five demuxes of the lane on a PRBS7 stream
 .include "../circuits/rx_div.sp"
 .include "../circuits/rx_demux.sp"
 
@@ -99,34 +99,34 @@ vsense_ck4 ck4i ck4i_even 0
 vsense_2g clk2g clk2g_even 0
 
 * LOADS
-* 1 fF of wire on every clock, 2 fF of logic on clk2g, 0.5 fF of logic input
-* on every output.
+* 1 fF of wire on each 4 GHz clock. clk2g and every output carry 1 fF for the
+* logic's input and wire, as in the lane bench.
 cl_i ck4i 0 1f
 cl_ib ck4ib 0 1f
 cl_q ck4q 0 1f
 cl_qb ck4qb 0 1f
-cl_2g clk2g 0 3f
+cl_2g clk2g 0 1f
 cl_2gb clk2gb 0 1f
-cl_d0 dout0 0 0.5f
-cl_d1 dout1 0 0.5f
-cl_d2 dout2 0 0.5f
-cl_d3 dout3 0 0.5f
-cl_d4 dout4 0 0.5f
-cl_d5 dout5 0 0.5f
-cl_d6 dout6 0 0.5f
-cl_d7 dout7 0 0.5f
-cl_e0 eout0 0 0.5f
-cl_e1 eout1 0 0.5f
-cl_e2 eout2 0 0.5f
-cl_e3 eout3 0 0.5f
-cl_e4 eout4 0 0.5f
-cl_e5 eout5 0 0.5f
-cl_e6 eout6 0 0.5f
-cl_e7 eout7 0 0.5f
-cl_m0 mout0 0 0.5f
-cl_m1 mout1 0 0.5f
-cl_m2 mout2 0 0.5f
-cl_m3 mout3 0 0.5f
+cl_dout0 dout0 0 1f
+cl_dout1 dout1 0 1f
+cl_dout2 dout2 0 1f
+cl_dout3 dout3 0 1f
+cl_dout4 dout4 0 1f
+cl_dout5 dout5 0 1f
+cl_dout6 dout6 0 1f
+cl_dout7 dout7 0 1f
+cl_eout0 eout0 0 1f
+cl_eout1 eout1 0 1f
+cl_eout2 eout2 0 1f
+cl_eout3 eout3 0 1f
+cl_eout4 eout4 0 1f
+cl_eout5 eout5 0 1f
+cl_eout6 eout6 0 1f
+cl_eout7 eout7 0 1f
+cl_mout0 mout0 0 1f
+cl_mout1 mout1 0 1f
+cl_mout2 mout2 0 1f
+cl_mout3 mout3 0 1f
 
 .control
 set noaskquit
@@ -146,6 +146,7 @@ let data = vector(8 * words)
 let edges = vector(8 * words)
 let monitor = vector(4 * words)
 let edge_time = vector(words)
+let fall_time = vector(words)
 let after = 1.3n
 let w = 0
 while w lt words
@@ -176,6 +177,11 @@ while w lt words
   let monitor[4*w+2] = v(mout2)[look] gt half
   let monitor[4*w+3] = v(mout3)[look] gt half
   let edge_time[w] = edge
+  let from = floor((edge - 400p) / step)
+  let to = floor(edge / step)
+  let level = v(clk2g)[from,to] gt half
+  let falling = (level[0,length(level)-2] - level[1,length(level)-1]) gt 0
+  let fall_time[w] = vecmax(stamp[from+1,to] * falling)
   let after = edge + 100p
   let w = w + 1
 end
@@ -212,22 +218,57 @@ while candidate le length(sent) - 8 * words
 end
 let data_latency = (edge_time[0] - (200p + data_offset * ui)) * 1e12
 
-* Q DELAY AFTER THE CLK2G RISE
-let q_delay = 0
+* OUTPUT CHANGES
+* Each counted period is split at the clk2g fall. An output may change once
+* between the fall and the next rise, and never between a rise and the next
+* fall. Every change is also timed from the rise before it.
+let fall_min = 1
+let fall_max = -1
+let rise_min = 1
+let rise_max = -1
+let changes = 0
+let off_fall = 0
 let w = 1
 while w lt words
-  let from = floor(edge_time[w] / step)
-  let to = floor((edge_time[w] + 60p) / step)
-  foreach name dout0 dout1 dout6 dout7 eout0 eout7 mout0 mout3
-    let level = v($name)[from,to] gt half
+  let rise_from = floor(edge_time[w-1] / step)
+  let fall_from = floor(fall_time[w] / step)
+  let fall_to = floor(edge_time[w] / step)
+  foreach name dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7 mout0 mout1 mout2 mout3
+    let level = v($name)[rise_from,fall_from] gt half
+    let moves = floor(mean(abs(level[1,length(level)-1] - level[0,length(level)-2])) * (length(level) - 1) + 0.5)
     let moved = abs(level - level[0])
-    let change = vecmin(stamp[from,to] * moved + (1 - moved)) - edge_time[w]
-    if change lt 60p
-      let q_delay = q_delay + (change - q_delay) * (change gt q_delay)
+    let change = vecmin(stamp[rise_from,fall_from] * moved + (1 - moved))
+    if change lt 1
+      let off_fall = off_fall + moves
+      let delay = change - edge_time[w-1]
+      let rise_min = rise_min + (delay - rise_min) * (delay lt rise_min)
+      let rise_max = rise_max + (delay - rise_max) * (delay gt rise_max)
+    end
+    let level = v($name)[fall_from,fall_to] gt half
+    let moves = floor(mean(abs(level[1,length(level)-1] - level[0,length(level)-2])) * (length(level) - 1) + 0.5)
+    let moved = abs(level - level[0])
+    let change = vecmin(stamp[fall_from,fall_to] * moved + (1 - moved))
+    if change lt 1
+      let off_fall = off_fall + moves - 1
+      let changes = changes + 1
+      let delay = change - fall_time[w]
+      let fall_min = fall_min + (delay - fall_min) * (delay lt fall_min)
+      let fall_max = fall_max + (delay - fall_max) * (delay gt fall_max)
+      let delay = change - edge_time[w-1]
+      let rise_min = rise_min + (delay - rise_min) * (delay lt rise_min)
+      let rise_max = rise_max + (delay - rise_max) * (delay gt rise_max)
     end
   end
   let w = w + 1
 end
+let fall_min_ps = fall_min * 1e12
+let fall_max_ps = fall_max * 1e12
+if changes eq 0
+  let fall_min_ps = -1
+  let fall_max_ps = -1
+end
+let rise_min_ps = rise_min * 1e12
+let rise_max_ps = rise_max * 1e12
 
 * SAMPLING SLACK
 * Time from the last input change to each sampling edge of the first
@@ -274,6 +315,47 @@ while t lt 4.3n
   let t = t + 125p
 end
 
+* 2 GHZ SLACK
+* The same for the branch outputs a2 and b3 of each demux against both edges
+* of clk2g, given for the ck4i demuxes and the ck4q demuxes apart.
+foreach unit even odd e0 e1 mon
+  let stage_setup_$unit = 1
+  let stage_hold_$unit = 1
+end
+let w = 1
+while w lt words
+  foreach moment 0 1
+    let sample = edge_time[w] * (1 - $moment) + fall_time[w] * $moment
+    foreach unit even odd e0 e1 mon
+      foreach node a2 b3
+        let from = floor((sample - 240p) / step)
+        let to = floor(sample / step)
+        let level = v(xdemux_{$unit}.{$node})[from,to] gt half
+        let moved = abs(level - level[length(level)-1])
+        let last = vecmax(stamp[from,to] * moved)
+        if last gt 0
+          let stage_setup_$unit = stage_setup_$unit + (sample - last - stage_setup_$unit) * ((sample - last) lt stage_setup_$unit)
+        end
+        let from = floor(sample / step)
+        let to = floor((sample + 240p) / step)
+        let level = v(xdemux_{$unit}.{$node})[from,to] gt half
+        let moved = abs(level - level[0])
+        let next = vecmin(stamp[from,to] * moved + (1 - moved))
+        if next lt 1
+          let stage_hold_$unit = stage_hold_$unit + (next - sample - stage_hold_$unit) * ((next - sample) lt stage_hold_$unit)
+        end
+      end
+    end
+  end
+  let w = w + 1
+end
+let stage_setup_i = stage_setup_even + (stage_setup_e0 - stage_setup_even) * (stage_setup_e0 lt stage_setup_even)
+let stage_hold_i = stage_hold_even + (stage_hold_e0 - stage_hold_even) * (stage_hold_e0 lt stage_hold_even)
+let stage_setup_q = stage_setup_odd + (stage_setup_e1 - stage_setup_odd) * (stage_setup_e1 lt stage_setup_odd)
+let stage_setup_q = stage_setup_q + (stage_setup_mon - stage_setup_q) * (stage_setup_mon lt stage_setup_q)
+let stage_hold_q = stage_hold_odd + (stage_hold_e1 - stage_hold_odd) * (stage_hold_e1 lt stage_hold_odd)
+let stage_hold_q = stage_hold_q + (stage_hold_mon - stage_hold_q) * (stage_hold_mon lt stage_hold_q)
+
 * REPORT
 echo "words = $&words"
 echo "dout_errors = $&data_errors"
@@ -283,8 +365,12 @@ echo "dout_offset = $&data_offset"
 echo "eout_offset = $&edge_offset"
 echo "mout_offset = $&monitor_offset"
 echo "dout_latency_ps = $&data_latency"
-let q_ps = q_delay * 1e12
-echo "q_after_clk2g_ps = $&q_ps"
+echo "output_changes = $&changes"
+echo "moves_off_fall = $&off_fall"
+echo "fall_to_output_min_ps = $&fall_min_ps"
+echo "fall_to_output_max_ps = $&fall_max_ps"
+echo "rise_to_output_min_ps = $&rise_min_ps"
+echo "rise_to_output_max_ps = $&rise_max_ps"
 foreach unit even odd e0 e1 mon
   let setup_ps_$unit = setup_$unit * 1e12
   let hold_ps_$unit = hold_$unit * 1e12
@@ -299,6 +385,14 @@ echo "setup_slack_e1_ps = $&setup_ps_e1"
 echo "hold_slack_e1_ps = $&hold_ps_e1"
 echo "setup_slack_mon_ps = $&setup_ps_mon"
 echo "hold_slack_mon_ps = $&hold_ps_mon"
+foreach phase i q
+  let stage_setup_ps_$phase = stage_setup_$phase * 1e12
+  let stage_hold_ps_$phase = stage_hold_$phase * 1e12
+end
+echo "clk2g_setup_slack_i_ps = $&stage_setup_ps_i"
+echo "clk2g_hold_slack_i_ps = $&stage_hold_ps_i"
+echo "clk2g_setup_slack_q_ps = $&stage_setup_ps_q"
+echo "clk2g_hold_slack_q_ps = $&stage_hold_ps_q"
 
 * POWER AND CLOCK INPUT CHARGE
 let from = floor(2000p / step)
