@@ -54,8 +54,6 @@ plots: $(VENV)/ready
 clean:
 	rm -rf build/run build/lane build/signoff build/channel
 
-# Link model on the channel and the front end's AC responses: CTLE code, h1, h2 and data phase
+# Link model at one corner: block simulations, the CTLE code, h1 and h2 by the margin at 1e-12, and the bathtub
 codes: $(VENV)/ready
-	python3 -m model.run benches/ctle_ac.sp --corner $(CORNER)
-	python3 -m model.link --channel $(CORNER) --summer 0.8 60e9 \
-	  --ctle $(foreach code,0 1 2 3 4 5 6 7,build/run/ctle_ac-$(CORNER)/front_code$(code).dat)
+	python3 -m model.link --corner $(CORNER) --plot

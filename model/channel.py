@@ -1,19 +1,19 @@
 import argparse
 import functools
-import hashlib
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 import skrf
 from scipy.optimize import least_squares, nnls
 
-from model import run, tx
+from model import corners, run, tx
 
 ROOT = run.ROOT
 DECK = ROOT / "benches" / "channel.sp"
 TX_DECK = ROOT / "benches" / "tx.sp"
 TERMINATION = ROOT / "circuits" / "rx_term.sp"
-CACHE = ROOT / "build" / "channel"
+RUNS = ROOT / "build" / "channel"
 PLOT = ROOT / "doc" / "plots" / "channel_loss.png"
 
 UI = tx.UI
@@ -250,29 +250,26 @@ def write_deck():
 
 # NGSPICE RUNS
 
-def simulate(name, body, corner="tt", cache=True):
-    """Run a deck in build/channel/<name>-<corner>-<key>/ and return that folder, or reuse a finished run there."""
-    key = hashlib.sha256("\n".join([body, corner, DECK.read_text(), TX_DECK.read_text(),
-                                    TERMINATION.read_text()]).encode()).hexdigest()[:12]
-    folder = CACHE / f"{name}-{corner}-{key}"
-    done = folder / "done"
-    if cache and done.exists():
-        return folder
-    folder.mkdir(parents=True, exist_ok=True)
-    done.unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(body)
-    try:
-        run.run(folder / f"{name}.sp", corner, folder=folder, minutes=10)
-    except SystemExit as failure:
-        raise RuntimeError(str(failure)) from None
-    done.touch()
+def simulate(name, body, folder, corner="tt", header=None, netlist=None):
+    """Run a deck in folder and return the folder.
+
+    header holds the corner's models, temperature and parameters (by default those of corner),
+    and netlist, when given, stands in for circuits/rx_term.sp.
+    """
+    from model import blocks
+
+    folder = Path(folder)
+    text = body.replace("$HEADER", (header or corners.header(corner)).rstrip())
+    text = text.replace("$TERMINATION", str(netlist or TERMINATION))
+    blocks.simulate(text, folder, name, minutes=10)
     return folder
 
 
-def sparameters(cache=True):
+def sparameters(folder):
     """Differential S-parameters of the channel from an ngspice .ac run, ports 100 ohm differential, no pads."""
     points = round(AC_STOP / AC_STEP)
     body = f"""channel s-parameters between 50 ohm ports
+$HEADER
 .include "{DECK}"
 
 * FORWARD
@@ -297,10 +294,11 @@ rcn cn 0 50
 .control
 run
 wrdata sparameters.txt v(ap)-v(an) v(bp)-v(bn) v(dp)-v(dn) v(cp)-v(cn)
+echo sparameters_finished
 .endc
 .end
 """
-    folder = simulate("sparameters", body, cache=cache)
+    simulate("sparameters", body, folder)
     table = np.loadtxt(folder / "sparameters.txt")
     frequency = table[:, 0]
     wave = [2 * (table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2]) for k in range(4)]
@@ -324,16 +322,17 @@ def source_waveform(time):
     return np.interp(time, points[:, 0], points[:, 1]) * tx.SWING
 
 
-def transient(name, body, cache=True, corner="tt"):
-    folder = simulate(name, body, corner, cache)
-    table = np.loadtxt(folder / "pulse.txt")
+def transient(name, body, folder, corner="tt", header=None, netlist=None):
+    simulate(name, body, folder, corner, header, netlist)
+    table = np.loadtxt(Path(folder) / "pulse.txt")
     time = np.arange(0, SPAN, STEP)
     return time - LAUNCH, np.interp(time, table[:, 0], table[:, 1])
 
 
-def channel_pulse(cache=True):
+def channel_pulse(folder):
     """Differential pulse of one bit through the channel alone, 50 ohm source and load per side, from .tran."""
     body = "\n".join(["channel pulse between 50 ohm ports",
+                      "$HEADER",
                       f'.include "{DECK}"',
                       "",
                       "* SOURCE",
@@ -350,9 +349,10 @@ def channel_pulse(cache=True):
                       ".control",
                       "run",
                       "wrdata pulse.txt v(outp)-v(outn)",
+                      "echo channel_pulse_finished",
                       ".endc",
                       ".end", ""])
-    return transient("channel_pulse", body, cache)
+    return transient("channel_pulse", body, folder)
 
 
 def fft_pulse(network, time):
@@ -367,18 +367,19 @@ def fft_pulse(network, time):
     return np.interp(time + LAUNCH, np.arange(samples) * STEP, response)
 
 
-def pulse_response(corner="tt", cache=True):
+def pulse_response(folder, corner="tt", header=None, netlist=None):
     """Differential pulse response at the receiver pads, for one bit of the bench transmitter.
 
     The source steps from rest to the level of a one (half of 800 mVppd) for one UI, so a PRBS waveform is
     the sum of b[k] times the response shifted by k UI, with b[k] = +1 or -1. Time 0 is the start of the bit
-    at the source, with a step of 0.25 ps. The transmitter has its pad, and the load is rx_term at the corner.
+    at the source, with a step of 0.25 ps. The transmitter has its pad, and the load is rx_term at the corner
+    (from netlist when given, with the corner's header).
     """
     body = "\n".join(["channel pulse response at the receiver pads",
+                      "$HEADER",
                       f'.include "{TX_DECK}"',
                       f'.include "{DECK}"',
-                      f'.include "{TERMINATION}"',
-                      ".param rscale=1 cscale=1",
+                      '.include "$TERMINATION"',
                       "",
                       "* TRANSMITTER",
                       *pulse_sources(("srcp", "srcn")),
@@ -393,9 +394,10 @@ def pulse_response(corner="tt", cache=True):
                       ".control",
                       "run",
                       "wrdata pulse.txt v(padp)-v(padn)",
+                      "echo pad_pulse_finished",
                       ".endc",
                       ".end", ""])
-    return transient("pad_pulse", body, cache, corner)
+    return transient("pad_pulse", body, folder, corner, header, netlist)
 
 
 def cursors(time, response, pre=1, post=8):
@@ -438,12 +440,12 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     write_deck()
-    network = sparameters()
+    network = sparameters(RUNS / "sparameters")
     print(f"loss_8ghz = {loss_at(network):.3f}")
     if args.plot:
         print(f"plot: {plot(network)}")
     if args.pulse:
-        time, response = pulse_response(args.corner)
+        time, response = pulse_response(RUNS / f"pad_pulse-{args.corner}", args.corner)
         peak, values = cursors(time, response, pre=2, post=10)
         print(f"peak_delay_ps = {peak * 1e12:.1f}")
         for name, value in zip(["pre2", "pre1", "main"] + [f"h{k}" for k in range(1, 11)], values):

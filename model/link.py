@@ -3,21 +3,18 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.signal import fftconvolve
+from scipy.special import erfc
 
 from model import measure, prbs
 
 UI = measure.UI
-H1_STEP = 4e-3      # slicer threshold DAC step
-H1_CODES = 64       # magnitude codes t5..t0
-H2_CODES = 16       # h2c3..h2c0
-
-# Placeholders for the behavioural front end until block tables exist. The zeros give 2 to 13 dB
-# of CTLE peaking at 8 GHz over the codes, around the 9 to 10 dB of the signal budget.
-CTLE_DC_GAIN = 0.3
-CTLE_ZEROS = (6.0e9, 4.8e9, 3.9e9, 3.2e9, 2.6e9, 2.1e9, 1.7e9, 1.4e9)   # code 0 to 7
-CTLE_POLES = (10e9, 30e9)
-GAIN_STAGE = (2.0, 15e9)
-SUMMER = (1.0, 10.5e9)
+BER = 1e-12
+NOISE_RMS = 1.5e-3
+JITTER_RMS = 0.5e-12
+H1_LIMIT = 16             # codes; the trim range left after h1 serves the offsets
+RESOLUTION = 0.05e-3      # V, bin of the ISI distribution
+SEARCH = 0.7              # UI either side of the pulse peak searched for the eye
 
 
 # FRONT-END TRANSFER
@@ -82,11 +79,6 @@ def cascade(*stages):
     return transfer
 
 
-def behavioural_front_end(code, summer=SUMMER, gain_stage=GAIN_STAGE):
-    ctle = pole_zero(CTLE_DC_GAIN, zeros=[CTLE_ZEROS[code]], poles=CTLE_POLES)
-    return cascade(ctle, pole_zero(gain_stage[0], poles=[gain_stage[1]]), pole_zero(summer[0], poles=[summer[1]]))
-
-
 def filtered_pulse(pulse, step, transfer, settle=1e-9):
     """The pulse through H(f), with settle seconds of zeros added so the tail does not wrap."""
     pulse = np.asarray(pulse, dtype=float)
@@ -117,164 +109,257 @@ def read_pulse(path):
     return np.interp(uniform, time, volts, left=0.0), step
 
 
-# CURSORS AND SAMPLES
+# STATISTICAL EYE
 
-def cursors(pulse, step, phases, ui=UI):
-    """Cursor matrix: row i is cursor k = first + i at each phase (UI) around the pulse peak.
+def isi_distribution(cursors, resolution=RESOLUTION):
+    """Distribution of sum s_k c_k over independent, equiprobable signs s_k = +-1.
 
-    Returns (cursors, first, peak time).
+    Returns (probabilities on a grid of resolution centred on 0, variance left out). Cursors
+    smaller than the resolution are left out of the grid and returned as a variance, which
+    the caller adds to the Gaussian noise.
     """
-    time = np.arange(len(pulse)) * step
-    peak = time[np.argmax(pulse)]
-    first = -int(np.ceil(peak / ui)) - 1
-    last = int(np.ceil((time[-1] - peak) / ui)) + 1
-    offsets = np.arange(first, last + 1)
-    moments = peak + (offsets[:, None] + phases[None, :]) * ui
-    return np.interp(moments, time, pulse, left=0.0, right=0.0), first, peak
+    cursors = np.asarray(cursors, dtype=float)
+    small = np.abs(cursors) < resolution
+    steps = np.rint(np.abs(cursors[~small]) / resolution).astype(int)
+    reach = int(steps.sum())
+    grid = np.zeros(2 * reach + 1)
+    grid[reach] = 1.0
+    for shift in steps:
+        grid = 0.5 * (np.roll(grid, shift) + np.roll(grid, -shift))
+    return grid, float(np.sum(cursors[small] ** 2))
 
 
-def summer_inputs(symbols, matrix, first):
-    """x[n] = sum over k of symbols[n - k] * cursor k, for every n whose whole window is in the stream.
-
-    Returns (x with one row a bit, the bit indices).
-    """
-    last = first + len(matrix) - 1
-    indices = np.arange(max(last, 0), len(symbols) + min(first, 0))
-    inputs = np.zeros((indices.size, matrix.shape[1]))
-    for row, k in enumerate(range(first, last + 1)):
-        inputs += np.outer(symbols[indices - k], matrix[row])
-    return inputs, indices
-
-
-# DFE
-
-def run_bits(inputs, sent, h1, h2):
-    """Decisions of the loop-unrolled DFE at one sampling phase (one input a bit).
-
-    The summer subtracts h2 * (2 d[n-2] - 1), and the slicer pair at +h1 or -h1 is taken
-    by d[n-1]. The first two decisions are taken as the sent bits.
-    """
-    decisions = np.array(sent, dtype=np.uint8)
-    for n in range(2, len(inputs)):
-        value = inputs[n] - h2 * (2 * int(decisions[n - 2]) - 1)
-        threshold = h1 if decisions[n - 1] else -h1
-        decisions[n] = value > threshold
-    return decisions
-
-
-def eye_bounds_with_h2(inputs, decided, sent, h2):
-    """Summer output at every phase with tap 2 driven by the decisions, reduced to eye bounds."""
-    outputs = inputs[2:] - h2 * (2 * decided[:-2, None].astype(float) - 1)
-    return measure.eye_bounds(outputs, sent[2:], sent[1:-1])
+def gaussian_tail(margin, sigma):
+    """Probability that a Gaussian of sigma falls below -margin."""
+    return 0.5 * erfc(np.asarray(margin) / (sigma * np.sqrt(2)))
 
 
 @dataclass
-class Setting:
+class Bathtub:
     code: int
-    h1: float               # V
-    h2: float               # V
-    phase_ui: float         # data sampling phase against the pulse peak
-    sample_time: float      # data sampling instant from the start of the pulse array, s
+    h1_code: int
+    h2_code: int
+    phases_ui: np.ndarray       # against the pulse peak
+    ber: np.ndarray
+    margin_ui: float            # width where the error rate stays below BER
+    centre_ui: float            # middle of that width, against the pulse peak
+    sample_time: float          # that instant after the bit leaves the source, s
+
+
+def bathtub_width(phases, ber, target=BER):
+    """Width and centre of the span around the lowest error rate where it stays below target.
+
+    The ends are interpolated on the logarithm of the error rate. A span that never dips
+    below target has width 0 at the lowest point.
+    """
+    logs = np.log10(np.maximum(ber, 1e-300))
+    level = np.log10(target)
+    best = int(np.argmin(logs))
+    if logs[best] >= level:
+        return 0.0, float(phases[best])
+    left = best
+    while left > 0 and logs[left - 1] < level:
+        left -= 1
+    right = best
+    while right < logs.size - 1 and logs[right + 1] < level:
+        right += 1
+    first = phases[left] if left == 0 else np.interp(level, [logs[left], logs[left - 1]], [phases[left], phases[left - 1]])
+    last = phases[right] if right == logs.size - 1 else np.interp(level, [logs[right], logs[right + 1]],
+                                                                   [phases[right], phases[right + 1]])
+    return float(last - first), float((first + last) / 2)
+
+
+def code_bathtubs(parameters, code, noise=NOISE_RMS, jitter=JITTER_RMS, h1_limit=H1_LIMIT, points_per_ui=128):
+    """Error rate against phase for every h1 code up to h1_limit and every h2 code, at one CTLE code.
+
+    Returns (phases in UI against the pulse peak, error rates of shape (h1 codes, h2 codes, phases)).
+    """
+    pulse = parameters.pulses[code]
+    samples_per_ui = round(UI / parameters.step)
+    peak = int(np.argmax(pulse))
+    stride = samples_per_ui // points_per_ui
+    offsets = np.arange(-int(SEARCH * points_per_ui), int(SEARCH * points_per_ui) + 1) * stride
+    phases = offsets / samples_per_ui
+    h1 = parameters.dac_step * np.arange(h1_limit + 1)
+    h2 = parameters.h2.mean(axis=0)
+    # the trims leave each slicer within half a DAC step of its condition's centre
+    residual = parameters.dac_step / 2
+
+    ber = np.empty((h1.size, h2.size, offsets.size))
+    signs = np.array([[1, 1], [1, -1], [-1, 1], [-1, -1]], dtype=float)
+    for column, offset in enumerate(offsets):
+        index = peak + offset
+        first = index % samples_per_ui
+        cursors = pulse[first::samples_per_ui]
+        main = index // samples_per_ui
+        c0 = cursors[main]
+        c1 = cursors[main + 1] if main + 1 < cursors.size else 0.0
+        c2 = cursors[main + 2] if main + 2 < cursors.size else 0.0
+        others = np.delete(cursors, [k for k in (main, main + 1, main + 2) if k < cursors.size])
+        grid, variance = isi_distribution(others)
+        sigma = np.sqrt(noise ** 2 + variance)
+        reach = grid.size // 2
+        # F(x) = E[Q((c0 + isi + x) / sigma)] on the grid, by one convolution
+        span = reach + int(np.ceil((abs(c1) + h1[-1] + abs(c2) + h2.max() + residual + 10 * sigma) / RESOLUTION))
+        values = np.arange(-span, span + 1) * RESOLUTION
+        tail = gaussian_tail(c0 + values, sigma)
+        folded = fftconvolve(grid[::-1], tail)[reach:reach + values.size]
+        shifts = (signs[:, 0, None, None] * (c1 - h1[None, :, None]) + signs[:, 1, None, None] * (c2 - h2[None, None, :])
+                  - residual)
+        ber[:, :, column] = np.interp(shifts, values, np.clip(folded, 0, None)).mean(axis=0)
+
+    # random jitter spreads each phase's rate over its neighbours
+    width = jitter * points_per_ui / UI
+    if width > 0:
+        reach = int(np.ceil(8 * width))
+        weights = np.exp(-0.5 * (np.arange(-reach, reach + 1) / width) ** 2)
+        weights /= weights.sum()
+        padded = np.pad(ber, ((0, 0), (0, 0), (reach, reach)), constant_values=0.5)
+        ber = np.apply_along_axis(lambda row: np.convolve(row, weights, mode="valid"), 2, padded)
+    return phases, ber
+
+
+def choose(parameters, noise=NOISE_RMS, jitter=JITTER_RMS, h1_limit=H1_LIMIT):
+    """CTLE code, h1 and h2 that give the widest bathtub at BER, with its margin.
+
+    The method is a statistical eye. At each phase the summer output of a bit is its main
+    cursor plus every other cursor times an independent, equiprobable sign, with h1 taken
+    off by the speculative threshold and h2 by the tap, the previous decisions correct and
+    each slicer trimmed to within half a DAC step. The exact distribution of that sum (on a
+    0.05 mV grid) is combined with Gaussian noise, which extrapolates the tails to BER, and
+    the error rate against phase is then spread by the Gaussian random jitter. The margin
+    is the width of phases whose error rate stays below BER.
+    """
+    best = None
+    for code in range(parameters.pulses.shape[0]):
+        phases, ber = code_bathtubs(parameters, code, noise, jitter, h1_limit)
+        for h1_code in range(ber.shape[0]):
+            for h2_code in range(ber.shape[1]):
+                margin, centre = bathtub_width(phases, ber[h1_code, h2_code])
+                score = (round(margin, 6), -float(np.min(ber[h1_code, h2_code])))
+                if best is None or score > best[0]:
+                    best = (score, Bathtub(code, h1_code, h2_code, phases, ber[h1_code, h2_code].copy(), margin,
+                                           centre, 0.0))
+    bathtub = best[1]
+    pulse = parameters.pulses[bathtub.code]
+    bathtub.sample_time = parameters.start + (int(np.argmax(pulse)) + bathtub.centre_ui * UI / parameters.step) \
+        * parameters.step
+    return bathtub
+
+
+# MODEL EYE AT GIVEN CODES
+
+@dataclass
+class ModelEye:
     eye: measure.Eye
-    cursors: dict           # V at the data phase, by cursor index
-    bits: int
+    height_mv: float
+    width_ui: float
+    sampling_offset_ui: float   # data clock edge against the eye centre, positive when late
     errors: int
 
 
-def optimise(pulse, step, transfers, h2_step=4e-3, clkb_skew_ui=0.0, periods=2, ui=UI, points_per_ui=32):
-    """CTLE code, h1, h2 and data phase that give the largest conditioned eye at the summer output.
+def model_eye(parameters, codes, bits, clock_phase, points_per_ui=32, span=1.0):
+    """Threshold-free conditioned eye of the summer outputs at the trained codes, as the lane measures it.
 
-    pulse is the differential response at the pads to one bit of +1 sampled every step
-    seconds, so symbols a = 2b - 1 give sum a[k] p(t - k UI) there. transfers lists the
-    pad-to-summer H(f) of each CTLE code. The search takes ideal decisions for tap 2, and
-    the chosen setting is then run bit by bit on PRBS7, even bits on clk and odd bits on
-    clkb, which sits clkb_skew_ui after the middle of the clk period.
+    codes holds ctle, h2, fe_trim (signed), pi_data (binary) and thresholds ({slicer: signed
+    code}). bits are the far-end indices of the counted bits of PRBS7 sent from the all-ones
+    state, and clock_phase is a rising edge of cki less the instant bit 0 leaves the source.
+    Each bit is taken at the data clock edge nearest its pulse peak, with tap 2 from the
+    model's own noise-free decisions and each summer's offset, and the eye is that of
+    measure.free_eye over +-span UI around those edges.
     """
-    phases = measure.eye_phases(1.0, points_per_ui)
-    h1_values = H1_STEP * np.arange(H1_CODES)
-    h2_values = h2_step * np.arange(H2_CODES)
+    bits = np.asarray(bits, dtype=int)
+    if bits.ndim != 1 or bits.size < 16 or bits.min() < 2:
+        raise ValueError("bits must be 16 or more far-end indices from 2 on")
+    pulse = parameters.pulses[codes["ctle"]]
+    step = parameters.step
+    pulse_time = parameters.start + np.arange(pulse.size) * step
+    peak = pulse_time[np.argmax(pulse)]
+    delay = parameters.clock_tables[0][codes["pi_data"]]
 
-    def stream_at_summer(code):
-        matrix, first, peak = cursors(filtered_pulse(pulse, step, transfers[code]), step, phases, ui)
-        sent = prbs.sequence(7, len(matrix) - 1 + periods * 127 + 2)
-        inputs, indices = summer_inputs(2.0 * sent - 1, matrix, first)
-        return matrix, first, peak, inputs, indices, sent[indices]
+    # the data clock edge of each bit: even edges on clk, odd ones half a period on, on clkb
+    last = int(bits.max())
+    indices = np.arange(last + 1)
+    edges = np.rint((indices * UI + peak - clock_phase - delay) / UI).astype(int)
+    halves = edges % 2
+    instants = clock_phase + delay + edges * UI + halves * parameters.odd_skew
 
-    # search with ideal tap-2 decisions
-    best = None
-    for code in range(len(transfers)):
-        *_, inputs, _, sent = stream_at_summer(code)
-        for h2 in h2_values:
-            lowest, highest = eye_bounds_with_h2(inputs, sent, sent, h2)
-            for h1 in h1_values:
-                eye = measure.eye_from_bounds(lowest, highest, h1, phases)
-                score = (round(eye.height_mv, 6), round(eye.width_ui, 6))
-                if best is None or score > best[0]:
-                    best = (score, code, h1, h2, eye)
+    # summer input around each edge
+    sent = prbs.sequence(7, last + 1)
+    symbols = 2.0 * sent - 1
+    phases = measure.eye_phases(span, points_per_ui)
+    reach = int(np.ceil((pulse_time[-1] + span * UI) / UI)) + 1
+    moments = instants[:, None] + phases[None, :] * UI
+    inputs = np.zeros(moments.shape)
+    for k in range(-2, reach):
+        source = indices - k
+        valid = (source >= 0) & (source <= last)
+        values = np.interp(moments[valid] - source[valid, None] * UI, pulse_time, pulse, left=0.0, right=0.0)
+        inputs[valid] += symbols[source[valid], None] * values
 
-    # run the chosen setting bit by bit
-    _, code, h1, h2, eye = best
-    matrix, first, peak, inputs, indices, sent = stream_at_summer(code)
-    column = int(np.argmin(np.abs(phases - eye.best_ui)))
-    odd_column = int(np.argmin(np.abs(phases - eye.best_ui - clkb_skew_ui)))
-    data = np.where(indices % 2 == 0, inputs[:, column], inputs[:, odd_column])
-    decisions = run_bits(data, sent, h1, h2)
-    lowest, highest = eye_bounds_with_h2(inputs, decisions, sent, h2)
-    eye = measure.eye_from_bounds(lowest, highest, h1, phases)
-    return Setting(code=code, h1=h1, h2=h2, phase_ui=phases[column], sample_time=peak + phases[column] * ui,
-                   eye=eye, cursors={first + row: float(matrix[row, column]) for row in range(len(matrix))},
-                   bits=len(sent) - 2, errors=int(np.count_nonzero(decisions[2:] != sent[2:])))
+    # decisions at the edges, tap 2 from them
+    h2 = parameters.h2[:, codes["h2"]]
+    bases = parameters.offsets[:, codes["h2"]] + codes["fe_trim"] * parameters.fe_step[:2]
+    thresholds = {name: value * parameters.dac_step + offset
+                  for (name, value), offset in zip(((name, codes["thresholds"][name]) for name in
+                                                    ("dp0", "dn0", "dp1", "dn1")), parameters.slicer_offsets[:4])}
+    centre = int(np.argmin(np.abs(phases)))
+    decisions = np.zeros(last + 1, dtype=int)
+    outputs = np.empty_like(inputs)
+    for n in range(last + 1):
+        half = halves[n]
+        tap = h2[half] * (2 * decisions[n - 2] - 1) if n >= 2 else 0.0
+        outputs[n] = inputs[n] + bases[half] - tap
+        pair = ("dp0", "dn0") if half == 0 else ("dp1", "dn1")
+        threshold = thresholds[pair[0]] if n and decisions[n - 1] else thresholds[pair[1]]
+        decisions[n] = int(outputs[n, centre] > threshold)
+
+    lowest, highest = measure.eye_bounds(outputs[bits], sent[bits], sent[bits - 1])
+    eye = measure.free_eye_from_bounds(lowest, highest, phases)
+    return ModelEye(eye=eye, height_mv=eye.height_mv, width_ui=eye.width_ui, sampling_offset_ui=-eye.centre_ui,
+                    errors=int(np.count_nonzero(decisions[bits] != sent[bits])))
 
 
 # COMMAND LINE
 
+def figures(parameters, bathtub):
+    """Printed figures of the chosen setting."""
+    pulse = parameters.pulses[bathtub.code]
+    peak = int(np.argmax(pulse))
+    centre = peak + int(round(bathtub.centre_ui * UI / parameters.step))
+    samples_per_ui = int(round(UI / parameters.step))
+    cursor = {shift: float(pulse[centre + shift * samples_per_ui]) for shift in (-1, 0, 1, 2)}
+    return {"ctle_code": bathtub.code, "h1_code": bathtub.h1_code, "h1_mv": 1e3 * bathtub.h1_code * parameters.dac_step,
+            "h2_code": bathtub.h2_code, "h2_mv": 1e3 * float(parameters.h2[:, bathtub.h2_code].mean()),
+            "margin_1e12_ui": bathtub.margin_ui, "sample_phase_ui": bathtub.centre_ui,
+            "sample_time_ps": 1e12 * bathtub.sample_time, "cursor_m1_mv": 1e3 * cursor[-1],
+            "cursor_0_mv": 1e3 * cursor[0], "cursor_1_mv": 1e3 * cursor[1], "cursor_2_mv": 1e3 * cursor[2]}
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Choose CTLE code, h1, h2 and data phase on the link model.")
-    source = parser.add_mutually_exclusive_group(required=True)
-    source.add_argument("--pulse", help="pad pulse response, columns time and volts")
-    source.add_argument("--channel", metavar="CORNER", help="simulate the backplane's pad pulse response at this corner")
-    parser.add_argument("--ctle", nargs="+", help="pad-to-stage H(f) table of each CTLE code, code 0 first; "
-                        "without them the behavioural front end is used")
-    parser.add_argument("--stage", nargs="*", default=[], help="tables of the stages after the CTLE tables")
-    parser.add_argument("--summer", nargs=2, type=float, metavar=("GAIN", "POLE_HZ"),
-                        help="behavioural summer stage")
-    parser.add_argument("--h2-step", type=float, default=4e-3, help="h2 DAC step, V")
+    from model import blocks, corners, lane_model, plots
+
+    parser = argparse.ArgumentParser(description="Choose the CTLE code, h1 and h2 on the link model by the "
+                                                 "statistical eye, and print the timing margin at 1e-12.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--parameters", help="a saved characterisation (JSON) instead of running the blocks")
+    parser.add_argument("--plot", action="store_true", help="draw doc/plots/bathtub_<corner>.png")
     args = parser.parse_args()
 
-    if args.channel:
-        from model import channel
-        time, volts = channel.pulse_response(args.channel)
-        step = float(time[1] - time[0])
-        pulse = np.interp(np.arange(0, time[-1], step), time, volts, left=0.0)
+    if args.parameters:
+        parameters = lane_model.Parameters.load(args.parameters)
     else:
-        pulse, step = read_pulse(args.pulse)
-    if args.ctle:
-        after = [table(path) for path in args.stage]
-        if args.summer:
-            after.append(pole_zero(args.summer[0], poles=[args.summer[1]]))
-        transfers = [cascade(table(path), *after) for path in args.ctle]
-    else:
-        summer = tuple(args.summer) if args.summer else SUMMER
-        transfers = [behavioural_front_end(code, summer) for code in range(len(CTLE_ZEROS))]
-
-    setting = optimise(pulse, step, transfers, h2_step=args.h2_step)
-    figures = {
-        "ctle_code": setting.code,
-        "h1_mv": 1e3 * setting.h1,
-        "h2_mv": 1e3 * setting.h2,
-        "phase_ui": setting.phase_ui,
-        "sample_time_ps": 1e12 * setting.sample_time,
-        "eye_height_mv": setting.eye.height_mv,
-        "eye_width_ui": setting.eye.width_ui,
-        "phase_to_centre_ui": setting.phase_ui - setting.eye.centre_ui,
-        "bits": setting.bits,
-        "errors": setting.errors,
-    }
-    for index in range(-2, 5):
-        label = f"m{-index}" if index < 0 else str(index)
-        figures[f"cursor_{label}_mv"] = 1e3 * setting.cursors.get(index, 0.0)
-    for name, value in figures.items():
+        folder = corners.ROOT / "build" / "model" / args.corner
+        parameters = blocks.characterise(args.corner, corners.header(args.corner), blocks.cells_netlist(folder),
+                                         folder)
+        parameters.save(folder / "parameters.json")
+        for name, value in blocks.summary(parameters).items():
+            print(f"{name} = {value:.6g}")
+    bathtub = choose(parameters)
+    for name, value in figures(parameters, bathtub).items():
         print(f"{name} = {value:.6g}")
+    if args.plot:
+        plots.bathtub(bathtub, args.corner)
 
 
 if __name__ == "__main__":

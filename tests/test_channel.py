@@ -10,13 +10,13 @@ NUMBER = re.compile(r"(?<=[\s=])[-+]?\d+\.?\d*(?:e[-+]?\d+)?(?=\s|$)", re.MULTIL
 
 
 @pytest.fixture(scope="module")
-def network():
-    return channel.sparameters(cache=False)
+def network(tmp_path_factory):
+    return channel.sparameters(tmp_path_factory.mktemp("sparameters"))
 
 
 @pytest.fixture(scope="module")
-def pulse():
-    return channel.channel_pulse(cache=False)
+def pulse(tmp_path_factory):
+    return channel.channel_pulse(tmp_path_factory.mktemp("channel_pulse"))
 
 
 def compare(time, response, expected):
@@ -63,11 +63,19 @@ def test_ladder_stands_for_distributed_line(network, pulse):
         f"ladder against distributed line: peak {peak_error:.2%}, RMS {rms:.3%}, largest {largest:.2%}"
 
 
-def test_pads_at_receiver(pulse):
+def test_pads_at_receiver(pulse, tmp_path):
     # the 150 fF pads at either end cost a few percent of the main cursor and move it by a few ps
     time, bare = pulse
-    pad_time, padded = channel.pulse_response("tt", cache=False)
+    pad_time, padded = channel.pulse_response(tmp_path, "tt")
+    assert (tmp_path / "pad_pulse.sp").is_file()
     assert np.allclose(pad_time, time)
     assert np.max(np.abs(padded[time < 2e-9])) < 1e-4, "signal at the pads before the channel delay"
     assert 0.93 <= np.max(padded) / np.max(bare) <= 1.0
     assert abs(time[np.argmax(padded)] - time[np.argmax(bare)]) <= 12e-12
+
+
+def test_a_failed_run_raises(tmp_path):
+    # a deck that ngspice cannot read must not leave an old result standing
+    (tmp_path / "pulse.txt").write_text("0 0\n1e-9 1\n")
+    with pytest.raises(RuntimeError):
+        channel.transient("broken", "broken deck\n$HEADER\nxmissing a b no_such_subckt\n.tran 1p 10p\n.end\n", tmp_path)

@@ -1,11 +1,11 @@
-import subprocess
-import sys
+import dataclasses
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model import link, prbs, run
+from model.lane_model import PHASES, Parameters
 from model.link import UI
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,67 +86,6 @@ def test_table_rejects_a_bad_file(tmp_path):
         link.read_table(tmp_path / "short.dat")
 
 
-# DFE
-
-def test_run_bits_needs_the_right_taps():
-    sent = prbs.sequence(7, 254)
-    symbols = 2.0 * sent - 1
-    inputs = 0.1 * symbols + 0.12 * np.roll(symbols, 1) + 0.06 * np.roll(symbols, 2)
-    assert np.array_equal(link.run_bits(inputs, sent, 0.12, 0.06), sent)
-    assert np.count_nonzero(link.run_bits(inputs, sent, -0.12, 0.06) != sent) > 20
-    assert np.count_nonzero(link.run_bits(inputs, sent, 0.12, -0.06) != sent) > 20
-
-
-# OPTIMISER
-
-@pytest.mark.parametrize("flat_code", [0, 1])
-def test_optimise_finds_the_known_taps(flat_code):
-    transfers = [link.pole_zero(1.0, poles=[3e9])]
-    transfers.insert(flat_code, flat)
-    setting = link.optimise(synthetic_pulse(), STEP, transfers)
-
-    assert setting.code == flat_code
-    assert abs(setting.h1 - CURSORS[1]) <= link.H1_STEP
-    assert abs(setting.h2 - CURSORS[2]) <= 4e-3
-    assert abs(setting.sample_time - PEAK) <= UI / 32
-    for index, value in CURSORS.items():
-        assert setting.cursors[index] == pytest.approx(value, abs=2e-3)
-
-    # the main cursor less the pre-cursor, tap 3 and the threshold and h2 steps, on both sides
-    assert setting.eye.height_mv == pytest.approx(2 * (200 - 20 - 5 - 2 - 2), abs=4)
-    assert 0.8 < setting.eye.width_ui < 1.0
-    assert (setting.bits, setting.errors) == (254, 0)
-
-
-def test_optimise_counts_errors_of_a_closed_eye():
-    cursors = {0: 0.05, 1: 0.03, 2: 0.02, 3: 0.06, 4: -0.05}
-    setting = link.optimise(synthetic_pulse(cursors), STEP, [flat])
-    assert setting.eye.height_mv < 0
-    assert setting.errors > 0
-
-
-def test_command_line(tmp_path):
-    time = np.arange(0, 3e-9, STEP)
-    np.savetxt(tmp_path / "pulse.dat", np.column_stack([time, synthetic_pulse()]))
-    frequencies = np.logspace(7, np.log10(500e9), 200)
-    for code, response in enumerate([np.ones(frequencies.size), 1 / (1 + 1j * frequencies / 3e9)]):
-        np.savetxt(tmp_path / f"front_code{code}.dat", np.column_stack([frequencies, response.real, response.imag]))
-
-    done = subprocess.run([sys.executable, "-m", "model.link", "--pulse", str(tmp_path / "pulse.dat"),
-                           "--ctle", str(tmp_path / "front_code0.dat"), str(tmp_path / "front_code1.dat")],
-                          cwd=ROOT, capture_output=True, text=True, check=True)
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert figures["ctle_code"] == "0"
-    assert abs(float(figures["h1_mv"]) - 82) <= 4
-    assert abs(float(figures["cursor_2_mv"]) - 30) <= 2
-    assert figures["errors"] == "0"
-
-
-def test_a_late_clkb_costs_odd_bits():
-    setting = link.optimise(synthetic_pulse(), STEP, [flat], clkb_skew_ui=0.6)
-    assert setting.errors > 0
-
-
 def test_pulse_file_keeps_its_time_origin(tmp_path):
     # a file that starts before the bit must give the same sampling instant as one that starts at it
     time = np.arange(0, 3e-9, STEP)
@@ -160,3 +99,132 @@ def test_pulse_file_keeps_its_time_origin(tmp_path):
     assert step == pytest.approx(STEP)
     assert time[np.argmax(at_zero)] == pytest.approx(PEAK, abs=STEP)
     assert time[np.argmax(shifted)] == pytest.approx(PEAK, abs=STEP)
+
+
+# STATISTICAL EYE
+
+def test_isi_distribution_of_two_cursors():
+    grid, variance = link.isi_distribution([0.010, -0.005, 1e-6], resolution=1e-3)
+    values = (np.arange(grid.size) - grid.size // 2) * 1e-3
+    assert dict(zip(np.round(values[grid > 0] * 1e3).astype(int), grid[grid > 0])) == {-15: 0.25, -5: 0.25, 5: 0.25, 15: 0.25}
+    assert variance == pytest.approx(1e-12)
+
+
+def test_gaussian_tail_at_the_target_rate():
+    assert link.gaussian_tail(7.034 * 1.5e-3, 1.5e-3) == pytest.approx(1e-12, rel=0.02)
+    assert link.gaussian_tail(0.0, 1.0) == pytest.approx(0.5)
+
+
+def test_bathtub_width_interpolates_in_the_logarithm():
+    phases = np.linspace(-0.5, 0.5, 101)
+    ber = 10.0 ** (-20 + 40 * phases ** 2)             # 1e-12 where |phase| = sqrt(0.2)
+    width, centre = link.bathtub_width(phases, ber)
+    assert width == pytest.approx(2 * np.sqrt(0.2), abs=1e-3)
+    assert centre == pytest.approx(0.0, abs=1e-3)
+    assert link.bathtub_width(phases, np.full(phases.size, 1e-6)) == (0.0, phases[0])
+
+
+def single_cursor(main=0.1, post=0.0):
+    """Parameters whose summer pulse is one raised-cosine bump, with an optional first post-cursor."""
+    synthetic = Parameters.synthetic()
+    time = np.arange(synthetic.pulses.shape[1]) * UI / PHASES
+    pulse = np.zeros_like(time)
+    for index, value in ((0, main), (1, post)):
+        offset = time - 1e-9 - index * UI
+        pulse += value * np.where(np.abs(offset) < UI, np.cos(np.pi * offset / (2 * UI)) ** 2, 0)
+    return dataclasses.replace(synthetic, pulses=np.tile(pulse, (8, 1)), residuals=np.zeros((8, time.size)),
+                               offsets=np.zeros((2, 16)))
+
+
+def expected_width(main, sigma, jitter, residual):
+    """Bathtub width of one bump by direct integration over the jitter."""
+    from scipy.special import erfc
+
+    def rate(phase):
+        own, next_ = main * np.cos(np.pi * phase / 2) ** 2, main * np.sin(np.pi * np.abs(phase) / 2) ** 2
+        tail = lambda margin: 0.5 * erfc(margin / (sigma * np.sqrt(2)))
+        return 0.5 * tail(own + next_ - residual) + 0.5 * tail(own - next_ - residual)
+
+    moves = np.linspace(-8, 8, 801) * jitter / UI
+    weights = np.exp(-0.5 * (moves * UI / jitter) ** 2)
+    phases = np.linspace(0, 0.7, 7001)
+    total = np.array([np.sum(weights * rate(np.clip(phase + moves, -1, 1))) / np.sum(weights) for phase in phases])
+    return 2 * phases[np.argmax(total > 1e-12)]
+
+
+def test_single_cursor_bathtub_has_the_known_width():
+    # early samples see the previous bit's tail, which a small h1 would take, so h1 is held at 0
+    parameters = single_cursor()
+    bathtub = link.choose(parameters, h1_limit=0)
+    assert (bathtub.h1_code, bathtub.h2_code) == (0, 0)
+    assert bathtub.margin_ui == pytest.approx(expected_width(0.1, 1.5e-3, 0.5e-12, 2e-3), abs=0.01)
+    assert bathtub.centre_ui == pytest.approx(0.0, abs=0.01)
+    assert bathtub.sample_time == pytest.approx(1e-9, abs=0.5e-12)
+    # a 0.25 ps jitter widens it, a 3 mV noise narrows it
+    assert link.choose(parameters, jitter=0.25e-12, h1_limit=0).margin_ui > bathtub.margin_ui + 0.01
+    assert link.choose(parameters, noise=3e-3, h1_limit=0).margin_ui < bathtub.margin_ui - 0.01
+
+
+def test_h1_follows_the_post_cursor():
+    # A 40 mV post-cursor bump falls to 23 mV at the eye's edges, where the width is decided,
+    # so the widest bathtub takes h1 between the two. A DAC step twice as large halves the code.
+    parameters = single_cursor(post=0.040)
+    bathtub = link.choose(parameters)
+    assert 20e-3 <= bathtub.h1_code * parameters.dac_step <= 40e-3
+    assert bathtub.margin_ui > link.choose(parameters, h1_limit=0).margin_ui + 0.1
+    coarse = link.choose(dataclasses.replace(parameters, dac_step=8e-3))
+    assert abs(coarse.h1_code - bathtub.h1_code / 2) <= 1
+
+
+# MODEL EYE
+
+def test_model_eye_of_a_single_cursor():
+    parameters = single_cursor()
+    # Conditioned on the previous bit, a lone bump leaves each condition open from a whole UI
+    # early (the previous bit is known) to half a UI late (the next is not), so the eye is
+    # 1.5 UI wide and its centre lies 0.25 UI before the pulse peak.
+    codes = dict(ctle=0, h2=0, fe_trim=0, pi_data=0, thresholds=dict(dp0=0, dn0=0, dp1=0, dn1=0))
+    aligned = 1e-9 % UI - 80e-12 % UI
+    bits = np.arange(40, 200)
+    eye = link.model_eye(parameters, codes, bits, aligned)
+    assert eye.height_mv == pytest.approx(200, abs=0.5)
+    assert eye.width_ui == pytest.approx(1.5, abs=0.04)
+    assert eye.sampling_offset_ui == pytest.approx(0.25, abs=0.02)
+    assert eye.errors == 0
+
+    # an early clock and a common summer offset that the thresholds follow cost no height
+    moved = dataclasses.replace(parameters, offsets=parameters.offsets + 0.03)
+    early = link.model_eye(moved, {**codes, "thresholds": dict(dp0=7, dn0=7, dp1=7, dn1=7)}, bits, aligned - 0.1 * UI)
+    assert early.height_mv == pytest.approx(200, abs=0.5)
+    assert early.sampling_offset_ui == pytest.approx(0.15, abs=0.02)
+    assert early.errors == 0
+
+    # halves that differ in offset share one eye, so it loses the difference
+    split = dataclasses.replace(parameters, offsets=np.array([[0.030] * 16, [-0.025] * 16]))
+    assert link.model_eye(split, codes, bits, aligned).height_mv == pytest.approx(200 - 55, abs=0.5)
+
+
+# COMMAND LINE AND PLOT
+
+def test_command_line_on_saved_parameters(tmp_path):
+    import subprocess
+    import sys
+
+    path = tmp_path / "link.json"
+    single_cursor(post=0.040).save(path)
+    done = subprocess.run([sys.executable, "-m", "model.link", "--parameters", str(path)], cwd=ROOT,
+                          capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["margin_1e12_ui"]) > 0.5
+    assert 20 <= float(figures["h1_mv"]) <= 40
+    assert float(figures["cursor_0_mv"]) > 80
+
+
+def test_bathtub_plot_has_a_small_palette(tmp_path):
+    from PIL import Image
+
+    from model import plots
+
+    path = plots.bathtub(link.choose(single_cursor(), h1_limit=0), "test", tmp_path / "bathtub.png")
+    image = Image.open(path)
+    assert image.mode == "P" and len(image.getcolors()) <= 32
