@@ -1,6 +1,7 @@
-"""Whole transistor lane: PRBS7 from the far-end transmitter through the channel and the supply model."""
+"""Link model and transistor lane at one corner: block simulations, rx_core trained on the model, then the seeded lane."""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -14,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import corners, measure, prbs, raw, tx  # noqa: E402
+from model import blocks, corners, cosim, link, measure, mismatch, prbs, raw, tx  # noqa: E402
 
 CELLS = ["rx_term", "rx_bias", "rx_ctle", "rx_gain", "rx_summer", "rx_slicer", "rx_dfe_select",
          "rx_pi", "rx_clkbuf", "rx_div", "rx_demux"]
@@ -24,6 +25,7 @@ WORD = 500e-12
 LOGIC_LOAD = "1f"     # rx_core flop input and wire on each demux output
 BIT_RESISTOR = "10k"  # register bits reach the lane through this
 CHANNEL_DELAY = 3.5e-9  # pad pulse peak after the bit leaves the source, rounded up
+TRAINING_LIMIT_WORDS = 10000  # 20 us, twice the specification's training time
 
 # vectors written to the raw file
 SAVED = ["padp", "padn", "xlane.sump_e", "xlane.sumn_e", "xlane.sump_o", "xlane.sumn_o", "xlane.clk_d", "xlane.clkb_d",
@@ -40,13 +42,13 @@ def settings():
     return tomllib.loads((ROOT / "benches" / "lane.toml").read_text())
 
 
-def threshold_bits(millivolts):
-    """Sign-magnitude code of a slicer threshold, t6 first: (-1)^t6 x 4 mV x t5..t0."""
-    magnitude = int(round(abs(millivolts) / 4))
-    if magnitude > 63:
-        raise LaneError(f"a threshold of {millivolts} mV is beyond the DAC's 252 mV")
-    return [int(millivolts < 0)] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
+def far_end_delay(setting, parameters):
+    """Instant the first bit leaves the source, against the first cki crossing (the model's time 0)."""
+    timing = setting["timing"]
+    return (timing["tx_start_ns"] - timing["clock_start_ns"]) * 1e-9 - parameters.clock_source_lag
 
+
+# REGISTER BITS
 
 def binary_bits(value, width):
     if not 0 <= value < 1 << width:
@@ -55,27 +57,37 @@ def binary_bits(value, width):
 
 
 def register_bits(codes):
-    """{lane port: 0 or 1} of every static register bit."""
+    """{lane port: 0 or 1} of every static register bit, from rx_core's output values.
+
+    Thresholds and fe_trim are 7-bit sign-magnitude codes, the interpolator codes Gray codes,
+    each exactly as rx_core drives its ports.
+    """
+    missing = [name for name in ("ctle_code", "h2_code", *(f"thr_{slicer}" for slicer in SLICERS), "pi_data", "pi_edge",
+                                 "pi_mon", "fe_trim", "sel_force", "cal_en", "cal_sign", "mon_edge") if name not in codes]
+    if missing:
+        raise LaneError(f"no code for {', '.join(missing)}")
     bits = {}
 
-    def put(name, values):
-        width = len(values)
-        for position, value in enumerate(values):
-            bits[f"{name}{width - 1 - position}"] = value
+    def put(name, value, width):
+        for position, bit in enumerate(binary_bits(int(value), width)):
+            bits[f"{name}{width - 1 - position}"] = bit
 
-    put("ctle_code", binary_bits(codes["ctle"], 3))
-    put("h2_code", binary_bits(codes["h2"], 4))
-    h1 = codes["h1_mv"]
-    for slicer, millivolts in zip(SLICERS, [h1, -h1, h1, -h1, codes["edge_mv"], codes["edge_mv"], codes["monitor_mv"]]):
-        put(f"thr_{slicer}_", threshold_bits(millivolts))
+    put("ctle_code", codes["ctle_code"], 3)
+    put("h2_code", codes["h2_code"], 4)
+    for slicer in SLICERS:
+        put(f"thr_{slicer}_", codes[f"thr_{slicer}"], 7)
     for name in ("pi_data", "pi_edge", "pi_mon"):
-        put(name, binary_bits(codes[name] % 64, 6))
-    put("fe_trim", [int(codes["fe_trim"] < 0)] + binary_bits(abs(codes["fe_trim"]), 6))
-    put("sel_force", binary_bits(codes["sel_force"], 2))
-    bits["cal_en"] = codes["cal_en"]
-    bits["cal_sign"] = codes["cal_sign"]
-    bits["mon_edge"] = codes["mon_edge"]
+        put(name, codes[name], 6)
+    put("fe_trim", codes["fe_trim"], 7)
+    put("sel_force", codes["sel_force"], 2)
+    for name in ("cal_en", "cal_sign", "mon_edge"):
+        put(name, codes[name], 1)
+        bits[name] = bits.pop(f"{name}0")
     return bits
+
+
+def is_output(port):
+    return re.fullmatch(r"[dem]out\d|clk_2g", port) is not None
 
 
 def lane_ports():
@@ -106,8 +118,18 @@ def count_start(setting):
         + timing["lead_in_bits"] * UI
 
 
-def deck(setting, header, netlist):
-    codes, timing, supply = setting["codes"], setting["timing"], setting["supply"]
+def seeded_lane(netlist, folder):
+    """Every device of the lane shifted by the lane's named seed; returns (file, the rx_lane subcircuit's copy)."""
+    text = Path(netlist).read_text() + "\n" + (ROOT / "circuits" / "rx_lane.sp").read_text()
+    definitions, (line,), _ = mismatch.seed_instances(text, [("xlane rx_lane", "xlane")], mismatch.LANE_SEED)
+    path = Path(folder).resolve() / "lane_seeded.spice"
+    path.write_text(f"* rx_lane with seed {mismatch.LANE_SEED}, {mismatch.SIGMA * 1e3:g} mV a device\n" + definitions)
+    return path, line.split()[-1]
+
+
+def deck(setting, header, codes, includes, subcircuit, nodesets=(), operating_point=False):
+    """The lane deck: the transient run, or with operating_point only the operating point, written to guess.raw."""
+    timing, supply = setting["timing"], setting["supply"]
     bits = register_bits(codes)
     ports = lane_ports()
     nets = {port: port for port in ports}
@@ -115,14 +137,17 @@ def deck(setting, header, netlist):
     unknown = [port for port in bits if port not in nets]
     if unknown:
         raise LaneError(f"register bits {unknown[:4]} are not ports of rx_lane")
+    bench = {"padp", "padn", "ckin_i", "ckin_ib", "ckin_q", "ckin_qb", "rst_n", "vdd", "vss"}
+    undriven = [port for port in ports if port not in bits and port not in bench and not is_output(port)]
+    if undriven:
+        raise LaneError(f"lane ports {undriven[:4]} are not driven")
 
     clock_start = timing["clock_start_ns"] * 1e-9
     release = timing["reset_release_ns"] * 1e-9
     lines = [
         "* transistor lane",
         header.rstrip(),
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/circuits/rx_lane.sp"',
+        *[f'.include "{path}"' for path in includes],
         f'.include "{ROOT}/benches/channel.sp"',
         f'.include "{ROOT}/benches/tx.sp"',
         f'.include "{ROOT}/benches/supply.sp"',
@@ -149,68 +174,104 @@ def deck(setting, header, netlist):
         *[f"rbit_{port} {port} {'bench_hi' if value else '0'} {BIT_RESISTOR}" for port, value in bits.items()],
         "",
         "* LANE",
-        "xlane " + " ".join(nets[port] for port in ports) + " rx_lane",
-        *[f"cload_{port} {port} 0 {LOGIC_LOAD}" for port in ports if re.fullmatch(r"[dem]out\d|clk_2g", port)],
+        "xlane " + " ".join(nets[port] for port in ports) + f" {subcircuit}",
+        *[f"cload_{port} {port} 0 {LOGIC_LOAD}" for port in ports if is_output(port)],
         "",
+        *nodesets,
         ".options klu",
-        f".tran {timing['step_ps']}p {stop_time(setting):.6g} 0 {timing['max_step_ps']}p",
-        ".control",
-        "set filetype=binary",
-        "save " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
-        "run",
-        "write lane.raw " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
-        "echo lane_run_finished",
-        ".endc",
-        ".end",
-        "",
     ]
+    if operating_point:
+        lines += [".op", ".control", "set filetype=binary", "run", "write guess.raw all"]
+    else:
+        lines += [
+            f".tran {timing['step_ps']}p {stop_time(setting):.6g} 0 {timing['max_step_ps']}p",
+            ".control",
+            "set filetype=binary",
+            "save " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
+            "run",
+            "write lane.raw " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
+        ]
+    lines += ["echo lane_run_finished", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def operating_guess(folder, setting, header, codes, netlist, minutes):
+    """Node voltages of the lane without mismatch, as .nodeset lines for the seeded lane.
+
+    With every device shifted, gmin and source stepping found no operating point for the
+    lane's many latches and flip-flops, while the same lane without shifts converged. Its
+    node voltages start the seeded lane's solution, which then converges in a few steps.
+    """
+    text = deck(setting, header, codes, [netlist, ROOT / "circuits" / "rx_lane.sp"], "rx_lane", operating_point=True)
+    run_ngspice(folder, text, minutes, "guess")
+    plot = raw.plots(folder / "guess.raw")[0]
+    lines = []
+    for name, values in zip(plot.names, plot.data):
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if "#" in node or "(" in node or not np.isfinite(values[0]):
+            continue
+        lines.append(f".nodeset v({node})={values[0]:.6g}")
+    if len(lines) < 1000:
+        raise LaneError(f"the unshifted operating point gave only {len(lines)} node voltages")
+    return lines
 
 
 # RUN
 
-def run_ngspice(folder, text, minutes):
-    (folder / "lane.sp").write_text(text)
+def run_ngspice(folder, text, minutes, name="lane"):
+    (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         environment = corners.spiceinit(ROOT / "build" / "spice")
-    started = time.time()
+    started = cpu_seconds()
     try:
-        with open(folder / "lane.log", "w") as stream:
-            done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, env=environment, stdout=stream,
+        with open(folder / f"{name}.log", "w") as stream:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdout=stream,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
-        raise LaneError(f"ngspice ran past {minutes} minutes; see {folder / 'lane.log'}") from None
-    log = (folder / "lane.log").read_text(errors="replace")
-    resources = os.times()
-    cpu = resources.children_user + resources.children_system
+        raise LaneError(f"ngspice ran past {minutes} minutes; see {folder / f'{name}.log'}") from None
+    log = (folder / f"{name}.log").read_text(errors="replace")
     failed = [line for line in log.split("\n") if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted", line)]
     if done.returncode != 0 or failed or "lane_run_finished" not in log:
-        raise LaneError(f"ngspice failed (exit {done.returncode}): {failed[:3]}; see {folder / 'lane.log'}")
-    return cpu, time.time() - started
+        raise LaneError(f"ngspice failed (exit {done.returncode}): {failed[:3]}; see {folder / f'{name}.log'}")
+    return cpu_seconds() - started
+
+
+def cpu_seconds():
+    resources = os.times()
+    return resources.user + resources.system + resources.children_user + resources.children_system
 
 
 # MEASUREMENT
 
-def measure_lane(setting, raw_path, vdd):
-    timing, codes = setting["timing"], setting["codes"]
-    names = SAVED + ["i(vmeter)"]
-    times, vectors = raw.read(raw_path, names)
+def thresholds(codes, parameters):
+    """Effective threshold of each data slicer at the summer output: code x DAC step plus its own offset (V)."""
+    return {name: measure.sign_magnitude(codes[f"thr_{name}"]) * parameters.dac_step + offset
+            for name, offset in zip(SLICERS, parameters.slicer_offsets)}
+
+
+def measure_lane(setting, raw_path, vdd, codes, parameters):
+    """Figures of the lane, and the far-end indices of the bits its eye was taken over."""
+    timing = setting["timing"]
+    times, vectors = raw.read(raw_path, SAVED + ["i(vmeter)"])
     level = vdd / 2
     start, stop = count_start(setting), stop_time(setting) - WORD
     figures = {}
 
     # bits from the demux words, sampled just before each clk_2g rising edge
     dout = [vectors[f"dout{bit}"] for bit in range(8)]
+    eout = [vectors[f"eout{bit}"] for bit in range(8)]
     edges, words = measure.sample_bus(times, dout, vectors["clk_2g"], level, delay=-30e-12, start=start, stop=stop)
+    _, edge_words = measure.sample_bus(times, eout, vectors["clk_2g"], level, delay=-30e-12, start=start, stop=stop)
     if words.shape[0] * 8 < timing["counted_bits"] * 0.75:
         raise LaneError(f"only {words.shape[0]} demux words in the counted window")
     stream = measure.words_to_stream(words[:, 0::2], words[:, 1::2])
     check = measure.compare_prbs(stream, order=7)
     figures["bits"], figures["errors"] = check.bits, check.errors
+    figures["edge_late_share"] = late_share(words, edge_words)
 
     # threshold-free eye at the summer outputs, conditioned on the previous sent bit
-    h1 = 4e-3 * round(abs(codes["h1_mv"]) / 4)
+    levels = thresholds(codes, parameters)
     halves = []
     for name, clock in (("e", "xlane.clk_d"), ("o", "xlane.clkb_d")):
         wave = vectors[f"xlane.sump_{name}"] - vectors[f"xlane.sumn_{name}"]
@@ -218,10 +279,11 @@ def measure_lane(setting, raw_path, vdd):
         instants = instants[(instants > start) & (instants < stop)]
         halves.append((wave, instants))
     instants = np.sort(np.concatenate([half[1] for half in halves]))
-    decided = _decide(times, halves, instants, h1)
-    sent = _aligned(decided)
+    decided = decide(times, halves, instants, [(levels["dp0"], levels["dn0"]), (levels["dp1"], levels["dn1"])])
+    alignment = measure.compare_prbs(decided, order=7)
+    sent = prbs.sequence(7, alignment.lag + decided.size)[alignment.lag:]
     owner = {moment: index for index, moment in enumerate(instants)}
-    waves, moments, bits, previous = [], [], [], []
+    waves, moments, bits, previous, indices = [], [], [], [], []
     for wave, own in halves:
         index = np.array([owner[moment] for moment in own])
         keep = index > 0
@@ -229,11 +291,24 @@ def measure_lane(setting, raw_path, vdd):
         moments.append(own[keep])
         bits.append(sent[index[keep]])
         previous.append(sent[index[keep] - 1])
+        indices.append(alignment.lag + index[keep])
     eye = measure.free_eye(times, waves, moments, bits, previous)
     figures["eye_height_mv"] = eye.height_mv
     figures["eye_width_ui"] = eye.width_ui
     figures["h1_mv"] = eye.h1_mv
     figures["sampling_offset_ui"] = measure.sampling_phase(instants, instants, eye.centre_ui)
+
+    # each data slicer against its own half's eye centres, and the offset left after the front-end trim
+    step_mv = parameters.dac_step * 1e3
+    for half, (wave, own, sent_half, before) in enumerate(zip(waves, moments, bits, previous)):
+        own_eye = measure.free_eye(times, wave, own, sent_half, before)
+        for condition, slicer in ((1, f"dp{half}"), (0, f"dn{half}")):
+            figures[f"thr_{slicer}_against_centre_mv"] = measure.threshold_error(
+                own_eye, condition, measure.sign_magnitude(codes[f"thr_{slicer}"]), step_mv,
+                parameters.slicer_offsets[SLICERS.index(slicer)] * 1e3)
+        summer = ("even", "odd")[half]
+        figures[f"fe_offset_{summer}_before_mv"] = parameters.offsets[half, codes["h2_code"]] * 1e3
+        figures[f"fe_offset_{summer}_after_mv"] = float(np.mean(own_eye.centres_mv))
 
     # supply
     window = (edges[0] - WORD, edges[-1])
@@ -241,7 +316,32 @@ def measure_lane(setting, raw_path, vdd):
     figures["energy_pj_per_bit"] = measure.energy_per_bit(times, vectors["vdd_rx"], vectors["i(vmeter)"], *window, counted)
     figures["supply_drift_mv"] = measure.supply_drift(times, vectors["vdd_rx"], *window)
     figures["supply_mean_ma"] = float(np.mean(vectors["i(vmeter)"][(times > window[0]) & (times < window[1])]) * 1e3)
-    return figures
+    return figures, np.concatenate(indices)
+
+
+def decide(times, halves, instants, pairs):
+    """Slicer decisions rebuilt from the summer outputs: each half's dp or dn threshold taken by the previous decision."""
+    samples = np.empty(instants.size)
+    half_of = np.empty(instants.size, dtype=int)
+    for half, (wave, own) in enumerate(halves):
+        mask = np.isin(instants, own)
+        samples[mask] = np.interp(instants[mask], times, wave)
+        half_of[mask] = half
+    decided = np.zeros(instants.size, dtype=np.uint8)
+    for index, value in enumerate(samples):
+        upper, lower = pairs[half_of[index]]
+        decided[index] = value > (upper if index and decided[index - 1] else lower)
+    return decided
+
+
+def late_share(words, edge_words):
+    """Share of the data transitions whose edge sample took the new bit (the clock late against the crossing)."""
+    data = np.asarray(words).reshape(-1)
+    edge = np.asarray(edge_words).reshape(-1)[:-1]
+    changed = data[:-1] != data[1:]
+    if not changed.any():
+        raise LaneError("the counted words hold no data transition")
+    return float(np.mean(edge[changed] == data[1:][changed]))
 
 
 def plot_eye(setting, raw_path, vdd, path, corner):
@@ -262,7 +362,7 @@ def plot_eye(setting, raw_path, vdd, path, corner):
     axes.axvline(0, color="black", linewidth=1, label="data clock edge at the slicer")
     axes.set_xlabel("time from the data clock edge (UI)")
     axes.set_ylabel("summer output, differential (mV)")
-    axes.set_title(f"DFE summer eye, transistor lane, {corner}")
+    axes.set_title(f"DFE summer eye, transistor lane with seed {mismatch.LANE_SEED}, {corner}")
     axes.set_xlim(-1, 1)
     axes.grid(alpha=0.3)
     axes.legend(loc="lower right", fontsize=8)
@@ -274,23 +374,72 @@ def plot_eye(setting, raw_path, vdd, path, corner):
     Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
-def _decide(times, halves, instants, h1):
-    """Slicer decisions rebuilt from the summer outputs, with the unrolled thresholds."""
-    samples = np.empty(instants.size)
-    for wave, own in halves:
-        mask = np.isin(instants, own)
-        samples[mask] = np.interp(instants[mask], times, wave)
-    decided = np.zeros(instants.size, dtype=np.uint8)
-    for index, value in enumerate(samples):
-        threshold = h1 if index and decided[index - 1] else -h1
-        decided[index] = value > threshold
-    return decided
+# MODEL
+
+def train_on_model(corner, header, netlist, folder, setting, tolerance):
+    """Block simulations, the model's choice of CTLE, h1 and h2, and rx_core's training on the model."""
+    parameters = blocks.characterise(corner, header, netlist, folder / "blocks")
+    parameters.save(folder / "parameters.json")
+    bathtub = link.choose(parameters)
+    result = cosim.train(parameters, folder / "training", bathtub.code, bathtub.h1_code, bathtub.h2_code,
+                         far_end_delay=far_end_delay(setting, parameters), tolerance=tolerance,
+                         limit_words=TRAINING_LIMIT_WORDS)
+    (folder / "training.json").write_text(json.dumps(result, indent=1))
+    return parameters, bathtub, result
 
 
-def _aligned(decided):
-    """The sent PRBS7 bit at each sampling instant, found by aligning the rebuilt decisions."""
-    check = measure.compare_prbs(decided, order=7)
-    return prbs.sequence(7, check.lag + decided.size)[check.lag:]
+def model_figures(parameters, bathtub, result):
+    figures = {name: value for name, value in link.figures(parameters, bathtub).items()}
+    figures["characterisation_cpu_s"] = parameters.cpu_seconds
+    trained = bool(result.get("codes"))
+    figures["training_ready"] = int(trained)
+    if trained:
+        figures["training_time_us"] = result["training_time_us"]
+        figures["errors_after_training"] = result["errors_after_training"]
+        figures["bits_after_training"] = result["bits"]
+    else:
+        # rx_core never reported ready: the time waited stands as training time, and the model counts the errors
+        print(f"rx_core did not train on the model: {result.get('failure')}", file=sys.stderr)
+        figures["training_time_us"] = TRAINING_LIMIT_WORDS * WORD * 1e6
+        figures["errors_after_training"] = result.get("model_errors", 0)
+        figures["bits_after_training"] = result.get("model_bits", 0)
+    figures["model_errors_after_training"] = result.get("model_errors", 0)
+    figures["model_bits_after_training"] = result.get("model_bits", 0)
+    for name in ("fo_tolerance_ppm", "jtol_4mhz_uipp", "jtol_100mhz_uipp"):
+        if name in result:
+            figures[name] = result[name]
+    return figures
+
+
+def lane_codes(result):
+    if not result.get("codes"):
+        raise LaneError(f"rx_core did not train on the model: {result.get('failure')}")
+    reached = result["codes"]
+
+    def sign_magnitude(value):
+        if abs(value) > 63:
+            raise LaneError(f"a trained code of {value} is beyond +-63")
+        return (64 if value < 0 else 0) | abs(int(value))
+
+    codes = {name: int(reached[name]) for name in ("ctle_code", "h2_code", "sel_force", "cal_en", "cal_sign", "mon_edge")}
+    codes |= {f"thr_{slicer}": sign_magnitude(reached[f"thr_{slicer}"]) for slicer in SLICERS}
+    codes["fe_trim"] = sign_magnitude(reached["fe_trim"])
+    codes |= {name: int(reached[f"{name}_gray"]) for name in ("pi_data", "pi_edge", "pi_mon")}
+    return codes
+
+
+def compare(figures, parameters, codes, indices, setting):
+    """The model's eye at the trained codes over the lane's counted bits, and its agreement with the lane's."""
+    model_codes = {"ctle": codes["ctle_code"], "h2": codes["h2_code"], "fe_trim": measure.sign_magnitude(codes["fe_trim"]),
+                   "pi_data": cosim.gray_to_binary(codes["pi_data"]),
+                   "thresholds": {name: measure.sign_magnitude(codes[f"thr_{name}"]) for name in SLICERS}}
+    model = link.model_eye(parameters, model_codes, indices, -far_end_delay(setting, parameters))
+    figures["model_eye_height_mv"] = model.height_mv
+    figures["model_eye_width_ui"] = model.width_ui
+    figures["model_sampling_offset_ui"] = model.sampling_offset_ui
+    figures["eye_height_error_pct"] = abs(model.height_mv - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100
+    figures["eye_width_error_pct"] = abs(model.width_ui - figures["eye_width_ui"]) / figures["eye_width_ui"] * 100
+    figures["phase_error_ui"] = abs(model.sampling_offset_ui - figures["sampling_offset_ui"])
 
 
 # MAIN
@@ -298,11 +447,15 @@ def _aligned(decided):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--minutes", type=float, default=35)
+    parser.add_argument("--stage", choices=("model", "lane"), default="lane",
+                        help="model: blocks, training and tolerance on the model; lane: blocks, training and the lane")
+    parser.add_argument("--minutes", type=float, default=30)
     parser.add_argument("--measure-only", action="store_true", help="measure the raw file of the last run again")
+    parser.add_argument("--reuse", action="store_true", help="run the lane on the last run's block figures and training")
     parser.add_argument("--plot", metavar="PNG", help="also draw the summer eye into this file")
     args = parser.parse_args()
     setting = settings()
+    started = cpu_seconds()
 
     if "SIGNOFF_HEADER" in os.environ:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -311,18 +464,42 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
         header = corners.header(args.corner)
-        folder = ROOT / "build" / "lane" / args.corner
+        folder = ROOT / "build" / args.stage / args.corner
         folder.mkdir(parents=True, exist_ok=True)
-        netlist = folder / "cells.spice"
-        netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+        netlist = blocks.cells_netlist(folder)
         vdd = corners.parameters(args.corner)["vdd"]
 
+    if args.measure_only or args.reuse:
+        from model.lane_model import Parameters
+        parameters = Parameters.load(folder / "parameters.json")
+        result = json.loads((folder / "training.json").read_text())
+    else:
+        parameters, bathtub, result = train_on_model(args.corner, header, netlist, folder, setting,
+                                                     tolerance=args.stage == "model")
+        figures = model_figures(parameters, bathtub, result)
+        if args.stage == "model":
+            figures["cpu_seconds"] = cpu_seconds() - started
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return
+
+    codes = lane_codes(result)
+    (folder / "codes.json").write_text(json.dumps(codes, indent=1))
     if not args.measure_only:
-        cpu, wall = run_ngspice(folder, deck(setting, header, netlist), args.minutes)
-    figures = measure_lane(setting, folder / "lane.raw", vdd)
+        model_cpu = cpu_seconds() - started
+        path, subcircuit = seeded_lane(netlist, folder)
+        nodesets = operating_guess(folder, setting, header, codes, netlist, args.minutes)
+        lane_cpu = run_ngspice(folder, deck(setting, header, codes, [path], subcircuit, nodesets), args.minutes)
+    figures, indices = measure_lane(setting, folder / "lane.raw", vdd, codes, parameters)
+    compare(figures, parameters, codes, indices, setting)
+    for name in ("ctle_code", "h2_code", "fe_trim", *(f"thr_{slicer}" for slicer in SLICERS)):
+        figures[f"code_{name}"] = measure.sign_magnitude(codes[name]) if name.startswith(("thr", "fe")) else codes[name]
+    for name in ("pi_data", "pi_edge", "pi_mon"):
+        figures[f"code_{name}"] = cosim.gray_to_binary(codes[name])
     if not args.measure_only:
-        figures["cpu_seconds"] = cpu
-        figures["cpu_seconds_per_bit"] = cpu / (stop_time(setting) / UI)
+        figures["model_cpu_seconds"] = model_cpu
+        figures["lane_cpu_seconds"] = lane_cpu
+        figures["cpu_seconds_per_ui"] = lane_cpu / (stop_time(setting) / UI)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:
@@ -332,6 +509,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, raw.RawError, measure.WaveformError, ValueError) as error:
+    except (LaneError, raw.RawError, measure.WaveformError, ValueError, blocks.CharacterisationError,
+            cosim.HarnessError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

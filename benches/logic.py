@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from model import cosim  # noqa: E402
 
 CASES = ["reset", "registers", "calibration", "calibration_out_of_range", "short_dwell", "cdr_acquisition",
-         "cdr_latency", "prbs", "eye_scan"]
+         "cdr_latency", "prbs", "eye_scan", "code_steps"]
 
 
 def main():
@@ -42,6 +42,8 @@ def main():
     print(f"cases = {len(records)}")
     print(f"reset_unknown_outputs = {figures['reset']['reset_unknown_outputs']}")
     print(f"cdr_latency_ns = {figures['cdr_latency']['cdr_latency_ns']:.3f}")
+    print(f"cal_residual_mv = {figures['calibration']['residual_worst_mv']:.3f}")
+    print(f"pi_code_step_max = {figures['code_steps']['pi_code_step_max']}")
     print(f"bench CPU time {time.process_time() - started + cosim.child_cpu_seconds():.0f} s")
     return 0
 

@@ -296,6 +296,8 @@ def child_cpu_seconds():
 class Harness:
     """rx_core closed around a LaneModel in the running simulator."""
 
+    largest_code_step = 0    # over every harness of one simulator run
+
     def __init__(self, dut, lane, demux_delay_ps=DEMUX_DELAY_MAX_PS, trace_every=8):
         self.dut = dut
         self.lane = lane
@@ -309,6 +311,7 @@ class Harness:
         self.ready_ps = None
         self.stepping = True
         self.cycle_hooks = []
+        self._codes = None
         dut.demux_delay_ps.value = demux_delay_ps
         self._task = None
 
@@ -334,6 +337,7 @@ class Harness:
                 return
             controls = unpack(value.to_unsigned())
             self.latest = controls
+            self._note_code_steps(controls)
             if controls["ready"] and self.ready_ps is None and self.release_ps is not None:
                 self.ready_ps = self.now_ps() + CLOCK_PERIOD_PS // 2 - self.release_ps
             if self.stepping:
@@ -344,6 +348,15 @@ class Harness:
             for hook in self.cycle_hooks:
                 hook(self, controls)
             self.cycles += 1
+
+    def _note_code_steps(self, controls):
+        """Keep the largest change of any interpolator code between two clk_2g cycles, wrap included."""
+        codes = [gray_to_binary(controls[name]) for name in ("pi_data", "pi_edge", "pi_mon")]
+        if self._codes is not None:
+            for old, new in zip(self._codes, codes):
+                distance = abs(new - old) % CODES_PER_PERIOD
+                Harness.largest_code_step = max(Harness.largest_code_step, min(distance, CODES_PER_PERIOD - distance))
+        self._codes = codes
 
     def _record(self, controls):
         trace = self.trace
@@ -380,6 +393,7 @@ class Harness:
         dut.reg_write.value = 0
         await Timer(int(low_ns * 1000), "ps")
         self.ready_ps = None
+        self._codes = None    # a reset may move the codes at once; only updates count as steps
         dut.rst_n.value = 1
         self.release_ps = self.now_ps()
         for _ in range(4):

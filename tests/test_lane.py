@@ -8,16 +8,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
-from model import corners, prbs, raw  # noqa: E402
+from model import corners, mismatch, raw  # noqa: E402
+from model.lane_model import Parameters  # noqa: E402
 
-
-def test_threshold_code_is_sign_magnitude():
-    assert lane.threshold_bits(8) == [0, 0, 0, 0, 0, 1, 0]
-    assert lane.threshold_bits(-8) == [1, 0, 0, 0, 0, 1, 0]
-    assert lane.threshold_bits(252) == [0, 1, 1, 1, 1, 1, 1]
-    assert lane.threshold_bits(-4) == [1, 0, 0, 0, 0, 0, 1]
-    with pytest.raises(lane.LaneError):
-        lane.threshold_bits(256)
+# rx_core's port values: thresholds and fe_trim sign-magnitude, interpolator codes Gray
+CODES = {"ctle_code": 5, "h2_code": 9, "thr_dp0": 12, "thr_dn0": 64 + 10, "thr_dp1": 3, "thr_dn1": 64 + 20,
+         "thr_e0": 0, "thr_e1": 64 + 1, "thr_mon": 7, "fe_trim": 64 + 5, "pi_data": 0b010011, "pi_edge": 0b110110,
+         "pi_mon": 0b010011, "sel_force": 0, "cal_en": 0, "cal_sign": 1, "mon_edge": 0}
 
 
 def test_binary_code_puts_the_top_bit_first():
@@ -27,44 +24,68 @@ def test_binary_code_puts_the_top_bit_first():
         lane.binary_bits(8, 3)
 
 
+def test_register_bits_follow_the_port_values():
+    bits = lane.register_bits(CODES)
+    assert [bits[f"fe_trim{bit}"] for bit in range(6, -1, -1)] == [1, 0, 0, 0, 1, 0, 1]
+    assert [bits[f"thr_dn0_{bit}"] for bit in range(6, -1, -1)] == [1, 0, 0, 1, 0, 1, 0]
+    assert [bits[f"pi_edge{bit}"] for bit in range(5, -1, -1)] == [1, 1, 0, 1, 1, 0]
+    assert bits["cal_sign"] == 1 and bits["cal_en"] == 0
+    with pytest.raises(lane.LaneError):
+        lane.register_bits({**CODES, "thr_dp0": 128})
+
+
 def test_every_register_bit_is_a_lane_port_and_the_deck_drives_it_once():
-    setting = lane.settings()
-    bits = lane.register_bits(setting["codes"])
+    bits = lane.register_bits(CODES)
     ports = lane.lane_ports()
     assert len(ports) == len(set(ports)) == 116
     assert set(bits) <= set(ports)
-    assert bits["pi_data4"] == (setting["codes"]["pi_data"] >> 4) & 1
-    text = lane.deck(setting, corners.header("tt"), "cells.spice")
+    text = lane.deck(lane.settings(), corners.header("tt"), CODES, ["lane_seeded.spice"], "rx_lane__m0")
     for port in bits:
         assert text.count(f"\nrbit_{port} {port} ") == 1
-
-
-def test_offset_trim_is_sign_magnitude():
-    codes = {**lane.settings()["codes"], "fe_trim": -5, "cal_sign": 1}
-    bits = lane.register_bits(codes)
-    assert [bits[f"fe_trim{bit}"] for bit in range(6, -1, -1)] == [1, 0, 0, 0, 1, 0, 1]
-    assert bits["cal_sign"] == 1
+    assert "rx_lane__m0\n" in text
     with pytest.raises(lane.LaneError):
-        lane.register_bits({**codes, "fe_trim": 64})
+        lane.deck(lane.settings(), corners.header("tt"), {key: value for key, value in CODES.items() if key != "fe_trim"},
+                  ["lane_seeded.spice"], "rx_lane__m0")
 
 
-def test_decisions_are_aligned_to_the_sent_sequence():
-    sent = prbs.sequence(7, 200)
-    received = sent[37:37 + 150]
-    assert np.array_equal(lane._aligned(received), received)
-    with pytest.raises(ValueError):
-        lane._aligned(np.full(150, 2, dtype=np.uint8))
+def test_the_seeded_lane_shifts_every_device(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in lane.CELLS))
+    path, subcircuit = lane.seeded_lane(netlist, tmp_path)
+    text = path.read_text()
+    devices = [line for line in text.split("\n") if line.startswith(("N", "n"))]
+    assert subcircuit.startswith("rx_lane__m")
+    assert len(devices) > 2000 and all("delvtrand=" in line for line in devices)
+    shift = mismatch.draw(mismatch.LANE_SEED, "xlane.xdp0.n2")
+    assert f"delvtrand={shift:.6g}" in text
 
 
-def test_unrolled_decisions_use_the_previous_decision():
+def test_unrolled_decisions_use_each_half_and_the_previous_decision():
     times = np.arange(0, 10) * 1.0
     wave = np.array([0.1, 0.03, -0.03, -0.1, 0.03, 0.03, -0.03, 0.1, -0.1, 0.0])
-    instants = times[:9]
-    # with h1 = 50 mV, +30 mV after a 1 reads 0 and -30 mV after a 0 reads 1
-    decided = lane._decide(times, [(wave, instants)], instants, 0.05)
-    assert decided.tolist() == [1, 0, 1, 0, 1, 0, 1, 1, 0]
+    even, odd = times[0:9:2], times[1:9:2]
+    # +-50 mV on the even half, +-20 mV on the odd half
+    decided = lane.decide(times, [(wave, even), (wave, odd)], times[:9], [(0.05, -0.05), (0.02, -0.02)])
+    assert decided.tolist() == [1, 1, 0, 0, 1, 1, 0, 1, 0]
+
+
+def test_late_share_counts_edge_samples_that_took_the_new_bit():
+    data = np.array([[0, 1, 1, 0, 0, 1, 0, 1]])
+    late = np.array([[1, 1, 0, 0, 1, 0, 1, 0]])
+    early = np.array([[0, 1, 1, 0, 0, 1, 0, 0]])
+    assert lane.late_share(data, late) == 1.0
+    assert lane.late_share(data, early) == 0.0
+    with pytest.raises(lane.LaneError):
+        lane.late_share(np.zeros((1, 8), dtype=int), late)
+
+
+def test_far_end_delay_is_taken_against_the_first_cki_crossing():
+    parameters = Parameters.synthetic()
+    parameters.clock_source_lag = 20e-12
+    setting = {"timing": {"tx_start_ns": 0.05, "clock_start_ns": 2.0}}
+    assert lane.far_end_delay(setting, parameters) == pytest.approx(-1.97e-9)
 
 
 def test_a_missing_raw_file_fails():
     with pytest.raises(raw.RawError):
-        lane.measure_lane(lane.settings(), ROOT / "build" / "no_such_lane.raw", 0.7)
+        lane.measure_lane(lane.settings(), ROOT / "build" / "no_such_lane.raw", 0.7, CODES, Parameters.synthetic())

@@ -477,3 +477,11 @@ async def eye_scan(dut):
                f"{known.centres_mv[1]:+.0f} mV", scan_height_mv=opening.height_mv, scan_width_ui=opening.width_ui)
 
     await bounded(steps(), case)
+
+
+@cocotb.test()
+async def code_steps(dut):
+    """Every interpolator code seen in the cases above moved at most one step between clk_2g cycles."""
+    largest = Harness.largest_code_step
+    record("code_steps", largest <= 1, f"largest interpolator code change between two clk_2g cycles: {largest}",
+           pi_code_step_max=largest)
