@@ -20,7 +20,8 @@ BIT_RESISTOR = "10k"
 SUMMER_COMMON = "{vdd-0.15}"
 OFFSET_WINDOW = 0.128     # V either side of zero searched for a slicer offset, 5 sigma of the slicer alone
 OFFSET_HALVINGS = 8
-TRIM_VALUES = (-63, -21, 21, 63)
+TRIM_VALUES = tuple(range(-63, 64, 3))
+TRIM_SPAN = 6             # codes either side of a summer's null over which fe_step is fitted
 AC_POINTS = 20            # per decade, 100 MHz to 100 GHz; the response is flat below
 RESIDUAL_CODES = (0, 3, 7)  # CTLE codes at which the line left by the input short is read
 
@@ -227,11 +228,35 @@ def read_front_end_dc(log):
     if np.max(np.abs(calibration - cal_levels[:, CAL_CHECK])) > CAL_AGREEMENT:
         raise CharacterisationError("front_end_dc: the summers under cal_en do not follow mission mode with d2 = cal_sign")
     trims = np.array([table[f"trim_{'m' if value < 0 else 'p'}{abs(value)}"] for value in TRIM_VALUES])
-    fe_step = np.array([np.polyfit(TRIM_VALUES, trims[:, column], 1)[0] for column in range(3)])
+    fe_step = np.array([trim_step(TRIM_VALUES, trims[:, column]) for column in range(3)])
     if np.any(fe_step <= 0):
         raise CharacterisationError(f"fe_trim moves the summer outputs by {fe_step} V a code, not upwards")
     return dict(h2=h2, offsets=offsets, cal_levels=cal_levels, edge_offset=float(np.mean(levels[:, :, 2])),
                 fe_step=fe_step)
+
+
+def trim_step(codes, levels):
+    """fe_trim step in V a code: the slope of the line through the code 0 level that best fits
+    the levels within TRIM_SPAN codes of the null.
+
+    The summer output bends away from a line beyond about 20 codes from its null, where the gain
+    stage leaves balance, so a fit over the whole range gives too small a step where the trim
+    lands. The null is where the levels cross zero, or the end code nearest to it.
+    """
+    codes, levels = np.asarray(codes, dtype=float), np.asarray(levels, dtype=float)
+    if 0 not in codes:
+        raise CharacterisationError("the fe_trim codes read leave out code 0")
+    rising = np.flatnonzero((levels[:-1] < 0) & (levels[1:] >= 0))
+    if rising.size:
+        first = rising[0]
+        null = np.interp(0, levels[first:first + 2], codes[first:first + 2])
+    else:
+        null = codes[0] if levels[0] >= 0 else codes[-1]
+    near = (np.abs(codes - null) <= TRIM_SPAN) & (codes != 0)
+    if not near.any():
+        raise CharacterisationError(f"no fe_trim code read within {TRIM_SPAN} of the null at {null:.1f}")
+    rise = levels[near] - levels[codes == 0][0]
+    return float(np.sum(codes[near] * rise) / np.sum(codes[near] ** 2))
 
 
 # FRONT END AC

@@ -96,6 +96,24 @@ def test_front_end_levels_by_code():
     assert found["fe_step"] == pytest.approx([0.003] * 3)
 
 
+def test_trim_step_fits_near_the_null():
+    # a gain stage that compresses, balanced at code 14, 4 mV a code there
+    codes = np.array(blocks.TRIM_VALUES)
+    levels = 0.2 * np.tanh((codes - 14) * 0.02)
+    step = blocks.trim_step(codes, levels)
+    assert levels[codes == 0][0] + 14 * step == pytest.approx(0, abs=0.5e-3)
+    assert step == pytest.approx(0.0039, rel=0.03)
+    # the null at the other side of code 0
+    mirrored = blocks.trim_step(codes, -levels[::-1])
+    assert mirrored == pytest.approx(step, rel=1e-6)
+    # no null within the range: fitted at the nearest end
+    end = codes <= -57
+    rise = levels[end] - levels[codes == 0][0]
+    assert blocks.trim_step(codes, levels + 0.3) == pytest.approx(np.sum(codes[end] * rise) / np.sum(codes[end] ** 2))
+    with pytest.raises(CharacterisationError, match="code 0"):
+        blocks.trim_step(codes[codes != 0], levels[codes != 0])
+
+
 def test_front_end_readers_fail_on_bad_logs():
     with pytest.raises(CharacterisationError, match="cal_en"):
         blocks.read_front_end_dc(front_end_log(cal_error=2e-3))
