@@ -22,6 +22,7 @@ OFFSET_WINDOW = 0.128     # V either side of zero searched for a slicer offset, 
 OFFSET_HALVINGS = 8
 TRIM_VALUES = tuple(range(-63, 64, 3))
 TRIM_SPAN = 6             # codes either side of a summer's null over which fe_step is fitted
+FE_STEP_FLOOR = 0.5e-3    # V a code; below this the gain-stage DAC does not reach its range
 AC_POINTS = 20            # per decade, 100 MHz to 100 GHz; the response is flat below
 RESIDUAL_CODES = (0, 3, 7)  # CTLE codes at which the line left by the input short is read
 
@@ -229,8 +230,8 @@ def read_front_end_dc(log):
         raise CharacterisationError("front_end_dc: the summers under cal_en do not follow mission mode with d2 = cal_sign")
     trims = np.array([table[f"trim_{'m' if value < 0 else 'p'}{abs(value)}"] for value in TRIM_VALUES])
     fe_step = np.array([trim_step(TRIM_VALUES, trims[:, column]) for column in range(3)])
-    if np.any(fe_step <= 0):
-        raise CharacterisationError(f"fe_trim moves the summer outputs by {fe_step} V a code, not upwards")
+    if np.any(np.abs(fe_step) < FE_STEP_FLOOR):
+        raise CharacterisationError(f"fe_trim moves the summer outputs by {fe_step} V a code, which is no trim")
     return dict(h2=h2, offsets=offsets, cal_levels=cal_levels, edge_offset=float(np.mean(levels[:, :, 2])),
                 fe_step=fe_step)
 
@@ -241,17 +242,20 @@ def trim_step(codes, levels):
 
     The summer output bends away from a line beyond about 20 codes from its null, where the gain
     stage leaves balance, so a fit over the whole range gives too small a step where the trim
-    lands. The null is where the levels cross zero, or the end code nearest to it.
+    lands. The null is where the levels cross zero, or the end code nearest to it. A DAC wired
+    the wrong way round gives a falling response and a negative step, which the model carries.
     """
     codes, levels = np.asarray(codes, dtype=float), np.asarray(levels, dtype=float)
     if 0 not in codes:
         raise CharacterisationError("the fe_trim codes read leave out code 0")
-    rising = np.flatnonzero((levels[:-1] < 0) & (levels[1:] >= 0))
-    if rising.size:
-        first = rising[0]
-        null = np.interp(0, levels[first:first + 2], codes[first:first + 2])
+    falling = levels[-1] < levels[0]
+    crossing = np.flatnonzero(np.sign(levels[:-1]) != np.sign(levels[1:]))
+    if crossing.size:
+        first = crossing[0]
+        pair = slice(first, first + 2)
+        null = np.interp(0, levels[pair][::-1], codes[pair][::-1]) if falling else np.interp(0, levels[pair], codes[pair])
     else:
-        null = codes[0] if levels[0] >= 0 else codes[-1]
+        null = codes[0] if (levels[0] >= 0) != falling else codes[-1]
     near = (np.abs(codes - null) <= TRIM_SPAN) & (codes != 0)
     if not near.any():
         raise CharacterisationError(f"no fe_trim code read within {TRIM_SPAN} of the null at {null:.1f}")

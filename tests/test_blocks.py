@@ -118,7 +118,9 @@ def test_front_end_readers_fail_on_bad_logs():
     with pytest.raises(CharacterisationError, match="cal_en"):
         blocks.read_front_end_dc(front_end_log(cal_error=2e-3))
     with pytest.raises(CharacterisationError, match="fe_trim"):
-        blocks.read_front_end_dc(front_end_log(fe_step=-0.003))
+        blocks.read_front_end_dc(front_end_log(fe_step=0.0001))
+    # a DAC wired the wrong way round is measured as it is, for the model to carry
+    assert blocks.read_front_end_dc(front_end_log(fe_step=-0.003))["fe_step"] == pytest.approx([-0.003] * 3)
     garbled = front_end_log().replace("tap_c3_d1_o = ", "tap_c3_d1_o = x")
     with pytest.raises(CharacterisationError, match="tap_c3_d1_o"):
         blocks.read_front_end_dc(garbled)
