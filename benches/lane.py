@@ -127,8 +127,7 @@ def seeded_lane(netlist, folder):
     return path, line.split()[-1]
 
 
-def deck(setting, header, codes, includes, subcircuit, nodesets=(), operating_point=False):
-    """The lane deck: the transient run, or with operating_point only the operating point, written to guess.raw."""
+def deck(setting, header, codes, includes, subcircuit):
     timing, supply = setting["timing"], setting["supply"]
     bits = register_bits(codes)
     ports = lane_ports()
@@ -177,43 +176,23 @@ def deck(setting, header, codes, includes, subcircuit, nodesets=(), operating_po
         "xlane " + " ".join(nets[port] for port in ports) + f" {subcircuit}",
         *[f"cload_{port} {port} 0 {LOGIC_LOAD}" for port in ports if is_output(port)],
         "",
-        *nodesets,
         ".options klu",
+        f".tran {timing['step_ps']}p {stop_time(setting):.6g} 0 {timing['max_step_ps']}p",
+        ".control",
+        "* With every device shifted, gmin and source stepping found no operating point for the",
+        "* lane's many latches and flip-flops. The operating point is taken from a power-up instead:",
+        "* the supplies ramp over 2 ns and the lane settles for 20 ns in 10 ps steps.",
+        f"optran 0 0 0 {timing['power_up_step_ps']}p {timing['power_up_ns']}n {timing['power_up_ramp_ns']}n",
+        "set filetype=binary",
+        "save " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
+        "run",
+        "write lane.raw " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
+        "echo lane_run_finished",
+        ".endc",
+        ".end",
+        "",
     ]
-    if operating_point:
-        lines += [".op", ".control", "set filetype=binary", "run", "write guess.raw all"]
-    else:
-        lines += [
-            f".tran {timing['step_ps']}p {stop_time(setting):.6g} 0 {timing['max_step_ps']}p",
-            ".control",
-            "set filetype=binary",
-            "save " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
-            "run",
-            "write lane.raw " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
-        ]
-    lines += ["echo lane_run_finished", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def operating_guess(folder, setting, header, codes, netlist, minutes):
-    """Node voltages of the lane without mismatch, as .nodeset lines for the seeded lane.
-
-    With every device shifted, gmin and source stepping found no operating point for the
-    lane's many latches and flip-flops, while the same lane without shifts converged. Its
-    node voltages start the seeded lane's solution, which then converges in a few steps.
-    """
-    text = deck(setting, header, codes, [netlist, ROOT / "circuits" / "rx_lane.sp"], "rx_lane", operating_point=True)
-    run_ngspice(folder, text, minutes, "guess")
-    plot = raw.plots(folder / "guess.raw")[0]
-    lines = []
-    for name, values in zip(plot.names, plot.data):
-        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
-        if "#" in node or "(" in node or not np.isfinite(values[0]):
-            continue
-        lines.append(f".nodeset v({node})={values[0]:.6g}")
-    if len(lines) < 1000:
-        raise LaneError(f"the unshifted operating point gave only {len(lines)} node voltages")
-    return lines
 
 
 # RUN
@@ -488,8 +467,7 @@ def main():
     if not args.measure_only:
         model_cpu = cpu_seconds() - started
         path, subcircuit = seeded_lane(netlist, folder)
-        nodesets = operating_guess(folder, setting, header, codes, netlist, args.minutes)
-        lane_cpu = run_ngspice(folder, deck(setting, header, codes, [path], subcircuit, nodesets), args.minutes)
+        lane_cpu = run_ngspice(folder, deck(setting, header, codes, [path], subcircuit), args.minutes)
     figures, indices = measure_lane(setting, folder / "lane.raw", vdd, codes, parameters)
     compare(figures, parameters, codes, indices, setting)
     for name in ("ctle_code", "h2_code", "fe_trim", *(f"thr_{slicer}" for slicer in SLICERS)):

@@ -42,7 +42,7 @@ def test_every_register_bit_is_a_lane_port_and_the_deck_drives_it_once():
     text = lane.deck(lane.settings(), corners.header("tt"), CODES, ["lane_seeded.spice"], "rx_lane__m0")
     for port in bits:
         assert text.count(f"\nrbit_{port} {port} ") == 1
-    assert "rx_lane__m0\n" in text
+    assert "rx_lane__m0\n" in text and "\noptran 0 0 0 10p 20n 2n\n" in text
     with pytest.raises(lane.LaneError):
         lane.deck(lane.settings(), corners.header("tt"), {key: value for key, value in CODES.items() if key != "fe_trim"},
                   ["lane_seeded.spice"], "rx_lane__m0")
