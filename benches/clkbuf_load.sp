@@ -19,12 +19,13 @@ vbench bench_hi 0 {vdd}
 xclock cki ckib ckq ckqb bench_hi 0 clock_source start=0 period={period}
 
 * CODE
+* The bits are the Gray code of code: bit j is bit j of code plus bit j+1, modulo 2.
 vb5 b5 0 {vdd*(floor(code/32)%2)}
-vb4 b4 0 {vdd*(floor(code/16)%2)}
-vb3 b3 0 {vdd*(floor(code/8)%2)}
-vb2 b2 0 {vdd*(floor(code/4)%2)}
-vb1 b1 0 {vdd*(floor(code/2)%2)}
-vb0 b0 0 {vdd*(code%2)}
+vb4 b4 0 {vdd*((floor(code/16)+floor(code/32))%2)}
+vb3 b3 0 {vdd*((floor(code/8)+floor(code/16))%2)}
+vb2 b2 0 {vdd*((floor(code/4)+floor(code/8))%2)}
+vb1 b1 0 {vdd*((floor(code/2)+floor(code/4))%2)}
+vb0 b0 0 {vdd*((code+floor(code/2))%2)}
 rb5 b5 c5 10k
 rb4 b4 c4 10k
 rb3 b3 c3 10k
@@ -54,14 +55,16 @@ xbufc outc clkc clkbc vdd_cap 0 rx_clkbuf
 cloadc clkc 0 {8f*cscale}
 cloadbc clkbc 0 {8f*cscale}
 
-.tran 0.5p 1.6n 0 1p
+.tran 0.5p 2.35n 0 1p
 
 .control
 run
 let vmid = 0.5*mean(v(vdd))
 let vlow = 0.2*mean(v(vdd))
 let vhigh = 0.8*mean(v(vdd))
-let start = 8*period - 40e-12
+* The code path loads the code two or three divided cycles after the clocks
+* start, and the output settles by 14 periods at ss.
+let start = 14*period - 40e-12
 let window = 4*period
 let stop = start + window
 

@@ -4,7 +4,7 @@ rx_pi and rx_clkbuf phase against code
 .include "clock_source.sp"
 
 .param vdd=0.70 rscale=1.0 cscale=1.0
-.param period=125p segment=875p lead=500p codes=64
+.param period=125p segment=1250p lead=500p codes=64
 .csparam period={period}
 .csparam segment={segment}
 .csparam lead={lead}
@@ -24,20 +24,21 @@ cother_q ckq 0 {1f*cscale}
 cother_qb ckqb 0 {1f*cscale}
 
 * CODE COUNTER
-* Code n is held from lead + n*segment for one segment. Bit j is a square
-* wave of 2^(j+1) segments, so the six bits count 0 to 63 once.
-vb0 b0 0 pulse(0 {vdd} {lead+1*segment-10p} 20p 20p {1*segment-20p} {2*segment})
-vb1 b1 0 pulse(0 {vdd} {lead+2*segment-10p} 20p 20p {2*segment-20p} {4*segment})
-vb2 b2 0 pulse(0 {vdd} {lead+4*segment-10p} 20p 20p {4*segment-20p} {8*segment})
-vb3 b3 0 pulse(0 {vdd} {lead+8*segment-10p} 20p 20p {8*segment-20p} {16*segment})
-vb4 b4 0 pulse(0 {vdd} {lead+16*segment-10p} 20p 20p {16*segment-20p} {32*segment})
-vb5 b5 0 pulse(0 {vdd} {lead+32*segment-10p} 20p 20p {32*segment-20p} {64*segment})
-rb0 b0 c0 10k
-rb1 b1 c1 10k
-rb2 b2 c2 10k
-rb3 b3 c3 10k
-rb4 b4 c4 10k
-rb5 b5 c5 10k
+* Code n is held from lead + n*segment for one segment, as a Gray code. Bit j
+* below 5 is high for 2^(j+1) segments from segment 2^j, once every 2^(j+2)
+* segments, and bit 5 is the binary top bit, so one bit changes per code.
+vg0 g0 0 pulse(0 {vdd} {lead+1*segment-10p} 20p 20p {2*segment-20p} {4*segment})
+vg1 g1 0 pulse(0 {vdd} {lead+2*segment-10p} 20p 20p {4*segment-20p} {8*segment})
+vg2 g2 0 pulse(0 {vdd} {lead+4*segment-10p} 20p 20p {8*segment-20p} {16*segment})
+vg3 g3 0 pulse(0 {vdd} {lead+8*segment-10p} 20p 20p {16*segment-20p} {32*segment})
+vg4 g4 0 pulse(0 {vdd} {lead+16*segment-10p} 20p 20p {32*segment-20p} {64*segment})
+vg5 g5 0 pulse(0 {vdd} {lead+32*segment-10p} 20p 20p {32*segment-20p} {64*segment})
+rg0 g0 c0 10k
+rg1 g1 c1 10k
+rg2 g2 c2 10k
+rg3 g3 c3 10k
+rg4 g4 c4 10k
+rg5 g5 c5 10k
 
 * DEVICE UNDER TEST
 xpi cki ckib ckq ckqb c5 c4 c3 c2 c1 c0 out vdd 0 rx_pi
@@ -62,10 +63,10 @@ let duty = vector(ncode)
 let settle = vector(ncode)
 
 * EDGES OF EACH CODE
-* The edges are taken in the last of the seven cycles of each segment. A code
-* change that races a divided clock edge lands one divided cycle late (about
-* 360 ps after the change at ss), and the mixing node needs up to 1.5 cycles
-* more to recover. settle compares the last edge with the one before it.
+* The edges are taken in the last two of the ten cycles of each segment. A
+* code reaches the output two or three divided cycles after it changes (up to
+* 0.8 ns at ss), and the output settles within two cycles more. settle
+* compares the last edge with the one before it.
 let n = 0
 while n < ncode
   let early = lead + n*segment + segment - 2*period - 40e-12

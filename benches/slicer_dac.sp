@@ -1,4 +1,4 @@
-* slicer_dac: input-referred threshold of rx_slicer at seven codes
+* slicer_dac: input-referred threshold of rx_slicer at eleven codes
 .include "../circuits/rx_bias.sp"
 .include "../circuits/rx_slicer.sp"
 
@@ -10,7 +10,7 @@ vslicer vdd_slicer 0 {vdd}
 xbias vdd 0 vcm vbn rx_bias
 
 * CLOCK
-* 8 GHz with 10 ps edges. The third rising edge, at 300 ps, makes the decision that is read.
+* 8 GHz with 10 ps edges, rising through vdd/2 at 55 ps and every 125 ps after.
 vclk clk 0 pulse(0 {vdd} 50p 10p 10p 52.5p 125p)
 
 * INPUT
@@ -45,22 +45,34 @@ cqb qb 0 {0.5f*cscale}
 
 .control
 * CODES
-let codes = vector(7)
+* Codes 31 and 32 straddle the largest carry, where a weight error shows most.
+let codes = vector(11)
 let codes[0] = 0
 let codes[1] = 1
 let codes[2] = -1
 let codes[3] = 16
 let codes[4] = -16
-let codes[5] = 63
-let codes[6] = -63
-let found = vector(7)
+let codes[5] = 31
+let codes[6] = -31
+let codes[7] = 32
+let codes[8] = -32
+let codes[9] = 63
+let codes[10] = -63
+let found = vector(11)
 let supply = @vsup[dc]
 
-* BISECTION
-* Eleven halvings of +-320 mV leave 0.31 mV. A result at the window edge means
-* the threshold lies outside it, and the run is failed.
+* SEARCH
+* Near its threshold the slicer alternates its decisions, because each decision
+* kicks the threshold nodes against the next, so a single decision does not
+* settle a bisection. Each input level is judged by the ones among four decisions
+* after two lead-in decisions, and two bisections find the levels that give 75 %
+* and 25 % ones, as the offset calibration does with codes. The threshold is
+* their midpoint and the band their distance. Each bisection halves a 48 mV
+* window seven times, to 0.375 mV, around the nominal threshold. A result at a
+* window edge means that the threshold lies outside it, and the run is failed.
+let band = vector(11)
 let index = 0
-while index < 7
+while index < 11
   let code = codes[index]
   let magnitude = abs(code)
   if code < 0
@@ -92,46 +104,81 @@ while index < 7
     end
     let bit = bit + 1
   end
-  let low = -0.32
-  let high = 0.32
-  let step = 0
-  while step < 11
-    let middle = (low + high)/2
-    let half = middle/2
-    alter vhalfp dc = half
-    alter vhalfn dc = half
-    tran 1p 370p 0 1p
-    let decision = v(q)[length(v(q)) - 1]
-    if decision > supply/2
-      let high = middle
-    else
-      let low = middle
+  let nominal = code*0.004*supply/0.7
+  let points = vector(2)
+  let pass = 0
+  while pass < 2
+    let low = nominal - 0.024
+    let high = nominal + 0.024
+    let step = 0
+    while step < 7
+      let middle = (low + high)/2
+      let half = middle/2
+      alter vhalfp dc = half
+      alter vhalfn dc = half
+      tran 1p 790p 0 1p
+      let decisions = vector(4)
+      let count = 0
+      while count < 4
+        let instant = 395e-12 + count*125e-12
+        meas tran sample find v(q) at=$&instant
+        let decisions[count] = sample
+        let count = count + 1
+      end
+      let ones = mean(decisions gt supply/2)
+      if pass = 0
+        if ones ge 0.75
+          let high = middle
+        else
+          let low = middle
+        end
+      else
+        if ones le 0.25
+          let low = middle
+        else
+          let high = middle
+        end
+      end
+      destroy
+      let step = step + 1
     end
-    destroy
-    let step = step + 1
+    let points[pass] = (low + high)/2
+    if abs(points[pass] - nominal) > 0.0235
+      echo "error: threshold at code $&code lies outside the search window"
+    end
+    let pass = pass + 1
   end
-  let found[index] = 500*(low + high)
-  if abs(found[index]) > 318
-    echo "error: threshold at code $&code lies outside the search window"
-  end
+  let found[index] = 500*(points[0] + points[1])
+  let band[index] = 1000*(points[0] - points[1])
   let index = index + 1
 end
 
 * RESULTS
+* The ideal line runs through code 0 with the end-to-end step, and every code is
+* held to it.
 let th_0_mv = found[0]
 let th_p1_mv = found[1]
 let th_m1_mv = found[2]
 let th_p16_mv = found[3]
 let th_m16_mv = found[4]
-let th_p63_mv = found[5]
-let th_m63_mv = found[6]
+let th_p31_mv = found[5]
+let th_m31_mv = found[6]
+let th_p32_mv = found[7]
+let th_m32_mv = found[8]
+let th_p63_mv = found[9]
+let th_m63_mv = found[10]
 let step_mv = (th_p63_mv - th_m63_mv)/126
 let step_1_mv = (th_p1_mv - th_m1_mv)/2
 let step_16_mv = (th_p16_mv - th_m16_mv)/32
-let deviation_p16_mv = th_p16_mv - th_0_mv - 16*step_mv
-let deviation_m16_mv = th_m16_mv - th_0_mv + 16*step_mv
-print th_0_mv th_p1_mv th_m1_mv th_p16_mv th_m16_mv th_p63_mv th_m63_mv
-print step_mv step_1_mv step_16_mv deviation_p16_mv deviation_m16_mv
+let deviation = found - th_0_mv - codes*step_mv
+let deviation_p16_mv = deviation[3]
+let deviation_m16_mv = deviation[4]
+let deviation_max_mv = vecmax(abs(deviation))
+let band_0_mv = band[0]
+let band_max_mv = vecmax(band)
+print th_0_mv th_p1_mv th_m1_mv th_p16_mv th_m16_mv th_p31_mv th_m31_mv
+print th_p32_mv th_m32_mv th_p63_mv th_m63_mv
+print step_mv step_1_mv step_16_mv deviation_p16_mv deviation_m16_mv deviation_max_mv band_0_mv band_max_mv
 
 * STATIC CURRENT
 * One clock pulse, then clk stays low. The current after 350 ps is the static draw,

@@ -28,11 +28,52 @@ csp sp vss {0.15f*cscale}
 csn sn vss {0.15f*cscale}
 .ends rx_pi_dff
 
+* STATIC LATCH
+* Transparent while ck is high, and q is the complement of d.
+.subckt rx_pi_latch d ck ck_b q vdd vss
+Ntn store ck d vss nmos_lvt l=20n nfin=1          $ minimum, clocked at 4 GHz
+Ntp store ck_b d vdd pmos_lvt l=20n nfin=2        $ twice the nmos, so store rises as fast as it falls
+Nop q store vdd vdd pmos_lvt l=20n nfin=1         $ minimum, drives one inverter or two gates
+Non q store vss vss nmos_lvt l=20n nfin=1         $ matches the pmos
+Nkp1 keep_up q vdd vdd pmos_lvt l=20n nfin=1      $ minimum keeper
+Nkp2 store ck keep_up vdd pmos_lvt l=20n nfin=1   $ minimum keeper, on while shut
+Nkn2 store ck_b keep_down vss nmos_lvt l=20n nfin=1 $ minimum keeper, on while shut
+Nkn1 keep_down q vss vss nmos_lvt l=20n nfin=1    $ minimum keeper
+cstore store vss {0.15f*cscale}
+ckeepup keep_up vss {0.15f*cscale}
+ckeepdown keep_down vss {0.15f*cscale}
+.ends rx_pi_latch
+
 * INVERTER
 .subckt rx_pi_inv a y vdd vss fins=1
-Np y a vdd vdd pmos_lvt l=20n nfin={fins}    $ minimum for logic, 2 on the enable lines
+Np y a vdd vdd pmos_lvt l=20n nfin={fins}    $ minimum for logic, 2 on the enable and clock lines
 Nn y a vss vss nmos_lvt l=20n nfin={fins}    $ matches the pmos
 .ends rx_pi_inv
+
+* ENABLE DRIVER
+.subckt rx_pi_driver a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=8    $ a third wider than the nmos, so a line rises as fast as it falls at tt
+Nn y a vss vss nmos_lvt l=20n nfin=6    $ 3 ps edges into 24 enable fins and 1 fF
+.ends rx_pi_driver
+
+* MINORITY
+* y is low when two or more inputs are high (an inverted majority).
+.subckt rx_pi_minority a b c y vdd vss
+Nna y a pull_ab vss nmos_lvt l=20n nfin=1     $ minimum, drives two select gates and one inverter
+Nnb pull_ab b vss vss nmos_lvt l=20n nfin=1   $ minimum
+Nnc y c pull_c vss nmos_lvt l=20n nfin=1      $ minimum
+Nnca pull_c a vss vss nmos_lvt l=20n nfin=1   $ minimum
+Nncb pull_c b vss vss nmos_lvt l=20n nfin=1   $ minimum
+Npa y a push_ab vdd pmos_lvt l=20n nfin=1     $ mirror of the nmos network
+Npb push_ab b vdd vdd pmos_lvt l=20n nfin=1   $ minimum
+Npc y c push_c vdd pmos_lvt l=20n nfin=1      $ minimum
+Npca push_c a vdd vdd pmos_lvt l=20n nfin=1   $ minimum
+Npcb push_c b vdd vdd pmos_lvt l=20n nfin=1   $ minimum
+cpullab pull_ab vss {0.15f*cscale}
+cpullc pull_c vss {0.15f*cscale}
+cpushab push_ab vss {0.15f*cscale}
+cpushc push_c vss {0.15f*cscale}
+.ends rx_pi_minority
 
 * TRANSMISSION-GATE XOR
 * y is a when b is low and a_b when b is high.
@@ -58,6 +99,7 @@ cdn dn vss {0.15f*cscale}
 .subckt rx_pi cki ckib ckq ckqb c5 c4 c3 c2 c1 c0 out vdd vss
 
 * CODE INPUT BUFFERS
+* c5..c0 is the Gray code of the binary code.
 xin5 c5 code5_b vdd vss rx_pi_inv
 xin4 c4 code4_b vdd vss rx_pi_inv
 xin3 c3 code3_b vdd vss rx_pi_inv
@@ -66,63 +108,136 @@ xin1 c1 code1_b vdd vss rx_pi_inv
 xin0 c0 code0_b vdd vss rx_pi_inv
 
 * DIVIDER
-* A flop fed from its own complement halves out. div_clk times the code register.
+* A flop fed from its own complement halves out. div_clk times the code path.
 xdiv div_b out mix_b div div_b vdd vss rx_pi_dff
-xdck div_b div_clk vdd vss rx_pi_inv
-xdckb div div_clk_b vdd vss rx_pi_inv
+xdck div_b div_clk vdd vss rx_pi_inv fins=2
+xdckb div div_clk_b vdd vss rx_pi_inv fins=2
 
-* CODE REGISTER
-xreg5 code5_b div_clk div_clk_b reg5_b hold5 vdd vss rx_pi_dff
-xreg4 code4_b div_clk div_clk_b reg4_b hold4 vdd vss rx_pi_dff
-xreg3 code3_b div_clk div_clk_b reg3_b hold3 vdd vss rx_pi_dff
-xreg2 code2_b div_clk div_clk_b reg2_b hold2 vdd vss rx_pi_dff
-xreg1 code1_b div_clk div_clk_b reg1_b hold1 vdd vss rx_pi_dff
-xreg0 code0_b div_clk div_clk_b reg0_b hold0 vdd vss rx_pi_dff
-xrb5 reg5_b reg5 vdd vss rx_pi_inv
-xrb4 reg4_b reg4 vdd vss rx_pi_inv
-xrb3 reg3_b reg3 vdd vss rx_pi_inv
-xrb2 reg2_b reg2 vdd vss rx_pi_inv
-xrb1 reg1_b reg1 vdd vss rx_pi_inv
-xrb0 reg0_b reg0 vdd vss rx_pi_inv
+* FIRST FLOP
+* The code comes from another clock domain. One Gray bit changes per step,
+* so a flop that catches the change settles to the old or the new code.
+xsync5 code5_b div_clk div_clk_b sync5_b sync5_hold vdd vss rx_pi_dff
+xsync4 code4_b div_clk div_clk_b sync4_b sync4_hold vdd vss rx_pi_dff
+xsync3 code3_b div_clk div_clk_b sync3_b sync3_hold vdd vss rx_pi_dff
+xsync2 code2_b div_clk div_clk_b sync2_b sync2_hold vdd vss rx_pi_dff
+xsync1 code1_b div_clk div_clk_b sync1_b sync1_hold vdd vss rx_pi_dff
+xsync0 code0_b div_clk div_clk_b sync0_b sync0_hold vdd vss rx_pi_dff
 
-* QUADRANT DECODE
-* The Q weight rises with the code in even quadrants and falls in odd ones,
-* so a quadrant change only swaps the input of a bank that is leaving or
-* reaching zero weight. The select still flips on the same clock edge as the
-* last unit of weight, so a code step across a quadrant boundary can bend one
-* output edge.
-xflip3 reg3 reg3_b reg4 reg4_b flip3 vdd vss rx_pi_xor
-xflip2 reg2 reg2_b reg4 reg4_b flip2 vdd vss rx_pi_xor
-xflip1 reg1 reg1_b reg4 reg4_b flip1 vdd vss rx_pi_xor
-xflip0 reg0 reg0_b reg4 reg4_b flip0 vdd vss rx_pi_xor
-xflipi reg5 reg5_b reg4 reg4_b flip_i vdd vss rx_pi_xor
+* SECOND FLOP, MASTER LATCHES
+* The second flop is split around the decode. Its master latches take the
+* Gray code as div_clk falls, and its slave latches take the decoded weights,
+* so every weight line of a step moves on the same rising edge of div_clk.
+xmaster5 sync5_b div_clk_b div_clk gray5 vdd vss rx_pi_latch
+xmaster4 sync4_b div_clk_b div_clk gray4 vdd vss rx_pi_latch
+xmaster3 sync3_b div_clk_b div_clk gray3 vdd vss rx_pi_latch
+xmaster2 sync2_b div_clk_b div_clk gray2 vdd vss rx_pi_latch
+xmaster1 sync1_b div_clk_b div_clk gray1 vdd vss rx_pi_latch
+xmaster0 sync0_b div_clk_b div_clk gray0 vdd vss rx_pi_latch
+xgray5 gray5 gray5_b vdd vss rx_pi_inv
+xgray4 gray4 gray4_b vdd vss rx_pi_inv
+xgray3 gray3 gray3_b vdd vss rx_pi_inv
+xgray2 gray2 gray2_b vdd vss rx_pi_inv
+xgray1 gray1 gray1_b vdd vss rx_pi_inv
+xgray0 gray0 gray0_b vdd vss rx_pi_inv
+
+* GRAY DECODE
+* Binary bit k folded by b4 is the parity of gray3..grayk, so the Q weight
+* needs no binary code. b5 is gray5 (Q polarity), b5 ^ b4 is gray4 (I
+* polarity) and b4 is gray5 ^ gray4 (which bank holds the unit slice).
+xfold2 gray3 gray3_b gray2 gray2_b fold2 vdd vss rx_pi_xor
+xfold2b fold2 fold2_b vdd vss rx_pi_inv
+xfold2d fold2_b fold2_buf vdd vss rx_pi_inv
+xfold1 fold2_buf fold2_b gray1 gray1_b fold1 vdd vss rx_pi_xor
+xfold1b fold1 fold1_b vdd vss rx_pi_inv
+xfold1d fold1_b fold1_buf vdd vss rx_pi_inv
+xfold0 fold1_buf fold1_b gray0 gray0_b fold0 vdd vss rx_pi_xor
+xunit gray5 gray5_b gray4 gray4_b unit_early vdd vss rx_pi_xor
+
+* SECOND FLOP, SLAVE LATCHES
+* Each enable line has its own slave latch, fed with the true or the
+* complement of its bit, so both polarities of every bit move together.
+* Every slave input comes from an inverter, so each latch charges alike.
+xfold0b fold0 fold0_b vdd vss rx_pi_inv
+xfold0d fold0_b fold0_buf vdd vss rx_pi_inv
+xunitb unit_early unit_early_b vdd vss rx_pi_inv
+xunitd unit_early_b unit_early_buf vdd vss rx_pi_inv
+xslave3 gray3 div_clk div_clk_b flip3_b vdd vss rx_pi_latch
+xslave3b gray3_b div_clk div_clk_b flip3 vdd vss rx_pi_latch
+xslave2 fold2_buf div_clk div_clk_b flip2_b vdd vss rx_pi_latch
+xslave2b fold2_b div_clk div_clk_b flip2 vdd vss rx_pi_latch
+xslave1 fold1_buf div_clk div_clk_b flip1_b vdd vss rx_pi_latch
+xslave1b fold1_b div_clk div_clk_b flip1 vdd vss rx_pi_latch
+xslave0 fold0_buf div_clk div_clk_b flip0_b vdd vss rx_pi_latch
+xslave0b fold0_b div_clk div_clk_b flip0 vdd vss rx_pi_latch
+xslaveu unit_early_buf div_clk div_clk_b unit_b vdd vss rx_pi_latch
+xslaveub unit_early_b div_clk div_clk_b unit vdd vss rx_pi_latch
+xslave4 gray4 div_clk div_clk_b gray4_slave_b vdd vss rx_pi_latch
+xslave5 gray5 div_clk div_clk_b gray5_slave_b vdd vss rx_pi_latch
+xlate4 gray4_slave_b div_clk_b div_clk gray4_late vdd vss rx_pi_latch
+xlate5 gray5_slave_b div_clk_b div_clk gray5_late vdd vss rx_pi_latch
+
+* BANK POLARITY
+* A bank's polarity flips in the same step as its unit slice moves to the
+* other bank, and it may flip only while the bank carries no weight. The
+* unit slice moves with the weights on the rising edge of div_clk. The
+* polarity takes the new code from the master latches half a cycle earlier
+* when its bank leaves zero weight, and from the late latches half a cycle
+* later when its bank reaches zero. With gray5 low, the I bank reaches zero
+* as gray4 rises (code 15 to 16), so the polarity is gray4 and gray4_late,
+* and with gray5 high it is gray4 or gray4_late. gray5 never changes while
+* the two disagree, so the select input of the majority makes no glitch.
+xpolarity_i gray4 gray4_late gray5 select_i_b vdd vss rx_pi_minority
+xpolarity_q gray5 gray5_late gray4_b select_q_b vdd vss rx_pi_minority
 
 * ENABLE DRIVERS
 * The enable gates sit on the mixing node and pick up its swing. Both
 * polarities come from inverters of equal size, so the I and Q banks see the
 * same disturbance.
-xwb3 flip3 weight3_b vdd vss rx_pi_inv fins=2
-xwb2 flip2 weight2_b vdd vss rx_pi_inv fins=2
-xwb1 flip1 weight1_b vdd vss rx_pi_inv fins=2
-xwb0 flip0 weight0_b vdd vss rx_pi_inv fins=2
-xw3 weight3_b weight3 vdd vss rx_pi_inv fins=2
-xw2 weight2_b weight2 vdd vss rx_pi_inv fins=2
-xw1 weight1_b weight1 vdd vss rx_pi_inv fins=2
-xw0 weight0_b weight0 vdd vss rx_pi_inv fins=2
-xub reg4_b unit_q_b vdd vss rx_pi_inv fins=2
-xu unit_q_b unit_q vdd vss rx_pi_inv fins=2
-xsib flip_i select_i_b vdd vss rx_pi_inv
+xw3 flip3_b weight3 vdd vss rx_pi_driver
+xw2 flip2_b weight2 vdd vss rx_pi_driver
+xw1 flip1_b weight1 vdd vss rx_pi_driver
+xw0 flip0_b weight0 vdd vss rx_pi_driver
+xwb3 flip3 weight3_b vdd vss rx_pi_driver
+xwb2 flip2 weight2_b vdd vss rx_pi_driver
+xwb1 flip1 weight1_b vdd vss rx_pi_driver
+xwb0 flip0 weight0_b vdd vss rx_pi_driver
+xub unit_b unit_q vdd vss rx_pi_driver
+xu unit unit_q_b vdd vss rx_pi_driver
 xsi select_i_b select_i vdd vss rx_pi_inv
+xsq select_q_b select_q vdd vss rx_pi_inv
+
+* ENABLE LOAD BALANCE
+* Idle gates bring every enable line to the load of bit 3 (16 pmos and 8 nmos
+* enable fins), so all lines switch together at every corner. When the light
+* lines of a step from 7 to 8 moved first, the code passed 0 or 15 for a few
+* picoseconds while the mixing node crossed, and that edge moved up to 2 ps
+* the wrong way.
+Nbw0p vdd weight0 vdd vdd pmos_lvt l=20n nfin=14      $ 16 less bit 0's 2
+Nbw0n vss weight0 vss vss nmos_lvt l=20n nfin=7       $ 8 less bit 0's 1
+Nbv0p vdd weight0_b vdd vdd pmos_lvt l=20n nfin=14    $ as weight0
+Nbv0n vss weight0_b vss vss nmos_lvt l=20n nfin=7     $ as weight0
+Nbw1p vdd weight1 vdd vdd pmos_lvt l=20n nfin=12      $ 16 less bit 1's 4
+Nbw1n vss weight1 vss vss nmos_lvt l=20n nfin=6       $ 8 less bit 1's 2
+Nbv1p vdd weight1_b vdd vdd pmos_lvt l=20n nfin=12    $ as weight1
+Nbv1n vss weight1_b vss vss nmos_lvt l=20n nfin=6     $ as weight1
+Nbw2p vdd weight2 vdd vdd pmos_lvt l=20n nfin=8       $ 16 less bit 2's 8
+Nbw2n vss weight2 vss vss nmos_lvt l=20n nfin=4       $ 8 less bit 2's 4
+Nbv2p vdd weight2_b vdd vdd pmos_lvt l=20n nfin=8     $ as weight2
+Nbv2n vss weight2_b vss vss nmos_lvt l=20n nfin=4     $ as weight2
+Nbuqp vdd unit_q vdd vdd pmos_lvt l=20n nfin=14       $ as weight0
+Nbuqn vss unit_q vss vss nmos_lvt l=20n nfin=7        $ as weight0
+Nbubp vdd unit_q_b vdd vdd pmos_lvt l=20n nfin=14     $ as weight0
+Nbubn vss unit_q_b vss vss nmos_lvt l=20n nfin=7      $ as weight0
 
 * PHASE SELECT
 Nsin0 phase_i select_i_b cki vss nmos_lvt l=20n nfin=1    $ minimum, drives one shaper gate
 Nsip0 phase_i select_i cki vdd pmos_lvt l=20n nfin=1       $ matches the nmos half
 Nsin1 phase_i select_i ckib vss nmos_lvt l=20n nfin=1      $ as the cki gate
 Nsip1 phase_i select_i_b ckib vdd pmos_lvt l=20n nfin=1    $ as the cki gate
-Nsqn0 phase_q reg5_b ckq vss nmos_lvt l=20n nfin=1        $ minimum, drives one shaper gate
-Nsqp0 phase_q reg5 ckq vdd pmos_lvt l=20n nfin=1           $ matches the nmos half
-Nsqn1 phase_q reg5 ckqb vss nmos_lvt l=20n nfin=1          $ as the ckq gate
-Nsqp1 phase_q reg5_b ckqb vdd pmos_lvt l=20n nfin=1        $ as the ckq gate
+Nsqn0 phase_q select_q_b ckq vss nmos_lvt l=20n nfin=1    $ minimum, drives one shaper gate
+Nsqp0 phase_q select_q ckq vdd pmos_lvt l=20n nfin=1       $ matches the nmos half
+Nsqn1 phase_q select_q ckqb vss nmos_lvt l=20n nfin=1      $ as the ckq gate
+Nsqp1 phase_q select_q_b ckqb vdd pmos_lvt l=20n nfin=1    $ as the ckq gate
 
 * EDGE SHAPERS
 * The series resistor and the bank gates stretch each edge to about 33 ps
@@ -183,47 +298,76 @@ cw08 mix_b vss {0.15f*cscale}
 cw09 div vss {0.15f*cscale}
 cw10 div_clk vss {0.15f*cscale}
 cw11 div_clk_b vss {0.15f*cscale}
-cw12 reg5_b vss {0.15f*cscale}
-cw13 hold5 vss {0.15f*cscale}
-cw14 reg4_b vss {0.15f*cscale}
-cw15 hold4 vss {0.15f*cscale}
-cw16 reg3_b vss {0.15f*cscale}
-cw17 hold3 vss {0.15f*cscale}
-cw18 reg2_b vss {0.15f*cscale}
-cw19 hold2 vss {0.15f*cscale}
-cw20 reg1_b vss {0.15f*cscale}
-cw21 hold1 vss {0.15f*cscale}
-cw22 reg0_b vss {0.15f*cscale}
-cw23 hold0 vss {0.15f*cscale}
-cw24 reg5 vss {0.15f*cscale}
-cw25 reg4 vss {0.15f*cscale}
-cw26 reg3 vss {0.15f*cscale}
-cw27 reg2 vss {0.15f*cscale}
-cw28 reg1 vss {0.15f*cscale}
-cw29 reg0 vss {0.15f*cscale}
-cw30 flip3 vss {0.15f*cscale}
-cw31 flip2 vss {0.15f*cscale}
-cw32 flip1 vss {0.15f*cscale}
-cw33 flip0 vss {0.15f*cscale}
-cw34 flip_i vss {0.15f*cscale}
-cw35 weight3_b vss {0.15f*cscale}
-cw36 weight2_b vss {0.15f*cscale}
-cw37 weight1_b vss {0.15f*cscale}
-cw38 weight0_b vss {0.15f*cscale}
-cw39 weight3 vss {0.15f*cscale}
-cw40 weight2 vss {0.15f*cscale}
-cw41 weight1 vss {0.15f*cscale}
-cw42 weight0 vss {0.15f*cscale}
-cw43 unit_q_b vss {0.15f*cscale}
-cw44 unit_q vss {0.15f*cscale}
-cw45 select_i_b vss {0.15f*cscale}
-cw46 select_i vss {0.15f*cscale}
-cw47 phase_i vss {0.15f*cscale}
-cw48 phase_q vss {0.15f*cscale}
-cw49 shape_i vss {0.15f*cscale}
-cw50 shape_q vss {0.15f*cscale}
-cw51 drive_i vss {0.15f*cscale}
-cw52 drive_q vss {0.15f*cscale}
-cw53 mix vss {0.15f*cscale}
-cw54 sense vss {0.15f*cscale}
+cw12 sync5_b vss {0.15f*cscale}
+cw13 sync5_hold vss {0.15f*cscale}
+cw14 sync4_b vss {0.15f*cscale}
+cw15 sync4_hold vss {0.15f*cscale}
+cw16 sync3_b vss {0.15f*cscale}
+cw17 sync3_hold vss {0.15f*cscale}
+cw18 sync2_b vss {0.15f*cscale}
+cw19 sync2_hold vss {0.15f*cscale}
+cw20 sync1_b vss {0.15f*cscale}
+cw21 sync1_hold vss {0.15f*cscale}
+cw22 sync0_b vss {0.15f*cscale}
+cw23 sync0_hold vss {0.15f*cscale}
+cw24 gray5 vss {0.15f*cscale}
+cw25 gray4 vss {0.15f*cscale}
+cw26 gray3 vss {0.15f*cscale}
+cw27 gray2 vss {0.15f*cscale}
+cw28 gray1 vss {0.15f*cscale}
+cw29 gray0 vss {0.15f*cscale}
+cw30 gray5_b vss {0.15f*cscale}
+cw31 gray4_b vss {0.15f*cscale}
+cw32 gray3_b vss {0.15f*cscale}
+cw33 gray2_b vss {0.15f*cscale}
+cw34 gray1_b vss {0.15f*cscale}
+cw35 gray0_b vss {0.15f*cscale}
+cw36 fold2 vss {0.15f*cscale}
+cw37 fold2_b vss {0.15f*cscale}
+cw38 fold2_buf vss {0.15f*cscale}
+cw39 fold1 vss {0.15f*cscale}
+cw40 fold1_b vss {0.15f*cscale}
+cw41 fold1_buf vss {0.15f*cscale}
+cw42 fold0 vss {0.15f*cscale}
+cw43 unit_early vss {0.15f*cscale}
+cw44 fold0_b vss {0.15f*cscale}
+cw45 fold0_buf vss {0.15f*cscale}
+cw46 unit_early_b vss {0.15f*cscale}
+cw47 unit_early_buf vss {0.15f*cscale}
+cw48 flip3_b vss {0.15f*cscale}
+cw49 flip3 vss {0.15f*cscale}
+cw50 flip2_b vss {0.15f*cscale}
+cw51 flip2 vss {0.15f*cscale}
+cw52 flip1_b vss {0.15f*cscale}
+cw53 flip1 vss {0.15f*cscale}
+cw54 flip0_b vss {0.15f*cscale}
+cw55 flip0 vss {0.15f*cscale}
+cw56 unit_b vss {0.15f*cscale}
+cw57 unit vss {0.15f*cscale}
+cw58 gray4_slave_b vss {0.15f*cscale}
+cw59 gray5_slave_b vss {0.15f*cscale}
+cw60 gray4_late vss {0.15f*cscale}
+cw61 gray5_late vss {0.15f*cscale}
+cw62 select_i_b vss {0.15f*cscale}
+cw63 select_q_b vss {0.15f*cscale}
+cw64 weight3 vss {0.15f*cscale}
+cw65 weight2 vss {0.15f*cscale}
+cw66 weight1 vss {0.15f*cscale}
+cw67 weight0 vss {0.15f*cscale}
+cw68 weight3_b vss {0.15f*cscale}
+cw69 weight2_b vss {0.15f*cscale}
+cw70 weight1_b vss {0.15f*cscale}
+cw71 weight0_b vss {0.15f*cscale}
+cw72 unit_q vss {0.15f*cscale}
+cw73 unit_q_b vss {0.15f*cscale}
+cw74 select_i vss {0.15f*cscale}
+cw75 select_q vss {0.15f*cscale}
+cw76 phase_i vss {0.15f*cscale}
+cw77 phase_q vss {0.15f*cscale}
+cw78 shape_i vss {0.15f*cscale}
+cw79 shape_q vss {0.15f*cscale}
+cw80 drive_i vss {0.15f*cscale}
+cw81 drive_q vss {0.15f*cscale}
+cw82 mix vss {0.15f*cscale}
+cw83 sense vss {0.15f*cscale}
 .ends rx_pi

@@ -1,7 +1,7 @@
 * THRESHOLD BIT
 * tc follows the code bit and pulls upper up, tb is its complement and pulls lower down.
 .subckt rx_slicer_bit t upper lower vdd vss r=20meg fins=1
-N1 tb t vdd vdd pmos_lvt l=20n nfin={fins}       $ unit, 2 on the largest leg to halve its level error
+N1 tb t vdd vdd pmos_lvt l=20n nfin={fins}       $ fins follow the leg conductance, so every leg loses the same share to the driver
 N2 tb t vss vss nmos_lvt l=20n nfin={fins}       $ matches N1
 N3 tc tb vdd vdd pmos_lvt l=20n nfin={fins}      $ as N1
 N4 tc tb vss vss nmos_lvt l=20n nfin={fins}      $ matches N3
@@ -49,28 +49,30 @@ N25 qb q vss vss nmos_lvt l=20n nfin=1          $ keeper, unit
 * At code 0 upper and lower both sit at 0.786 vdd, near the summer output common
 * mode. Each code step raises upper and lowers lower by 2 mV (at 0.70 V), and the
 * sign switches choose which of them reaches auxn. The step scales with vdd.
-* The four end resistors balance the legs, so both nodes sit at the same level at
-* code 0 and both have a 57 kohm source resistance.
-xbit5 t5 upper lower vdd vss rx_slicer_bit r=625k fins=2
-xbit4 t4 upper lower vdd vss rx_slicer_bit r=1.25meg
-xbit3 t3 upper lower vdd vss rx_slicer_bit r=2.5meg
-xbit2 t2 upper lower vdd vss rx_slicer_bit r=5meg
-xbit1 t1 upper lower vdd vss rx_slicer_bit r=10meg
-xbit0 t0 upper lower vdd vss rx_slicer_bit r=20meg
-rupper1 upper vdd {72.7k*rscale}
-rupper2 upper vss {1.67meg*rscale}
-rlower1 lower vdd {94.3k*rscale}
-rlower2 lower vss {267k*rscale}
+* Both nodes have a 4.6 kohm source resistance, so a full-scale step settles to
+* 1 mV within about 2.5 ns at ss. The end resistors balance the legs and are
+* trimmed by 0.2 % against the driver resistance, which would otherwise leave
+* upper 0.45 mV above lower at code 0 and split the two signs by twice that.
+xbit5 t5 upper lower vdd vss rx_slicer_bit r=50k fins=16
+xbit4 t4 upper lower vdd vss rx_slicer_bit r=100k fins=8
+xbit3 t3 upper lower vdd vss rx_slicer_bit r=200k fins=4
+xbit2 t2 upper lower vdd vss rx_slicer_bit r=400k fins=2
+xbit1 t1 upper lower vdd vss rx_slicer_bit r=800k
+xbit0 t0 upper lower vdd vss rx_slicer_bit r=1.6meg
+rupper1 upper vdd {5.841k*rscale}
+rupper2 upper vss {134.5k*rscale}
+rlower1 lower vdd {7.511k*rscale}
+rlower2 lower vss {21.36k*rscale}
 
 * SIGN
 N26 signb t6 vdd vdd pmos_lvt l=20n nfin=1      $ buffers the 10 kohm register line
 N27 signb t6 vss vss nmos_lvt l=20n nfin=1      $ matches N26
-N28 sign signb vdd vdd pmos_lvt l=20n nfin=1    $ drives four switch gates only
-N29 sign signb vss vss nmos_lvt l=20n nfin=1    $ matches N28
-N30 auxn sign upper vdd pmos_lvt l=20n nfin=1   $ carries no dc current, unit
-N31 auxp sign lower vdd pmos_lvt l=20n nfin=1   $ as N30
-N32 auxp signb upper vdd pmos_lvt l=20n nfin=1  $ as N30
-N33 auxn signb lower vdd pmos_lvt l=20n nfin=1  $ as N30
+N28 sign signb vdd vdd pmos_lvt l=20n nfin=4    $ drives four 8-fin switch gates
+N29 sign signb vss vss nmos_lvt l=20n nfin=4    $ matches N28
+N30 auxn sign upper vdd pmos_lvt l=20n nfin=8   $ no dc current, 4 fins would add 0.6 ns to the settling at ss
+N31 auxp sign lower vdd pmos_lvt l=20n nfin=8   $ as N30
+N32 auxp signb upper vdd pmos_lvt l=20n nfin=8  $ as N30
+N33 auxn signb lower vdd pmos_lvt l=20n nfin=8  $ as N30
 caux1 auxp vss {40f*cscale}                     $ kickback ripple near 2 mV, common to both
 caux2 auxn vss {40f*cscale}                     $ matches caux1
 

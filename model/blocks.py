@@ -427,11 +427,11 @@ SWEEP_LEAD = 1.0e-9         # the clocks start and the code path loads code 0, r
 SWEEP_PERIODS = 8           # clock periods a code holds: 2.7 periods of code path at tt and 4 at ss, then settling
 PATHS_SPAN = 1.45e-9        # the interpolator creeps by 0.2 ps a period 1 ns after the clock start, 0.1 ps later
 SETTLED = 1e-12             # largest change between the last two read edges; the creep left is near 0.2 ps
-# The sweep takes a largest step of 5 ps, which moves every delay alike by 0.3 ps against 2 ps and saves
-# a third of the time. The slicers of the path decks fail to converge at 5 ps. Gear integration moves a
-# delay by 0.3 ps against the trapezoidal rule.
-PATH_TRANSIENT = "0.5p {stop} 0 2p"
-SWEEP_TRANSIENT = "1p {stop} 0 5p"
+# The sweep takes a largest step of 3 ps and the path decks 1 ps: at ff and 0 C the interpolator's code
+# flops stopped a path deck at 2 ps and the sweep at 5 ps with "timestep too small". Gear integration
+# moves a delay by 0.3 ps against the trapezoidal rule.
+PATH_TRANSIENT = "0.5p {stop} 0 1p"
+SWEEP_TRANSIENT = "1p {stop} 0 3p"
 CLOCK_LOADS = {"data": ["xdp0", "xdn0", "xdp1", "xdn1"], "edge": ["xe0", "xe1"]}
 # rx_div and rx_dfe_select switch at their own moments and would double the data deck's steps, so they
 # stand as their clock-input capacitance (1 fF and 1.5 fF a phase)

@@ -76,5 +76,10 @@ def spiceinit(folder):
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
              f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi"]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # runs side by side share the file, so it is replaced whole and never rewritten in place
+    path, text = folder / ".spiceinit", "\n".join(lines) + "\n"
+    if not path.exists() or path.read_text() != text:
+        spare = folder / f".spiceinit.{os.getpid()}"
+        spare.write_text(text)
+        os.replace(spare, path)
     return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
