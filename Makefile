@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane test pytest signoff pending plots pdn channel codes clean crossed
+.PHONY: all lane test pytest signoff pending plots pdn channel codes clean crossed jtol
 
 all: lane
 
@@ -57,3 +57,7 @@ clean:
 # Link model at one corner: block simulations, the CTLE code, h1 and h2 by the margin at 1e-12, and the bathtub
 codes: $(VENV)/ready
 	python3 -m model.link --corner $(CORNER) --plot
+
+# Jitter tolerance against frequency and the training trace on the model at one corner, outside CI
+jtol: $(VENV)/ready
+	python3 -m model.jtol --corner $(CORNER) --trace

@@ -493,6 +493,31 @@ async def bring_up(harness, ctle_code, h1_code, h2_code, order=7, limit_words=10
     return await harness.wait_ready(limit_words)
 
 
+def passes(counts, bits):
+    """A ladder point passes when the checker locked and counted at least `bits` bits without an error."""
+    return bool(counts["locked"]) and counts["errors"] == 0 and counts["bits"] >= bits
+
+
+def ladder_outcome(points, bits=TOLERANCE_BITS):
+    """Largest passing value of a climbed ladder and its first failing one (None when every point passed).
+
+    A ladder whose first point fails has no passing value (None). A point after the first
+    failure means the ladder was not climbed in order, which is refused.
+    """
+    passed = failed = previous = None
+    for point in points:
+        if failed is not None:
+            raise ValueError(f"ladder point {point['value']} follows the failing point {failed}")
+        if previous is not None and point["value"] <= previous:
+            raise ValueError(f"ladder values do not increase at {point['value']}")
+        previous = point["value"]
+        if passes(point, bits):
+            passed = point["value"]
+        else:
+            failed = point["value"]
+    return passed, failed
+
+
 async def climb(harness, ladder, apply, bits):
     """Points of a ladder in order until the first one with errors; returns (largest passed, points)."""
     passed, points = 0.0, []
@@ -502,7 +527,7 @@ async def climb(harness, ladder, apply, bits):
         counts = await harness.count_errors(bits)
         point = {"value": value, **counts}
         points.append(point)
-        if not counts["locked"] or counts["errors"] or counts["bits"] < bits:
+        if not passes(counts, bits):
             break
         passed = value
     return passed, points
@@ -558,6 +583,19 @@ async def training_steps(harness, lane, config, result):
                 result[f"{key}_uipp"] = passed
                 result[f"{key}_points"] = points
 
+        # jitter sweep
+        for frequency, ladder in config.get("jtol_ladders", ()):
+            def jitter(amplitude, frequency=frequency):
+                lane.sj_frequency_hz = frequency
+                lane.sj_amplitude_ui = amplitude
+
+            _, points = await climb(harness, ladder, jitter, TOLERANCE_BITS)
+            lane.sj_amplitude_ui = 0.0
+            passed, failed = ladder_outcome(points)
+            result.setdefault("jtol_sweep", []).append({"frequency_hz": frequency, "ladder_uipp": ladder,
+                                                        "tolerated_uipp": passed, "failed_uipp": failed,
+                                                        "points": points})
+
 
 @cocotb.test()
 async def training(dut):
@@ -577,6 +615,7 @@ async def training(dut):
 
     points = (len(config["fo_ladder_ppm"]) * 2 + len(config["jtol_4mhz_ladder_uipp"])
               + len(config["jtol_100mhz_ladder_uipp"])) if config["tolerance"] else 0
+    points += sum(len(ladder) for _, ladder in config.get("jtol_ladders", ()))
     limit_words = 2 * (config["limit_words"] + config["bits"] // 32
                        + points * (SETTLE_WORDS + TOLERANCE_BITS // 32 + 600))
     try:
@@ -589,6 +628,7 @@ async def training(dut):
         result["passed"] = False
 
     result["trace"] = harness.trace
+    result["release_us"] = (harness.release_ps or 0) * 1e-6
     result["cycles"] = harness.cycles
     result["simulated_us"] = harness.now_ps() * 1e-6
     result["cpu_seconds"] = time.process_time() - started
@@ -600,7 +640,7 @@ async def training(dut):
 def train(parameters, folder, ctle_code, h1_code, h2_code, far_end_delay=0.0, noise_seed="noise-wren", jitter_seed="jitter-finch",
           bits=100000, order=7, tolerance=False, fo_ladder_ppm=FO_LADDER_PPM,
           jtol_4mhz_ladder_uipp=JTOL_4MHZ_LADDER_UIPP, jtol_100mhz_ladder_uipp=JTOL_100MHZ_LADDER_UIPP,
-          limit_words=10000):
+          limit_words=10000, jtol_ladders=()):
     """Train rx_core on the lane model in Icarus and count PRBS errors after ready.
 
     parameters is a lane_model.Parameters, pickled into folder for the simulator, and
@@ -609,10 +649,16 @@ def train(parameters, folder, ctle_code, h1_code, h2_code, far_end_delay=0.0, no
     returned dict holds the output codes at ready, the trims and their flags,
     training_time_us, errors_after_training and bits from rx_core's checker, the model's
     own count, and a trace. With tolerance it climbs the frequency-offset ladder (both
-    signs) and the jitter ladders at 4 MHz and 100 MHz, 100000 bits a point. A run that
+    signs) and the jitter ladders at 4 MHz and 100 MHz, 100000 bits a point. jtol_ladders
+    holds further (frequency in Hz, amplitudes in UIpp) pairs, climbed the same way after
+    those whether or not tolerance is set, and comes back as jtol_sweep. A run that
     does not reach ready within limit_words words comes back with passed False and the
     state that it reached.
     """
+    jtol_ladders = [[float(frequency), [float(value) for value in ladder]] for frequency, ladder in jtol_ladders]
+    for frequency, ladder in jtol_ladders:
+        if frequency <= 0 or not ladder or any(b <= a for a, b in zip(ladder, ladder[1:])) or ladder[0] <= 0:
+            raise ValueError(f"the ladder at {frequency:g} Hz must be positive and increasing: {ladder}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("result.json", "results.xml"):
@@ -624,7 +670,8 @@ def train(parameters, folder, ctle_code, h1_code, h2_code, far_end_delay=0.0, no
               "noise_seed": noise_seed, "jitter_seed": jitter_seed, "bits": int(bits), "order": int(order),
               "tolerance": bool(tolerance), "fo_ladder_ppm": list(fo_ladder_ppm),
               "jtol_4mhz_ladder_uipp": list(jtol_4mhz_ladder_uipp),
-              "jtol_100mhz_ladder_uipp": list(jtol_100mhz_ladder_uipp), "limit_words": int(limit_words)}
+              "jtol_100mhz_ladder_uipp": list(jtol_100mhz_ladder_uipp), "limit_words": int(limit_words),
+              "jtol_ladders": jtol_ladders}
     (folder / "config.json").write_text(json.dumps(config, indent=1))
 
     runner = build(folder)
@@ -633,6 +680,7 @@ def train(parameters, folder, ctle_code, h1_code, h2_code, far_end_delay=0.0, no
     if not result_file.exists():
         raise HarnessError(f"the training run wrote no result; see {folder / 'sim.log'}")
     result = json.loads(result_file.read_text())
+    result["noise_seed"], result["jitter_seed"] = noise_seed, jitter_seed
     if tolerance:
         result["fo_ladder_ppm"] = list(fo_ladder_ppm)
         result["jtol_4mhz_ladder_uipp"] = list(jtol_4mhz_ladder_uipp)
