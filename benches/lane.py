@@ -127,7 +127,8 @@ def seeded_lane(netlist, folder):
     return path, line.split()[-1]
 
 
-def deck(setting, header, codes, includes, subcircuit):
+def deck(setting, header, codes, includes, subcircuit, held=(), operating_point=False):
+    """The lane deck: the transient, or with operating_point the operating point alone, written to guess.raw."""
     timing, supply = setting["timing"], setting["supply"]
     bits = register_bits(codes)
     ports = lane_ports()
@@ -176,23 +177,50 @@ def deck(setting, header, codes, includes, subcircuit):
         "xlane " + " ".join(nets[port] for port in ports) + f" {subcircuit}",
         *[f"cload_{port} {port} 0 {LOGIC_LOAD}" for port in ports if is_output(port)],
         "",
+        *held,
         ".options klu",
-        f".tran {timing['step_ps']}p {stop_time(setting):.6g} 0 {timing['max_step_ps']}p",
-        ".control",
-        "* With every device shifted, gmin and source stepping found no operating point for the",
-        "* lane's many latches and flip-flops. The operating point is taken from a power-up instead:",
-        "* the supplies ramp over 2 ns and the lane settles for 20 ns in 10 ps steps.",
-        f"optran 0 0 0 {timing['power_up_step_ps']}p {timing['power_up_ns']}n {timing['power_up_ramp_ns']}n",
-        "set filetype=binary",
-        "save " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
-        "run",
-        "write lane.raw " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
-        "echo lane_run_finished",
-        ".endc",
-        ".end",
-        "",
     ]
+    if operating_point:
+        lines += [".op", ".control", "set filetype=binary", "run", "write guess.raw all"]
+    else:
+        lines += [
+            f".tran {timing['step_ps']}p {stop_time(setting):.6g} 0 {timing['max_step_ps']}p",
+            ".control",
+            "set filetype=binary",
+            "save " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
+            "run",
+            "write lane.raw " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
+        ]
+    lines += ["echo lane_run_finished", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# the clocked blocks and the nets between them, whose nodes start from the unshifted lane
+CLOCKED = re.compile(r"^xlane\.(xpi_|xbuf_|xdiv|xdm_|xsel|xdp|xdn|xe[01]|xmon|clk|pi_|d_|dp|dn|e[01]|mon|ck4)"
+                     r"|^(clk_2g|[dem]out\d)$")
+
+
+def clocked_start(folder, setting, header, codes, netlist, minutes):
+    """.ic lines that start the seeded lane's clocked blocks from the lane without mismatch.
+
+    With every device shifted, neither the direct operating point nor gmin or source stepping
+    converged at ss for the clocked blocks, whose clocks sit at mid-rail with the bench clocks
+    still: each interpolator's output buffer is biased at its own threshold. The lane without
+    shifts converged. Its clocked nodes are held at their values for the seeded lane's
+    operating point, which then converges for the analog blocks and the supply, and they are
+    released at time 0, settling before the clocks start.
+    """
+    text = deck(setting, header, codes, [netlist, ROOT / "circuits" / "rx_lane.sp"], "rx_lane", operating_point=True)
+    run_ngspice(folder, text, minutes, "guess")
+    plot = raw.plots(folder / "guess.raw")[0]
+    lines = []
+    for name, values in zip(plot.names, plot.data):
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if "#" not in node and "(" not in node and CLOCKED.search(node.lower()) and np.isfinite(values[0]):
+            lines.append(f".ic v({node})={values[0]:.6g}")
+    if len(lines) < 1000:
+        raise LaneError(f"the unshifted operating point gave only {len(lines)} clocked node voltages")
+    return lines
 
 
 # RUN
@@ -467,7 +495,8 @@ def main():
     if not args.measure_only:
         model_cpu = cpu_seconds() - started
         path, subcircuit = seeded_lane(netlist, folder)
-        lane_cpu = run_ngspice(folder, deck(setting, header, codes, [path], subcircuit), args.minutes)
+        held = clocked_start(folder, setting, header, codes, netlist, args.minutes)
+        lane_cpu = run_ngspice(folder, deck(setting, header, codes, [path], subcircuit, held), args.minutes)
     figures, indices = measure_lane(setting, folder / "lane.raw", vdd, codes, parameters)
     compare(figures, parameters, codes, indices, setting)
     for name in ("ctle_code", "h2_code", "fe_trim", *(f"thr_{slicer}" for slicer in SLICERS)):

@@ -42,7 +42,7 @@ def test_every_register_bit_is_a_lane_port_and_the_deck_drives_it_once():
     text = lane.deck(lane.settings(), corners.header("tt"), CODES, ["lane_seeded.spice"], "rx_lane__m0")
     for port in bits:
         assert text.count(f"\nrbit_{port} {port} ") == 1
-    assert "rx_lane__m0\n" in text and "\noptran 0 0 0 10p 20n 2n\n" in text
+    assert "rx_lane__m0\n" in text
     with pytest.raises(lane.LaneError):
         lane.deck(lane.settings(), corners.header("tt"), {key: value for key, value in CODES.items() if key != "fe_trim"},
                   ["lane_seeded.spice"], "rx_lane__m0")
@@ -77,6 +77,13 @@ def test_late_share_counts_edge_samples_that_took_the_new_bit():
     assert lane.late_share(data, early) == 0.0
     with pytest.raises(lane.LaneError):
         lane.late_share(np.zeros((1, 8), dtype=int), late)
+
+
+def test_only_the_clocked_nodes_start_from_the_unshifted_lane():
+    for node in ("xlane.xpi_d.mix", "xlane.clk_d", "xlane.xdm_de.a1", "xlane.xdp0.op", "xlane.d_even", "dout3"):
+        assert lane.CLOCKED.search(node)
+    for node in ("xlane.sump_e", "xlane.xgain.tail", "xlane.vbn", "xsupply.site4", "vdd_rx", "padp"):
+        assert not lane.CLOCKED.search(node)
 
 
 def test_far_end_delay_is_taken_against_the_first_cki_crossing():
