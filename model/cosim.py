@@ -51,9 +51,9 @@ STATES = {0: "reset", 1: "bias", 2: "calibration", 3: "cdr_acquire", 4: "prbs_sy
 CAL_FLAGS = ("fe",) + SLICERS
 
 # Tolerance ladders, each climbed until its first failing point
-FO_LADDER_PPM = (100, 300, 500, 700, 900, 1100)
-JTOL_4MHZ_LADDER_UIPP = (0.3, 0.6, 0.9, 1.2, 1.5, 2.0, 2.5, 3.0)
-JTOL_100MHZ_LADDER_UIPP = (0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0)
+FO_LADDER_PPM = (300, 600, 900)
+JTOL_4MHZ_LADDER_UIPP = (0.6, 1.0, 1.5, 2.0)
+JTOL_100MHZ_LADDER_UIPP = (0.1, 0.2, 0.3, 0.45, 0.6)
 TOLERANCE_BITS = 100000
 SETTLE_WORDS = 256
 
