@@ -22,7 +22,10 @@ lane: $(VENV)/ready
 	python3 benches/lane.py --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-test: pytest signoff pending
+# The unit tests run beside sign-off, whose longest run sets the wall time.
+test: $(VENV)/ready
+	@$(MAKE) --no-print-directory -j2 pytest signoff
+	@$(MAKE) --no-print-directory pending
 
 pytest: $(VENV)/ready
 	python3 -m pytest -q tests

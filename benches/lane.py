@@ -461,6 +461,8 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="run the lane on the last run's block figures and training")
     parser.add_argument("--plot", metavar="PNG", help="also draw the summer eye into this file")
     args = parser.parse_args()
+    if args.stage == "model":
+        corners.yield_to_lanes()
     setting = settings()
     started = cpu_seconds()
 

@@ -293,6 +293,7 @@ def main():
     parser.add_argument("--measure-only", action="store_true", help="measure the raw files of the last run again")
     parser.add_argument("--no-paths", action="store_true", help="leave out the clock paths into their real loads")
     args = parser.parse_args()
+    corners.yield_to_lanes()
 
     if "SIGNOFF_HEADER" in os.environ:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()

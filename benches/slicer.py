@@ -4,9 +4,12 @@ import argparse
 import itertools
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -65,6 +68,11 @@ STEP_CODE = 31
 # summer's common mode against the DAC's, so the window spans 1 mV a code either way.
 STEP_WINDOW = 32e-3
 STEP_STEPS = 8                      # to 0.25 mV
+
+
+# The seeds of one step run side by side, each ngspice run on one thread. This shortens the
+# bench's wall time and leaves its CPU time as it is.
+SEED_JOBS = 4
 
 
 class SlicerError(RuntimeError):
@@ -346,14 +354,28 @@ def toggle(edges, first, second, toggling, delay=0.0):
 
 # RUNS
 
+def failures(log):
+    """Lines of an ngspice log that void its run. A singular matrix is the start of the operating
+    point's gmin or source stepping, and voids the run only when no stepping completed after it."""
+    lines = log.split("\n")
+    found = []
+    for index, line in enumerate(lines):
+        if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted", line):
+            found.append(line)
+        elif re.search(r"(?i)singular", line) and not any(
+                re.search(r"(?i)stepping completed", later) for later in lines[index + 1:index + 6]):
+            found.append(line)
+    return found
+
+
 class Runner:
     def __init__(self, bench, header, folder, minutes):
         self.bench, self.header = bench, header
         self.folder = Path(folder).resolve()
         self.minutes = minutes
-        self.cpu = 0.0
         self.count = 0
         self.retries = 0
+        self.lock = threading.Lock()
         # a start-up file of its own, because one shared with other runs may be caught half written
         self.environment = dict(os.environ)
         if "SPICE_USERINIT_DIR" not in self.environment:
@@ -365,7 +387,8 @@ class Runner:
         try:
             return self._ngspice(text, name)
         except NumericalTrouble:
-            self.retries += 1
+            with self.lock:
+                self.retries += 1
             careful = text.replace(FAST_OPTIONS, "").replace(f" 0 {MAX_STEP}\n", " 0 1p\n")
             try:
                 return self._ngspice(careful, name)
@@ -376,19 +399,16 @@ class Runner:
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(text)
-        before = os.times()
         try:
             with open(folder / "run.log", "w") as stream:
                 done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=self.environment, stdout=stream,
                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=self.minutes * 60)
         except subprocess.TimeoutExpired:
             raise SlicerError(f"ngspice ran past {self.minutes} minutes; see {folder / 'run.log'}") from None
-        after = os.times()
-        self.cpu += after.children_user + after.children_system - before.children_user - before.children_system
-        self.count += 1
+        with self.lock:
+            self.count += 1
         log = (folder / "run.log").read_text(errors="replace")
-        failed = [line for line in log.split("\n")
-                  if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted|singular", line)]
+        failed = failures(log)
         if done.returncode != 0 or failed or "slicer_run_finished" not in log:
             message = f"ngspice failed (exit {done.returncode}): {failed[:3]}; see {folder / 'run.log'}"
             if any(re.search(r"(?i)timestep too small|operating point could not", line) for line in failed):
@@ -396,13 +416,21 @@ class Runner:
             raise SlicerError(message)
         return folder
 
+    @staticmethod
+    def each(seeds, run):
+        """run(seed) for every seed, SEED_JOBS at a time, in the seeds' order; the first failure is raised."""
+        with ThreadPoolExecutor(SEED_JOBS) as pool:
+            return list(pool.map(run, seeds))
+
     def decisions(self, setting, name, seeds):
         """{(seed, slicer): the counted decisions, True for ones}, one transient for each seed asked."""
         edges = FIRST_EDGE + PERIOD * np.arange(COUNTED[setting["mode"]])
         instants = edges + SAMPLE_DELAY
         found = {}
-        for seed in sorted(set(seeds), key=list(self.bench.instances).index):
-            folder = self.ngspice(self.bench.deck(self.header, seed, setting, "tran"), f"{name}/{seed}")
+        ordered = sorted(set(seeds), key=list(self.bench.instances).index)
+        folders = self.each(ordered, lambda seed: self.ngspice(self.bench.deck(self.header, seed, setting, "tran"),
+                                                               f"{name}/{seed}"))
+        for seed, folder in zip(ordered, folders):
             plot = raw.plots(folder / "tran.raw")[-1]
             times = plot.vector("time")
             if times[-1] < instants[-1]:
@@ -417,8 +445,10 @@ class Runner:
     def summer_outputs(self, setting, name, seeds=None):
         """{seed: vsump - vsumn} at the operating point."""
         found = {}
-        for seed in seeds or self.bench.seeds:
-            folder = self.ngspice(self.bench.deck(self.header, seed, setting, "op"), f"{name}/{seed}")
+        ordered = list(seeds or self.bench.seeds)
+        folders = self.each(ordered, lambda seed: self.ngspice(self.bench.deck(self.header, seed, setting, "op"),
+                                                               f"{name}/{seed}"))
+        for seed, folder in zip(ordered, folders):
             plot = raw.plots(folder / "op.raw")[-1]
             found[seed] = float(plot.vector("sump")[0] - plot.vector("sumn")[0])
         return found
@@ -588,6 +618,25 @@ def dac_step(bench, runner, guess):
 
 # FIGURES
 
+FRONT_STEP_CODES = 8     # trims at least this far from 0 give the step, rounding then moves it by 6 % at most
+
+
+def front_end_step(seeds, plain, trimmed, fe):
+    """The front-end DAC's step at the summer output, where a trim works: what each seed's trim
+    moved the output, over its code, the smallest over the seeds trimmed FRONT_STEP_CODES or more.
+
+    A trim pulls the summer output from the seed's offset to zero, inside the summer's linear
+    range, and so does a full-scale trim against an offset as large as the range. The swing from
+    code 0 to full scale on a seed near zero would instead read the summer's compression."""
+    steps = [(trimmed[seed] - plain[seed]) / fe[seed] for seed in seeds if abs(fe[seed]) >= FRONT_STEP_CODES]
+    if len(steps) < 2:
+        raise SlicerError(f"{len(steps)} seeds trimmed {FRONT_STEP_CODES} codes or more, too few to read the "
+                          "front-end step")
+    if min(steps) <= 0:
+        raise SlicerError(f"a front-end trim moved the summer output against its code: {steps}")
+    return float(min(steps))
+
+
 def figures(bench, runner, netlist_path):
     settling = runner.settling(netlist_path)
     guess = (settling["threshold_p63_mv"] - settling["threshold_m63_mv"]) / 126 * 1e-3
@@ -624,7 +673,10 @@ def figures(bench, runner, netlist_path):
     ratios = [found["slicer_range_mv"] / slicer_sigma]
     if bench.has_gain_trim:
         found["front_end_offset_sigma_mv"] = 1e3 * spread([trimmed[seed] - plain[seed] for seed in bench.seeds])
-        found["front_end_range_mv"] = 1e3 * min(reach.values())
+        found["front_end_step_mv"] = 1e3 * front_end_step(bench.seeds, plain, trimmed, fe)
+        found["front_end_range_mv"] = CODE_HIGH * found["front_end_step_mv"]
+        # The summer's output swing from code 0 to full scale, which compression caps; printed only.
+        found["front_end_swing_mv"] = 1e3 * min(reach.values())
         found["front_end_trims_out_of_reach"] = sum(out_of_reach(codes) for codes in fe_found.values())
         ratios.append(found["front_end_range_mv"] / found["front_end_offset_sigma_mv"])
     found["trim_range_sigma"] = min(ratios)
@@ -639,6 +691,7 @@ def main():
     parser.add_argument("--minutes", type=float, default=5, help="time limit of each ngspice run")
     parser.add_argument("--seeds", type=int, default=len(mismatch.SLICER_SEEDS), help="use the first N seeds")
     args = parser.parse_args()
+    corners.yield_to_lanes()
     seeds = mismatch.SLICER_SEEDS[:args.seeds]
     if len(seeds) < 1:
         raise SlicerError("no seeds")
@@ -659,8 +712,10 @@ def main():
     started = time.time()
     bench = Bench(netlist, seeds, folder, vdd)
     runner = Runner(bench, header, folder, args.minutes)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     found, details = figures(bench, runner, netlist)
-    found["cpu_seconds"] = runner.cpu
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["cpu_seconds"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     found["ngspice_runs"] = runner.count
     found["ngspice_retries"] = runner.retries
     with open(folder / "trims.txt", "w") as stream:

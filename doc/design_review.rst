@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was handed, with the requirements, to reviewers who had no part in it. Each worked concrete cases through the whole design, one kind of failure each (ordinary operation, limits and mode changes, budgets), and reported only faults with a failing case. The plan was fixed for all ten findings below and no requirement was eased. The last column says whether the test or run that covers a finding is built, and what it showed.
+The plan was handed, with the requirements, to reviewers who had no part in it. Each worked concrete cases through the whole design, one kind of failure each (ordinary operation, limits and mode changes, budgets), and reported only faults with a failing case. A second reading of the first transistor lane gave R11 to R17, and a second reading of the plan gave the cases S1 to S3, which were worked out on paper and then each simulated here at the shortest bench that shows it. The plan was fixed for every finding below and no requirement was eased. The last column says whether the test or run that covers a finding is built, and what it showed. Figures name their run; "model" marks a figure of the link model, every other figure is from the transistor schematics.
 
 .. list-table::
    :header-rows: 1
@@ -17,50 +17,50 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - The logic held the divider in reset, so ``clk_2g`` and ``clk_word`` stopped and the synchronous reset release and every time-out waited for edges that never came.
      - high
      - ``rx_div`` is reset by ``rst_n`` alone, through a synchroniser on its own input clock. Nothing in the logic can stop ``clk_2g``.
-     - ``div_reset`` bench (divider from its operating point, ``rst_n`` only). Lane deck driven by ``rst_n`` alone. Logic bench reset case with the held clock.
-     - built: ``div_reset`` starts clean at tt and ss, and the lane carries data from ``rst_n`` alone; logic bench planned
+     - ``div_reset`` bench (divider from its operating point, ``rst_n`` only). Lane deck driven by ``rst_n`` alone. Logic bench reset case, with ``clk_2g`` held while ``rst_n`` is low.
+     - built: ``div_reset`` starts clean at every corner, the lane carries data from ``rst_n`` alone, and the logic bench's reset case passes with no unknown output
    * - R2
      - Calibration turned the summer main pair off. The front-end offset was never trimmed, the summer common mode rose by about 120 mV, and an active tap 2 let the trim land anywhere within ±h2.
      - high
-     - The main pair stays on. ``cal_en`` shorts the CTLE input with a transistor switch and drives both tap-2 gates alike. The DAC has 4 mV steps over ±252 mV.
-     - ``cal_cm`` bench (summer output common mode in both modes). Slicer bench with seeds, model residual offsets and the lane with the fixed seed are planned.
-     - partly built: the summer common mode moves 1.3 mV at tt
+     - The main pair stays on. ``cal_en`` shorts the CTLE input with a transistor switch and steers tap 2 by ``cal_sign`` (R11). The DAC has 4 mV steps over ±252 mV, and the front end has its own trim (R12).
+     - ``cal_cm`` bench (summer output common mode in both modes). Slicer bench with 20 seeds, the model's seeded offsets, and the lane with the fixed seed at every corner.
+     - built: the summer common mode moves 1.3 mV at tt; slicer bench and seeded lane as in R11 and R12
    * - R3
      - The operating point carries only the CML currents, so eight lanes step about 70 mA onto the mesh when the clocks start and ring at the anti-resonance through the counted bits.
      - high
      - A bench pre-bias source at each mesh node carries the mean clocked current and is switched off as the clocks start.
      - Row ``supply_settled`` (lane, ``supply_drift_mv``). The ``pdn`` bench prints the settling time.
-     - built: 0.03 mV drift at tt
+     - built: met at every corner with the seed (@@DRIFT@@)
    * - R4
      - No bench stepped an interpolator code. At a quadrant crossing five code bits change together and a quadrant switched first gives a 29 ps jump and a runt edge.
      - medium
-     - ``rx_pi`` registers its code on its own divided clock and switches a quadrant only while the outgoing phase has zero weight.
-     - PI bench stepping every code both ways across the wrap. Row ``pi_code_step``.
-     - planned
+     - ``rx_pi`` takes a Gray code through two flip-flops on its own divided clock, and the quadrant polarity and the unit slice switch on the same registered edge (R16, S1).
+     - ``pi`` bench stepping every code both ways across the wrap with an unrelated update clock. Row ``pi_code_step``.
+     - built: 3.31 ps at tt and 3.33 ps at ss; 5.38 ps at ff is over the 4 ps limit and stays open after three recorded attempts
    * - R5
      - The edge slicers sampled the gain stage and the data slicers the summer, so the summer delay moved the data samples off the summer-eye centre.
      - high
      - The edge slicers take a replica summer with its taps off and the same load. The CDR adds a signed skew.
-     - Lane wiring (replica summer). The lane prints the data sampling instant against the summer-eye centre. Row ``model_phase_agreement``.
-     - lane built: the data clock edge sits 0.07 UI before the eye centre at tt; row planned
+     - Lane wiring (replica summer). The lane prints the data sampling instant against the summer-eye centre beside the model's. Row ``model_phase_agreement``.
+     - built: met at every corner (@@PHASE@@)
    * - R6
      - A resolved decision was valid for only one UI after the mux, so the demux window shrank to 15 ps and tap 2 could take the wrong sign.
      - high
      - A latch per half holds each resolved decision for 2 UI and drives tap 2 and the demux. The odd demux takes the quadrature phase.
      - ``dfe_select_tt`` bench with disagreeing speculative pairs while the other half changes. PRBS rows.
-     - built: no wrong decision at tt or ss
+     - built: no wrong decision at tt, ss, ff or the four crossed corners
    * - R7
      - The model knew the interpolator's table but not the clock-path delay, so the transistor lane, which takes the model's codes open loop, could sample outside the slow-corner eye.
      - high
-     - The model takes the data and edge clock-path delays from block simulations at the corner.
+     - The model takes the data and edge clock-path delays from block simulations at the corner, inside the same bench.
      - Row ``model_phase_agreement``. The lane reports the early/late balance of the counted edge samples.
-     - planned
+     - built: met at every corner (@@PHASE@@)
    * - R8
      - Votes taken on 32-bit words reached the interpolator 3 to 4 words late, and the bang-bang dither ate most of the slow-corner eye.
      - high
      - The proportional path votes on each 8-bit ``clk_2g`` chunk, so an edge sample reaches the interpolator within 3 ns.
      - Logic bench latency print. Rows ``jtol_4mhz``, ``jtol_100mhz``, ``frequency_offset_tolerance``.
-     - planned
+     - built: sample-to-code latency 1.20 to 2.73 ns in the logic bench; tolerance rows met on the model at every corner (@@JTOL@@)
    * - R9
      - With the package decap beyond L1, a 1 % match to the analytic anti-resonance and a 50 % peak reduction could not both be met.
      - high
@@ -72,4 +72,64 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - medium
      - Budget 48 ps to the latch output and 20 ps for the mux. The summer settles to 90 % within 35 ps.
      - ``slicer_clkq`` and ``summer_step`` benches at ss, then again with doubled wire loads.
-     - built at tt and ss (30 and 35 ps to the latch, 10 ps tap settling); doubled loads planned
+     - built at tt and ss (30 and 35 ps to the latch, 10 ps tap settling); doubled loads not built yet and listed as open
+   * - R11
+     - Under ``cal_en`` both tap-2 gates sat high, so the h2 current split across the tap pair and its mismatch put up to 8 mV on every slicer of a half, which mission mode does not have.
+     - high
+     - Under ``cal_en`` the tap-2 gates follow a static ``cal_sign``. rx_offset_cal finds each slicer's trim at both signs at the mission h2 code and keeps the mean.
+     - ``slicer`` bench: the summer drives the slicers, every device seeded, trims found under ``cal_en`` and the residual measured in mission mode with d[n−2] toggling. Row ``slicer_offset_trimmed``.
+     - built: @@TRIMMED@@ worst over 20 seeds and 40 slicers
+   * - R12
+     - The chain ahead of the summer has about 46 mV σ of offset, which with the slicer's own offset and h1 passes the ±252 mV slicer DAC on about 2 % of lanes.
+     - high
+     - A signed offset DAC in ``rx_gain`` (current into the loads of the stage ahead), trimmed first under ``cal_en``; each slicer trims the rest.
+     - Row ``offset_range``. The seeded lane prints the front-end offset before and after its trim.
+     - built: @@RANGE@@
+   * - R13
+     - The threshold DAC's aux nodes settle with τ of 2.3 to 3.3 ns, so a search that moves one code a word stops late, and a model that treats the DAC as static passes at any dwell.
+     - medium
+     - Smaller resistances in the threshold DAC, a dwell of 12 words after each code change, and a model DAC that settles with the simulated time constant.
+     - ``slicer`` bench prints full-scale settling to 1 mV. Logic bench case with a dwell shorter than the settling.
+     - built: @@SETTLING@@; the short-dwell case leaves 35 mV where the default dwell leaves 1 mV
+   * - R14
+     - The lane's eye was measured against nominal thresholds, so the seeded front-end offset would cut the reported eye while the slicers see it whole.
+     - high
+     - The conditioned eye is taken free of thresholds. Each slicer's effective threshold is printed against its condition's eye centre.
+     - Unit tests in ``tests/test_measure.py`` that shift a synthetic eye and its thresholds together. Lane figures with the seed.
+     - built: the tests pass; the lane prints every threshold against its centre at every corner
+   * - R15
+     - The trained lane took the strongest CTLE code with h1 = h2 = 0, so no speculative pair or tap-2 loop ever carried data on transistors.
+     - high
+     - ``lane_dfe`` at ss sets the CTLE lower and takes h1 and h2 from the model.
+     - Rows ``prbs_bits_dfe``, ``prbs_errors_dfe``, ``dfe_h1``, ``eye_height_dfe_ss``.
+     - not built yet; listed as open. At ss the model gives only 15.6 mV of h1 even at CTLE code 0, below the 20 mV the rows ask
+   * - R16
+     - In ``rx_pi`` the I unit slice turned on one or two gates after the code register at codes 15↔16 and 47↔48, but the polarity flipped later, so for about 20 ps the output took a wrong code's phase.
+     - medium
+     - The polarity and the unit slice switch on the same registered edge of the interpolator's own clock.
+     - Row ``pi_code_step``, stepping every code both ways across the wrap with the update clock unrelated to the interpolator's.
+     - built: as R4
+   * - R17
+     - A lane-length run costs 17 to 19 CPU minutes, so five of them and a second reference run would pass the 30 minute aim.
+     - medium
+     - The supply-jitter bench carries its ideal-supply replica inside its one lane run. No lane-length run passes 20 CPU minutes.
+     - CI wall time recorded in the datasheet.
+     - partly built: @@LANECPU@@; the supply-jitter bench is not built yet
+   * - S1
+     - Interpolator codes crossed from ``clk_word`` into each interpolator's divided clock as 6-bit binary buses, so a step from 31 to 32 could be captured torn and jump the phase by about 62 ps.
+     - high
+     - rx_core sends all three codes Gray-coded from registers, and every change (CDR step, skew, scan move) is one code step per update. ``rx_pi`` passes the code through two flip-flops on its own divided clock before the decode.
+     - Logic bench figure ``pi_code_step_max`` over every case (row ``pi_code_single_step``). ``pi`` bench through the Gray-code path with an unrelated update clock (row ``pi_code_step``).
+     - fixed: one code step at most over every logic case; the ``pi`` bench as R4
+   * - S2
+     - The input short leaves about a sixth of the far end's signal at the slicers, so a search on the share of ones could stop anywhere in a ±15 mV band.
+     - high
+     - Each trim is set midway between the codes that give 75 % and 25 % ones over the counted decisions. The model carries the simulated signal left by the input short in its calibration case.
+     - Logic bench calibration with the far end transmitting, against the model's true offsets (row ``cal_with_line_signal``).
+     - fixed: 1.0 mV worst residual in the logic bench
+   * - S3
+     - The demux data had no agreed launch edge against ``clk_2g``, so rx_core's rising-edge capture could take bits of the next chunk.
+     - high
+     - ``rx_demux`` changes its outputs on the fall of ``clk_2g``, half a period before rx_core's rising capture. rx_core's inputs are to be constrained with the smallest and largest fall-to-output delays simulated at ss and ff.
+     - ``demux`` bench (rows ``demux_launch_on_fall`` and ``demux_word_errors``), which prints the fall-to-output delays at every corner. The flow constraint comes with the flow.
+     - fixed in the circuit: no output change off a fall and no word error at any corner, 18.5 to 49 ps from the fall; the flow is not built yet and is listed as open

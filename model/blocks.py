@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +32,9 @@ class CharacterisationError(RuntimeError):
     pass
 
 
-SPENT = {}      # CPU seconds of each deck run by this process, in order
+# Block decks run side by side, each ngspice run on one thread. The lane's block simulations come
+# before its lane-length run, so running them four at a time shortens the longest job of sign-off.
+BLOCK_JOBS = 4
 
 
 # NGSPICE
@@ -46,7 +49,6 @@ def simulate(text, folder, name, minutes=10):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ) if "SPICE_USERINIT_DIR" in os.environ else corners.spiceinit(folder)
-    started = cpu_seconds()
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=minutes * 60, stdin=subprocess.DEVNULL)
@@ -56,7 +58,6 @@ def simulate(text, folder, name, minutes=10):
         raise CharacterisationError("ngspice is not on the path") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    SPENT[name] = cpu_seconds() - started
     bad = [line for line in log.split("\n") if run.FAILED.search(line)]
     if done.returncode != 0 or bad:
         raise CharacterisationError(f"{name} failed (exit {done.returncode}): {bad[:3]}; see {folder / (name + '.log')}")
@@ -159,6 +160,7 @@ def bus(name, value, width, signed=False):
 # swept levels into register bits. The input short moves no DC level, so the calibration levels are
 # the mission levels with d2 = cal_sign, which the deck checks at one h2 code.
 CAL_CHECK = 15               # h2 code at which the calibration levels are compared with mission
+COMMON_STATE = "tap_c0_d1"   # mission, h2 and fe_trim 0, where the gain stage's output common mode is read
 CAL_AGREEMENT = 0.5e-3
 
 
@@ -197,6 +199,8 @@ def front_end_dc_deck(header, netlist, seed):
         control.append("op")
         for summer in ("e", "o", "x"):
             control += [f"let out = v(sump_{summer}) - v(sumn_{summer})", f'echo "{label}_{summer} = $&out"']
+        if label == COMMON_STATE:
+            control += ["let common = (v(gainp) + v(gainn))/2", 'echo "gain_common = $&common"']
     return lane_deck("front_end_dc", header, netlist, FRONT_END, bench, control, seed)
 
 
@@ -218,7 +222,10 @@ def front_end_states():
 
 def read_front_end_dc(log):
     labels = [label for label, _ in front_end_states()]
-    found = figures(log, [f"{label}_{summer}" for label in labels for summer in ("e", "o", "x")], "front_end_dc")
+    found = figures(log, [f"{label}_{summer}" for label in labels for summer in ("e", "o", "x")] + ["gain_common"],
+                    "front_end_dc")
+    if not 0 < found["gain_common"] < 1:
+        raise CharacterisationError(f"front_end_dc: the gain stage output sits at {found['gain_common']} V")
     table = {label: [found[f"{label}_{summer}"] for summer in ("e", "o", "x")] for label in labels}
     # decision, code, summer
     levels = np.array([[table[f"tap_c{code}_d{decision}"] for code in range(16)] for decision in (0, 1)])
@@ -233,7 +240,7 @@ def read_front_end_dc(log):
     if np.any(np.abs(fe_step) < FE_STEP_FLOOR):
         raise CharacterisationError(f"fe_trim moves the summer outputs by {fe_step} V a code, which is no trim")
     return dict(h2=h2, offsets=offsets, cal_levels=cal_levels, edge_offset=float(np.mean(levels[:, :, 2])),
-                fe_step=fe_step)
+                fe_step=fe_step, gain_common=found["gain_common"])
 
 
 def trim_step(codes, levels):
@@ -322,41 +329,117 @@ def read_transfers(folder):
     return transfers
 
 
-# SLICER OFFSETS
+# SLICER THRESHOLDS
 
-def slicer_offset_deck(header, netlist, seed, name):
-    """Input-referred threshold of one lane slicer at code 0, found by bisection on its own DC input.
+STEP_CODE = 16            # codes either side of 0 at which the step is read, about where the trims land
+STEP_RANGE = (0.8, 1.4)   # input-referred step searched, against the DAC nodes' own
+STEP_HALVINGS = 6
+DECISION_EDGE = 5e-12
+DECISION_READ = 57e-12    # 47 ps after the clock edge and before the clock falls
 
-    Each slicer runs alone, because slicers that regenerate at different times share one
-    time step and cost several times their sum.
+
+def cell_ports(netlist):
+    """{cell: port names} of every .subckt in the netlist."""
+    return {name: [word for word in definition.header.split()[2:] if "=" not in word]
+            for name, definition in mismatch.subcircuits(Path(netlist).read_text()).items()}
+
+
+def connections(line, ports):
+    """{port: net} of an instance line, given cell_ports."""
+    cell = line.split()[-1].lower()
+    if cell not in ports:
+        raise CharacterisationError(f"the netlist has no .subckt {cell}")
+    if len(ports[cell]) != len(nets(line)):
+        raise CharacterisationError(f"{line.split()[0]} has {len(nets(line))} nets for the {len(ports[cell])} ports of {cell}")
+    return dict(zip(ports[cell], nets(line)))
+
+
+def driver(instances, net, ports):
+    """The summer instance whose output is net."""
+    found = [name for name, line in instances.items() if line.split()[-1].lower() == "rx_summer"
+             and net in [connections(line, ports)[port] for port in ("outp", "outn")]]
+    if len(found) != 1:
+        raise CharacterisationError(f"{len(found)} summers drive {net}")
+    return found[0]
+
+
+def slicer_deck(header, netlist, seed, name, gain_common, guess):
+    """Thresholds of one lane slicer at code 0 and at +-STEP_CODE, as its own summer drives it.
+
+    The summer takes the gain stage's common mode on both inputs, so it sits at its own offset
+    and at the lane's output common mode, which sets the slicer's input pair against its
+    threshold pair. A bench level in series with the summer outputs is bisected at each code.
+    Each decision is the sign of the StrongARM outputs late in the first evaluation after the
+    operating point, and each slicer runs alone, because slicers that regenerate at different
+    times share one time step and cost several times their sum.
     """
     instance = f"x{name}"
     lines, _ = lane_body()
     inputs = nets(lines[instance])
+    cells = cell_ports(netlist)
+    summer = driver(lines, inputs[0], cells)
+    ports = connections(lines[summer], cells)
     renames = {instance: {inputs[0]: "inp", inputs[1]: "inn", inputs[2]: "clock"}}
-    bench = ["* SUPPLY", "vsupply vdd 0 {vdd}", "vground vss 0 0", f"vcommon common 0 dc {SUMMER_COMMON}", "",
-             "* CLOCK", "* The first rising edge, at 30 ps, makes the decision that is read at 130 ps.",
-             "vclock clock 0 pulse(0 {vdd} 30p 10p 10p 52.5p 125p)", ".options klu", "", "* INPUT AND CODE",
-             "vinp inp common dc 0", "vinn common inn dc 0"]
+    bench = ["* SUPPLY", "vsupply vdd 0 {vdd}", "vground vss 0 0", "",
+             "* GAIN STAGE OUTPUT", f"vgainp {ports['inp']} 0 dc {gain_common:.6g}",
+             f"vgainn {ports['inn']} 0 dc {gain_common:.6g}", "",
+             "* REGISTER BITS AND HELD DECISION"]
+    for port in ("d2", "d2b", "h2c3", "h2c2", "h2c1", "h2c0", "cal_en", "cal_sign"):
+        if ports[port] not in ("vdd", "vss"):
+            bench += register(ports[port], port == "d2b")
     for port, value in bus(f"thr_{name}_", 0, 7, signed=True).items():
         bench += register(port, value)
-    bench += ["", "* DFE SELECT INPUT LOAD", f"Nloadp load {name} vdd vdd pmos_lvt l=20n nfin=2",
-              f"Nloadn load {name} vss vss nmos_lvt l=20n nfin=2"]
-    control = ["let supply = @vsupply[dc]", f"let low = -{OFFSET_WINDOW}", f"let high = {OFFSET_WINDOW}",
-               f"repeat {OFFSET_HALVINGS}", "  let middle = (low + high)/2", "  let half = middle/2",
-               "  alter vinp dc = half", "  alter vinn dc = half", "  tran 0.25p 130p 0 0.5p",
-               f"  let decision = v({name})[length(v({name})) - 1]",
-               "  if decision > supply/2", "    let high = middle", "  else", "    let low = middle", "  end",
-               "  destroy", "end", "let offset = (low + high)/2", f'echo "offset_{name} = $&offset"']
-    return lane_deck(f"slicer_{name}", header, netlist, [instance], bench, control, seed, renames)
+    bench += ["", "* LEVEL", f"vinp inp {inputs[0]} dc 0", f"vinn {inputs[1]} inn dc 0", "",
+              "* CLOCK", f"vclock clock 0 pulse(0 {{vdd}} {DECISION_EDGE * 1e12:g}p 10p 10p 52.5p 125p)", "",
+              "* DFE SELECT INPUT LOAD", f"Nloadp load {name} vdd vdd pmos_lvt l=20n nfin=2",
+              f"Nloadn load {name} vss vss nmos_lvt l=20n nfin=2", "",
+              "* Newton fails from scratch and gmin stepping costs three times source stepping here.",
+              ".options klu gminsteps=0"]
+
+    decision = f"v({instance}.op)[length(time) - 1] - v({instance}.on)[length(time) - 1]"
+    # every vector is made before the first analysis, so it outlives the plots that are destroyed
+    control = ["let supply = @vsupply[dc]", "let summer = 0", "let centre = 0", "let low = 0", "let high = 0",
+               "op", f"let summer = v({inputs[0]}) - v({inputs[1]})", "destroy"]
+    # the offset takes the time step that keeps it within 1 mV of 0.1 ps; the step is the same at 1 ps
+    searches = [(0, "0", 0.0, OFFSET_WINDOW, OFFSET_HALVINGS, "0.5p")]
+    window = STEP_CODE * guess * (STEP_RANGE[1] - STEP_RANGE[0]) / 2
+    for code in (STEP_CODE, -STEP_CODE):
+        searches.append((code, "threshold_0", code * guess * sum(STEP_RANGE) / 2, window, STEP_HALVINGS, "1p"))
+    for code, base, shift, window, halvings, step in searches:
+        label = step_label(code)
+        for port, value in bus(f"thr_{name}_", code, 7, signed=True).items():
+            control.append(set_bit(port, value))
+        # ngspice takes no unary minus here
+        control += [f"let centre = {base} - summer {'-' if shift < 0 else '+'} {abs(shift):.6g}",
+                    f"let low = centre - {window:.6g}", f"let high = centre + {window:.6g}",
+                    f"repeat {halvings}", "  let middle = (low + high)/2", "  let half = middle/2",
+                    "  alter vinp dc = half", "  alter vinn dc = half",
+                    f"  tran 0.25p {DECISION_READ * 1e12:g}p 0 {step}", f"  let decision = {decision}",
+                    "  if decision < 0", "    let high = middle", "  else", "    let low = middle", "  end",
+                    "  destroy", "end", f"let threshold_{label} = (low + high)/2 + summer",
+                    f'echo "threshold_{name}_{label} = $&threshold_{label}"']
+    return lane_deck(f"slicer_{name}", header, netlist, ["xbias", summer, instance], bench, control, seed, renames)
 
 
-def read_slicer_offset(log, name):
-    offset = figures(log, [f"offset_{name}"], f"slicer_{name}")[f"offset_{name}"]
-    resolution = 2 * OFFSET_WINDOW / 2 ** OFFSET_HALVINGS
-    if abs(offset) > OFFSET_WINDOW - 2 * resolution:
+def step_label(code):
+    return f"{'m' if code < 0 else 'p'}{abs(code)}" if code else "0"
+
+
+def read_slicer(log, name, guess):
+    """(offset, step) of one slicer: its threshold at code 0 and the slope through +-STEP_CODE."""
+    codes = (0, STEP_CODE, -STEP_CODE)
+    found = figures(log, [f"threshold_{name}_{step_label(code)}" for code in codes], f"slicer_{name}")
+    thresholds = {code: found[f"threshold_{name}_{step_label(code)}"] for code in codes}
+    offset = thresholds[0]
+    if abs(offset) > OFFSET_WINDOW - 4 * OFFSET_WINDOW / 2 ** OFFSET_HALVINGS:
         raise CharacterisationError(f"the {name} offset lies at the edge of the +-{OFFSET_WINDOW * 1e3:.0f} mV search")
-    return offset
+    for code in (STEP_CODE, -STEP_CODE):
+        ends = sorted(offset + code * guess * ratio for ratio in STEP_RANGE)
+        margin = (ends[1] - ends[0]) / 2 ** STEP_HALVINGS
+        if not ends[0] + margin < thresholds[code] < ends[1] - margin:
+            raise CharacterisationError(f"the {name} threshold at code {code:+d} lies at the edge of its search, "
+                                        f"{ends[0] * 1e3:.1f} to {ends[1] * 1e3:.1f} mV")
+    return offset, (thresholds[STEP_CODE] - thresholds[-STEP_CODE]) / (2 * STEP_CODE)
 
 
 # THRESHOLD DAC
@@ -644,32 +727,50 @@ def characterise(corner, header, netlist, folder, seed=mismatch.LANE_SEED):
     vdd = supply(header)
     started = cpu_seconds()
 
-    # front end
-    time, pads = channel.pulse_response(folder / "pad_pulse", corner, header, netlist)
-    dc = read_front_end_dc(simulate(front_end_dc_deck(header, netlist, seed), folder / "front_end_dc", "front_end_dc"))
-    simulate(front_end_ac_deck(header, netlist, seed), folder / "front_end_ac", "front_end_ac")
-    start, pulses, residuals = summer_pulses(time, pads, *read_transfers(folder / "front_end_ac"))
+    # Every deck but the slicers' is independent; the slicers take the gain stage's common mode
+    # and the DAC nodes' step. The longest decks go first.
+    with ThreadPoolExecutor(BLOCK_JOBS) as pool:
+        sweep = pool.submit(simulate, clock_sweep_deck(header, netlist, seed), folder / "clock_sweep", "clock_sweep",
+                            15)
+        front_dc = pool.submit(simulate, front_end_dc_deck(header, netlist, seed), folder / "front_end_dc",
+                               "front_end_dc")
+        dac = pool.submit(simulate, slicer_dac_deck(header, netlist, seed), folder / "slicer_dac", "slicer_dac")
+        front_ac = pool.submit(simulate, front_end_ac_deck(header, netlist, seed), folder / "front_end_ac",
+                               "front_end_ac")
+        pad = pool.submit(channel.pulse_response, folder / "pad_pulse", corner, header, netlist)
+        clocks = {copy: pool.submit(simulate, clock_path_deck(header, netlist, seed, copy), folder / f"clock_{copy}",
+                                    f"clock_{copy}") for copy in CLOCKS}
 
-    # slicers
-    offsets = []
-    for name in SLICERS:
-        deck = f"slicer_{name}"
-        offsets.append(read_slicer_offset(simulate(slicer_offset_deck(header, netlist, seed, name), folder / deck, deck),
-                                          name))
-    simulate(slicer_dac_deck(header, netlist, seed), folder / "slicer_dac", "slicer_dac")
-    dac_step, dac_tau = read_slicer_dac(folder / "slicer_dac")
+        # slicers, each searched around the step of the DAC nodes
+        dc = read_front_end_dc(front_dc.result())
+        dac.result()
+        node_step, dac_tau = read_slicer_dac(folder / "slicer_dac")
+        slicers = [pool.submit(simulate, slicer_deck(header, netlist, seed, name, dc["gain_common"], node_step),
+                               folder / f"slicer_{name}", f"slicer_{name}") for name in SLICERS]
 
-    # clocks
-    delays = {}
-    for copy in CLOCKS:
-        name = f"clock_{copy}"
-        simulate(clock_path_deck(header, netlist, seed, copy), folder / name, name)
-        delays[copy], skew = read_clock_path(folder / name, copy, vdd)
-        if copy == "data":
-            odd_skew = skew
-            times, vectors = raw.read(folder / name / f"{name}.raw", ["ckin_i"])
-            lag = source_lag(times, vectors["ckin_i"], vdd)
-    simulate(clock_sweep_deck(header, netlist, seed), folder / "clock_sweep", "clock_sweep", minutes=15)
+        # front end
+        time, pads = pad.result()
+        front_ac.result()
+        start, pulses, residuals = summer_pulses(time, pads, *read_transfers(folder / "front_end_ac"))
+
+        offsets, steps = [], []
+        for name, job in zip(SLICERS, slicers):
+            offset, step = read_slicer(job.result(), name, node_step)
+            offsets.append(offset)
+            steps.append(step)
+        dac_step = float(np.mean(steps))
+
+        # clocks
+        delays = {}
+        for copy in CLOCKS:
+            name = f"clock_{copy}"
+            clocks[copy].result()
+            delays[copy], skew = read_clock_path(folder / name, copy, vdd)
+            if copy == "data":
+                odd_skew = skew
+                times, vectors = raw.read(folder / name / f"{name}.raw", ["ckin_i"])
+                lag = source_lag(times, vectors["ckin_i"], vdd)
+        sweep.result()
     table = read_clock_sweep(folder / "clock_sweep", vdd)
     # the monitor clock drives one slicer, as each edge clock does, so it takes the edge copy's delay
     clock_tables = np.array([delays["data"] + table, delays["edge"] + table, delays["edge"] + table])
@@ -677,6 +778,7 @@ def characterise(corner, header, netlist, folder, seed=mismatch.LANE_SEED):
     return Parameters(corner=corner, seed=seed, start=start, pulses=pulses, residuals=residuals, h2=dc["h2"],
                       offsets=dc["offsets"], edge_offset=dc["edge_offset"], cal_levels=dc["cal_levels"],
                       fe_step=dc["fe_step"], slicer_offsets=offsets, dac_step=dac_step, dac_tau=dac_tau,
+                      slicer_step_ratios=np.array(steps) / dac_step,
                       clock_tables=clock_tables, odd_skew=odd_skew, clock_source_lag=lag,
                       cpu_seconds=cpu_seconds() - started)
 
@@ -716,6 +818,8 @@ def summary(parameters):
     for name, value in zip(SLICERS, parameters.slicer_offsets):
         figures[f"slicer_offset_{name}_mv"] = 1e3 * float(value)
     figures["dac_step_mv"] = 1e3 * parameters.dac_step
+    for name, value in zip(SLICERS, parameters.slicer_steps):
+        figures[f"dac_step_{name}_mv"] = 1e3 * float(value)
     figures["dac_tau_ns"] = 1e9 * parameters.dac_tau
     for index, name in enumerate(("data", "edge", "monitor")):
         figures[f"clock_delay_{name}_ps"] = 1e12 * float(parameters.clock_tables[index, 0])

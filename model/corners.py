@@ -83,3 +83,13 @@ def spiceinit(folder):
         spare.write_text(text)
         os.replace(spare, path)
     return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
+
+# PRIORITY
+# Sign-off runs eight benches at a time, and its wall time is that of the lane-length runs. The
+# block benches run at a lower priority, so that they take only the processors the lanes leave.
+BLOCK_BENCH_NICENESS = 10
+
+
+def yield_to_lanes():
+    """Lower this process's priority, and that of every simulation it starts."""
+    os.nice(BLOCK_BENCH_NICENESS)

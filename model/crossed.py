@@ -15,6 +15,7 @@ FOLDER = ROOT / "build" / "crossed"
 BENCHES = [
     ("rx_term rx_bias rx_ctle rx_gain", "ctle_ac.sp", None),
     ("rx_term rx_bias rx_ctle rx_gain", "ctle_cal.sp", None),
+    ("rx_gain", "gain_dac.sp", None),
     ("rx_summer", "summer_step.sp", None),
     ("rx_slicer", "slicer_clkq.sp", None),
     ("rx_slicer", "slicer_dac.sp", None),

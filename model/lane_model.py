@@ -54,8 +54,9 @@ class Parameters:
     Pulses run from the pads to the summer output for one bit of symbol +1 (a bit of 1 sends
     +1 and a bit of 0 sends -1), sampled every UI / PHASES from `start` after the bit leaves
     the far-end source. Offsets are at the summer outputs and slicer inputs, with the
-    lane's mismatch seed, and a slicer gives 1 when its input exceeds code x dac_step plus
-    its own offset.
+    lane's mismatch seed, and a slicer gives 1 when its input exceeds code x its own DAC step
+    plus its own offset. A slicer's step is dac_step times its ratio, and the ratios have a
+    mean of 1, so dac_step is the mean step.
     """
     corner: str
     seed: str
@@ -74,11 +75,14 @@ class Parameters:
     odd_skew: float = 0.0        # clkb's rising edge after clk's plus half a period
     clock_source_lag: float = 0.0   # cki's crossing after the bench clock source starts its edge
     cpu_seconds: float = 0.0     # spent on the block simulations
+    slicer_step_ratios: np.ndarray = None   # in SLICERS order, all 1 when not given
 
     def __post_init__(self):
+        if self.slicer_step_ratios is None:
+            self.slicer_step_ratios = np.ones(len(SLICERS))
         shapes = {"pulses": (8, None), "residuals": (8, None), "h2": (2, 16), "offsets": (2, 16),
                   "cal_levels": (2, 16, 2), "fe_step": (3,), "slicer_offsets": (len(SLICERS),),
-                  "clock_tables": (3, CODES)}
+                  "clock_tables": (3, CODES), "slicer_step_ratios": (len(SLICERS),)}
         for name, shape in shapes.items():
             value = np.asarray(getattr(self, name), dtype=float)
             if value.ndim != len(shape) or any(want is not None and have != want
@@ -97,6 +101,13 @@ class Parameters:
             setattr(self, name, value)
         if self.dac_step <= 0 or self.dac_tau <= 0:
             raise ValueError(f"DAC step {self.dac_step} V and time constant {self.dac_tau} s must be positive")
+        if np.any(self.slicer_step_ratios <= 0) or abs(np.mean(self.slicer_step_ratios) - 1) > 1e-6:
+            raise ValueError(f"slicer step ratios {self.slicer_step_ratios} must be positive with a mean of 1")
+
+    @property
+    def slicer_steps(self):
+        """Threshold DAC step of each slicer, in SLICERS order."""
+        return self.dac_step * self.slicer_step_ratios
 
     @property
     def step(self):
@@ -119,7 +130,7 @@ class Parameters:
     def load(cls, path):
         data = json.loads(Path(path).read_text())
         names = {item.name for item in fields(cls)}
-        missing = names - set(data) - {"odd_skew", "clock_source_lag", "cpu_seconds"}
+        missing = names - set(data) - {"odd_skew", "clock_source_lag", "cpu_seconds", "slicer_step_ratios"}
         if missing:
             raise ValueError(f"{path} lacks {', '.join(sorted(missing))}")
         return cls(**{key: value for key, value in data.items() if key in names})
@@ -439,8 +450,8 @@ class LaneModel:
             bases = [float(parameters.offsets[half, h2_code]) + fe[half] for half in (0, 1)]
             taps = [float(parameters.h2[half, h2_code]) for half in (0, 1)]
         codes = tuple(sign_magnitude(code & 127) for code in thresholds)
-        targets = tuple(code * parameters.dac_step + float(offset)
-                        for code, offset in zip(codes, parameters.slicer_offsets))
+        targets = tuple(code * float(step) + float(offset)
+                        for code, step, offset in zip(codes, parameters.slicer_steps, parameters.slicer_offsets))
         pi_codes = tuple(gray_to_binary(code & 63) for code in (pi_data, pi_edge, pi_mon))
         summers = bases + [parameters.edge_offset + fe[2]]
         bias_levels = [summers[half] for half in (0, 0, 1, 1, 2, 2, 0) for _ in range(4)]

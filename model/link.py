@@ -300,9 +300,9 @@ def model_eye(parameters, codes, bits, clock_phase, points_per_ui=32, span=1.0):
     # decisions at the edges, tap 2 from them
     h2 = parameters.h2[:, codes["h2"]]
     bases = parameters.offsets[:, codes["h2"]] + codes["fe_trim"] * parameters.fe_step[:2]
-    thresholds = {name: value * parameters.dac_step + offset
-                  for (name, value), offset in zip(((name, codes["thresholds"][name]) for name in
-                                                    ("dp0", "dn0", "dp1", "dn1")), parameters.slicer_offsets[:4])}
+    thresholds = {name: codes["thresholds"][name] * step + offset
+                  for name, step, offset in zip(("dp0", "dn0", "dp1", "dn1"), parameters.slicer_steps,
+                                                parameters.slicer_offsets)}
     centre = int(np.argmin(np.abs(phases)))
     decisions = np.zeros(last + 1, dtype=int)
     outputs = np.empty_like(inputs)

@@ -63,12 +63,59 @@ def test_figures_must_each_be_there_once():
         blocks.figures(log + log, ["offset_dp0"])
 
 
-def test_slicer_offset_at_the_window_edge_fails():
-    assert blocks.read_slicer_offset("offset_e1 = -0.0123\n", "e1") == pytest.approx(-0.0123)
-    with pytest.raises(CharacterisationError, match="edge"):
-        blocks.read_slicer_offset(f"offset_e1 = {blocks.OFFSET_WINDOW - 1e-4}\n", "e1")
+# SLICER THRESHOLDS
+
+def slicer_log(name="e1", offset=-0.0123, step=4.4e-3, codes=(0, 16, -16)):
+    return "".join(f"threshold_{name}_{blocks.step_label(code)} = {offset + code * step:.9g}\n" for code in codes)
+
+
+def test_slicer_offset_and_step_from_its_thresholds():
+    offset, step = blocks.read_slicer(slicer_log(), "e1", 4e-3)
+    assert offset == pytest.approx(-0.0123) and step == pytest.approx(4.4e-3)
+    # the step is the slope through +-16, whatever the threshold at code 0
+    bent = slicer_log().replace("threshold_e1_0 = -0.0123", "threshold_e1_0 = -0.0113")
+    assert blocks.read_slicer(bent, "e1", 4e-3) == pytest.approx((-0.0113, 4.4e-3))
+
+
+def test_slicer_searches_that_end_at_a_window_edge_fail():
+    edge = blocks.OFFSET_WINDOW - 1e-4
+    with pytest.raises(CharacterisationError, match="offset lies at the edge"):
+        blocks.read_slicer(slicer_log(offset=edge, step=0), "e1", 4e-3)
+    # twice the step, or a DAC whose sign is swapped, lies beyond the search around the guess
+    for step in (8.8e-3, -4.4e-3):
+        with pytest.raises(CharacterisationError, match="code \\+16 lies at the edge"):
+            blocks.read_slicer(slicer_log(step=step), "e1", 4e-3)
+
+
+def test_slicer_reader_fails_on_a_missing_or_garbled_figure():
+    with pytest.raises(CharacterisationError, match="threshold_e1_m16"):
+        blocks.read_slicer(slicer_log(codes=(0, 16)), "e1", 4e-3)
+    with pytest.raises(CharacterisationError, match="threshold_e1_p16"):
+        blocks.read_slicer(slicer_log().replace("threshold_e1_p16 = ", "threshold_e1_p16 = x"), "e1", 4e-3)
     with pytest.raises(CharacterisationError):
-        blocks.read_slicer_offset("offset_e0 = 0.01\n", "e1")
+        blocks.read_slicer(slicer_log(name="e0"), "e1", 4e-3)
+
+
+@pytest.mark.parametrize("name, summer", [("dp0", "xsum_e"), ("mon", "xsum_e"), ("dn1", "xsum_o"), ("e0", "xsum_x")])
+def test_slicer_deck_is_driven_by_its_own_summer(tmp_path, name, summer):
+    netlist = blocks.cells_netlist(tmp_path)
+    text = blocks.slicer_deck("* header", netlist, "heron", name, 0.5625, 4e-3)
+    instances = [line.split()[0] for line in text.split("* LANE INSTANCES\n")[1].split("\n") if line.startswith("x")]
+    assert instances == ["xbias", summer, f"x{name}"]
+    half = summer[-1]
+    assert f"vinp inp sump_{half} dc 0" in text and f"vinn sumn_{half} inn dc 0" in text
+    assert "vgainp gainp 0 dc 0.5625" in text and "vgainn gainn 0 dc 0.5625" in text
+    # +16 is searched from 0.8 to 1.4 guessed steps above code 0
+    assert "let centre = threshold_0 - summer + 0.0704" in text and "let low = centre - 0.0192" in text
+    assert "let centre = threshold_0 - summer - 0.0704" in text
+
+
+def test_driver_of_a_net_that_no_summer_drives_fails(tmp_path):
+    instances, _ = blocks.lane_body()
+    ports = blocks.cell_ports(blocks.cells_netlist(tmp_path))
+    assert blocks.driver(instances, "sumn_o", ports) == "xsum_o"
+    with pytest.raises(CharacterisationError, match="0 summers"):
+        blocks.driver(instances, "gainp", ports)
 
 
 # FRONT END AT DC
@@ -82,7 +129,7 @@ def front_end_log(h2=(0.004, 0.0035), offset=(-0.05, 0.02), edge=-0.07, fe_step=
         values[0] += cal_error if levels["calibrate"] else 0.0
         values.append(edge + fe_step * levels["trim"])
         lines += [f"{label}_{summer} = {value:.9g}" for summer, value in zip("eox", values)]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\ngain_common = 0.5625\n"
 
 
 def test_front_end_levels_by_code():
@@ -94,6 +141,14 @@ def test_front_end_levels_by_code():
     assert found["cal_levels"][1, 10, 0] == pytest.approx(0.02 + 0.035)
     assert found["edge_offset"] == pytest.approx(-0.07)
     assert found["fe_step"] == pytest.approx([0.003] * 3)
+    assert found["gain_common"] == pytest.approx(0.5625)
+
+
+def test_front_end_dc_deck_reads_the_gain_common_mode_once(tmp_path):
+    text = blocks.front_end_dc_deck("* header", blocks.cells_netlist(tmp_path), "heron")
+    assert text.count("let common = (v(gainp) + v(gainn))/2") == 1
+    state = dict(blocks.front_end_states())[blocks.COMMON_STATE]
+    assert (state["code"], state["calibrate"], state["trim"]) == (0, 0, 0)
 
 
 def test_trim_step_fits_near_the_null():
@@ -126,6 +181,10 @@ def test_front_end_readers_fail_on_bad_logs():
         blocks.read_front_end_dc(garbled)
     with pytest.raises(CharacterisationError):
         blocks.read_front_end_dc(front_end_log().replace("inf", "").replace("tap_c0_d0_e = ", "tap_c0_d0_e = nan #"))
+    with pytest.raises(CharacterisationError, match="gain_common"):
+        blocks.read_front_end_dc(front_end_log().replace("gain_common = 0.5625", ""))
+    with pytest.raises(CharacterisationError, match="gain stage output"):
+        blocks.read_front_end_dc(front_end_log().replace("gain_common = 0.5625", "gain_common = -0.5"))
 
 
 def test_missing_transfer_fails(tmp_path):
@@ -243,5 +302,6 @@ def test_summary_of_the_synthetic_link():
     figures = blocks.summary(Parameters.synthetic())
     assert figures["ctle4_main_mv"] == pytest.approx(150) and figures["ctle4_h1_mv"] == pytest.approx(40)
     assert figures["slicer_offset_dn1_mv"] == pytest.approx(-14)
+    assert figures["dac_step_mv"] == figures["dac_step_e0_mv"] == pytest.approx(4)
     assert figures["pi_span_ps"] == pytest.approx(125 * 63 / 64)
     assert link.BER == 1e-12

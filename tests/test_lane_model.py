@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 import time
 
@@ -144,6 +145,33 @@ def test_offset_beyond_the_dac_never_flips():
         assert all(word & 0x55 == 0 for word, _, _ in chunks[2:])
 
 
+def test_each_slicer_takes_its_own_step():
+    # fe_trim +10 adds 20 mV; dp0 at code 4 reads it at 16 mV with a 4 mV step and at 20.8 mV with 5.2 mV
+    both = dict(thr_dp1=63, thr_dn1=63)
+    for ratios, expected in (([1.0] * 7, 0.5), ([1.3, 0.7, 1, 1, 1, 1, 1], 0)):
+        lane = quiet_lane(link(slicer_step_ratios=np.array(ratios)))
+        lane.transmitting = False
+        assert ones(run(lane, controls(fe_trim=10, thr_dp0=4, sel_force=3, **both), 10)[3:]) == expected
+    # dn0 at code 6 reads it at 24 mV with 4 mV and at 16.8 mV with 2.8 mV
+    lane = quiet_lane(link(slicer_step_ratios=np.array([1.3, 0.7, 1, 1, 1, 1, 1])))
+    lane.transmitting = False
+    assert ones(run(lane, controls(fe_trim=10, thr_dn0=6, sel_force=2, **both), 10)[3:]) == 0.5
+
+
+def test_model_eye_decides_with_each_slicers_step():
+    from model import link as link_model
+
+    # a lone 100 mV bump: dp0 and dn0 at code 24 sit at 96 mV with a 4 mV step and at 125 mV with 5.2 mV,
+    # so the even bits of 1 are lost
+    parameters = link({0: 0.1}, offsets=np.zeros((2, 16)), residuals=np.zeros((8, 40 * PHASES)))
+    codes = dict(ctle=0, h2=0, fe_trim=0, pi_data=0, thresholds=dict(dp0=24, dn0=24, dp1=0, dn1=0))
+    aligned = PEAK % UI
+    bits = np.arange(40, 200)
+    assert link_model.model_eye(parameters, codes, bits, aligned).errors == 0
+    wide = dataclasses.replace(parameters, slicer_step_ratios=np.array([1.3, 1.3, 0.7, 0.7, 1, 1, 1]))
+    assert link_model.model_eye(wide, codes, bits, aligned).errors > 20
+
+
 def test_fe_trim_raises_the_summer_output():
     # fe_trim +10 adds 20 mV, read by dp0 at 16 mV and by dn0 at 24 mV
     lane = quiet_lane(link())
@@ -282,6 +310,35 @@ def test_parameters_round_trip_and_reject_bad_shapes(tmp_path):
     (tmp_path / "short.json").write_text('{"corner": "tt"}')
     with pytest.raises(ValueError, match="lacks"):
         Parameters.load(tmp_path / "short.json")
+
+
+def test_slicer_steps_keep_dac_step_their_mean(tmp_path):
+    ratios = np.array([1.06, 1.0, 1.04, 0.99, 0.96, 1.02, 0.93])
+    parameters = dataclasses.replace(Parameters.synthetic(), dac_step=4.14e-3, slicer_step_ratios=ratios)
+    assert parameters.slicer_steps == pytest.approx(4.14e-3 * ratios)
+    assert np.mean(parameters.slicer_steps) == pytest.approx(parameters.dac_step)
+    parameters.save(tmp_path / "link.json")
+    assert Parameters.load(tmp_path / "link.json").slicer_steps == pytest.approx(parameters.slicer_steps)
+
+    # a file written before the per-slicer steps gives every slicer dac_step
+    data = json.loads((tmp_path / "link.json").read_text())
+    del data["slicer_step_ratios"]
+    (tmp_path / "old.json").write_text(json.dumps(data))
+    assert Parameters.load(tmp_path / "old.json").slicer_steps == pytest.approx(np.full(7, 4.14e-3))
+    assert Parameters.synthetic().slicer_steps == pytest.approx(np.full(7, 4e-3))
+
+    with pytest.raises(ValueError, match="slicer_step_ratios"):
+        dataclasses.replace(parameters, slicer_step_ratios=np.ones(6))
+    with pytest.raises(ValueError, match="mean of 1"):
+        dataclasses.replace(parameters, slicer_step_ratios=ratios * 1.1)
+    with pytest.raises(ValueError, match="mean of 1"):
+        dataclasses.replace(parameters, slicer_step_ratios=np.array([2.0, -1.0, 1, 1, 1, 1, 2]))
+    with pytest.raises(ValueError, match="not finite"):
+        dataclasses.replace(parameters, slicer_step_ratios=np.array([np.nan, 1, 1, 1, 1, 1, 1]))
+    data["slicer_step_ratios"] = "garbled"
+    (tmp_path / "garbled.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Parameters.load(tmp_path / "garbled.json")
 
 
 def test_synthetic_link_matches_its_description():

@@ -281,3 +281,15 @@ def test_a_numerical_failure_is_run_once_more_with_care_and_then_fails(bench, tm
     runner._ngspice = broken
     with pytest.raises(slicer.SlicerError):
         runner.ngspice(deck, "again")
+
+
+def test_a_singular_matrix_that_gmin_stepping_got_past_is_no_failure():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node nmon_load1#di\n\n"
+           "Note: Dynamic gmin stepping completed\nslicer_run_finished\n")
+    assert slicer.failures(log) == []
+
+
+def test_a_singular_matrix_with_no_stepping_after_it_fails():
+    log = "Warning: singular matrix:  check nodes dp0_inn and vdp0_un#branch\n\n\nslicer_run_finished\n"
+    assert slicer.failures(log) == ["Warning: singular matrix:  check nodes dp0_inn and vdp0_un#branch"]
+    assert slicer.failures("doAnalyses: TRAN:  Timestep too small\n") == ["doAnalyses: TRAN:  Timestep too small"]

@@ -1,6 +1,6 @@
 # custom-retimer-rx
 
-custom-retimer-rx is the receive half of one lane of an 8-lane backplane retimer. It takes 16 Gb/s NRZ from the pad and delivers demux words to the lane logic, on the ASAP7 predictive FinFET kit at 0.70 V. The receiver is clocked at half rate. A CTLE and a gain stage feed three CML summers, four StrongARM data slicers carry a loop-unrolled first DFE tap and a direct second tap, and two edge slicers on a replica summer serve the CDR. Three CMOS phase interpolators make the data, edge and monitor clocks from bench 8 GHz quadrature clocks.
+custom-retimer-rx is the receive half of one lane of an 8-lane backplane retimer. It takes 16 Gb/s NRZ from the pad to a 32-bit word at 500 MHz, on the ASAP7 predictive FinFET kit at 0.70 V. The receiver is clocked at half rate. A CTLE and a gain stage feed three CML summers, four StrongARM data slicers carry a loop-unrolled first DFE tap and a direct second tap, and two edge slicers on a replica summer serve the CDR. Three CMOS phase interpolators make the data, edge and monitor clocks from bench 8 GHz quadrature clocks. The lane logic, rx_core, is synthesisable SystemVerilog: gearbox, bang-bang CDR, offset calibration, PRBS7 and PRBS31 generator and checker, eye scan, sequencer and registers.
 
 The lane is always simulated from its own supply model, with seven aggressor lanes drawing delayed copies of its supply current, and through our own 14 dB backplane channel.
 
@@ -14,34 +14,29 @@ pad ── rx_term ── rx_ctle ── rx_gain ──┬── rx_summer even 
 ckin I/Q ── rx_pi data ── rx_clkbuf ── data slicers, rx_dfe_select, rx_div (by 2, by 4)
          ── rx_pi edge ── rx_clkbuf ── edge slicers
          ── rx_pi mon  ── rx_clkbuf ── monitor slicer
+rx_core (rtl/): gearbox to 32-bit words on clk_word, CDR, offset calibration, PRBS, eye scan, sequencer, registers
 rx_bias: termination common mode and every tail current
 supply model: 8-site die mesh and decap, package decap tuned to the anti-resonance, board decap
 ```
 
 ## Results
 
-Every figure below is from a simulation of the transistor schematics (no layout is drawn on this kit) unless it says model. Runs are named by the command that makes them. The lane figures at ss and ff come from the `lane` bench of `signoff run signoff/rx.toml` (inside `make test`), with the codes chosen at tt.
+Figures come from two kinds of source, named in each row. "Transistors" are simulations of the transistor schematics in ngspice 45 on ASAP7 (no layout is drawn on this kit, and the doubled-load stand-in of the DFE slicer block is not built yet). "Model" figures come from the link model, which takes its parameters from block simulations at the same corner and inside the same bench, with rx_core's SystemVerilog closed around it in Icarus; they are estimates with 1.5 mV rms noise at the slicer inputs and 0.5 ps rms random jitter on every sampling clock, from fixed seeds. Every device of the lane carries the fixed mismatch seed heron (threshold shift σ = 12 mV a device), and the transistor lane runs on the codes that rx_core reached on the model at its corner.
 
-| Figure | Limit | tt | ss | ff | Source and run |
+Unless a row says otherwise, each figure is from the sign-off run of `make test` on 21 December 2026 (`signoff run signoff/rx.toml`, bench named in the row).
+
+| Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| PRBS7 bits counted | at least 127 | 168 | 168 | 168 | transistors, `make lane` and `signoff run` |
-| PRBS7 errors | 0 | 0 | 0 | 0 | transistors, `make lane` and `signoff run` |
-| Summer eye height, conditioned on the previous bit | at least 40 mV at ss | 257 mV | 185 mV | 247 mV | transistors, `make lane` and `signoff run` |
-| Summer eye width, conditioned on the previous bit | at least 0.35 UI at ss | 0.79 UI | 0.71 UI | 0.88 UI | transistors, `make lane` and `signoff run` |
-| Data clock edge against the summer-eye centre | | −0.07 UI | +0.21 UI | −0.31 UI | transistors, `make lane` and `signoff run` |
-| Energy | at most 1.0 pJ/bit at tt | 0.375 pJ/bit | 0.270 pJ/bit | 0.534 pJ/bit | transistors, `make lane` and `signoff run` |
-| Drift of the mean die supply over the counted window | at most 3 mV | 0.03 mV | 0.03 mV | 0.01 mV | transistors, `make lane` and `signoff run` |
-| Anti-resonance against the analytic value | at most 1 % | 0.067 % | 0.046 % | 0.056 % | supply model, `pdn` bench |
-| Anti-resonance peak reduction by the package decap | at least 50 % | 87.7 % | 85.2 % | 89.0 % | supply model, `pdn` bench |
-| Channel loss at 8 GHz | 14.0 ± 0.3 dB | 14.00 dB | | | channel model, `make channel` |
+@@RESULTS@@
 
-Each lane run counts 168 bits, so it shows that the lane carries data and proves no error rate. The interpolator codes were placed at tt, and the clock path moves the sampling instant by +0.21 UI at ss and −0.31 UI at ff. Every other row of the specification is still open and is listed, with its reason, in `signoff/pending`. The datasheet (`doc/datasheet.md`) has the block figures and plots.
+Each transistor lane counts 128 bits through pads, channel, slicers and demux, so it shows that the lane carries data on the trained codes and proves no error rate. Error rates are the model's: zero errors in 100032 bits after training, and zero in 100000 bits at each tolerance point. The datasheet (`doc/datasheet.md`) has the figures behind these rows, the block figures, the crossed corners, the CPU time of each bench and the plots. Every row not met, and every part not built, is listed with its reason in `signoff/pending`, which `make test` prints.
 
 ## Tools
 
 The project needs these on the machine:
 
 - ngspice 45 with the OSDI BSIM-CMG model of ASAP7 under `$PDK_ROOT/asap7`.
+- Icarus Verilog 13 (`iverilog`, `vvp`), for rx_core in the logic bench and the model benches.
 - Python 3.11. The packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, cocotb, pytest) are installed from PyPI into `build/venv` by the commands below.
 - `signoff`, the sign-off command. It runs the project's benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/rx.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -50,19 +45,20 @@ The project needs these on the machine:
 Both commands do their own set-up on a fresh machine.
 
 ```
-make lane     # the whole transistor lane at tt, with its figures (about 20 CPU minutes)
-make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
+make lane     # rx_core trained on the model at tt, then the whole seeded transistor lane on its codes (about 25 CPU minutes)
+make test     # unit tests beside signoff run on every configuration in signoff/, then the open items
 ```
 
-`CORNER=ss make lane` runs another corner. `make bench-<name>` runs one block bench from `benches/` at `CORNER`, `make codes` runs the link model that chooses the CTLE code, taps and data phase, and `make plots` redraws the channel and supply plots.
+`CORNER=ss make lane` runs another corner. `make bench-<name>` runs one block bench from `benches/` at `CORNER`. `make codes` runs the block simulations and the link model's choice of CTLE code, h1 and h2, and draws the bathtub; `make jtol` sweeps jitter tolerance against frequency on the model and draws the training trace; `make crossed` runs each block's shortest bench at the crossed corners; `make plots` redraws the channel and supply plots. These run outside CI, and their last results are in the datasheet.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, `rx_lane.sp` at the top |
+| `rtl/` | rx_core, one SystemVerilog module a file |
 | `benches/` | block benches, the lane bench, channel, transmitter, clock source and supply model |
-| `model/` | link model, channel and supply analysis, measurements, ngspice runner |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `model/` | link model, block characterisation, cosimulation of rx_core, channel and supply analysis, measurements |
+| `tests/` | unit tests, the cocotb cases of the logic bench, the planted faults in `tests/faults/`, test inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | datasheet, interfaces, design review, failure notes and plots |

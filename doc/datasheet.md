@@ -60,7 +60,7 @@ Block figures are from each block's own bench with its real next stage or a stat
 | rx_dfe_select | mux select to output | 9.5 ps | 12.5 ps | `dfe_select_tt` |
 | rx_dfe_select | wrong decisions with slicer delays of 20, 35 and 48 ps | 0 | 0 | `dfe_select_tt` |
 | rx_div | rst_n rising to first clk2g edge | 366 ps | 388 ps | `div_reset` |
-| rx_demux | word errors, divider and five demuxes | 0 | 0 | `demux_tt` |
+| rx_demux | word errors, divider and five demuxes | 0 | 0 | `demux` |
 | rx_pi, rx_clkbuf | codes per 125 ps, backward steps, INL | 63.8, 0, 5.8° | 63.9, 0, 4.1° | `pi_codes` |
 | rx_pi, rx_clkbuf | delay from cki to clk at code 0 | 77.8 ps | 107.6 ps | `pi_codes` |
 | rx_pi, rx_clkbuf | power a copy | 185 µW | 162 µW | `clkbuf_load` |
