@@ -181,7 +181,8 @@ def deck(setting, header, codes, includes, subcircuit, held=(), operating_point=
         ".options klu",
     ]
     if operating_point:
-        lines += [".op", ".control", "set filetype=binary", "run", "write guess.raw all"]
+        # op inside the control block alone: an .op card would be run a second time by batch mode
+        lines += [".control", "set filetype=binary", "op", "write guess.raw all"]
     else:
         lines += [
             f".tran {timing['step_ps']}p {stop_time(setting):.6g} 0 {timing['max_step_ps']}p",

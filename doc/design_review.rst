@@ -30,7 +30,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - A bench pre-bias source at each mesh node carries the mean clocked current and is switched off as the clocks start.
      - Row ``supply_settled`` (lane, ``supply_drift_mv``). The ``pdn`` bench prints the settling time.
-     - built: met at every corner with the seed (@@DRIFT@@)
+     - built: met at every corner with the seed (0.19 mV at tt, 0.23 mV at ss and 0.19 mV at ff in the sign-off ``lane`` bench)
    * - R4
      - No bench stepped an interpolator code. At a quadrant crossing five code bits change together and a quadrant switched first gives a 29 ps jump and a runt edge.
      - medium
@@ -42,7 +42,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - The edge slicers take a replica summer with its taps off and the same load. The CDR adds a signed skew.
      - Lane wiring (replica summer). The lane prints the data sampling instant against the summer-eye centre beside the model's. Row ``model_phase_agreement``.
-     - built: met at every corner (@@PHASE@@)
+     - built: the lane's sampling instant lies within 0.016, 0.054 and 0.006 UI of the model's at tt, ss and ff (sign-off ``lane`` bench)
    * - R6
      - A resolved decision was valid for only one UI after the mux, so the demux window shrank to 15 ps and tap 2 could take the wrong sign.
      - high
@@ -54,13 +54,13 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - The model takes the data and edge clock-path delays from block simulations at the corner, inside the same bench.
      - Row ``model_phase_agreement``. The lane reports the early/late balance of the counted edge samples.
-     - built: met at every corner (@@PHASE@@)
+     - built: the lane's sampling instant lies within 0.016, 0.054 and 0.006 UI of the model's at tt, ss and ff (sign-off ``lane`` bench)
    * - R8
      - Votes taken on 32-bit words reached the interpolator 3 to 4 words late, and the bang-bang dither ate most of the slow-corner eye.
      - high
      - The proportional path votes on each 8-bit ``clk_2g`` chunk, so an edge sample reaches the interpolator within 3 ns.
      - Logic bench latency print. Rows ``jtol_4mhz``, ``jtol_100mhz``, ``frequency_offset_tolerance``.
-     - built: sample-to-code latency 1.20 to 2.73 ns in the logic bench; tolerance rows met on the model at every corner (@@JTOL@@)
+     - built: sample-to-code latency 1.20 to 2.73 ns in the logic bench; tolerance rows met on the model at every corner (1.5 UIpp at 4 MHz, 0.45 to 0.6 UIpp at 100 MHz and 600 ppm, sign-off ``model`` bench)
    * - R9
      - With the package decap beyond L1, a 1 % match to the analytic anti-resonance and a 50 % peak reduction could not both be met.
      - high
@@ -78,19 +78,19 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - Under ``cal_en`` the tap-2 gates follow a static ``cal_sign``. rx_offset_cal finds each slicer's trim at both signs at the mission h2 code and keeps the mean.
      - ``slicer`` bench: the summer drives the slicers, every device seeded, trims found under ``cal_en`` and the residual measured in mission mode with d[n−2] toggling. Row ``slicer_offset_trimmed``.
-     - built: @@TRIMMED@@ worst over 20 seeds and 40 slicers
+     - built: 6.0, 6.0 and 6.25 mV at tt, ss and ff, worst over 20 seeds and 40 slicers (sign-off ``slicer`` bench)
    * - R12
      - The chain ahead of the summer has about 46 mV σ of offset, which with the slicer's own offset and h1 passes the ±252 mV slicer DAC on about 2 % of lanes.
      - high
      - A signed offset DAC in ``rx_gain`` (current into the loads of the stage ahead), trimmed first under ``cal_en``; each slicer trims the rest.
      - Row ``offset_range``. The seeded lane prints the front-end offset before and after its trim.
-     - built: @@RANGE@@
+     - built: 5.24, 4.49 and 5.78 σ at tt, ss and ff (sign-off ``slicer`` bench) after the DAC was enlarged twice and the range was read at the summer's balance; the seeded lane trims the front end from −60, −38 and −70 mV to within 3.8 mV
    * - R13
      - The threshold DAC's aux nodes settle with τ of 2.3 to 3.3 ns, so a search that moves one code a word stops late, and a model that treats the DAC as static passes at any dwell.
      - medium
      - Smaller resistances in the threshold DAC, a dwell of 12 words after each code change, and a model DAC that settles with the simulated time constant.
      - ``slicer`` bench prints full-scale settling to 1 mV. Logic bench case with a dwell shorter than the settling.
-     - built: @@SETTLING@@; the short-dwell case leaves 35 mV where the default dwell leaves 1 mV
+     - built: a full-scale step settles to 1 mV in 1.56, 2.31 and 1.06 ns at tt, ss and ff against a dwell of 12 words (24 ns); the short-dwell case leaves 35 mV where the default dwell leaves 1 mV
    * - R14
      - The lane's eye was measured against nominal thresholds, so the seeded front-end offset would cut the reported eye while the slicers see it whole.
      - high
@@ -114,7 +114,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - medium
      - The supply-jitter bench carries its ideal-supply replica inside its one lane run. No lane-length run passes 20 CPU minutes.
      - CI wall time recorded in the datasheet.
-     - partly built: @@LANECPU@@; the supply-jitter bench is not built yet
+     - partly built: under sign-off's load the lane-length run took 21.9, 15.8 and 23.1 CPU minutes at tt, ss and ff, so the 20-minute budget is missed at tt and ff and listed as open; the supply-jitter bench is not built yet
    * - S1
      - Interpolator codes crossed from ``clk_word`` into each interpolator's divided clock as 6-bit binary buses, so a step from 31 to 32 could be captured torn and jump the phase by about 62 ps.
      - high

@@ -27,7 +27,31 @@ Unless a row says otherwise, each figure is from the sign-off run of `make test`
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-@@RESULTS@@
+| PRBS7 bits counted, transistor lane through pads and channel | at least 127 | 128 | 128 | 128 | transistors, `lane` |
+| PRBS7 errors over those bits | 0 | 0 | 0 | 0 | transistors, `lane` |
+| Summer eye height, conditioned on the previous bit, free of thresholds | at least 40 mV at ss | 211 mV | 159 mV | 230 mV | transistors, `lane` |
+| Summer eye width, the same eye | at least 0.35 UI at ss | 1.26 UI | 1.23 UI | 1.27 UI | transistors, `lane` |
+| Model against transistors: eye height, eye width | at most 20 %, 20 % | 2.8 %, 1.3 % | 6.7 %, 5.2 % | 0.7 %, 4.6 % | model and transistors, `lane` |
+| Model against transistors: data sampling instant | at most 0.1 UI | 0.016 UI | 0.054 UI | 0.006 UI | model and transistors, `lane` |
+| Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.412 pJ/bit | 0.296 pJ/bit | 0.579 pJ/bit | transistors, `lane` |
+| Drift of the mean die supply over the counted window | at most 3 mV | 0.19 mV | 0.23 mV | 0.19 mV | transistors, `lane` |
+| Errors on the model after rx_core reports ready | 0 | 0 in 100032 bits | 0 in 100032 bits | 0 in 100032 bits | model, `model` |
+| Reset release to ready | at most 10 µs | 5.60 µs | 5.60 µs | 5.60 µs | model, `model` |
+| Sinusoidal jitter tolerated at 4 MHz | at least 0.6 UIpp | 1.5 UIpp | 1.5 UIpp | 1.5 UIpp | model, `model` |
+| Sinusoidal jitter tolerated at 100 MHz | at least 0.1 UIpp | 0.45 UIpp | 0.6 UIpp | 0.6 UIpp | model, `model` |
+| Frequency offset tracked, either sign | at least 300 ppm | 600 ppm | 600 ppm | 600 ppm | model, `model` |
+| Estimated timing margin at 1e-12 (stretch) | at least 0.15 UI | 0.729 UI | 0.722 UI | 0.729 UI | model, `model` |
+| Slicer offset after trim, worst of 20 seeds | at most 8 mV | 6.0 mV | 6.0 mV | 6.25 mV | transistors, `slicer` |
+| Trim range over σ of the offset it cancels | at least 4 | 5.24 | 4.49 | 5.78 | transistors, `slicer` |
+| Slicer offset before trim, worst (stretch) | | 151 mV | 125 mV | 168 mV | transistors, `slicer` |
+| Interpolator codes a period, backward steps, INL | 64, 0, at most 15° | 64, 0, 5.5° | 64, 0, 4.0° | 64, 0, 9.7° | transistors, `pi` |
+| Interpolator phase change between consecutive edges while stepping | at most 4 ps | 3.31 ps | 3.33 ps | **5.38 ps, missed** | transistors, `pi` |
+| rx_core bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 10, 0 | | | RTL, `logic` |
+| Slicer residual after calibration with the far end transmitting | at most 8 mV | 1.0 mV | | | RTL and model, `logic` |
+| Largest interpolator code change between two `clk_2g` cycles | at most 1 code | 1 | | | RTL, `logic` |
+| Demux output changes off a fall of `clk_2g`; word errors | 0; 0 | 0; 0 | 0; 0 | 0; 0 | transistors, `demux` |
+| Anti-resonance error; peak reduction | at most 1 %; at least 50 % | 0.067 %; 87.7 % | 0.046 %; 85.2 % | 0.056 %; 89.0 % | supply model, `pdn` |
+| Channel loss at 8 GHz | 14.0 ± 0.3 dB | 14.00 dB | | | channel model, `make channel` |
 
 Each transistor lane counts 128 bits through pads, channel, slicers and demux, so it shows that the lane carries data on the trained codes and proves no error rate. Error rates are the model's: zero errors in 100032 bits after training, and zero in 100000 bits at each tolerance point. The datasheet (`doc/datasheet.md`) has the figures behind these rows, the block figures, the crossed corners, the CPU time of each bench and the plots. Every row not met, and every part not built, is listed with its reason in `signoff/pending`, which `make test` prints.
 
