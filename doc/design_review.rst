@@ -114,7 +114,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - medium
      - The supply-jitter bench carries its ideal-supply replica inside its one lane run. No lane-length run passes 20 CPU minutes.
      - CI wall time recorded in the datasheet.
-     - partly built: under sign-off's load the lane-length run took 21.9, 15.8 and 23.1 CPU minutes at tt, ss and ff, so the 20-minute budget is missed at tt and ff and listed as open; the supply-jitter bench is not built yet
+     - partly built: under sign-off's load the lane-length run took 21.6, 15.2 and 24.5 CPU minutes at tt, ss and ff, so the 20-minute budget is missed at tt and ff, and CI took 31.2 minutes against 30; both are listed as open. The supply-jitter bench is not built yet
    * - S1
      - Interpolator codes crossed from ``clk_word`` into each interpolator's divided clock as 6-bit binary buses, so a step from 31 to 32 could be captured torn and jump the phase by about 62 ps.
      - high

@@ -6,8 +6,8 @@ Figures are from the transistor schematics in ngspice 45 on ASAP7 unless marked 
 
 Runs are named as follows.
 
-- **sign-off**: `make test` on a clean clone, 21 December 2026, which runs `signoff run signoff/rx.toml`; the bench is named in each table. Simulations are deterministic, so its figures are those of the same benches run alone; only CPU times differ with the machine's load.
-- **lane run**: `make lane` (and `CORNER=ss make lane`), the same script as sign-off's `lane` bench, run alone on the same sources. The eye plots come from these runs.
+- **sign-off**: `make test` on a clean clone, 21 December 2026, which runs `signoff run signoff/rx.toml`; the bench is named in each table. Simulations are deterministic, so its figures are those of the same benches run outside it; only CPU times differ with the machine's load.
+- **lane run**: `make lane` (and `CORNER=ss make lane`), the same script as sign-off's `lane` bench, run outside sign-off on the same circuits, with the same figures. The eye plots come from these runs.
 - **jtol run**: `make jtol` at tt, and **codes run**: `make codes` at each corner, on the block simulations of the lane runs.
 - **crossed run**: `make crossed`, each block's shortest bench at the crossed corners.
 
@@ -165,15 +165,15 @@ The specification's ranges (0.70 V ± 5 %, 0 to 100 °C, passives ± 20 %) allow
 | rx_dfe_select, `dfe_select_tt` | wrong decisions; latch setup and hold slack at 48 ps | 0; 71, 25.5 ps | 0; 72, 19.5 ps | 0; 71, 24.5 ps | 0; 72.5, 18 ps |
 | rx_div, `div_reset` | wrong starts; moves in reset | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 | rx_demux, `demux` | word errors; changes off the fall; fall to output | 0; 0; 33.5 to 46 ps | 0; 0; 22.5 to 32 ps | 0; 0; 32.5 to 45 ps | 0; 0; 20 to 29 ps |
-| rx_pi, rx_clkbuf, `pi_codes` | codes a period; backward steps; INL | 63.6; 0; 3.7° | 63.5; 0; 7.8° | @@PI3@@ | @@PI4@@ |
+| rx_pi, rx_clkbuf, `pi` bench | codes a period; backward steps; INL; largest phase change while stepping (limit 4 ps) | 64; 0; 3.7°; 3.29 ps | 64; 0; 7.8°; **4.28 ps** | 64; 0; 5.6°; 3.24 ps | 64; 0; 6.2°; **6.06 ps** |
 
-No block stopped working at a crossing, and no row's figure that these benches give was missed. Three things are recorded and not acted on:
+No block stopped working at a crossing. One row is missed there: the interpolator's largest phase change while stepping is 4.28 ps at ff_hot_low and 6.06 ps at ff_rc_high against 4 ps, as at ff (5.38 ps), where the row `pi_code_step` stays open with three recorded attempts; the fast crossings are listed with it in `signoff/pending`. Three more things are recorded and not acted on:
 
 - The front end is weakest at ss_rc_low: at the strongest CTLE code the pads-to-gain-output response is −1.5 dB at 8 GHz, against +3.0 to +12.9 dB elsewhere, because hot slow devices on 20 % lower loads give the least gain. The lane was not run at the crossings.
 - The CML common mode sits 2 mV inside its ±40 mV band at ss_rc_low and 4 mV inside at ff_rc_high.
 - Near its threshold a slicer alternates its decisions over a band up to 7.5 mV wide at ff_hot_low (1.5 mV at ss_cold, 2 mV at the locked corners); rx_offset_cal's trim takes the middle of such a band from its 75 % and 25 % points.
 
-The gain-stage trim covers 8.5 to 9.9 σ of the front-end offset at the gain output at every crossing. The interpolator's largest phase change while stepping, which the `pi` bench measures and which is over its limit at ff, is expected to be as large or larger at the two fast crossings; the `pi` bench was not run at the crossings in this run.
+The gain-stage trim covers 8.5 to 9.9 σ of the front-end offset at the gain output at every crossing. The interpolator row is from the `pi` bench (`python3 benches/pi.py --corner <crossing>`), which steps every code both ways through the Gray-code path.
 
 ## Channel and transmitter
 
@@ -209,27 +209,27 @@ At ff the `gain_dac` bench gives a step of 7.46 mV and ±470 mV cancelled, with 
 
 ## Operation
 
-rx_core trains the lane on the model at each corner: it holds the CTLE and h2 codes that the model chose by the margin at 1e-12, trims the gain stage and then each slicer under `cal_en` with the far end transmitting, and then acquires lock with the bang-bang CDR. The transistor lane takes every code that rx_core reached: CTLE, h1 (the speculative thresholds), h2, every trim, the front-end trim and the data, edge and monitor interpolator codes. At every corner the model chose a strong CTLE code that leaves h1 and h2 below one DAC step at the summer output, so both taps are 0 in this lane; the run that sets the CTLE lower so that both taps carry data is not built yet.
+rx_core trains the lane on the model at each corner: it holds the CTLE and h2 codes that the model chose by the margin at 1e-12, trims the gain stage and then each slicer under `cal_en` with the far end transmitting, and then acquires lock with the bang-bang CDR. The transistor lane takes every code that rx_core reached: CTLE, h1 (the speculative thresholds), h2, every trim, the front-end trim and the data, edge and monitor interpolator codes. At every corner the model chose h1 = h2 = 0: at the CTLE codes it picked (3, 2 and 6 at tt, ss and ff) the post-cursors at the summer output lie within 5.5 mV of zero, and the estimated margin at 1e-12 was largest with no tap. The run that sets the CTLE lower so that both taps carry data is not built yet.
 
 Register bits reach the lane from the bench through 10 kΩ, and `rst_n` alone starts the divider from its operating point. A pre-bias source at each mesh site carries the lane's clocked current until the clocks start.
 
 ## CPU time and CI wall time
 
-CPU seconds of each sign-off bench, from the sign-off run, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`) at a lower one. CPU time under that load runs up to 1.8 times that of the same run on an idle machine (the lane at tt took 3.7 CPU s a UI alone, 6.3 under load). Budgets are the project's own.
+CPU seconds of each sign-off bench, from the sign-off run, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`) at a lower one. CPU time under that load runs up to 1.8 times that of the same run on an idle machine (the first lane at tt took 3.7 CPU s a UI on an idle machine, the seeded lane 6.2 under sign-off). Budgets are the project's own.
 
 | Bench | Budget a corner | tt | ss | ff |
 |---|---|---|---|---|
-| `lane`: block simulations and training | | 222 s | 242 s | 246 s |
-| `lane`: the lane-length run | at most 20 min | 1312 s (21.9 min, **over**) | 946 s (15.8 min) | 1384 s (23.1 min, **over**) |
-| `lane` in all | at most 25 min | 1534 s (25.6 min, **over**) | 1189 s (19.8 min) | 1630 s (27.2 min, **over**) |
-| `model` | at most 10 min | 319 s | 337 s | 334 s |
-| `slicer` | at most 10 min | 1010 s (**over**) | 983 s (**over**) | 1422 s (**over**) |
-| `pi` | at most 5 min | 274 s | 273 s | 340 s (**over**) |
-| `logic` (no corner) | | 68 s | | |
+| `lane`: block simulations and training | | 246 s | 258 s | 273 s |
+| `lane`: the lane-length run | at most 20 min | 1294 s (21.6 min, **over**) | 913 s (15.2 min) | 1471 s (24.5 min, **over**) |
+| `lane` in all | at most 25 min | 1540 s (25.7 min, **over**) | 1171 s (19.5 min) | 1744 s (29.1 min, **over**) |
+| `model` | at most 10 min | 337 s | 345 s | 345 s |
+| `slicer` | at most 10 min | 1005 s (**over**) | 976 s (**over**) | 1415 s (**over**) |
+| `pi` | at most 5 min | 266 s | 252 s | 387 s (**over**) |
+| `logic` (no corner) | | 76 s | | |
 
-@@CIWALL@@
+The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1871 s, 31.2 minutes, against the 30-minute budget, which is **missed**: 50 s of set-up (the Python packages), 1664 s of sign-off's specification checks, whose longest run is the lane at ff (3.2 minutes of block simulations, training and the unshifted operating point, then 24.5 minutes of lane), with the unit tests beside them, and 157 s of planted faults. The run before the unshifted operating point was made to run once took 1814 s.
 
-The lane-length run costs 4.5 to 6.6 CPU s a simulated UI under sign-off's load. A larger largest time step (3 and 4 ps against 2 ps) ended both runs at ff with a time step too small where the bench clocks start (lane failure note on the CPU budget). The slicer bench makes 878 to 982 ngspice runs a corner of about one CPU second each (20 seeds, a search of seven halvings for the front end and for the slicers at each calibration sign, the summer operating points and the mission residuals), and at ff 104 of them run again at a 1 ps step after a time step too small. These budgets are listed as open in `signoff/pending`.
+The lane-length run costs 4.4 to 7.0 CPU s a simulated UI under sign-off's load. A larger largest time step (3 and 4 ps against 2 ps) and merging breakpoints closer than 6 ps each ended the run at ff with a time step too small where the bench clocks start (lane failure note on the CPU budget). The slicer bench makes 878 to 982 ngspice runs a corner of about one CPU second each (20 seeds, a search of seven halvings for the front end and for the slicers at each calibration sign, the summer operating points and the mission residuals), and at ff 104 of them run again at a 1 ps step after a time step too small. These budgets are listed as open in `signoff/pending`.
 
 ## Plots
 

@@ -1,11 +1,12 @@
 # Lane: lane-length runs over their CPU budget under sign-off's load
 
-The project's budget is 20 CPU minutes for a lane-length run and 25 for the whole `lane` bench a corner. In the sign-off run that ran the lane at every corner with the trained codes, the lane-length run took 1312 CPU s at tt (21.9 min), 946 s at ss and 1384 s at ff (23.1 min), and the bench 1534, 1189 and 1630 s. The same run at tt on an otherwise idle machine took about 3.7 CPU s a simulated UI, against 6.3 under sign-off, where eight benches run at once on 8 cores: the CPU time of one run rises with the machine's load.
+The project's budget is 20 CPU minutes for a lane-length run and 25 for the whole `lane` bench a corner. In the sign-off run that ran the lane at every corner with the trained codes, the lane-length run took 1294 CPU s at tt (21.6 min), 913 s at ss and 1471 s at ff (24.5 min), and the bench 1540, 1171 and 1744 s. The first lane at tt, without the seed, took about 3.7 CPU s a simulated UI on an otherwise idle machine; the seeded lane at tt took 6.2 under sign-off, where eight benches run at once on 8 cores: the CPU time of one run rises with the machine's load.
 
 What was tried:
 
 1. The block simulations in front of the lane run four at a time, and the block benches run at a lower priority, so the lanes get whole processors. This shortened sign-off's wall time but left each run's CPU time as it was.
-2. The operating point of the lane without shifts (which gives the clocked blocks their start) ran twice, once from the control block and once more from its `.op` card in batch mode, printing 13 MB of node voltages. It now runs once: 60 CPU s instead of about 125 at ff.
+2. The operating point of the lane without shifts (which gives the clocked blocks their start) ran twice, once from the control block and once more from its `.op` card in batch mode, printing 13 MB of node voltages. It now runs once, in 60 CPU s at ff, where the two had taken about two minutes.
 3. A largest time step of 3 ps and of 4 ps instead of 2 ps, at ff. Both runs stopped with a time step too small at 2.1 ns, where the bench clocks start, after about 16 CPU minutes each. The step stays at 2 ps: a run holds about 8800 time points over 13 ns, so the largest step is seldom the one that limits it.
+4. Breakpoints closer than 6 ps merged (`.option minbreak=6p`, which cut the interpolator bench's iterations by 40 %), at ff. The run stopped with a time step too small at the same instant, on the supply model's mesh site 4, after 17 CPU minutes.
 
-The budgets stay open in `signoff/pending` with these figures.
+The budgets, and the CI wall time that the lane at ff sets, stay open in `signoff/pending` with these figures.
