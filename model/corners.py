@@ -84,6 +84,7 @@ def spiceinit(folder):
         os.replace(spare, path)
     return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
 
+
 # PRIORITY
 # Sign-off runs eight benches at a time, and its wall time is that of the lane-length runs. The
 # block benches run at a lower priority, so that they take only the processors the lanes leave.
