@@ -227,7 +227,7 @@ CPU seconds of each sign-off bench, from the sign-off run, in which sign-off run
 | `pi` | at most 5 min | 266 s | 252 s | 387 s (**over**) |
 | `logic` (no corner) | | 76 s | | |
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1871 s, 31.2 minutes, against the 30-minute budget, which is **missed**: 50 s of set-up (the Python packages), 1664 s of sign-off's specification checks, whose longest run is the lane at ff (3.2 minutes of block simulations, training and the unshifted operating point, then 24.5 minutes of lane), with the unit tests beside them, and 157 s of planted faults. The run before the unshifted operating point was made to run once took 1814 s.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1871 s, 31.2 minutes, against the 30-minute budget, which is **missed**: 50 s of set-up (the Python packages), 1664 s of sign-off's specification checks, whose longest run is the lane at ff (3.2 minutes of block simulations, training and the unshifted operating point, then 24.5 minutes of lane), with the unit tests beside them, and 157 s of planted faults. The run before the unshifted operating point was made to run once took 1814 s, and a later run of the same circuits and benches (only a blank line of code changed) took 1835 s, 30.6 minutes, with the same figures.
 
 The lane-length run costs 4.4 to 7.0 CPU s a simulated UI under sign-off's load. A larger largest time step (3 and 4 ps against 2 ps) and merging breakpoints closer than 6 ps each ended the run at ff with a time step too small where the bench clocks start (lane failure note on the CPU budget). The slicer bench makes 878 to 982 ngspice runs a corner of about one CPU second each (20 seeds, a search of seven halvings for the front end and for the slicers at each calibration sign, the summer operating points and the mission residuals), and at ff 104 of them run again at a 1 ps step after a time step too small. These budgets are listed as open in `signoff/pending`.
 
