@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lane test pytest signoff pending plots pdn channel codes clean crossed jtol
+.PHONY: all lane lane-dfe test pytest signoff pending plots pdn channel codes clean crossed jtol view-1x margins
 
 all: lane
 
@@ -20,6 +20,10 @@ $(VENV)/ready: requirements.txt
 # MAIN JOB
 lane: $(VENV)/ready
 	python3 benches/lane.py --corner $(CORNER)
+
+# The lane with the CTLE set lower, so that both DFE taps carry data, at ss where its rows are
+lane-dfe: $(VENV)/ready
+	python3 benches/lane.py --corner ss --setting dfe
 
 # TESTS AND SIGN-OFF
 # The unit tests run beside sign-off, whose longest run sets the wall time.
@@ -64,3 +68,15 @@ codes: $(VENV)/ready
 # Jitter tolerance against frequency and the training trace on the model at one corner, outside CI
 jtol: $(VENV)/ready
 	python3 -m model.jtol --corner $(CORNER) --trace
+
+# WIRE-LOAD VIEWS
+# Sign-off's benches on the 1x view of the DFE slicer block, outside CI. The figures are kept in
+# build/views/1x whatever the verdict, because a margin lost at 1x is a figure, not a stop.
+view-1x: $(VENV)/ready
+	@rm -rf build/views/1x
+	-RX_WIRE_VIEW=1x signoff run signoff/rx.toml --only spec
+	@mkdir -p build/views && cp -r build/signoff/rx/spec build/views/1x
+
+# Margins at both views: the 1x run above against the sign-off run of the doubled view in build/signoff
+margins: $(VENV)/ready
+	python3 -m model.margins build/views/1x build/signoff/rx/spec

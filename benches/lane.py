@@ -96,7 +96,7 @@ def lane_ports():
     match = re.search(r"(?ims)^\.subckt\s+rx_lane\s+(.*?)\n(?!\+)", text)
     if not match:
         raise LaneError("circuits/rx_lane.sp has no .subckt rx_lane")
-    return match[1].replace("\n+", " ").split()
+    return [word for word in match[1].replace("\n+", " ").split() if "=" not in word]
 
 
 # DECK
@@ -127,8 +127,11 @@ def seeded_lane(netlist, folder):
     return path, line.split()[-1]
 
 
-def deck(setting, header, codes, includes, subcircuit, held=(), operating_point=False):
-    """The lane deck: the transient, or with operating_point the operating point alone, written to guess.raw."""
+def deck(setting, header, codes, includes, subcircuit, held=(), operating_point=False, extra=(), saved=()):
+    """The lane deck: the transient, or with operating_point the operating point alone, written to guess.raw.
+
+    extra lines go in after the lane, and saved names more vectors to write to lane.raw.
+    """
     timing, supply = setting["timing"], setting["supply"]
     bits = register_bits(codes)
     ports = lane_ports()
@@ -174,8 +177,10 @@ def deck(setting, header, codes, includes, subcircuit, held=(), operating_point=
         *[f"rbit_{port} {port} {'bench_hi' if value else '0'} {BIT_RESISTOR}" for port, value in bits.items()],
         "",
         "* LANE",
-        "xlane " + " ".join(nets[port] for port in ports) + f" {subcircuit}",
+        "xlane " + " ".join(nets[port] for port in ports) + f" {subcircuit} dfe_wire={corners.dfe_wire()}",
         *[f"cload_{port} {port} 0 {LOGIC_LOAD}" for port in ports if is_output(port)],
+        "",
+        *extra,
         "",
         *held,
         ".options klu",
@@ -184,13 +189,15 @@ def deck(setting, header, codes, includes, subcircuit, held=(), operating_point=
         # op inside the control block alone: an .op card would be run a second time by batch mode
         lines += [".control", "set filetype=binary", "op", "write guess.raw all"]
     else:
+        vectors = " ".join([*(f"v({name})" for name in SAVED), "i(vmeter)", *saved])
         lines += [
             f".tran {timing['step_ps']}p {stop_time(setting):.6g} 0 {timing['max_step_ps']}p",
             ".control",
             "set filetype=binary",
-            "save " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
+            f"save {vectors}",
             "run",
-            "write lane.raw " + " ".join(f"v({name})" for name in SAVED) + " i(vmeter)",
+            f"write lane.raw {vectors}",
+            "rusage traniter tranpoints trantime",
         ]
     lines += ["echo lane_run_finished", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -352,7 +359,7 @@ def late_share(words, edge_words):
     return float(np.mean(edge[changed] == data[1:][changed]))
 
 
-def plot_eye(setting, raw_path, vdd, path, corner):
+def plot_eye(setting, raw_path, vdd, path, corner, codes="trained"):
     """Summer output of both halves folded on their data clock edges, over the counted window."""
     import matplotlib
     matplotlib.use("Agg")
@@ -370,7 +377,8 @@ def plot_eye(setting, raw_path, vdd, path, corner):
     axes.axvline(0, color="black", linewidth=1, label="data clock edge at the slicer")
     axes.set_xlabel("time from the data clock edge (UI)")
     axes.set_ylabel("summer output, differential (mV)")
-    axes.set_title(f"DFE summer eye, transistor lane with seed {mismatch.LANE_SEED}, {corner}")
+    which = "both DFE taps active" if codes == "dfe" else "trained codes"
+    axes.set_title(f"DFE summer eye, transistor lane, seed {mismatch.LANE_SEED}, {corner}, {which}", fontsize=9)
     axes.set_xlim(-1, 1)
     axes.grid(alpha=0.3)
     axes.legend(loc="lower right", fontsize=8)
@@ -384,16 +392,33 @@ def plot_eye(setting, raw_path, vdd, path, corner):
 
 # MODEL
 
-def train_on_model(corner, header, netlist, folder, setting, tolerance):
-    """Block simulations, the model's choice of CTLE, h1 and h2, and rx_core's training on the model."""
+def train_on_model(corner, header, netlist, folder, setting, tolerance, dfe=False):
+    """Block simulations, the model's choice of CTLE, h1 and h2, and rx_core's training on the model.
+
+    With dfe, the CTLE is set below the chosen code, to the highest code that leaves a first
+    post-cursor of at least link.DFE_H1_LEAST at the summer output, with h1 and h2 from the model
+    at that code, so that both DFE taps carry data. Returns (parameters, bathtub, training result,
+    the code the model chose).
+    """
     parameters = blocks.characterise(corner, header, netlist, folder / "blocks")
     parameters.save(folder / "parameters.json")
     bathtub = link.choose(parameters)
+    chosen = bathtub.code
+    if dfe:
+        bathtub = link.dfe_setting(parameters, chosen)
     result = cosim.train(parameters, folder / "training", bathtub.code, bathtub.h1_code, bathtub.h2_code,
                          far_end_delay=far_end_delay(setting, parameters), tolerance=tolerance,
                          limit_words=TRAINING_LIMIT_WORDS)
     (folder / "training.json").write_text(json.dumps(result, indent=1))
-    return parameters, bathtub, result
+    return parameters, bathtub, result, chosen
+
+
+def setting_figures(parameters, bathtub, chosen):
+    """The model's cursors at the lane's CTLE code and its own choice, printed with the lane's figures."""
+    return {"model_chosen_ctle_code": chosen, "model_h1_code": bathtub.h1_code,
+            "model_cursor_0_mv": 1e3 * link.post_cursor(parameters, bathtub, 0),
+            "model_cursor_1_mv": 1e3 * link.post_cursor(parameters, bathtub, 1),
+            "model_cursor_2_mv": 1e3 * link.post_cursor(parameters, bathtub, 2)}
 
 
 def model_figures(parameters, bathtub, result):
@@ -460,8 +485,13 @@ def main():
     parser.add_argument("--minutes", type=float, default=30)
     parser.add_argument("--measure-only", action="store_true", help="measure the raw file of the last run again")
     parser.add_argument("--reuse", action="store_true", help="run the lane on the last run's block figures and training")
+    parser.add_argument("--setting", choices=("trained", "dfe"), default="trained",
+                        help="trained: the codes the model chose; dfe: the CTLE set lower so that both DFE taps "
+                             "carry data (lane stage only)")
     parser.add_argument("--plot", metavar="PNG", help="also draw the summer eye into this file")
     args = parser.parse_args()
+    if args.setting == "dfe" and args.stage == "model":
+        parser.error("the dfe setting is a lane run")
     if args.stage == "model":
         corners.yield_to_lanes()
     setting = settings()
@@ -474,7 +504,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
         header = corners.header(args.corner)
-        folder = ROOT / "build" / args.stage / args.corner
+        folder = ROOT / "build" / ("lane_dfe" if args.setting == "dfe" else args.stage) / args.corner
         folder.mkdir(parents=True, exist_ok=True)
         netlist = blocks.cells_netlist(folder)
         vdd = corners.parameters(args.corner)["vdd"]
@@ -484,8 +514,9 @@ def main():
         parameters = Parameters.load(folder / "parameters.json")
         result = json.loads((folder / "training.json").read_text())
     else:
-        parameters, bathtub, result = train_on_model(args.corner, header, netlist, folder, setting,
-                                                     tolerance=args.stage == "model")
+        parameters, bathtub, result, chosen = train_on_model(args.corner, header, netlist, folder, setting,
+                                                             tolerance=args.stage == "model", dfe=args.setting == "dfe")
+        (folder / "setting.json").write_text(json.dumps(setting_figures(parameters, bathtub, chosen), indent=1))
         figures = model_figures(parameters, bathtub, result)
         if args.stage == "model":
             figures["cpu_seconds"] = cpu_seconds() - started
@@ -510,10 +541,11 @@ def main():
         figures["model_cpu_seconds"] = model_cpu
         figures["lane_cpu_seconds"] = lane_cpu
         figures["cpu_seconds_per_ui"] = lane_cpu / (stop_time(setting) / UI)
+    figures |= json.loads((folder / "setting.json").read_text())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:
-        plot_eye(setting, folder / "lane.raw", vdd, args.plot, args.corner)
+        plot_eye(setting, folder / "lane.raw", vdd, args.plot, args.corner, args.setting)
 
 
 if __name__ == "__main__":

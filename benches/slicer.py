@@ -31,6 +31,8 @@ CELLS = ["rx_term", "rx_bias", "rx_ctle", "rx_gain", "rx_summer", "rx_slicer"]
 # costs a third less.
 SLICERS = ("dp0", "mon")
 SEARCHED = SLICERS
+# The data slicers belong to the DFE slicer block, whose wire loads the layout stage doubles.
+DFE_BLOCK = ("dp0", "dn0", "dp1", "dn1")
 # rx_offset_cal searches the front end against dp0 and then dp1 and keeps the mean. This
 # bench carries the even half only, so it takes dp0's search alone.
 FRONT_SLICER = "dp0"
@@ -50,7 +52,7 @@ BIT_RESISTOR = "10k"
 # sees d2 high, then low.
 PERIOD = 125e-12
 FIRST_EDGE = 140e-12
-SAMPLE_DELAY = 80e-12
+SAMPLE_DELAY = 115e-12             # before the next edge, where rx_dfe_select's hold latch shuts
 COUNTED = {"cal": 1, "mission": 2}
 MAX_STEP = "2p"                     # 3 ps and more abort with a time step too small
 # Every code change moves enough nodes that Newton fails from any stored point, and gmin
@@ -219,6 +221,12 @@ def ports(text, cell):
     return [word for word in match[1].replace("\n+", " ").split() if "=" not in word]
 
 
+def output_load(slicer):
+    """Capacitance on q and qb: 0.35 fF of rx_dfe_select's mux and the net's wire, at the view's load
+    for a data slicer, whose outputs are nets of the DFE slicer block."""
+    return "(0.35f+dfe_wire)" if slicer in DFE_BLOCK else "0.5f"
+
+
 def instance(name, cell, cell_ports, nets):
     missing = [port for port in cell_ports if port not in nets]
     if missing:
@@ -246,7 +254,8 @@ class Bench:
     def _seed(self, seed, sigma=mismatch.SIGMA):
         """Writes the seeded copies of one seed and returns its instance lines."""
         cell_ports = {cell: ports(self.text, cell) for cell in CELLS}
-        pending = [(instance(name, cell, cell_ports[cell], nets), path) for name, cell, path, nets in self._blocks()]
+        pending = [(instance(name, cell, cell_ports[cell], nets) + (" cw={dfe_wire}" if name[1:] in DFE_BLOCK else ""),
+                    path) for name, cell, path, nets in self._blocks()]
         text, lines, _ = mismatch.seed_instances(self.text, pending, seed, sigma)
         path = self.folder / f"seeded_{seed}.spice"
         path.write_text(text)
@@ -285,7 +294,8 @@ class Bench:
         order = (lambda a, b: (b, a)) if setting.get("d2_first", 0) else (lambda a, b: (a, b))
         edges = [FIRST_EDGE + index * PERIOD for index in range(COUNTED[setting["mode"]])]
         stop = edges[-1] + SAMPLE_DELAY + 5e-12
-        lines = [f"* slicer offsets, seed {seed}", header.rstrip(), f'.include "{self.netlist_path}"', "",
+        lines = [f"* slicer offsets, seed {seed}", header.rstrip(), corners.dfe_wire_param(),
+                 f'.include "{self.netlist_path}"', "",
                  "* SUPPLY AND REGISTER LEVELS",
                  "vsup vdd 0 {vdd}", "vhigh high 0 {vdd}", "",
                  "* CLOCK",
@@ -324,8 +334,8 @@ class Bench:
                       f"v{slicer}_un {slicer}_inn sumn {toggle(edges, -low / 2, -high / 2, mission, 10e-12)}",
                       f"N{slicer}_load1 {slicer}_load {slicer}_q vdd vdd pmos_lvt l=20n nfin=2",
                       f"N{slicer}_load2 {slicer}_load {slicer}_q 0 0 nmos_lvt l=20n nfin=2",
-                      f"c{slicer}_q {slicer}_q 0 {{0.5f*cscale}}",
-                      f"c{slicer}_qb {slicer}_qb 0 {{0.5f*cscale}}"]
+                      f"c{slicer}_q {slicer}_q 0 {{{output_load(slicer)}*cscale}}",
+                      f"c{slicer}_qb {slicer}_qb 0 {{{output_load(slicer)}*cscale}}"]
 
         lines += ["", "* LANE BLOCKS", *self.instances[seed], ""]
         lines.append(FAST_OPTIONS)
@@ -457,8 +467,9 @@ class Runner:
         """Figures of the threshold settling deck, with the corner header and the cell netlist."""
         deck = (ROOT / "benches" / "slicer_settling.sp").read_text().split("\n")
         body = [line for line in deck[1:] if not re.match(r'(?i)^\.include\s+"?\.\./circuits/', line)
-                and line.strip().lower() != ".end" and not re.match(r"(?i)^\.param\s+vdd=", line)]
-        text = "\n".join([deck[0], self.header.rstrip(), f'.include "{Path(netlist_path).resolve()}"', *body, ".end", ""])
+                and line.strip().lower() != ".end" and not re.match(r"(?i)^\.param\s+(vdd|dfe_wire)=", line)]
+        text = "\n".join([deck[0], self.header.rstrip(), corners.dfe_wire_param(),
+                          f'.include "{Path(netlist_path).resolve()}"', *body, ".end", ""])
         text = text.replace(".endc", "echo slicer_run_finished\n.endc")
         folder = self.ngspice(text, "settling")
         figures = {}

@@ -3,6 +3,9 @@
 .include "../circuits/rx_slicer.sp"
 
 .param vdd=0.70 rscale=1 cscale=1
+* dfe_wire is the wire load of a net of the DFE slicer block (the data slicers and
+* rx_dfe_select): 0.30 fF in the doubled view that sign-off simulates, 0.15 fF in the 1x view.
+.param dfe_wire=0.30f
 
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
@@ -36,12 +39,12 @@ rt1 t1s t1 10k
 rt0 t0s t0 10k
 
 * SLICER AND LOAD
-* The load on q stands for rx_dfe_select: a 2-fin inverter and 0.5 fF of wire.
-xslicer inp inn clk t6 t5 t4 t3 t2 t1 t0 q qb vbn vdd_slicer 0 rx_slicer
+* The load on q stands for rx_dfe_select: a 2-fin inverter, 0.35 fF of its mux and the net's wire.
+xslicer inp inn clk t6 t5 t4 t3 t2 t1 t0 q qb vbn vdd_slicer 0 rx_slicer cw={dfe_wire}
 Nload1 qload q vdd vdd pmos_lvt l=20n nfin=2
 Nload2 qload q 0 0 nmos_lvt l=20n nfin=2
-cq q 0 {0.5f*cscale}
-cqb qb 0 {0.5f*cscale}
+cq q 0 {(0.35f+dfe_wire)*cscale}
+cqb qb 0 {(0.35f+dfe_wire)*cscale}
 
 .control
 * CODES

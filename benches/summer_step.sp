@@ -4,6 +4,9 @@
 .include "../circuits/rx_slicer.sp"
 
 .param vdd=0.70 rscale=1 cscale=1
+* dfe_wire is the wire load of a net of the DFE slicer block (the data slicers and
+* rx_dfe_select): 0.30 fF in the doubled view that sign-off simulates, 0.15 fF in the 1x view.
+.param dfe_wire=0.30f
 
 * SUPPLIES
 * The summer has a supply of its own, so its current excludes slicers and bench.
@@ -86,8 +89,8 @@ rmon3 0 mon3 10k
 rmon2 0 mon2 10k
 rmon1 0 mon1 10k
 rmon0 0 mon0 10k
-xdp outp outn clk dp6 dp5 dp4 dp3 dp2 dp1 dp0 qdp qdpb vbn vdd 0 rx_slicer
-xdn outp outn clk dn6 dn5 dn4 dn3 dn2 dn1 dn0 qdn qdnb vbn vdd 0 rx_slicer
+xdp outp outn clk dp6 dp5 dp4 dp3 dp2 dp1 dp0 qdp qdpb vbn vdd 0 rx_slicer cw={dfe_wire}
+xdn outp outn clk dn6 dn5 dn4 dn3 dn2 dn1 dn0 qdn qdnb vbn vdd 0 rx_slicer cw={dfe_wire}
 xmon outp outn clk_mon mon6 mon5 mon4 mon3 mon2 mon1 mon0 qmon qmonb vbn vdd 0 rx_slicer
 Nldp1 ldp qdp vdd vdd pmos_lvt l=20n nfin=2
 Nldp2 ldp qdp 0 0 nmos_lvt l=20n nfin=2
@@ -95,8 +98,8 @@ Nldn1 ldn qdn vdd vdd pmos_lvt l=20n nfin=2
 Nldn2 ldn qdn 0 0 nmos_lvt l=20n nfin=2
 Nlmon1 lmon qmon vdd vdd pmos_lvt l=20n nfin=2
 Nlmon2 lmon qmon 0 0 nmos_lvt l=20n nfin=2
-cqdp qdp 0 {0.5f*cscale}
-cqdn qdn 0 {0.5f*cscale}
+cqdp qdp 0 {(0.35f+dfe_wire)*cscale}
+cqdn qdn 0 {(0.35f+dfe_wire)*cscale}
 cqmon qmon 0 {0.5f*cscale}
 
 .control

@@ -19,26 +19,27 @@ N4 sn vbn vss vss nmos_lvt l=20n nfin=134    $ matches N3
 
 * DEGENERATION
 rdeg sp sn {850*rscale}
-cdeg sp sn {40f*cscale}                      $ sets the 4 dB floor of code 0
+* No fixed capacitor: code 0 keeps only the parasitic boost, so it leaves a first post-cursor
+* of over 20 mV at ss for the setting in which both DFE taps carry data.
 
 * BOOST BANK
 * The switch nodes are held at vss by the bias resistors, so a switch that is
 * on sees the full supply as Vgs.
-cb0p sp x0 {65f*cscale}
-cb0n sn y0 {65f*cscale}
-N5 x0 bit0 y0 vss nmos_lvt l=20n nfin=48     $ 110 ohm on, branch zero near 45 GHz
+cb0p sp x0 {70f*cscale}                      $ 70 fF steps span 0 to 490 fF, the old 40 to 495 fF reach
+cb0n sn y0 {70f*cscale}                      $ matches cb0p
+N5 x0 bit0 y0 vss nmos_lvt l=20n nfin=52     $ 100 ohm on, branch zero near 45 GHz
 rb0x x0 vss {50k*rscale}
 rb0y y0 vss {50k*rscale}
 
-cb1p sp x1 {130f*cscale}
-cb1n sn y1 {130f*cscale}
-N6 x1 bit1 y1 vss nmos_lvt l=20n nfin=96     $ twice N5 for twice the capacitance
+cb1p sp x1 {140f*cscale}
+cb1n sn y1 {140f*cscale}
+N6 x1 bit1 y1 vss nmos_lvt l=20n nfin=104    $ twice N5 for twice the capacitance
 rb1x x1 vss {50k*rscale}
 rb1y y1 vss {50k*rscale}
 
-cb2p sp x2 {260f*cscale}
-cb2n sn y2 {260f*cscale}
-N7 x2 bit2 y2 vss nmos_lvt l=20n nfin=192    $ twice N6
+cb2p sp x2 {280f*cscale}
+cb2n sn y2 {280f*cscale}
+N7 x2 bit2 y2 vss nmos_lvt l=20n nfin=208    $ twice N6
 rb2x x2 vss {50k*rscale}
 rb2y y2 vss {50k*rscale}
 

@@ -9,6 +9,11 @@
 + pi_mon4 pi_mon3 pi_mon2 pi_mon1 pi_mon0 fe_trim6 fe_trim5 fe_trim4 fe_trim3 fe_trim2 fe_trim1 fe_trim0
 + cal_en cal_sign sel_force1 sel_force0 mon_edge dout7 dout6 dout5 dout4 dout3
 + dout2 dout1 dout0 eout7 eout6 eout5 eout4 eout3 eout2 eout1 eout0 mout3 mout2 mout1 mout0 clk_2g
++ dfe_wire=0.30f
+* dfe_wire is the wire load of every net inside and between the four data slicers and
+* rx_dfe_select (the DFE slicer block). Nothing analog is drawn on this kit, so the layout
+* stage doubles that block's estimated 0.15 fF, and the lane's default is the doubled view.
+* The rest of the lane keeps 0.15 fF a net.
 
 * BIAS AND TERMINATION
 xbias vdd vss vcm vbn rx_bias
@@ -25,10 +30,10 @@ xsum_o gainp gainn d_odd d_oddb h2_code3 h2_code2 h2_code1 h2_code0 cal_en cal_s
 xsum_x gainp gainn vss vdd vss vss vss vss vss vss sump_x sumn_x vbn vdd vss rx_summer
 
 * DATA SLICERS
-xdp0 sump_e sumn_e clk_d thr_dp0_6 thr_dp0_5 thr_dp0_4 thr_dp0_3 thr_dp0_2 thr_dp0_1 thr_dp0_0 dp0 dp0b vbn vdd vss rx_slicer
-xdn0 sump_e sumn_e clk_d thr_dn0_6 thr_dn0_5 thr_dn0_4 thr_dn0_3 thr_dn0_2 thr_dn0_1 thr_dn0_0 dn0 dn0b vbn vdd vss rx_slicer
-xdp1 sump_o sumn_o clkb_d thr_dp1_6 thr_dp1_5 thr_dp1_4 thr_dp1_3 thr_dp1_2 thr_dp1_1 thr_dp1_0 dp1 dp1b vbn vdd vss rx_slicer
-xdn1 sump_o sumn_o clkb_d thr_dn1_6 thr_dn1_5 thr_dn1_4 thr_dn1_3 thr_dn1_2 thr_dn1_1 thr_dn1_0 dn1 dn1b vbn vdd vss rx_slicer
+xdp0 sump_e sumn_e clk_d thr_dp0_6 thr_dp0_5 thr_dp0_4 thr_dp0_3 thr_dp0_2 thr_dp0_1 thr_dp0_0 dp0 dp0b vbn vdd vss rx_slicer cw={dfe_wire}
+xdn0 sump_e sumn_e clk_d thr_dn0_6 thr_dn0_5 thr_dn0_4 thr_dn0_3 thr_dn0_2 thr_dn0_1 thr_dn0_0 dn0 dn0b vbn vdd vss rx_slicer cw={dfe_wire}
+xdp1 sump_o sumn_o clkb_d thr_dp1_6 thr_dp1_5 thr_dp1_4 thr_dp1_3 thr_dp1_2 thr_dp1_1 thr_dp1_0 dp1 dp1b vbn vdd vss rx_slicer cw={dfe_wire}
+xdn1 sump_o sumn_o clkb_d thr_dn1_6 thr_dn1_5 thr_dn1_4 thr_dn1_3 thr_dn1_2 thr_dn1_1 thr_dn1_0 dn1 dn1b vbn vdd vss rx_slicer cw={dfe_wire}
 
 * EDGE AND MONITOR SLICERS
 xe0 sump_x sumn_x clk_e thr_e0_6 thr_e0_5 thr_e0_4 thr_e0_3 thr_e0_2 thr_e0_1 thr_e0_0 e0 e0b vbn vdd vss rx_slicer
@@ -36,7 +41,7 @@ xe1 sump_x sumn_x clkb_e thr_e1_6 thr_e1_5 thr_e1_4 thr_e1_3 thr_e1_2 thr_e1_1 t
 xmon sump_e sumn_e clk_m thr_mon_6 thr_mon_5 thr_mon_4 thr_mon_3 thr_mon_2 thr_mon_1 thr_mon_0 mon monb vbn vdd vss rx_slicer
 
 * DFE SELECT
-xsel dp0 dn0 dp1 dn1 clk_d clkb_d sel_force1 sel_force0 mon mon_edge d_even d_evenb d_odd d_oddb mon_rt vdd vss rx_dfe_select
+xsel dp0 dn0 dp1 dn1 clk_d clkb_d sel_force1 sel_force0 mon mon_edge d_even d_evenb d_odd d_oddb mon_rt vdd vss rx_dfe_select cw={dfe_wire}
 
 * CLOCKS
 xpi_d ckin_i ckin_ib ckin_q ckin_qb pi_data5 pi_data4 pi_data3 pi_data2 pi_data1 pi_data0 pi_d vdd vss rx_pi
@@ -72,14 +77,14 @@ cw_d_even d_even vss {0.15f*cscale}
 cw_d_evenb d_evenb vss {0.15f*cscale}
 cw_d_odd d_odd vss {0.15f*cscale}
 cw_d_oddb d_oddb vss {0.15f*cscale}
-cw_dn0 dn0 vss {0.15f*cscale}
-cw_dn0b dn0b vss {0.15f*cscale}
-cw_dn1 dn1 vss {0.15f*cscale}
-cw_dn1b dn1b vss {0.15f*cscale}
-cw_dp0 dp0 vss {0.15f*cscale}
-cw_dp0b dp0b vss {0.15f*cscale}
-cw_dp1 dp1 vss {0.15f*cscale}
-cw_dp1b dp1b vss {0.15f*cscale}
+cw_dn0 dn0 vss {dfe_wire*cscale}
+cw_dn0b dn0b vss {dfe_wire*cscale}
+cw_dn1 dn1 vss {dfe_wire*cscale}
+cw_dn1b dn1b vss {dfe_wire*cscale}
+cw_dp0 dp0 vss {dfe_wire*cscale}
+cw_dp0b dp0b vss {dfe_wire*cscale}
+cw_dp1 dp1 vss {dfe_wire*cscale}
+cw_dp1b dp1b vss {dfe_wire*cscale}
 cw_e0 e0 vss {0.15f*cscale}
 cw_e0b e0b vss {0.15f*cscale}
 cw_e1 e1 vss {0.15f*cscale}

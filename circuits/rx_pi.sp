@@ -20,12 +20,12 @@ Nsfp1 sp q vdd vdd pmos_lvt l=20n nfin=1    $ minimum keeper
 Nsfp2 q_b ck sp vdd pmos_lvt l=20n nfin=1   $ minimum keeper
 Nsfn2 q_b ck_b sn vss nmos_lvt l=20n nfin=1 $ minimum keeper
 Nsfn1 sn q vss vss nmos_lvt l=20n nfin=1    $ minimum keeper
-cm m vss {0.15f*cscale}
-cmb m_b vss {0.15f*cscale}
-cmp mp vss {0.15f*cscale}
-cmn mn vss {0.15f*cscale}
-csp sp vss {0.15f*cscale}
-csn sn vss {0.15f*cscale}
+cw_m m vss {0.15f*cscale}
+cw_m_b m_b vss {0.15f*cscale}
+cw_mp mp vss {0.15f*cscale}
+cw_mn mn vss {0.15f*cscale}
+cw_sp sp vss {0.15f*cscale}
+cw_sn sn vss {0.15f*cscale}
 .ends rx_pi_dff
 
 * STATIC LATCH
@@ -39,9 +39,9 @@ Nkp1 keep_up q vdd vdd pmos_lvt l=20n nfin=1      $ minimum keeper
 Nkp2 store ck keep_up vdd pmos_lvt l=20n nfin=1   $ minimum keeper, on while shut
 Nkn2 store ck_b keep_down vss nmos_lvt l=20n nfin=1 $ minimum keeper, on while shut
 Nkn1 keep_down q vss vss nmos_lvt l=20n nfin=1    $ minimum keeper
-cstore store vss {0.15f*cscale}
-ckeepup keep_up vss {0.15f*cscale}
-ckeepdown keep_down vss {0.15f*cscale}
+cw_store store vss {0.15f*cscale}
+cw_keep_up keep_up vss {0.15f*cscale}
+cw_keep_down keep_down vss {0.15f*cscale}
 .ends rx_pi_latch
 
 * INVERTER
@@ -69,10 +69,10 @@ Npb push_ab b vdd vdd pmos_lvt l=20n nfin=1   $ minimum
 Npc y c push_c vdd pmos_lvt l=20n nfin=1      $ minimum
 Npca push_c a vdd vdd pmos_lvt l=20n nfin=1   $ minimum
 Npcb push_c b vdd vdd pmos_lvt l=20n nfin=1   $ minimum
-cpullab pull_ab vss {0.15f*cscale}
-cpullc pull_c vss {0.15f*cscale}
-cpushab push_ab vss {0.15f*cscale}
-cpushc push_c vss {0.15f*cscale}
+cw_pull_ab pull_ab vss {0.15f*cscale}
+cw_pull_c pull_c vss {0.15f*cscale}
+cw_push_ab push_ab vss {0.15f*cscale}
+cw_push_c push_c vss {0.15f*cscale}
 .ends rx_pi_minority
 
 * TRANSMISSION-GATE XOR
@@ -92,8 +92,8 @@ Npa up a vdd vdd pmos_lvt l=20n nfin={weight}    $ one fin per weight unit
 Npe y en_b up vdd pmos_lvt l=20n nfin={2*weight} $ two fins per unit, so the pmos stack matches the nmos stack
 Nne y en dn vss nmos_lvt l=20n nfin={weight}     $ one fin per weight unit
 Nna dn a vss vss nmos_lvt l=20n nfin={weight}    $ one fin per weight unit
-cup up vss {0.15f*cscale}
-cdn dn vss {0.15f*cscale}
+cw_up up vss {0.15f*cscale}
+cw_dn dn vss {0.15f*cscale}
 .ends rx_pi_slice
 
 .subckt rx_pi cki ckib ckq ckqb c5 c4 c3 c2 c1 c0 out vdd vss

@@ -1,18 +1,20 @@
 * THRESHOLD BIT
 * tc follows the code bit and pulls upper up, tb is its complement and pulls lower down.
-.subckt rx_slicer_bit t upper lower vdd vss r=20meg fins=1
+.subckt rx_slicer_bit t upper lower vdd vss r=20meg fins=1 cw=0.15f
 N1 tb t vdd vdd pmos_lvt l=20n nfin={fins}       $ fins follow the leg conductance, so every leg loses the same share to the driver
 N2 tb t vss vss nmos_lvt l=20n nfin={fins}       $ matches N1
 N3 tc tb vdd vdd pmos_lvt l=20n nfin={fins}      $ as N1
 N4 tc tb vss vss nmos_lvt l=20n nfin={fins}      $ matches N3
 rup tc upper {r*rscale}
 rdown tb lower {r*rscale}
-cw1 tb vss {0.15f*cscale}
-cw2 tc vss {0.15f*cscale}
+cw1 tb vss {cw*cscale}
+cw2 tc vss {cw*cscale}
 .ends rx_slicer_bit
 
-.subckt rx_slicer inp inn clk t6 t5 t4 t3 t2 t1 t0 q qb vbn vdd vss
+.subckt rx_slicer inp inn clk t6 t5 t4 t3 t2 t1 t0 q qb vbn vdd vss cw=0.15f
 * vbn is not used. The threshold DAC is resistive and needs no tail bias.
+* cw is the wire load of each local net: 0.15 fF as estimated, and twice that where the
+* layout stage doubles the wire loads of the DFE slicer block.
 
 * STRONGARM
 N1 tail clk vss vss nmos_lvt l=20n nfin=8       $ foot for the input and threshold pairs together
@@ -28,6 +30,7 @@ N10 op clk vdd vdd pmos_lvt l=20n nfin=1        $ precharge, unit
 N11 on clk vdd vdd pmos_lvt l=20n nfin=1        $ matches N10
 N12 xp clk vdd vdd pmos_lvt l=20n nfin=2        $ precharge, xp within 2 mV of vdd by the next edge at ss
 N13 xn clk vdd vdd pmos_lvt l=20n nfin=2        $ matches N12
+N34 op clk on vdd pmos_lvt l=20n nfin=1         $ shorts op to on while clk is low, so the last decision leaves no imbalance
 
 * SR LATCH
 * Each output is pulled up straight from the StrongARM and pulled down through one
@@ -53,12 +56,12 @@ N25 qb q vss vss nmos_lvt l=20n nfin=1          $ keeper, unit
 * 1 mV within about 2.5 ns at ss. The end resistors balance the legs and are
 * trimmed by 0.2 % against the driver resistance, which would otherwise leave
 * upper 0.45 mV above lower at code 0 and split the two signs by twice that.
-xbit5 t5 upper lower vdd vss rx_slicer_bit r=50k fins=16
-xbit4 t4 upper lower vdd vss rx_slicer_bit r=100k fins=8
-xbit3 t3 upper lower vdd vss rx_slicer_bit r=200k fins=4
-xbit2 t2 upper lower vdd vss rx_slicer_bit r=400k fins=2
-xbit1 t1 upper lower vdd vss rx_slicer_bit r=800k
-xbit0 t0 upper lower vdd vss rx_slicer_bit r=1.6meg
+xbit5 t5 upper lower vdd vss rx_slicer_bit r=50k fins=16 cw={cw}
+xbit4 t4 upper lower vdd vss rx_slicer_bit r=100k fins=8 cw={cw}
+xbit3 t3 upper lower vdd vss rx_slicer_bit r=200k fins=4 cw={cw}
+xbit2 t2 upper lower vdd vss rx_slicer_bit r=400k fins=2 cw={cw}
+xbit1 t1 upper lower vdd vss rx_slicer_bit r=800k cw={cw}
+xbit0 t0 upper lower vdd vss rx_slicer_bit r=1.6meg cw={cw}
 rupper1 upper vdd {5.841k*rscale}
 rupper2 upper vss {134.5k*rscale}
 rlower1 lower vdd {7.511k*rscale}
@@ -77,17 +80,17 @@ caux1 auxp vss {40f*cscale}                     $ kickback ripple near 2 mV, com
 caux2 auxn vss {40f*cscale}                     $ matches caux1
 
 * LOCAL NETS
-cw1 tail vss {0.15f*cscale}
-cw2 xp vss {0.15f*cscale}
-cw3 xn vss {0.15f*cscale}
-cw4 op vss {0.15f*cscale}
-cw5 on vss {0.15f*cscale}
-cw6 set vss {0.15f*cscale}
-cw7 reset vss {0.15f*cscale}
-cw8 upper vss {0.15f*cscale}
-cw9 lower vss {0.15f*cscale}
-cw10 sign vss {0.15f*cscale}
-cw11 signb vss {0.15f*cscale}
-cw12 auxp vss {0.15f*cscale}
-cw13 auxn vss {0.15f*cscale}
+cw1 tail vss {cw*cscale}
+cw2 xp vss {cw*cscale}
+cw3 xn vss {cw*cscale}
+cw4 op vss {cw*cscale}
+cw5 on vss {cw*cscale}
+cw6 set vss {cw*cscale}
+cw7 reset vss {cw*cscale}
+cw8 upper vss {cw*cscale}
+cw9 lower vss {cw*cscale}
+cw10 sign vss {cw*cscale}
+cw11 signb vss {cw*cscale}
+cw12 auxp vss {cw*cscale}
+cw13 auxn vss {cw*cscale}
 .ends rx_slicer

@@ -47,7 +47,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - A resolved decision was valid for only one UI after the mux, so the demux window shrank to 15 ps and tap 2 could take the wrong sign.
      - high
      - A latch per half holds each resolved decision for 2 UI and drives tap 2 and the demux. The odd demux takes the quadrature phase.
-     - ``dfe_select_tt`` bench with disagreeing speculative pairs while the other half changes. PRBS rows.
+     - ``dfe_select`` bench with disagreeing speculative pairs while the other half changes. PRBS rows.
      - built: no wrong decision at tt, ss, ff or the four crossed corners
    * - R7
      - The model knew the interpolator's table but not the clock-path delay, so the transistor lane, which takes the model's codes open loop, could sample outside the slow-corner eye.

@@ -127,6 +127,7 @@ def lane_deck(name, header, netlist, instances, bench, control, seed, renames=No
     used = {net for line in chosen for net in nets(line)}
     wires = [capacitor for capacitor in capacitors if capacitor.split()[1] in used]
     return "\n".join([f"{name}: lane instances under mismatch seed {seed}", header.rstrip(),
+                      corners.dfe_wire_param(),
                       f'.include "{netlist}"', "", "* SEEDED CELLS", definitions, "* LANE INSTANCES",
                       *seeded, *wires, "", *bench, "", ".control", *control, f"echo {name}_finished", ".endc",
                       ".end", ""])

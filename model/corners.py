@@ -20,6 +20,32 @@ CROSSED = [
 ]
 
 
+# WIRE-LOAD VIEW
+# Nothing analog is drawn on this kit, so the layout stage doubles the wire load of every net inside
+# and between the four data slicers and rx_dfe_select (the DFE slicer block), and sign-off simulates
+# that doubled view. RX_WIRE_VIEW=1x runs the same benches with the estimated load of the schematic.
+WIRE_VIEWS = {"doubled": "0.30f", "1x": "0.15f"}
+WIRE_VIEW_VARIABLE = "RX_WIRE_VIEW"
+
+
+def wire_view():
+    """Name of the wire-load view that the benches simulate: doubled unless RX_WIRE_VIEW says 1x."""
+    view = os.environ.get(WIRE_VIEW_VARIABLE, "doubled")
+    if view not in WIRE_VIEWS:
+        raise SystemExit(f"{WIRE_VIEW_VARIABLE}={view!r} is not a view; there are {', '.join(WIRE_VIEWS)}")
+    return view
+
+
+def dfe_wire():
+    """Wire load of each net of the DFE slicer block in the chosen view, as an ngspice value."""
+    return WIRE_VIEWS[wire_view()]
+
+
+def dfe_wire_param():
+    """The .param line that sets the DFE slicer block's wire load in a deck."""
+    return f".param dfe_wire={dfe_wire()}"
+
+
 def corners():
     """{name: corner table} from the locked limits."""
     table = tomllib.loads(LIMITS.read_text())

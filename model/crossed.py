@@ -19,7 +19,7 @@ BENCHES = [
     ("rx_summer", "summer_step.sp", None),
     ("rx_slicer", "slicer_clkq.sp", None),
     ("rx_slicer", "slicer_dac.sp", None),
-    ("rx_dfe_select", "dfe_select_tt.sp", None),
+    ("rx_dfe_select", "dfe_select.sp", None),
     ("rx_div", "div_reset.sp", None),
     ("rx_demux", "demux.sp", None),
     ("rx_pi rx_clkbuf", "pi_codes.sp", r"(delay|step|inl|duty)_c\d+"),

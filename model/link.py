@@ -219,7 +219,7 @@ def code_bathtubs(parameters, code, noise=NOISE_RMS, jitter=JITTER_RMS, h1_limit
     return phases, ber
 
 
-def choose(parameters, noise=NOISE_RMS, jitter=JITTER_RMS, h1_limit=H1_LIMIT):
+def choose(parameters, noise=NOISE_RMS, jitter=JITTER_RMS, h1_limit=H1_LIMIT, codes=None):
     """CTLE code, h1 and h2 that give the widest bathtub at BER, with its margin.
 
     The method is a statistical eye. At each phase the summer output of a bit is its main
@@ -228,10 +228,10 @@ def choose(parameters, noise=NOISE_RMS, jitter=JITTER_RMS, h1_limit=H1_LIMIT):
     each slicer trimmed to within half a DAC step. The exact distribution of that sum (on a
     0.05 mV grid) is combined with Gaussian noise, which extrapolates the tails to BER, and
     the error rate against phase is then spread by the Gaussian random jitter. The margin
-    is the width of phases whose error rate stays below BER.
+    is the width of phases whose error rate stays below BER. codes limits the CTLE codes tried.
     """
     best = None
-    for code in range(parameters.pulses.shape[0]):
+    for code in range(parameters.pulses.shape[0]) if codes is None else codes:
         phases, ber = code_bathtubs(parameters, code, noise, jitter, h1_limit)
         for h1_code in range(ber.shape[0]):
             for h2_code in range(ber.shape[1]):
@@ -245,6 +245,32 @@ def choose(parameters, noise=NOISE_RMS, jitter=JITTER_RMS, h1_limit=H1_LIMIT):
     bathtub.sample_time = parameters.start + (int(np.argmax(pulse)) + bathtub.centre_ui * UI / parameters.step) \
         * parameters.step
     return bathtub
+
+
+# SETTING WITH THE DFE TAPS CARRYING DATA
+
+# The chosen CTLE code may leave h1 near zero, so that no speculative pair or tap-2 loop carries
+# data. The DFE setting sets the CTLE lower, until the first post-cursor at the summer output is at
+# least this, the specification's least h1 for the run with both taps active.
+DFE_H1_LEAST = 20e-3
+
+
+def post_cursor(parameters, bathtub, shift=1):
+    """Cursor shift UI after the main one at the bathtub's centre, at its CTLE code (V)."""
+    pulse = parameters.pulses[bathtub.code]
+    samples_per_ui = int(round(UI / parameters.step))
+    centre = int(np.argmax(pulse)) + int(round(bathtub.centre_ui * UI / parameters.step))
+    return float(pulse[centre + shift * samples_per_ui])
+
+
+def dfe_setting(parameters, trained_code, least=DFE_H1_LEAST):
+    """The highest CTLE code below trained_code whose first post-cursor at its own best phase is at
+    least `least`, with the h1 and h2 codes that give the widest bathtub there."""
+    for code in range(trained_code - 1, -1, -1):
+        bathtub = choose(parameters, codes=[code])
+        if post_cursor(parameters, bathtub) >= least:
+            return bathtub
+    raise ValueError(f"no CTLE code below {trained_code} leaves a first post-cursor of {least * 1e3:g} mV")
 
 
 # MODEL EYE AT GIVEN CODES

@@ -1,6 +1,7 @@
 """Run one ngspice deck at one corner, outside signoff, and print its figures.
 
-The deck's own .param lines come first and the corner's after them, so a deck may hold defaults.
+The deck's own .param lines come first and the corner's after them, so a deck may hold defaults. The
+wire load of the DFE slicer block follows the view (RX_WIRE_VIEW) in the same way.
 """
 
 import argparse
@@ -23,6 +24,7 @@ def compose(deck, corner):
     lines = text.split("\n")
     title, body = lines[0], [line for line in lines[1:] if line.strip().lower() != ".end"]
     params = [f".param {key}={value}" for key, value in corners.parameters(corner).items() if key != "temp"]
+    params.append(corners.dfe_wire_param())
     return "\n".join([title, corners.header(corner), *body, *params, ".end", ""])
 
 

@@ -42,10 +42,19 @@ def test_every_register_bit_is_a_lane_port_and_the_deck_drives_it_once():
     text = lane.deck(lane.settings(), corners.header("tt"), CODES, ["lane_seeded.spice"], "rx_lane__m0")
     for port in bits:
         assert text.count(f"\nrbit_{port} {port} ") == 1
-    assert "rx_lane__m0\n" in text
+    assert "rx_lane__m0 dfe_wire=0.30f\n" in text
     with pytest.raises(lane.LaneError):
         lane.deck(lane.settings(), corners.header("tt"), {key: value for key, value in CODES.items() if key != "fe_trim"},
                   ["lane_seeded.spice"], "rx_lane__m0")
+
+
+def test_the_lane_takes_the_wire_view(monkeypatch):
+    monkeypatch.setenv("RX_WIRE_VIEW", "1x")
+    text = lane.deck(lane.settings(), corners.header("tt"), CODES, ["lane_seeded.spice"], "rx_lane__m0")
+    assert "rx_lane__m0 dfe_wire=0.15f\n" in text
+    monkeypatch.setenv("RX_WIRE_VIEW", "2x")
+    with pytest.raises(SystemExit):
+        lane.deck(lane.settings(), corners.header("tt"), CODES, ["lane_seeded.spice"], "rx_lane__m0")
 
 
 def test_the_seeded_lane_shifts_every_device(tmp_path):

@@ -228,3 +228,37 @@ def test_bathtub_plot_has_a_small_palette(tmp_path):
     path = plots.bathtub(link.choose(single_cursor(), h1_limit=0), "test", tmp_path / "bathtub.png")
     image = Image.open(path)
     assert image.mode == "P" and len(image.getcolors()) <= 32
+
+
+# SETTING WITH THE DFE TAPS CARRYING DATA
+
+def graded_post_cursors(posts, main=0.1):
+    """Parameters whose CTLE code k gives one bump with the first post-cursor posts[k]."""
+    synthetic = Parameters.synthetic()
+    time = np.arange(synthetic.pulses.shape[1]) * UI / PHASES
+    pulses = []
+    for post in posts:
+        pulse = np.zeros_like(time)
+        for index, value in ((0, main), (1, post)):
+            offset = time - 1e-9 - index * UI
+            pulse += value * np.where(np.abs(offset) < UI, np.cos(np.pi * offset / (2 * UI)) ** 2, 0)
+        pulses.append(pulse)
+    return dataclasses.replace(synthetic, pulses=np.array(pulses), residuals=np.zeros((len(posts), time.size)),
+                               offsets=np.zeros((2, 16)))
+
+
+def test_dfe_setting_takes_the_highest_code_with_enough_post_cursor():
+    parameters = graded_post_cursors([0.040 - 0.006 * code for code in range(8)])
+    bathtub = link.dfe_setting(parameters, trained_code=7)
+    assert bathtub.code == 3
+    assert link.post_cursor(parameters, bathtub) == pytest.approx(0.022, abs=1.5e-3)
+    assert link.post_cursor(parameters, bathtub, 0) == pytest.approx(0.1, abs=3e-3)
+    assert bathtub.h1_code > 0
+    # never the trained code itself, and never a code above it
+    assert link.dfe_setting(parameters, trained_code=2).code == 1
+
+
+def test_dfe_setting_fails_when_no_code_leaves_enough():
+    parameters = graded_post_cursors([0.015] * 8)
+    with pytest.raises(ValueError, match="20 mV"):
+        link.dfe_setting(parameters, trained_code=7)

@@ -1,7 +1,10 @@
-dfe_select_tt: speculative mux chain, hold latches, calibration force and monitor retime
+dfe_select: speculative mux chain, hold latches, calibration force and monitor retime
 .include "../circuits/rx_dfe_select.sp"
 
 .param vdd=0.70 rscale=1 cscale=1
+* dfe_wire is the wire load of a net of the DFE slicer block (the data slicers and
+* rx_dfe_select): 0.30 fF in the doubled view that sign-off simulates, 0.15 fF in the 1x view.
+.param dfe_wire=0.30f
 .param slicer_ps=35
 .param tdriver=6.5p
 .param tclock=9p
@@ -101,9 +104,14 @@ redge edge_src mon_edge 10k
 
 * BLOCK
 xdut dp0 dn0 dp1 dn1 clk clkb sel_force1 sel_force0 mon mon_edge
-+ d_even d_evenb d_odd d_oddb mon_rt vdd_block 0 rx_dfe_select
++ d_even d_evenb d_odd d_oddb mon_rt vdd_block 0 rx_dfe_select cw={dfe_wire}
 
 * LOADS
+* The nets from the slicers are nets of the DFE slicer block and carry its wire load.
+cw_dp0 dp0 0 {dfe_wire*cscale}
+cw_dn0 dn0 0 {dfe_wire*cscale}
+cw_dp1 dp1 0 {dfe_wire*cscale}
+cw_dn1 dn1 0 {dfe_wire*cscale}
 * 1.3 fF stands for the tap-2 gate of the summer, one demux input and wire.
 * The complements drive only the summer.
 cl_even d_even 0 1.3f
@@ -273,6 +281,17 @@ foreach delay 20 35 48
   let moved = abs(node - node[0])
   let slicer = vecmin(stamp[from,to] * moved + (1 - moved)) - clock_edge
 
+  * CLOCK EDGES AT THE PINS
+  * The output delays above count from the nominal edges (first + k ui), the slicer
+  * delay from the edge at the pins. The offsets relate the two, for clk and clkb.
+  let from = floor((first + 29*ui - 20p) / step)
+  let to = floor((first + 29*ui + 20p) / step)
+  let edge = v(clkb)[from,to] gt half
+  let moved = abs(edge - edge[0])
+  let clockb_edge = vecmin(stamp[from,to] * moved + (1 - moved))
+  let clock_offset_ps = (clock_edge - (first + 28*ui)) * 1e12
+  let clockb_offset_ps = (clockb_edge - (first + 29*ui)) * 1e12
+
   * MONITOR
   * mon moves 93.75 ps after clk rises. Sampled on clk it reaches mon_rt one
   * clock later, sampled on clkb one more clock later.
@@ -304,6 +323,8 @@ foreach delay 20 35 48
   let window_ps = window * 1e12
   let slicer_ps = slicer * 1e12
   echo "slicer_delay_$delay = $&slicer_ps"
+  echo "clock_offset_$delay = $&clock_offset_ps"
+  echo "clockb_offset_$delay = $&clockb_offset_ps"
   echo "errors_$delay = $&wrong"
   echo "extra_transitions_$delay = $&extra"
   echo "latch_setup_slack_$delay = $&setup_ps"

@@ -162,7 +162,7 @@ The specification's ranges (0.70 V ± 5 %, 0 to 100 °C, passives ± 20 %) allow
 | rx_summer, `summer_step` | h2 at full scale; settling to 90 %; tap settling to 90 % | 51.3 mV; 5.8 ps; 9.2 ps | 52.8 mV; 5.3 ps; 7.2 ps | 42.0 mV; 5.2 ps; 9.6 ps | 69.9 mV; 6.0 ps; 6.7 ps |
 | rx_slicer, `slicer_clkq` | clock to latch output, rising and falling | 28.1, 33.0 ps | 19.7, 22.3 ps | 27.2, 30.4 ps | 17.3, 20.5 ps |
 | rx_slicer, `slicer_dac` | threshold step; widest band of alternating decisions | 3.96 mV; 1.5 mV | 3.95 mV; 7.5 mV | 3.94 mV; 6.0 mV | 4.05 mV; 2.6 mV |
-| rx_dfe_select, `dfe_select_tt` | wrong decisions; latch setup and hold slack at 48 ps | 0; 71, 25.5 ps | 0; 72, 19.5 ps | 0; 71, 24.5 ps | 0; 72.5, 18 ps |
+| rx_dfe_select, `dfe_select` | wrong decisions; latch setup and hold slack at 48 ps | 0; 71, 25.5 ps | 0; 72, 19.5 ps | 0; 71, 24.5 ps | 0; 72.5, 18 ps |
 | rx_div, `div_reset` | wrong starts; moves in reset | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 | rx_demux, `demux` | word errors; changes off the fall; fall to output | 0; 0; 33.5 to 46 ps | 0; 0; 22.5 to 32 ps | 0; 0; 32.5 to 45 ps | 0; 0; 20 to 29 ps |
 | rx_pi, rx_clkbuf, `pi` bench | codes a period; backward steps; INL; largest phase change while stepping (limit 4 ps) | 64; 0; 3.7°; 3.29 ps | 64; 0; 7.8°; **4.28 ps** | 64; 0; 5.6°; 3.24 ps | 64; 0; 6.2°; **6.06 ps** |
@@ -199,8 +199,8 @@ Block figures are from each block's own bench with its real next stage or a stat
 | rx_summer | tap-2 settling, decision to 90 % | 7.7 ps | 10.2 ps | `summer_step` |
 | rx_slicer | clock to latch output, ±5 mV in | 21.3, 24.3 ps | 30.2, 34.7 ps | `slicer_clkq` |
 | rx_slicer | threshold step, range | 3.98 mV, ±251 mV | 3.89 mV, ±245 mV | `slicer_dac` |
-| rx_dfe_select | mux select to output | 9.5 ps | 12.5 ps | `dfe_select_tt` |
-| rx_dfe_select | wrong decisions with slicer delays of 20, 35 and 48 ps | 0 | 0 | `dfe_select_tt` |
+| rx_dfe_select | mux select to output | 9.5 ps | 12.5 ps | `dfe_select` |
+| rx_dfe_select | wrong decisions with slicer delays of 20, 35 and 48 ps | 0 | 0 | `dfe_select` |
 | rx_div | rst_n rising to first clk2g edge | 366 ps | 388 ps | `div_reset` |
 | rx_pi, rx_clkbuf | delay from cki to clk at code 0 | 77.8 ps | 107.6 ps | `pi_codes` |
 | rx_pi, rx_clkbuf | power a copy | 185 µW | 162 µW | `clkbuf_load` |
