@@ -296,7 +296,7 @@ def select_figures(runner, target_ps, tap_settling_ps):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--minutes", type=float, default=10, help="time limit of each ngspice run")
+    parser.add_argument("--minutes", type=float, default=20, help="time limit of each ngspice run")
     args = parser.parse_args()
     corners.yield_to_lanes()
 

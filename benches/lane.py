@@ -482,7 +482,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--stage", choices=("model", "lane"), default="lane",
                         help="model: blocks, training and tolerance on the model; lane: blocks, training and the lane")
-    parser.add_argument("--minutes", type=float, default=30)
+    parser.add_argument("--minutes", type=float, default=75, help="time limit of each ngspice run")
     parser.add_argument("--measure-only", action="store_true", help="measure the raw file of the last run again")
     parser.add_argument("--reuse", action="store_true", help="run the lane on the last run's block figures and training")
     parser.add_argument("--setting", choices=("trained", "dfe"), default="trained",

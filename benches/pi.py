@@ -294,7 +294,7 @@ def measure_paths(folder, vdd, table_code0):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--minutes", type=float, default=15, help="time limit of each ngspice run")
+    parser.add_argument("--minutes", type=float, default=35, help="time limit of each ngspice run")
     parser.add_argument("--measure-only", action="store_true", help="measure the raw files of the last run again")
     parser.add_argument("--no-paths", action="store_true", help="leave out the clock paths into their real loads")
     args = parser.parse_args()

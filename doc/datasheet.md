@@ -2,7 +2,7 @@
 
 ## Sources and runs
 
-Figures are from the transistor schematics in ngspice 45 on ASAP7 unless marked model. No layout is drawn on this kit, and the doubled-load stand-in of the DFE slicer block is not built yet, so no figure is at doubled load. Every device of the lane, and of each block simulation that feeds the model, carries the fixed mismatch seed heron (`delvtrand`, σ = 12 mV a device, drawn from the seed's name and the device's instance path in the lane); the slicer bench uses its own 20 named seeds.
+Figures are from the transistor schematics in ngspice 45 on ASAP7 unless marked model. No layout is drawn on this kit, so the layout stage doubles the wire load of the DFE slicer block: every net inside and between the four data slicers and rx_dfe_select carries 0.30 fF, and every other net of the lane keeps the estimated 0.15 fF. The load is a parameter of each instance (`cw` of rx_slicer and rx_dfe_select, `dfe_wire` of rx_lane), so both views run the same devices. Sign-off runs the doubled view, and so does every figure here that is not marked 1×. Every device of the lane, and of each block simulation that feeds the model, carries the fixed mismatch seed heron (`delvtrand`, σ = 12 mV a device, drawn from the seed's name and the device's instance path in the lane); the slicer bench uses its own 20 named seeds.
 
 Runs are named as follows.
 
@@ -10,6 +10,7 @@ Runs are named as follows.
 - **lane run**: `make lane` (and `CORNER=ss make lane`), the same script as sign-off's `lane` bench, run outside sign-off on the same circuits, with the same figures. The eye plots come from these runs.
 - **jtol run**: `make jtol` at tt, and **codes run**: `make codes` at each corner, on the block simulations of the lane runs.
 - **crossed run**: `make crossed`, each block's shortest bench at the crossed corners.
+- **1× run**: `make view-1x`, the specification benches of sign-off on the 1× view (`RX_WIRE_VIEW=1x signoff run signoff/rx.toml --only spec`), run once on 21 December 2026 on the final circuits, before the `psij` bench was added to the configuration, so it has no supply-jitter figure.
 
 Model figures are estimates. The model adds 1.5 mV rms noise at every slicer input and 0.5 ps rms random jitter on every sampling clock edge, from the fixed seeds noise-wren and jitter-finch, and takes the channel's pulse, the CTLE, gain and summer responses, the h2 weight, the DAC step and settling, every slicer's offset and step, the front-end offset and trim step, the interpolator's phase table and the clock-path delays from block simulations at the corner, inside the same bench.
 
