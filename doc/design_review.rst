@@ -48,7 +48,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - A latch per half holds each resolved decision for 2 UI and drives tap 2 and the demux. The odd demux takes the quadrature phase.
      - ``dfe_select`` bench with disagreeing speculative pairs while the other half changes. PRBS rows.
-     - built: no wrong decision at tt, ss, ff or the four crossed corners
+     - built: no wrong decision at tt, ss, ff or the four crossed corners, on the doubled loads at the slicer's own delay (sign-off ``dfe_timing``). At ss on the doubled loads the deck's fixed 48 ps run reads 4 complement outputs 0.5 ps before they settle
    * - R7
      - The model knew the interpolator's table but not the clock-path delay, so the transistor lane, which takes the model's codes open loop, could sample outside the slow-corner eye.
      - high
@@ -71,20 +71,20 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - StrongARM and SR latch at the slow corner take 41 to 48 ps, which left the h2 loop 7 to 14 ps before the DFE loads double.
      - medium
      - Budget 48 ps to the latch output and 20 ps for the mux. The summer settles to 90 % within 35 ps.
-     - ``slicer_clkq`` and ``summer_step`` benches at ss, then again with doubled wire loads.
-     - built at tt and ss (30 and 35 ps to the latch, 10 ps tap settling); doubled loads not built yet and listed as open
+     - ``slicer_clkq`` and ``summer_step`` benches at ss, then again with doubled wire loads, and rx_dfe_select at the slicer's own delay.
+     - built on the doubled loads in the sign-off ``dfe_timing`` bench (rows ``slicer_clock_to_latch``, ``summer_tap_settling``, ``dfe_unrolled_margin``, ``dfe_tap2_margin``): at ss 43.7 ps to the latch (34.4 ps on the 1× loads), 10.2 ps tap settling, 70 ps of unrolled-loop and 25.8 ps of tap-2 margin. The doubled loads first gave 48.6 ps to the latch, because the slicer kept a memory of its last decision; a clocked equalising device between the latch nodes mended it (slicer precharge failure note)
    * - R11
      - Under ``cal_en`` both tap-2 gates sat high, so the h2 current split across the tap pair and its mismatch put up to 8 mV on every slicer of a half, which mission mode does not have.
      - high
      - Under ``cal_en`` the tap-2 gates follow a static ``cal_sign``. rx_offset_cal finds each slicer's trim at both signs at the mission h2 code and keeps the mean.
      - ``slicer`` bench: the summer drives the slicers, every device seeded, trims found under ``cal_en`` and the residual measured in mission mode with d[n−2] toggling. Row ``slicer_offset_trimmed``.
-     - built: 6.0, 6.0 and 6.25 mV at tt, ss and ff, worst over 20 seeds and 40 slicers (sign-off ``slicer`` bench)
+     - built: 6.0, 4.0 and 6.0 mV at tt, ss and ff on the doubled loads, worst over 20 seeds and 40 slicers (sign-off ``slicer`` bench)
    * - R12
      - The chain ahead of the summer has about 46 mV σ of offset, which with the slicer's own offset and h1 passes the ±252 mV slicer DAC on about 2 % of lanes.
      - high
      - A signed offset DAC in ``rx_gain`` (current into the loads of the stage ahead), trimmed first under ``cal_en``; each slicer trims the rest.
      - Row ``offset_range``. The seeded lane prints the front-end offset before and after its trim.
-     - built: 5.24, 4.49 and 5.78 σ at tt, ss and ff (sign-off ``slicer`` bench) after the DAC was enlarged twice and the range was read at the summer's balance; the seeded lane trims the front end from −60, −38 and −70 mV to within 3.8 mV
+     - built: 5.66, 4.81 and 6.12 σ at tt, ss and ff on the doubled loads (sign-off ``slicer`` bench) after the DAC was enlarged twice and the range was read at the summer's balance; the seeded lane trims the front end from −60, −38 and −70 mV to within 4.0 mV
    * - R13
      - The threshold DAC's aux nodes settle with τ of 2.3 to 3.3 ns, so a search that moves one code a word stops late, and a model that treats the DAC as static passes at any dwell.
      - medium
@@ -102,7 +102,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - ``lane_dfe`` at ss sets the CTLE lower and takes h1 and h2 from the model.
      - Rows ``prbs_bits_dfe``, ``prbs_errors_dfe``, ``dfe_h1``, ``eye_height_dfe_ss``.
-     - not built yet; listed as open. At ss the model gives only 15.6 mV of h1 even at CTLE code 0, below the 20 mV the rows ask
+     - built: at ss on the doubled loads, 128 bits with 0 errors, h1 26.5 mV at the summer output and a 64.9 mV eye, at CTLE code 0 with h1 code 7 and h2 code 3 (sign-off ``lane_dfe``). The CTLE's weakest code first left only 15.7 mV on the model, so its fixed boost capacitor was removed (CTLE floor failure note)
    * - R16
      - In ``rx_pi`` the I unit slice turned on one or two gates after the code register at codes 15↔16 and 47↔48, but the polarity flipped later, so for about 20 ps the output took a wrong code's phase.
      - medium
@@ -114,7 +114,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - medium
      - The supply-jitter bench carries its ideal-supply replica inside its one lane run. No lane-length run passes 20 CPU minutes.
      - CI wall time recorded in the datasheet.
-     - partly built: under sign-off's load the lane-length run took 21.6, 15.2 and 24.5 CPU minutes at tt, ss and ff, so the 20-minute budget is missed at tt and ff, and CI took 31.2 minutes against 30; both are listed as open. The supply-jitter bench is not built yet
+     - built: the ``psij`` bench carries the ideal-supply copy of rx_pi and rx_clkbuf with the lane's loads, and two copies on supply models with the aggressors off and in phase, inside its one lane run; 0.30 ps peak to peak at ss against 3 ps (0.17 ps with the aggressors off and in phase). In the sign-off run in CI the lane-length runs took 18.0, 16.2 and 18.4 CPU minutes at tt, ss and ff and 16.3 for ``lane_dfe``, within 20, but the ``psij`` run took 22.2, and CI took 40.2 minutes against 30; both are listed as open
    * - S1
      - Interpolator codes crossed from ``clk_word`` into each interpolator's divided clock as 6-bit binary buses, so a step from 31 to 32 could be captured torn and jump the phase by about 62 ps.
      - high

@@ -10,7 +10,7 @@ Runs are named as follows.
 - **lane run**: `make lane` (and `CORNER=ss make lane`), the same script as sign-off's `lane` bench, run outside sign-off on the same circuits, with the same figures. The eye plots come from these runs.
 - **jtol run**: `make jtol` at tt, and **codes run**: `make codes` at each corner, on the block simulations of the lane runs.
 - **crossed run**: `make crossed`, each block's shortest bench at the crossed corners.
-- **1× run**: `make view-1x`, the specification benches of sign-off on the 1× view (`RX_WIRE_VIEW=1x signoff run signoff/rx.toml --only spec`), run once on 21 December 2026 on the final circuits, before the `psij` bench was added to the configuration, so it has no supply-jitter figure.
+- **1× run**: `make view-1x`, the specification benches of sign-off on the 1× view (`RX_WIRE_VIEW=1x signoff run signoff/rx.toml --only spec`), run once on 21 December 2026 on the final circuits, before the `psij` bench was added to the configuration, so it has no supply-jitter figure. Under that run's load the interpolator bench at tt passed the 15-minute limit of one ngspice run (since raised to 35) and gave no figure there.
 
 Model figures are estimates. The model adds 1.5 mV rms noise at every slicer input and 0.5 ps rms random jitter on every sampling clock edge, from the fixed seeds noise-wren and jitter-finch, and takes the channel's pulse, the CTLE, gain and summer responses, the h2 weight, the DAC step and settling, every slicer's offset and step, the front-end offset and trim step, the interpolator's phase table and the clock-path delays from block simulations at the corner, inside the same bench.
 
@@ -18,29 +18,38 @@ Model figures are estimates. The model adds 1.5 mV rms noise at every slicer inp
 
 | Figure | Limit | tt | ss | ff | Source, sign-off bench |
 |---|---|---|---|---|---|
-| PRBS7 bits counted, transistor lane through pads and channel | at least 127 | 128 | 128 | 128 | transistors, `lane` |
-| PRBS7 errors over those bits | 0 | 0 | 0 | 0 | transistors, `lane` |
-| Summer eye height, conditioned on the previous bit, free of thresholds | at least 40 mV at ss | 211 mV | 159 mV | 230 mV | transistors, `lane` |
-| Summer eye width, the same eye | at least 0.35 UI at ss | 1.26 UI | 1.23 UI | 1.27 UI | transistors, `lane` |
-| Model against transistors: eye height, eye width | at most 20 %, 20 % | 2.8 %, 1.3 % | 6.7 %, 5.2 % | 0.7 %, 4.6 % | model and transistors, `lane` |
-| Model against transistors: data sampling instant | at most 0.1 UI | 0.016 UI | 0.054 UI | 0.006 UI | model and transistors, `lane` |
-| Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.412 pJ/bit | 0.296 pJ/bit | 0.579 pJ/bit | transistors, `lane` |
-| Drift of the mean die supply over the counted window | at most 3 mV | 0.19 mV | 0.23 mV | 0.19 mV | transistors, `lane` |
+| PRBS7 bits counted, transistor lane through pads and channel | at least 127 | 128 | 128 | 128 | transistors, doubled, `lane` |
+| PRBS7 errors over those bits | 0 | 0 | 0 | 0 | transistors, doubled, `lane` |
+| Summer eye height, conditioned on the previous bit, free of thresholds | at least 40 mV at ss | 210 mV | 158 mV | 233 mV | transistors, doubled, `lane` |
+| Summer eye width, the same eye | at least 0.35 UI at ss | 1.27 UI | 1.24 UI | 1.25 UI | transistors, doubled, `lane` |
+| Model against transistors: eye height, eye width | at most 20 %, 20 % | 3.6 %, 1.8 % | 6.4 %, 6.2 % | 0.9 %, 3.8 % | model and transistors, doubled, `lane` |
+| Model against transistors: data sampling instant | at most 0.1 UI | 0.012 UI | 0.048 UI | 0.012 UI | model and transistors, doubled, `lane` |
+| Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.413 pJ/bit | 0.297 pJ/bit | 0.581 pJ/bit | transistors, doubled, `lane` |
+| Drift of the mean die supply over the counted window | at most 3 mV | 0.21 mV | 0.22 mV | 0.19 mV | transistors, doubled, `lane` |
+| Both DFE taps active (CTLE code 0, h1 code 7, h2 code 3): bits, errors | at least 127, 0 | | 128, 0 | | transistors, doubled, `lane_dfe` |
+| Both DFE taps active: h1 at the summer output | at least 20 mV | | 26.5 mV | | transistors, doubled, `lane_dfe` |
+| Both DFE taps active: summer eye height, conditioned | at least 40 mV | | 64.9 mV | | transistors, doubled, `lane_dfe` |
+| Supply-induced jitter of the data clock, seven aggressors, peak to peak | at most 3 ps | | 0.30 ps | | transistors, doubled, `psij` |
+| Data slicer clock to latch output, 5 mV in | at most 48 ps | 29.8 ps | 43.7 ps | 21.5 ps | transistors, doubled, `dfe_timing` |
+| Summer tap-2 and input-step settling to 90 % | at most 35 ps | 7.6, 5.5 ps | 10.2, 5.9 ps | 6.1, 5.2 ps | transistors, doubled, `dfe_timing` |
+| Unrolled loop: hold latch setup and hold slack at the slicer's delay | at least 0 | 89, 24.5 ps | 70, 35 ps | 98.5, 19 ps | transistors, doubled, `dfe_timing` |
+| Tap-2 loop margin; wrong held decisions | at least 0; 0 | 36.4 ps; 0 | 25.8 ps; 0 | 41.9 ps; 0 | transistors, doubled, `dfe_timing` |
 | Errors on the model after rx_core reports ready | 0 | 0 in 100032 bits | 0 in 100032 bits | 0 in 100032 bits | model, `model` |
 | Reset release to ready | at most 10 µs | 5.60 µs | 5.60 µs | 5.60 µs | model, `model` |
 | Sinusoidal jitter tolerated at 4 MHz | at least 0.6 UIpp | 1.5 UIpp | 1.5 UIpp | 1.5 UIpp | model, `model` |
-| Sinusoidal jitter tolerated at 100 MHz | at least 0.1 UIpp | 0.45 UIpp | 0.6 UIpp | 0.6 UIpp | model, `model` |
+| Sinusoidal jitter tolerated at 100 MHz | at least 0.1 UIpp | 0.6 UIpp | 0.6 UIpp | 0.45 UIpp | model, `model` |
 | Frequency offset tracked, either sign | at least 300 ppm | 600 ppm | 600 ppm | 600 ppm | model, `model` |
-| Estimated timing margin at 1e-12 (stretch) | at least 0.15 UI | 0.729 UI | 0.722 UI | 0.729 UI | model, `model` |
-| Slicer offset after trim, worst of 20 seeds | at most 8 mV | 6.0 mV | 6.0 mV | 6.25 mV | transistors, `slicer` |
-| Trim range over σ of the offset it cancels | at least 4 | 5.24 | 4.49 | 5.78 | transistors, `slicer` |
-| Slicer offset before trim, worst (stretch) | | 151 mV | 125 mV | 168 mV | transistors, `slicer` |
-| Interpolator codes a period, backward steps, INL | 64, 0, at most 15° | 64, 0, 5.5° | 64, 0, 4.0° | 64, 0, 9.7° | transistors, `pi` |
-| Interpolator phase change between consecutive edges while stepping | at most 4 ps | 3.31 ps | 3.33 ps | **5.38 ps, missed** | transistors, `pi` |
+| Estimated timing margin at 1e-12 (stretch) | at least 0.15 UI | 0.730 UI | 0.721 UI | 0.728 UI | model, `model` |
+| Slicer offset after trim, worst of 20 seeds | at most 8 mV | 6.0 mV | 4.0 mV | 6.0 mV | transistors, doubled, `slicer` |
+| Trim range over σ of the offset it cancels | at least 4 | 5.66 | 4.81 | 6.12 | transistors, doubled, `slicer` |
+| Slicer offset before trim, worst (stretch) | | 144 mV | 119 mV | 162 mV | transistors, doubled, `slicer` |
+| Interpolator codes a period, backward steps, INL | 64, 0, at most 15° | 64, 0, 5.5° | 64, 0, 4.0° | 64, 0, 9.7° | transistors, doubled, `pi` |
+| Interpolator phase change between consecutive edges while stepping | at most 4 ps | 3.31 ps | 3.33 ps | **5.38 ps, missed** | transistors, doubled, `pi` |
 | rx_core bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 10, 0 | | | RTL, `logic` |
 | Slicer residual after calibration with the far end transmitting | at most 8 mV | 1.0 mV | | | RTL and model, `logic` |
 | Largest interpolator code change between two `clk_2g` cycles | at most 1 code | 1 | | | RTL, `logic` |
 | Demux output changes off a fall of `clk_2g`; word errors | 0; 0 | 0; 0 | 0; 0 | 0; 0 | transistors, `demux` |
+| DFE slicer block nets off the doubled 0.30 fF; other lane nets off 0.15 fF; nets without wire | 0; 0; 0 | 0; 0; 0 (163 block nets) | | | lane netlist, `wire_view` |
 | Anti-resonance error; peak reduction | at most 1 %; at least 50 % | 0.067 %; 87.7 % | 0.046 %; 85.2 % | 0.056 %; 89.0 % | supply model, `pdn` |
 | Channel loss at 8 GHz | 14.0 ± 0.3 dB | 14.00 dB | | | channel model, `make channel` |
 
@@ -51,21 +60,123 @@ The `lane` bench runs the block simulations and rx_core's training on the model 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Bits counted, errors | 128, 0 | 128, 0 | 128, 0 |
-| Eye height, width | 211.1 mV, 1.257 UI | 159.3 mV, 1.225 UI | 230.0 mV, 1.267 UI |
-| The model's eye at the same codes over the same bits | 217.0 mV, 1.241 UI | 169.9 mV, 1.289 UI | 231.6 mV, 1.209 UI |
-| Data clock edge before the eye centre, lane and model | 0.184, 0.200 UI | 0.195, 0.249 UI | 0.172, 0.178 UI |
-| h1 at the summer output (half the distance between the conditioned eye centres) | 0.8 mV | 2.9 mV | −3.4 mV |
-| Share of counted edge samples that read late | 0.91 | 0.73 | 0.67 |
-| Thresholds against their eye centres: dp0, dn0, dp1, dn1 | +5.0, −0.6, −0.4, +4.4 mV | −1.0, +4.0, −3.9, −2.1 mV | +6.4, −6.8, +4.4, −1.1 mV |
+| Eye height, width | 210.2 mV, 1.270 UI | 157.9 mV, 1.235 UI | 232.9 mV, 1.248 UI |
+| The model's eye at the same codes over the same bits | 217.9 mV, 1.248 UI | 168.0 mV, 1.311 UI | 235.0 mV, 1.200 UI |
+| Data clock edge before the eye centre, lane and model | 0.120, 0.131 UI | 0.170, 0.219 UI | 0.159, 0.171 UI |
+| h1 at the summer output (half the distance between the conditioned eye centres) | 2.3 mV | 5.5 mV | −4.2 mV |
+| Share of counted edge samples that read late | 0.09 | 0.55 | 0.66 |
+| Thresholds against their eye centres: dp0, dn0, dp1, dn1 | −3.0, −1.1, +0.3, +6.3 mV | +0.4, +5.1, −2.7, −1.6 mV | +5.7, −7.8, +7.0, −2.2 mV |
 | Front-end offset at the even and odd summer outputs, before the trim (block simulation) | −59.5, −55.5 mV | −38.1, −36.3 mV | −69.7, −65.1 mV |
-| The same after the trim (the lane's eye centres) | +1.4, +3.8 mV | −1.7, +3.8 mV | −1.1, +0.6 mV |
-| Energy; mean lane supply current | 0.412 pJ/bit; 9.44 mA | 0.296 pJ/bit; 7.14 mA | 0.579 pJ/bit; 12.66 mA |
-| Drift of the mean die supply, first against last 2 ns | 0.19 mV | 0.23 mV | 0.19 mV |
-| Codes: CTLE, h2, fe_trim | 3, 0, +8 | 2, 0, +8 | 6, 0, +7 |
-| Codes: dp0, dn0, dp1, dn1, e0, e1, mon | −2, +4, +4, +1, +1, −7, 0 | −2, +4, +3, −1, 0, −9, 0 | −3, +2, +3, 0, −1, −8, 0 |
-| Codes: interpolators data, edge, monitor (Gray) | 56, 8, 56 | 14, 30, 14 | 1, 17, 1 |
+| The same after the trim (the lane's eye centres) | +3.5, +4.0 mV | −1.9, +3.8 mV | −0.7, +0.6 mV |
+| Energy; mean lane supply current | 0.413 pJ/bit; 9.48 mA | 0.297 pJ/bit; 7.17 mA | 0.581 pJ/bit; 12.69 mA |
+| Drift of the mean die supply, first against last 2 ns | 0.21 mV | 0.22 mV | 0.19 mV |
+| Codes: CTLE, h2, fe_trim | 4, 0, +8 | 3, 0, +8 | 7, 0, +7 |
+| Codes: dp0, dn0, dp1, dn1, e0, e1, mon | −3, +2, +4, +2, +1, −7, 0 | −2, +3, +3, 0, 0, −9, 0 | −4, +1, +3, +1, 0, −7, −1 |
+| Codes: interpolators data, edge, monitor (binary) | 54, 6, 54 | 13, 29, 13 | 1, 17, 1 |
 
-128 bits show that the lane carries data on the trained codes and prove no error rate. The sampling instant is where rx_core's bang-bang CDR locked on the model, before the eye centre because the edge samples balance there; the lane lands within 0.054 UI of the model's instant at every corner. The trims leave the thresholds within 6.8 mV of their eye centres.
+128 bits show that the lane carries data on the trained codes and prove no error rate. The sampling instant is where rx_core's bang-bang CDR locked on the model, before the eye centre because the edge samples balance there; the lane lands within 0.048 UI of the model's instant at every corner. The trims leave the thresholds within 7.8 mV of their eye centres.
+
+## Lane with both DFE taps active
+
+At ss the model chooses CTLE code 3, which leaves the first post-cursor at the summer output within 3.1 mV of zero, so no speculative pair or tap-2 loop would carry data. The `lane_dfe` bench (`make lane-dfe`) runs the same seeded lane at ss with the CTLE set to the highest code below the chosen one whose first post-cursor, at that code's best phase on the model, is at least 20 mV. That is code 0, whose boost is the CTLE's parasitic one alone (CTLE floor failure note). The model takes h1 code 7 and h2 code 3 at code 0 by the margin at 1e-12, and rx_core trains on the model with those codes, so every trim and interpolator code in the run is rx_core's own. Figures are from sign-off.
+
+| Figure | Limit | ss |
+|---|---|---|
+| Bits counted, errors | at least 127, 0 | 128, 0 |
+| h1 at the summer output (half the distance between the conditioned eye centres) | at least 20 mV | 26.5 mV |
+| Eye height, width, conditioned and free of thresholds | at least 40 mV | 64.9 mV, 0.903 UI |
+| The model at code 0, best phase: main cursor, h1, h2 | | 54.2, 26.2, 11.0 mV |
+| The model's eye at the same codes over the same bits | | 66.5 mV, 1.021 UI |
+| Data clock edge before the eye centre, lane and model | | 0.112, 0.205 UI |
+| Thresholds against their eye centres: dp0, dn0, dp1, dn1 | | +1.3, −1.7, 0.0, +2.2 mV |
+| Front-end offset at the even and odd summer outputs, before and after the trim | | −37.0, −36.5 mV; +1.1, −1.3 mV |
+| Codes: CTLE, h2, fe_trim; dp0, dn0, dp1, dn1 | | 0, 3, +8; +5, −4, +9, −7 |
+| Energy | | 0.297 pJ/bit |
+
+Each speculative threshold is the h1 code 7 away from its own slicer's trim, so the two slicers of a pair disagree on every bit that lands between them, and the held decisions drive tap 2 at code 3. The model's eye width is 13 % wider than the lane's and its sampling instant 0.093 UI later; the lane with the trained codes holds both within the agreement rows at every corner.
+
+![Summer eye at ss with both DFE taps active](plots/eye_dfe_ss.png)
+
+## DFE slicer block timing
+
+The `dfe_timing` bench runs three decks at each corner on the doubled wire loads: a data slicer's clock to latch output with 5 mV at its input and the summer's settling (both with the next stage as load), and then rx_dfe_select with its inputs landing at that clock-to-latch delay. The unrolled loop's margin is the hold latch's setup slack (the speculative mux output settles before the latch shuts). The tap-2 loop's margin is 2 UI less the way from the data clock edge at the slicer to the last change of `d_even`, `d_odd` and their complements, less the summer's tap-2 settling to 90 %. Figures are from sign-off.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Clock to latch output, 5 mV in, rising and falling | at most 48 ps | 24.5, 29.8 ps | 35.6, 43.7 ps | 18.0, 21.5 ps |
+| Summer tap-2 settling to 90 %; input-step settling to 90 % | at most 35 ps | 7.6; 5.5 ps | 10.2; 5.9 ps | 6.1; 5.2 ps |
+| Unrolled loop: hold latch setup slack at that slicer delay | at least 0 | 89 ps | 70 ps | 98.5 ps |
+| Hold latch hold slack | at least 0 | 24.5 ps | 35 ps | 19 ps |
+| Tap-2 loop: 2 UI less decision to held output and tap settling | at least 0 | 36.4 ps | 25.8 ps | 41.9 ps |
+| Wrong held decisions, disagreeing speculative pairs | 0 | 0 | 0 | 0 |
+| Mux select to output | | 11 ps | 15.5 ps | 8.5 ps |
+
+The deck's own runs at fixed slicer delays of 20, 35 and 48 ps give no wrong decision at tt and ff. At ss on the doubled loads the 48 ps run reads 4 wrong values, all on the complement outputs `d_evenb` and `d_oddb`, which are still moving at the deck's read point 30 ps after the hold latch opens and are right 0.5 ps later; at the slicer's own delay of 44 ps there is none, with about 1 ps to spare.
+
+On the doubled loads the slicer first took 48.6 ps from clock to a falling output at ss, against the 48 ps of the DFE loops' budget, because its unit precharge devices left the last decision's imbalance on the latch nodes. A clocked device that shorts the two latch nodes while the clock is low mended it (slicer precharge failure note).
+
+## Supply-induced jitter
+
+The `psij` bench runs the seeded lane at ss on its trained codes, on the supply model with the seven aggressors, and counts 64 bits. In the same deck a copy of rx_pi and rx_clkbuf with the lane's data-clock loads (four data slicers, rx_dfe_select and rx_div, every device shifted as the lane's own) runs on an ideal supply. Two more copies run on supply models of their own, one with the aggressors off and one with them in phase, each drawing the lane's current less that of the copied clock path; they drive the interpolator bench's capacitor stand-in of 8 fF a phase, to keep the run's cost down. The jitter is the peak-to-peak difference between each copy's clock edges and the ideal copy's over the counted window. Figures are from sign-off.
+
+| Figure | Limit | ss |
+|---|---|---|
+| Data clock against its ideal-supply copy, peak to peak, seven aggressors staggered | at most 3 ps | 0.30 ps (rms 0.10 ps, 36 edges) |
+| The same with the aggressors off; in phase (copies on the stand-in load) | | 0.17 ps; 0.17 ps |
+| Interpolator output alone against its copy, peak to peak | | 0.06 ps |
+| Lane supply ripple over the window, peak to peak; the copies' | | 0.38 mV; 0.34 mV off, 0.38 mV in phase |
+| Mean supply of the copies against the lane's, off and in phase | | +2.11 mV, −0.01 mV |
+| Data clock delay against the supply | | −0.155 ps/mV |
+| Lane bits, errors | | 72, 0 |
+
+![Supply-induced jitter at ss](plots/psij_ss.png)
+
+The supply moves the data clock by −0.155 ps/mV, so the lane's 0.38 mV of supply ripple over the window accounts for about 0.06 ps. The rest of the difference between the lane and its ideal copy follows the clock buffer, where the lane's slicers decide on data while the copy's see a static input.
+
+## Margins at both wire loads
+
+Each margin below is from the 1× run and from sign-off (doubled view), on the same circuits and benches.
+
+<!-- This table is generated by `python3 -m model.margins build/views/1x build/views/doubled` from the logs of the two runs; edit the generator, not the table. -->
+
+1× view: 1× run (make view-1x), 21 December 2026. Doubled view: sign-off in CI on a clean clone, 21 December 2026.
+
+| Margin | Corner | Limit | 1× view | Doubled view |
+|---|---|---|---|---|
+| Lane eye height, conditioned | ss | at least 40 mV | 158 mV | 158 mV |
+| Lane eye width, conditioned | ss | at least 0.35 UI | 1.24 UI | 1.24 UI |
+| Data clock against the eye centre | tt |  | +0.119 UI | +0.120 UI |
+| Data clock against the eye centre | ss |  | +0.140 UI | +0.170 UI |
+| Data clock against the eye centre | ff |  | +0.132 UI | +0.159 UI |
+| Lane bits counted | tt | at least 127 | 128 | 128 |
+| Lane bits counted | ss | at least 127 | 128 | 128 |
+| Lane bits counted | ff | at least 127 | 128 | 128 |
+| Lane bit errors | tt | 0 | 0 | 0 |
+| Lane bit errors | ss | 0 | 0 | 0 |
+| Lane bit errors | ff | 0 | 0 | 0 |
+| Lane with both DFE taps active: bit errors | ss | 0 | 0 | 0 |
+| Lane with both DFE taps active: h1 at the summer output | ss | at least 20 mV | 26.5 mV | 26.5 mV |
+| Lane with both DFE taps active: eye height | ss | at least 40 mV | 65 mV | 65 mV |
+| Slicer clock to latch output, 5 mV in | ss | at most 48 ps | 34.4 ps | 43.7 ps |
+| Unrolled loop: mux settled before the hold latch shuts | ss | at least 0 ps | 82.5 ps | 70.0 ps |
+| Unrolled loop: mux settled before the hold latch shuts | ff | at least 0 ps | 102.5 ps | 98.5 ps |
+| Tap-2 loop: summer settled before the next decision | ss | at least 0 ps | 29.8 ps | 25.8 ps |
+| Tap-2 loop: summer settled before the next decision | ff | at least 0 ps | 42.9 ps | 41.9 ps |
+| Slicer offset after trim, worst of 20 seeds | tt | at most 8 mV | 5.50 mV | 6.00 mV |
+| Slicer offset after trim, worst of 20 seeds | ss | at most 8 mV | 6.00 mV | 4.00 mV |
+| Slicer offset after trim, worst of 20 seeds | ff | at most 8 mV | 5.25 mV | 6.00 mV |
+| Jitter tolerance at 4 MHz (model) | tt | at least 0.6 UIpp | 1.50 UIpp | 1.50 UIpp |
+| Jitter tolerance at 4 MHz (model) | ss | at least 0.6 UIpp | 1.50 UIpp | 1.50 UIpp |
+| Jitter tolerance at 4 MHz (model) | ff | at least 0.6 UIpp | 1.50 UIpp | 1.50 UIpp |
+| Jitter tolerance at 100 MHz (model) | tt | at least 0.1 UIpp | 0.45 UIpp | 0.60 UIpp |
+| Jitter tolerance at 100 MHz (model) | ss | at least 0.1 UIpp | 0.60 UIpp | 0.60 UIpp |
+| Jitter tolerance at 100 MHz (model) | ff | at least 0.1 UIpp | 0.60 UIpp | 0.45 UIpp |
+| Timing margin at 1e-12 (model) | tt | at least 0.15 UI | 0.730 UI | 0.730 UI |
+| Timing margin at 1e-12 (model) | ss | at least 0.15 UI | 0.721 UI | 0.721 UI |
+| Timing margin at 1e-12 (model) | ff | at least 0.15 UI | 0.728 UI | 0.728 UI |
+| Energy | tt | at most 1.0 pJ/bit | 0.412 pJ/bit | 0.413 pJ/bit |
+
+No margin falls below its limit on the doubled loads. The slicer's clock to latch at ss grows by 9.3 ps, and the tap-2 and unrolled loops lose 4 and 12.5 ps at ss. The lane's eye at ss does not move, and its data clock lands 0.03 UI later against the eye centre at ss and ff. The model's tolerance at 100 MHz moves by one ladder point at tt and ff, because its block simulations at the corner take the slicers' own offsets and steps, which the load moves a little. The slicer bench's worst trimmed offset is a count of 0.25 mV steps over 40 slicers, and it moves by up to 2 mV either way between the views.
 
 ## Link model and rx_core
 
@@ -73,18 +184,18 @@ rx_core runs in Icarus with the link model at each corner, in the sign-off bench
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| CTLE code; h1 and h2 codes | | 3; 0, 0 | 2; 0, 0 | 6; 0, 0 |
-| Pulse at the summer output: pre-cursor, main, h1, h2 | | 3.6, 129.3, −1.4, −2.8 mV | 3.9, 103.2, +1.9, −3.7 mV | 3.3, 136.6, −5.5, −4.4 mV |
-| Estimated timing margin at 1e-12 (stretch row) | at least 0.15 UI | 0.729 UI | 0.722 UI | 0.729 UI |
+| CTLE code; h1 and h2 codes | | 4; 0, 0 | 3; 0, 0 | 7; 0, 0 |
+| Pulse at the summer output: pre-cursor, main, h1, h2 | | 3.9, 130.2, −1.0, −3.3 mV | 4.0, 102.3, +3.1, −4.0 mV | 3.4, 139.0, −6.4, −5.7 mV |
+| Estimated timing margin at 1e-12 (stretch row) | at least 0.15 UI | 0.730 UI | 0.721 UI | 0.728 UI |
 | Reset release to ready | at most 10 µs | 5.60 µs | 5.60 µs | 5.60 µs |
 | Errors after ready | 0 | 0 in 100032 bits | 0 in 100032 bits | 0 in 100032 bits |
 | Frequency offset of either sign (ladder 300, 600, 900 ppm) | at least 300 ppm | 600 ppm | 600 ppm | 600 ppm |
 | Sinusoidal jitter at 4 MHz (ladder 0.6, 1.0, 1.5, 2.0 UIpp) | at least 0.6 UIpp | 1.5 UIpp | 1.5 UIpp | 1.5 UIpp |
-| Sinusoidal jitter at 100 MHz (ladder 0.1, 0.2, 0.3, 0.45, 0.6 UIpp) | at least 0.1 UIpp | 0.45 UIpp | 0.6 UIpp (top of ladder) | 0.6 UIpp (top of ladder) |
+| Sinusoidal jitter at 100 MHz (ladder 0.1, 0.2, 0.3, 0.45, 0.6 UIpp) | at least 0.1 UIpp | 0.6 UIpp (top of ladder) | 0.6 UIpp (top of ladder) | 0.45 UIpp |
 
-Training takes the same time at every corner because its steps are counted in words: the sequencer's dwell and count lengths, not the analog figures, set it. The chosen CTLE codes leave both post-cursors within 5.5 mV of zero, so the model keeps h1 and h2 at 0 and the speculative pairs share one threshold.
+Training takes the same time at every corner because its steps are counted in words: the sequencer's dwell and count lengths, not the analog figures, set it. The chosen CTLE codes leave both post-cursors within 6.4 mV of zero, so the model keeps h1 and h2 at 0 and the speculative pairs share one threshold. The run with both taps active is described above.
 
-The jitter tolerance sweep at tt (jtol run, on the block simulations of the tt lane run, its own ladders at each frequency) tolerated 5, 3, 1.5, 0.8, 0.6, 0.6, 0.5 and 0.6 UIpp at 1, 2, 4, 10, 20, 50, 100 and 200 MHz, each with zero errors in 100000 bits, and failed at the next ladder point each time.
+The jitter tolerance sweep at tt (jtol run, on the block simulations of the lane run at tt on the final circuits, its own ladders at each frequency) tolerated 5, 3, 1.5, 0.8, 0.6, 0.6, 0.5 and 0.6 UIpp at 1, 2, 4, 10, 20, 50, 100 and 200 MHz, each with zero errors in 100000 bits, and failed at the next ladder point each time.
 
 ## Slicer offsets and trims
 
@@ -92,18 +203,18 @@ The `slicer` bench runs 20 named seeds at each corner. For each seed the front e
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Slicer offset after trim, worst of 40 slicers | at most 8 mV | 6.0 mV | 6.0 mV | 6.25 mV |
-| Slicer offset before trim, worst (reported) | | 151.0 mV | 124.9 mV | 168.4 mV |
-| Trim range over σ, the smaller of the two parts | at least 4 | 5.24 | 4.49 | 5.78 |
-| Slicer part: range left after the largest h1, σ of the slicers' own offsets | | 205.9 mV, 39.3 mV (5.24) | 180.5 mV, 36.5 mV (4.95) | 243.1 mV, 42.0 mV (5.78) |
-| Front-end part: 63 steps at the summer output, σ of the offset the trim cancels | | 263.6 mV, 48.5 mV (5.43) | 164.9 mV, 36.7 mV (4.49) | 310.4 mV, 50.4 mV (6.16) |
-| Front-end trim step at the summer output, smallest over the seeds | | 4.18 mV | 2.62 mV | 4.93 mV |
+| Slicer offset after trim, worst of 40 slicers | at most 8 mV | 6.0 mV | 4.0 mV | 6.0 mV |
+| Slicer offset before trim, worst (reported) | | 144.4 mV | 119.0 mV | 161.8 mV |
+| Trim range over σ, the smaller of the two parts | at least 4 | 5.66 | 4.81 | 6.12 |
+| Slicer part: range left after the largest h1, σ of the offsets it trims | | 205.5 mV, 36.3 mV (5.66) | 180.3 mV, 34.0 mV (5.30) | 237.9 mV, 38.7 mV (6.14) |
+| Front-end part: 63 steps at the summer output, σ of the offset the trim cancels | | 252.4 mV, 43.7 mV (5.77) | 173.3 mV, 36.0 mV (4.81) | 310.4 mV, 50.7 mV (6.12) |
+| Front-end trim step at the summer output, smallest over the seeds | | 4.01 mV | 2.75 mV | 4.93 mV |
 | Summer output swing from code 0 to full scale, smallest over the seeds (reported) | | 184.3 mV | 148.4 mV | 207.5 mV |
-| Threshold DAC step, blocks without mismatch driven by the summer | | 4.28 mV | 3.88 mV | 4.87 mV |
+| Threshold DAC step, blocks without mismatch driven by the summer | | 4.28 mV | 3.88 mV | 4.79 mV |
 | Full-scale threshold step, settling to within 1 mV | within the 24 ns dwell | 1.56 ns | 2.31 ns | 1.06 ns |
 | Trims out of reach (slicers, front end) | | 0, 0 | 0, 0 | 0, 0 |
 
-The front-end range is taken where the trim works, at the summer's balance; the swing from code 0 to full scale stops growing where the summer compresses, and is printed for reference only.
+Each decision is read 115 ps after its clock edge, just before the next one, where rx_dfe_select's hold latch shuts on the lane. The front-end range is taken where the trim works, at the summer's balance; the swing from code 0 to full scale stops growing where the summer compresses, and is printed for reference only.
 
 ## Interpolator
 
@@ -152,27 +263,27 @@ failures 0, cases 10.
 
 ## Crossed corners
 
-The specification's ranges (0.70 V ± 5 %, 0 to 100 °C, passives ± 20 %) allow crossings that the three locked corners do not cover. Each block's shortest bench ran once at four of them, outside CI (crossed run, `make crossed`; `model/corners.py` defines them): ss_cold (ss, 0.665 V, 0 °C, passives +20 %), ff_hot_low (ff, 0.665 V, 100 °C, passives −20 %), ss_rc_low (ss, 0.665 V, 100 °C, passives −20 %) and ff_rc_high (ff, 0.735 V, 0 °C, passives +20 %). Nominal devices; the front-end offset σ is from the 20-seed front-end offset bench (`benches/fe_offset.py`) at the same crossings.
+The specification's ranges (0.70 V ± 5 %, 0 to 100 °C, passives ± 20 %) allow crossings that the three locked corners do not cover. Each block's shortest bench ran once at four of them, outside CI (crossed run, `make crossed`; `model/corners.py` defines them): ss_cold (ss, 0.665 V, 0 °C, passives +20 %), ff_hot_low (ff, 0.665 V, 100 °C, passives −20 %), ss_rc_low (ss, 0.665 V, 100 °C, passives −20 %) and ff_rc_high (ff, 0.735 V, 0 °C, passives +20 %). Nominal devices; the front-end offset σ is from the 20-seed front-end offset bench (`benches/fe_offset.py`) at the same crossings. The CTLE, summer, slicer and rx_dfe_select rows were run again on the final circuits, with the slicer and rx_dfe_select at doubled wire loads (`python3 -m model.crossed --bench ctle_ac ctle_cal slicer_clkq summer_step slicer_dac dfe_select`). The rows of rx_gain, rx_div, rx_demux and the interpolator are from the crossed run before the CTLE's fixed boost was removed and the slicer gained its equalising device, and were not run again.
 
 | Block, bench | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| rx_ctle, rx_gain, `ctle_ac` | pads to gain output at 8 GHz, CTLE code 7 | +7.3 dB | +3.0 dB | −1.5 dB | +12.9 dB |
+| rx_ctle, rx_gain, `ctle_ac` | pads to gain output at 8 GHz, CTLE code 7 | +7.1 dB | +2.6 dB | −1.8 dB | +12.6 dB |
 | rx_ctle, `ctle_ac` | CTLE output common mode against vdd − 150 mV (band ±40 mV) | +19 mV | +11 mV | +38 mV | −36 mV |
 | rx_gain, `gain_dac` | offset cancelled at full scale; front-end σ, at the gain output | ±343 mV; 40.2 mV | ±303 mV; 30.6 mV | ±180 mV; 19.3 mV | ±687 mV; 78.1 mV |
-| rx_ctle, `ctle_cal` | line signal left by the input short at the gain output | 46.6 mV | 23.7 mV | 21.9 mV | 52.4 mV |
-| rx_summer, `summer_step` | h2 at full scale; settling to 90 %; tap settling to 90 % | 51.3 mV; 5.8 ps; 9.2 ps | 52.8 mV; 5.3 ps; 7.2 ps | 42.0 mV; 5.2 ps; 9.6 ps | 69.9 mV; 6.0 ps; 6.7 ps |
-| rx_slicer, `slicer_clkq` | clock to latch output, rising and falling | 28.1, 33.0 ps | 19.7, 22.3 ps | 27.2, 30.4 ps | 17.3, 20.5 ps |
-| rx_slicer, `slicer_dac` | threshold step; widest band of alternating decisions | 3.96 mV; 1.5 mV | 3.95 mV; 7.5 mV | 3.94 mV; 6.0 mV | 4.05 mV; 2.6 mV |
-| rx_dfe_select, `dfe_select` | wrong decisions; latch setup and hold slack at 48 ps | 0; 71, 25.5 ps | 0; 72, 19.5 ps | 0; 71, 24.5 ps | 0; 72.5, 18 ps |
+| rx_ctle, `ctle_cal` | line signal left by the input short at the gain output | 40.0 mV | 20.1 mV | 19.0 mV | 44.0 mV |
+| rx_summer, `summer_step` | h2 at full scale; settling to 90 %; tap settling to 90 %, doubled loads | 51.3 mV; 5.8 ps; 9.2 ps | 52.8 mV; 5.3 ps; 7.2 ps | 42.0 mV; 5.2 ps; 9.6 ps | 69.9 mV; 5.9 ps; 6.7 ps |
+| rx_slicer, `slicer_clkq` | clock to latch output, rising and falling, doubled loads | 33.3, 41.3 ps | 22.2, 26.2 ps | 31.1, 36.4 ps | 20.2, 25.1 ps |
+| rx_slicer, `slicer_dac` | threshold step; widest band of alternating decisions, doubled loads | 3.95 mV; 0.75 mV | 3.94 mV; 4.1 mV | 3.93 mV; 4.1 mV | 4.06 mV; 1.1 mV |
+| rx_dfe_select, `dfe_select` | wrong decisions; latch setup and hold slack at 48 ps, doubled loads | 0; 66, 32.5 ps | 0; 70, 23 ps | 0; 67.5, 29.5 ps | 0; 70, 22 ps |
 | rx_div, `div_reset` | wrong starts; moves in reset | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 | rx_demux, `demux` | word errors; changes off the fall; fall to output | 0; 0; 33.5 to 46 ps | 0; 0; 22.5 to 32 ps | 0; 0; 32.5 to 45 ps | 0; 0; 20 to 29 ps |
 | rx_pi, rx_clkbuf, `pi` bench | codes a period; backward steps; INL; largest phase change while stepping (limit 4 ps) | 64; 0; 3.7°; 3.29 ps | 64; 0; 7.8°; **4.28 ps** | 64; 0; 5.6°; 3.24 ps | 64; 0; 6.2°; **6.06 ps** |
 
 No block stopped working at a crossing. One row is missed there: the interpolator's largest phase change while stepping is 4.28 ps at ff_hot_low and 6.06 ps at ff_rc_high against 4 ps, as at ff (5.38 ps), where the row `pi_code_step` stays open with three recorded attempts; the fast crossings are listed with it in `signoff/pending`. Three more things are recorded and not acted on:
 
-- The front end is weakest at ss_rc_low: at the strongest CTLE code the pads-to-gain-output response is −1.5 dB at 8 GHz, against +3.0 to +12.9 dB elsewhere, because hot slow devices on 20 % lower loads give the least gain. The lane was not run at the crossings.
+- The front end is weakest at ss_rc_low: at the strongest CTLE code the pads-to-gain-output response is −1.8 dB at 8 GHz, against +2.6 to +12.6 dB elsewhere, because hot slow devices on 20 % lower loads give the least gain. The lane was not run at the crossings.
 - The CML common mode sits 2 mV inside its ±40 mV band at ss_rc_low and 4 mV inside at ff_rc_high.
-- Near its threshold a slicer alternates its decisions over a band up to 7.5 mV wide at ff_hot_low (1.5 mV at ss_cold, 2 mV at the locked corners); rx_offset_cal's trim takes the middle of such a band from its 75 % and 25 % points.
+- Near its threshold a slicer alternates its decisions over a band up to 4.1 mV wide at ff_hot_low and ss_rc_low (0.75 mV at ss_cold); rx_offset_cal's trim takes the middle of such a band from its 75 % and 25 % points.
 
 The gain-stage trim covers 8.5 to 9.9 σ of the front-end offset at the gain output at every crossing. The interpolator row is from the `pi` bench (`python3 benches/pi.py --corner <crossing>`), which steps every code both ways through the Gray-code path.
 
@@ -184,11 +295,11 @@ The bench transmitter sends PRBS7 from the all-ones state, 800 mVppd into a matc
 
 ## Blocks at tt and ss
 
-Block figures are from each block's own bench with its real next stage or a stated stand-in, one run at each corner with nominal devices (`make bench-<name>`).
+Block figures are from each block's own bench with its real next stage or a stated stand-in, one run at each corner with nominal devices (`make bench-<name>`). The CTLE rows are from runs on the final circuits; the slicer, summer and rx_dfe_select rows are from sign-off's `dfe_timing` bench on the doubled loads; the other rows are from runs before the CTLE's fixed boost was removed and the slicer gained its equalising device, which leave those blocks as they were.
 
 | Block | Figure | tt | ss | Bench |
 |---|---|---|---|---|
-| rx_ctle | peaking at 8 GHz over DC, codes 0 to 7 | 3.8 to 12.6 dB | 5.4 to 12.1 dB | `ctle_ac` |
+| rx_ctle | peaking at 8 GHz over DC, codes 0 to 7 | 0.0 to 12.3 dB | 0.0 to 11.8 dB | `ctle_ac` |
 | rx_ctle | DC gain from the pads | −11.5 dB | | `ctle_ac` |
 | rx_ctle, rx_gain | supply current | 3.0, 2.0 mA | 2.2, 1.5 mA | `ctle_ac` |
 | rx_gain | gain, bandwidth | 5.9 dB, 61 GHz | 4.2 dB | `ctle_ac` |
@@ -197,11 +308,11 @@ Block figures are from each block's own bench with its real next stage or a stat
 | rx_gain | trim current at full scale; input common-mode shift | 1.97 mA; −103 mV | 1.46 mA; −92 mV | `gain_dac` |
 | rx_summer | gain, supply current | 0.8, 0.89 mA | 0.7, 0.64 mA | `summer_step` |
 | rx_summer | h2 step, full scale | 4.0, 58 mV | 3.6, 51 mV | `summer_step` |
-| rx_summer | tap-2 settling, decision to 90 % | 7.7 ps | 10.2 ps | `summer_step` |
-| rx_slicer | clock to latch output, ±5 mV in | 21.3, 24.3 ps | 30.2, 34.7 ps | `slicer_clkq` |
+| rx_summer | tap-2 settling, decision to 90 %, doubled loads | 7.6 ps | 10.2 ps | `dfe_timing` |
+| rx_slicer | clock to latch output, ±5 mV in, doubled loads (1×) | 24.5, 29.8 ps | 35.6, 43.7 ps (29.5, 34.4 ps) | `dfe_timing` |
 | rx_slicer | threshold step, range | 3.98 mV, ±251 mV | 3.89 mV, ±245 mV | `slicer_dac` |
-| rx_dfe_select | mux select to output | 9.5 ps | 12.5 ps | `dfe_select` |
-| rx_dfe_select | wrong decisions with slicer delays of 20, 35 and 48 ps | 0 | 0 | `dfe_select` |
+| rx_dfe_select | mux select to output, doubled loads | 11 ps | 15.5 ps | `dfe_timing` |
+| rx_dfe_select | wrong decisions at the slicer's own delay; at 20, 35 and 48 ps, doubled loads | 0; 0 | 0; 4 (complements read 0.5 ps early at 48 ps) | `dfe_timing` |
 | rx_div | rst_n rising to first clk2g edge | 366 ps | 388 ps | `div_reset` |
 | rx_pi, rx_clkbuf | delay from cki to clk at code 0 | 77.8 ps | 107.6 ps | `pi_codes` |
 | rx_pi, rx_clkbuf | power a copy | 185 µW | 162 µW | `clkbuf_load` |
@@ -210,27 +321,29 @@ At ff the `gain_dac` bench gives a step of 7.46 mV and ±470 mV cancelled, with 
 
 ## Operation
 
-rx_core trains the lane on the model at each corner: it holds the CTLE and h2 codes that the model chose by the margin at 1e-12, trims the gain stage and then each slicer under `cal_en` with the far end transmitting, and then acquires lock with the bang-bang CDR. The transistor lane takes every code that rx_core reached: CTLE, h1 (the speculative thresholds), h2, every trim, the front-end trim and the data, edge and monitor interpolator codes. At every corner the model chose h1 = h2 = 0: at the CTLE codes it picked (3, 2 and 6 at tt, ss and ff) the post-cursors at the summer output lie within 5.5 mV of zero, and the estimated margin at 1e-12 was largest with no tap. The run that sets the CTLE lower so that both taps carry data is not built yet.
+rx_core trains the lane on the model at each corner: it holds the CTLE and h2 codes that the model chose by the margin at 1e-12, trims the gain stage and then each slicer under `cal_en` with the far end transmitting, and then acquires lock with the bang-bang CDR. The transistor lane takes every code that rx_core reached: CTLE, h1 (the speculative thresholds), h2, every trim, the front-end trim and the data, edge and monitor interpolator codes. At every corner the model chose h1 = h2 = 0: at the CTLE codes it picked (4, 3 and 7 at tt, ss and ff) the post-cursors at the summer output lie within 6.4 mV of zero, and the estimated margin at 1e-12 was largest with no tap. The `lane_dfe` run sets the CTLE to code 0 at ss, where both taps carry data.
 
 Register bits reach the lane from the bench through 10 kΩ, and `rst_n` alone starts the divider from its operating point. A pre-bias source at each mesh site carries the lane's clocked current until the clocks start.
 
 ## CPU time and CI wall time
 
-CPU seconds of each sign-off bench, from the sign-off run, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`) at a lower one. CPU time under that load runs up to 1.8 times that of the same run on an idle machine (the first lane at tt took 3.7 CPU s a UI on an idle machine, the seeded lane 6.2 under sign-off). Budgets are the project's own.
+CPU seconds of each sign-off bench, from the sign-off run in CI, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`, `dfe_timing`) at a lower one. The slicer bench runs four seeds at a time, so the machine holds up to 17 simulations at once, and CPU time under that load runs up to 1.8 times that of the same run on an idle machine. Budgets are the project's own.
 
 | Bench | Budget a corner | tt | ss | ff |
 |---|---|---|---|---|
-| `lane`: block simulations and training | | 246 s | 258 s | 273 s |
-| `lane`: the lane-length run | at most 20 min | 1294 s (21.6 min, **over**) | 913 s (15.2 min) | 1471 s (24.5 min, **over**) |
-| `lane` in all | at most 25 min | 1540 s (25.7 min, **over**) | 1171 s (19.5 min) | 1744 s (29.1 min, **over**) |
-| `model` | at most 10 min | 337 s | 345 s | 345 s |
-| `slicer` | at most 10 min | 1005 s (**over**) | 976 s (**over**) | 1415 s (**over**) |
-| `pi` | at most 5 min | 266 s | 252 s | 387 s (**over**) |
-| `logic` (no corner) | | 76 s | | |
+| `lane`: block simulations and training | | 249 s | 255 s | 275 s |
+| `lane`: the lane-length run | at most 20 min | 1080 s (18.0 min) | 974 s (16.2 min) | 1103 s (18.4 min) |
+| `lane` in all | at most 25 min | 1329 s (22.2 min) | 1229 s (20.5 min) | 1378 s (23.0 min) |
+| `lane_dfe`: training; the lane-length run | at most 20 min | | 258 s; 979 s (16.3 min) | |
+| `psij`: in all; the lane-length run | at most 20 min | | 1591 s; 1329 s (22.2 min, **over**) | |
+| `model` | at most 10 min | 399 s | 427 s | 444 s |
+| `slicer` | at most 10 min | 1214 s (**over**) | 1215 s (**over**) | 1765 s (**over**) |
+| `pi` | at most 5 min | 338 s (**over**) | 330 s (**over**) | 476 s (**over**) |
+| `dfe_timing` | | 228 s | 215 s | 215 s |
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1871 s, 31.2 minutes, against the 30-minute budget, which is **missed**: 50 s of set-up (the Python packages), 1664 s of sign-off's specification checks, whose longest run is the lane at ff (3.2 minutes of block simulations, training and the unshifted operating point, then 24.5 minutes of lane), with the unit tests beside them, and 157 s of planted faults. The run before the unshifted operating point was made to run once took 1814 s, and a later run of the same circuits and benches (only a blank line of code changed) took 1835 s, 30.6 minutes, with the same figures.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2409 s, 40.2 minutes, against the 30-minute budget, which is **missed**: 51 s of set-up, 1948 s of sign-off's specification checks with the unit tests beside them, and 410 s of the four planted faults. The specification checks hold about 256 CPU minutes of work, 32 minutes on 8 cores even if no processor ever waited. The five lane-length runs and the three slicer benches fill the eight places of sign-off's pool for the first 20 minutes, and the `model`, `pi` and `dfe_timing` benches run after them, for 12 more minutes. Every lane block simulation is run again by each bench that needs it (four times at ss), which costs about 22 CPU minutes of the total.
 
-The lane-length run costs 4.4 to 7.0 CPU s a simulated UI under sign-off's load. A larger largest time step (3 and 4 ps against 2 ps) and merging breakpoints closer than 6 ps each ended the run at ff with a time step too small where the bench clocks start (lane failure note on the CPU budget). The slicer bench makes 878 to 982 ngspice runs a corner of about one CPU second each (20 seeds, a search of seven halvings for the front end and for the slicers at each calibration sign, the summer operating points and the mission residuals), and at ff 104 of them run again at a 1 ps step after a time step too small. These budgets are listed as open in `signoff/pending`.
+The lane-length run costs 4.7 to 5.3 CPU s a simulated UI under sign-off's load. A larger largest time step (3 and 4 ps against 2 ps) and merging breakpoints closer than 6 ps each ended the run at ff with a time step too small where the bench clocks start (lane failure note on the CPU budget). The slicer bench makes 878 to 974 ngspice runs a corner of about one CPU second each (20 seeds, a search of seven halvings for the front end and for the slicers at each calibration sign, the summer operating points and the mission residuals), and at ff 96 of them run again at a 1 ps step after a time step too small. The supply-jitter run carries three copies of the data clock path beside the lane, so each of its time points costs 1.9 times one of the lane's. These budgets are listed as open in `signoff/pending`.
 
 ## Plots
 
@@ -242,7 +355,7 @@ The lane-length run costs 4.4 to 7.0 CPU s a simulated UI under sign-off's load.
 
 ![Summer eye at ss](plots/lane_eye_ss.png)
 
-The eyes are from the lane runs at tt and ss (`make lane`, the same figures as sign-off's).
+The eyes are from the lane runs at tt and ss (`make lane`, on the doubled loads, with the same figures as sign-off's). The eye with both DFE taps active and the supply-jitter plot are in their sections above, from the `lane_dfe` and `psij` benches.
 
 ![Bathtub at tt](plots/bathtub_tt.png)
 
@@ -250,7 +363,7 @@ The eyes are from the lane runs at tt and ss (`make lane`, the same figures as s
 
 ![Bathtub at ff](plots/bathtub_ff.png)
 
-The bathtubs are the model's estimate at the chosen codes, with 1.5 mV rms noise and 0.5 ps rms random jitter (codes runs on the block simulations of the tt and ss lane runs and of sign-off's lane bench at ff).
+The bathtubs are the model's estimate at the chosen codes, with 1.5 mV rms noise and 0.5 ps rms random jitter (`python3 -m model.link --parameters ... --plot` on the block simulations of sign-off's lane bench at each corner).
 
 ![Jitter tolerance at tt](plots/jtol_tt.png)
 

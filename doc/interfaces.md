@@ -6,7 +6,8 @@ Every block is one `.subckt` in `circuits/<block>.sp`, with its ports in exactly
 
 - Supplies are `vdd` and `vss`. NMOS bodies go to `vss`, PMOS bodies to `vdd`.
 - Devices are ASAP7 BSIM-CMG FinFETs named `N...`, with `l=20n` and an `nfin`, and a short reason for the size beside each one.
-- Every resistor is `{value*rscale}` and every capacitor `{value*cscale}`. Every internal net of a block carries `{0.15f*cscale}` to `vss`.
+- Every resistor is `{value*rscale}` and every capacitor `{value*cscale}`. Every internal net of a block carries `{0.15f*cscale}` to `vss`, named `cw...`.
+- rx_slicer and rx_dfe_select take their wire load as the parameter `cw` (default `0.15f`), and rx_lane passes them its own `dfe_wire` (default `0.30f`, the doubled view of the DFE slicer block). The nets between the four data slicers and rx_dfe_select carry `dfe_wire` too.
 - Nothing inside a block is an ideal source, switch, delay or controlled source.
 - Static register bits (codes, `cal_en`, `sel_force`, `mon_edge`) arrive as CMOS levels through a bench resistor of 10 kΩ. A block buffers them before use.
 - Bus bits are separate ports, most significant first (`code2 code1 code0`).

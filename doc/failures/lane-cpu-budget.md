@@ -9,4 +9,6 @@ What was tried:
 3. A largest time step of 3 ps and of 4 ps instead of 2 ps, at ff. Both runs stopped with a time step too small at 2.1 ns, where the bench clocks start, after about 16 CPU minutes each. The step stays at 2 ps: a run holds about 8800 time points over 13 ns, so the largest step is seldom the one that limits it.
 4. Breakpoints closer than 6 ps merged (`.option minbreak=6p`, which cut the interpolator bench's iterations by 40 %), at ff. The run stopped with a time step too small at the same instant, on the supply model's mesh site 4, after 17 CPU minutes.
 
-The budgets, and the CI wall time that the lane at ff sets, stay open in `signoff/pending` with these figures.
+The CI wall time stays open in `signoff/pending`.
+
+In the sign-off run in CI on the final circuits (doubled wire loads of the DFE slicer block, the slicer's equalising device, CTLE codes 4, 3 and 7) the lane-length run took 1080, 974 and 1103 CPU s at tt, ss and ff, and the bench 1329, 1229 and 1378 s, so both budgets were met in that run. An earlier run at ff on the doubled loads, with the slicer still carrying its memory of the last decision, had taken 1873 CPU s for the same 8798 time points.
