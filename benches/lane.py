@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -497,17 +496,8 @@ def main():
     setting = settings()
     started = cpu_seconds()
 
-    if "SIGNOFF_HEADER" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        header = corners.header(args.corner)
-        folder = ROOT / "build" / ("lane_dfe" if args.setting == "dfe" else args.stage) / args.corner
-        folder.mkdir(parents=True, exist_ok=True)
-        netlist = blocks.cells_netlist(folder)
-        vdd = corners.parameters(args.corner)["vdd"]
+    header, netlist, folder, vdd = corners.bench_run("lane_dfe" if args.setting == "dfe" else args.stage, args.corner,
+                                                     blocks.cells_netlist)
 
     if args.measure_only or args.reuse:
         from model.lane_model import Parameters

@@ -198,33 +198,11 @@ def path_start(held):
 # MEASUREMENT
 
 def edge_delays(edges, reference, start, stop):
-    """Delay of each edge from its reference edge, over the reference edges from start to stop.
-
-    Each counted reference edge is paired with the nearest edge. A pair further apart than a
-    quarter of the reference period, or paired edges that are not consecutive, fail, so a
-    missing or extra edge in either stream never gives a number.
-    """
-    edges, reference = np.asarray(edges, dtype=float), np.asarray(reference, dtype=float)
-    if edges.ndim != 1 or reference.ndim != 1 or edges.size < 2 or reference.size < 3:
-        raise PsijError(f"{np.size(reference)} reference and {np.size(edges)} edges are too few to pair")
-    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(reference))) \
-            or np.any(np.diff(edges) <= 0) or np.any(np.diff(reference) <= 0):
-        raise PsijError("edge times must be finite and increasing")
-    period = float(np.median(np.diff(reference)))
-    counted = reference[(reference >= start) & (reference <= stop)]
-    if counted.size < 2:
-        raise PsijError(f"{counted.size} reference edges between {start:.4g} and {stop:.4g} s")
-
-    after = np.clip(np.searchsorted(edges, counted), 1, edges.size - 1)
-    nearest = np.where(counted - edges[after - 1] < edges[after] - counted, after - 1, after)
-    delays = edges[nearest] - counted
-    if np.any(np.abs(delays) > period / 4):
-        worst = delays[np.argmax(np.abs(delays))]
-        raise PsijError(f"an edge lies {worst * 1e12:.1f} ps from its reference, beyond a quarter of the "
-                        f"{period * 1e12:.1f} ps period (a lost edge or the other edge)")
-    if np.any(np.diff(nearest) != 1):
-        raise PsijError("the streams do not pair one to one over the counted edges (an extra or missing edge)")
-    return counted, delays
+    """Delay of each edge from its reference edge, over the reference edges from start to stop (measure.edge_delays)."""
+    try:
+        return measure.edge_delays(edges, reference, start, stop)
+    except measure.WaveformError as error:
+        raise PsijError(str(error)) from None
 
 
 def jitter(delays):
@@ -341,17 +319,7 @@ def main():
         setting["timing"]["counted_bits"] = args.bits
     started = lane.cpu_seconds()
 
-    if "SIGNOFF_HEADER" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        header = corners.header(args.corner)
-        folder = ROOT / "build" / "psij" / args.corner
-        folder.mkdir(parents=True, exist_ok=True)
-        netlist = blocks.cells_netlist(folder)
-        vdd = corners.parameters(args.corner)["vdd"]
+    header, netlist, folder, vdd = corners.bench_run("psij", args.corner, blocks.cells_netlist)
 
     if args.measure_only or args.reuse:
         from model.lane_model import Parameters

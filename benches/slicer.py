@@ -227,6 +227,13 @@ def output_load(slicer):
     return "(0.35f+dfe_wire)" if slicer in DFE_BLOCK else "0.5f"
 
 
+def cells_netlist(folder):
+    """The bench's cells in one netlist file in folder, as sign-off writes them."""
+    path = Path(folder) / "cells.spice"
+    path.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+    return path
+
+
 def instance(name, cell, cell_ports, nets):
     missing = [port for port in cell_ports if port not in nets]
     if missing:
@@ -707,18 +714,7 @@ def main():
     if len(seeds) < 1:
         raise SlicerError("no seeds")
 
-    if "SIGNOFF_HEADER" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        header = corners.header(args.corner)
-        folder = ROOT / "build" / "slicer" / args.corner
-        folder.mkdir(parents=True, exist_ok=True)
-        netlist = folder / "cells.spice"
-        netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
-        vdd = corners.parameters(args.corner)["vdd"]
+    header, netlist, folder, vdd = corners.bench_run("slicer", args.corner, cells_netlist)
 
     started = time.time()
     bench = Bench(netlist, seeds, folder, vdd)

@@ -111,6 +111,22 @@ def spiceinit(folder):
     return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
 
 
+# BENCH SET-UP
+
+def bench_run(folder_name, corner, netlist):
+    """(header, cell netlist, run folder, vdd) of a command bench.
+
+    Under sign-off they come from its environment. Outside it the header is the corner's, the
+    folder is build/<folder_name>/<corner>, and netlist(folder) writes the cells' netlist there.
+    """
+    if "SIGNOFF_HEADER" in os.environ:
+        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    folder = ROOT / "build" / folder_name / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    return header(corner), netlist(folder), folder, parameters(corner)["vdd"]
+
+
 # PRIORITY
 # Sign-off runs eight benches at a time, and its wall time is that of the lane-length runs. The
 # block benches run at a lower priority, so that they take only the processors the lanes leave.

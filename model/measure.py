@@ -413,23 +413,20 @@ class EdgeJitter:
     period_ps: float        # median spacing of the reference edges
 
 
-def edge_jitter(time, wave, reference, level, direction="rising", start=None, stop=None, reference_level=None):
-    """Delay of each edge of wave from the matching edge of reference, as peak to peak and mean.
+def edge_delays(edges, references, start, stop):
+    """(counted reference edges, delay of the paired edge from each), over the references from start to stop.
 
-    Every reference edge from start to stop is paired with the nearest edge of wave. Each
-    pair must lie within a quarter of the reference period and the paired wave edges must
-    be consecutive, so an inverted or half-period stream, a missing edge or an extra edge
-    fails instead of giving a number.
+    Each counted reference edge is paired with the nearest edge. A pair further apart than a
+    quarter of the reference period, or paired edges that are not consecutive, fail, so an
+    inverted or half-period stream, a missing edge or an extra edge never gives a number.
     """
-    time, (wave, reference) = _waveform(time, wave, reference)
-    references = crossings(time, reference, level if reference_level is None else reference_level, direction)
-    edges = crossings(time, wave, level, direction)
-    if references.size < 3 or edges.size < 2:
-        raise WaveformError(f"{references.size} reference and {edges.size} wave edges are too few to pair")
+    edges, references = np.asarray(edges, dtype=float), np.asarray(references, dtype=float)
+    if edges.ndim != 1 or references.ndim != 1 or edges.size < 2 or references.size < 3:
+        raise WaveformError(f"{np.size(references)} reference and {np.size(edges)} edges are too few to pair")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(references))) \
+            or np.any(np.diff(edges) <= 0) or np.any(np.diff(references) <= 0):
+        raise WaveformError("edge times must be finite and increasing")
     period = float(np.median(np.diff(references)))
-
-    start = time[0] if start is None else start
-    stop = time[-1] if stop is None else stop
     counted = references[(references >= start) & (references <= stop)]
     if counted.size < 2:
         raise WaveformError(f"{counted.size} reference edges between {start:.4g} and {stop:.4g} s")
@@ -443,6 +440,19 @@ def edge_jitter(time, wave, reference, level, direction="rising", start=None, st
                             f"{period * 1e12:.1f} ps period (an inverted stream, the other edge or a lost edge)")
     if np.any(np.diff(nearest) != 1):
         raise WaveformError("the streams do not pair one to one over the counted edges (an extra or missing edge)")
+    return counted, delays
+
+
+def edge_jitter(time, wave, reference, level, direction="rising", start=None, stop=None, reference_level=None):
+    """Delay of each edge of wave from the matching edge of reference, as peak to peak and mean (see edge_delays)."""
+    time, (wave, reference) = _waveform(time, wave, reference)
+    references = crossings(time, reference, level if reference_level is None else reference_level, direction)
+    edges = crossings(time, wave, level, direction)
+    if references.size < 3 or edges.size < 2:
+        raise WaveformError(f"{references.size} reference and {edges.size} wave edges are too few to pair")
+    counted, delays = edge_delays(edges, references, time[0] if start is None else start,
+                                  time[-1] if stop is None else stop)
+    period = float(np.median(np.diff(references)))
     return EdgeJitter(peak_to_peak_ps=float(np.ptp(delays)) * 1e12, mean_ps=float(np.mean(delays)) * 1e12,
                       edges=int(counted.size), period_ps=period * 1e12)
 
