@@ -111,7 +111,7 @@ The `dfe_timing` bench runs three decks at each corner on the doubled wire loads
 | Wrong held decisions, disagreeing speculative pairs | 0 | 0 | 0 | 0 |
 | Mux select to output | | 11 ps | 15.5 ps | 8.5 ps |
 
-The deck's own runs at fixed slicer delays of 20, 35 and 48 ps give no wrong decision at tt and ff. At ss on the doubled loads the 48 ps run reads 4 wrong values, all on the complement outputs `d_evenb` and `d_oddb`, which are still moving at the deck's read point 30 ps after the hold latch opens and are right 0.5 ps later; at the slicer's own delay of 44 ps there is none, with about 1 ps to spare.
+The deck's own runs at fixed slicer delays of 20, 35 and 48 ps give no wrong decision at tt and ff. At ss on the doubled loads the 48 ps run reads 4 wrong values, all on the complement outputs `d_evenb` and `d_oddb`, which are still moving at the deck's read point 30 ps after the hold latch opens and are right 0.5 ps later; at the slicer's own delay of 44 ps there is none.
 
 On the doubled loads the slicer first took 48.6 ps from clock to a falling output at ss, against the 48 ps of the DFE loops' budget, because its unit precharge devices left the last decision's imbalance on the latch nodes. A clocked device that shorts the two latch nodes while the clock is low mended it (slicer precharge failure note).
 
@@ -176,7 +176,7 @@ Each margin below is from the 1× run and from sign-off (doubled view), on the s
 | Timing margin at 1e-12 (model) | ff | at least 0.15 UI | 0.728 UI | 0.728 UI |
 | Energy | tt | at most 1.0 pJ/bit | 0.412 pJ/bit | 0.413 pJ/bit |
 
-No margin falls below its limit on the doubled loads. The slicer's clock to latch at ss grows by 9.3 ps, and the tap-2 and unrolled loops lose 4 and 12.5 ps at ss. The lane's eye at ss does not move, and its data clock lands 0.03 UI later against the eye centre at ss and ff. The model's tolerance at 100 MHz moves by one ladder point at tt and ff, because its block simulations at the corner take the slicers' own offsets and steps, which the load moves a little. The slicer bench's worst trimmed offset is a count of 0.25 mV steps over 40 slicers, and it moves by up to 2 mV either way between the views.
+No margin falls below its limit on the doubled loads. The slicer's clock to latch at ss grows by 9.3 ps, and the tap-2 and unrolled loops lose 4 and 12.5 ps at ss. The lane's eye at ss does not move, and its data clock lands 0.03 UI later against the eye centre at ss and ff. The model's tolerance at 100 MHz moves by one ladder point at tt and ff; the two runs differ only in the wire load of the DFE slicer block, which reaches the model through its block simulations at the corner. The slicer bench's worst trimmed offset over 40 slicers moves by up to 2 mV either way between the views.
 
 ## Link model and rx_core
 
