@@ -114,7 +114,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - medium
      - The supply-jitter bench carries its ideal-supply replica inside its one lane run. No lane-length run passes 20 CPU minutes.
      - CI wall time recorded in the datasheet.
-     - built: the ``psij`` bench carries the ideal-supply copy of rx_pi and rx_clkbuf with the lane's loads, and two copies on supply models with the aggressors off and in phase, inside its one lane run; 0.30 ps peak to peak at ss against 3 ps (0.17 ps with the aggressors off and in phase). In the sign-off run in CI the lane-length runs took 18.0, 16.2 and 18.4 CPU minutes at tt, ss and ff and 16.3 for ``lane_dfe``, within 20, but the ``psij`` run took 22.2, and CI took 40.2 minutes against 30; both are listed as open
+     - built: the ``psij`` bench carries the ideal-supply copy of rx_pi and rx_clkbuf with the lane's loads, and two copies on supply models with the aggressors off and in phase, inside its one lane run; 0.30 ps peak to peak at ss against 3 ps (0.17 ps with the aggressors off and in phase). In one sign-off run in CI the lane-length runs took 18.0, 16.2 and 18.4 CPU minutes at tt, ss and ff and 16.3 for ``lane_dfe``, within 20, and in the next, on the same sources, 21.0, 18.9, 22.3 and 19.1; the ``psij`` run took 22.2 and 25.0, and CI took 40.2 and 47.5 minutes against 30; these budgets are listed as open
    * - S1
      - Interpolator codes crossed from ``clk_word`` into each interpolator's divided clock as 6-bit binary buses, so a step from 31 to 32 could be captured torn and jump the phase by about 62 ps.
      - high

@@ -62,7 +62,7 @@ Unless a row says otherwise, each figure is from the sign-off run of `make test`
 | Anti-resonance error; peak reduction | at most 1 %; at least 50 % | 0.067 %; 87.7 % | 0.046 %; 85.2 % | 0.056 %; 89.0 % | supply model, `pdn` |
 | Channel loss at 8 GHz | 14.0 ± 0.3 dB | 14.00 dB | | | channel model, `make channel` |
 
-Each transistor lane counts 128 bits through pads, channel, slicers and demux, so it shows that the lane carries data on its codes and proves no error rate. Error rates are the model's: zero errors in 100032 bits after training, and zero in 100000 bits at each tolerance point. The datasheet (`doc/datasheet.md`) has the figures behind these rows, the margins at both wire loads, the block figures, the crossed corners, the CPU time of each bench and the plots. Every row not met, and every part not built, is listed with its reason in `signoff/pending`, which `make test` prints. So are the project's own budgets that are missed: CI took 40.2 minutes on 8 cores against 30, and the supply-jitter, slicer and interpolator benches take more CPU time than budgeted at some corners.
+Each transistor lane counts 128 bits through pads, channel, slicers and demux, so it shows that the lane carries data on its codes and proves no error rate. Error rates are the model's: zero errors in 100032 bits after training, and zero in 100000 bits at each tolerance point. The datasheet (`doc/datasheet.md`) has the figures behind these rows, the margins at both wire loads, the block figures, the crossed corners, the CPU time of each bench and the plots. Every row not met, and every part not built, is listed with its reason in `signoff/pending`, which `make test` prints. So are the project's own budgets that are missed: CI took 40.2 and 47.5 minutes on 8 cores in two runs against 30, and the lane, supply-jitter, slicer and interpolator benches take more CPU time than budgeted at some corners.
 
 ## Tools
 

@@ -343,7 +343,9 @@ CPU seconds of each sign-off bench, from the sign-off run in CI, in which sign-o
 
 The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2409 s, 40.2 minutes, against the 30-minute budget, which is **missed**: 51 s of set-up, 1948 s of sign-off's specification checks with the unit tests beside them, and 410 s of the four planted faults. The specification checks hold about 256 CPU minutes of work, 32 minutes on 8 cores even if no processor ever waited. The five lane-length runs and the three slicer benches fill the eight places of sign-off's pool for the first 20 minutes, and the `model`, `pi` and `dfe_timing` benches run after them, for 12 more minutes. Every lane block simulation is run again by each bench that needs it (four times at ss), which costs about 22 CPU minutes of the total.
 
-The lane-length run costs 4.7 to 5.3 CPU s a simulated UI under sign-off's load. A larger largest time step (3 and 4 ps against 2 ps) and merging breakpoints closer than 6 ps each ended the run at ff with a time step too small where the bench clocks start (lane failure note on the CPU budget). The slicer bench makes 878 to 974 ngspice runs a corner of about one CPU second each (20 seeds, a search of seven halvings for the front end and for the slicers at each calibration sign, the summer operating points and the mission residuals), and at ff 96 of them run again at a 1 ps step after a time step too small. The supply-jitter run carries three copies of the data clock path beside the lane, so each of its time points costs 1.9 times one of the lane's. These budgets are listed as open in `signoff/pending`.
+A second CI run of the same sources, the last one, took 2848 s, 47.5 minutes (2352 s of specification checks and 447 s of faults), with the same value in every row. Its lane-length runs took 1258, 1136 and 1339 CPU s at tt, ss and ff, 1145 s for `lane_dfe` and 1503 s for `psij`, so CPU time, and with it the 20-minute budget at tt and ff, moves with the machine's load from run to run.
+
+The lane-length run costs 4.7 to 5.3 CPU s a simulated UI under sign-off's load in the first of those runs. A larger largest time step (3 and 4 ps against 2 ps) and merging breakpoints closer than 6 ps each ended the run at ff with a time step too small where the bench clocks start (lane failure note on the CPU budget). The slicer bench makes 878 to 974 ngspice runs a corner of about one CPU second each (20 seeds, a search of seven halvings for the front end and for the slicers at each calibration sign, the summer operating points and the mission residuals), and at ff 96 of them run again at a 1 ps step after a time step too small. The supply-jitter run carries three copies of the data clock path beside the lane, so each of its time points costs 1.9 times one of the lane's. These budgets are listed as open in `signoff/pending`.
 
 ## Plots
 

@@ -11,4 +11,4 @@ What was tried:
 
 The CI wall time stays open in `signoff/pending`.
 
-In the sign-off run in CI on the final circuits (doubled wire loads of the DFE slicer block, the slicer's equalising device, CTLE codes 4, 3 and 7) the lane-length run took 1080, 974 and 1103 CPU s at tt, ss and ff, and the bench 1329, 1229 and 1378 s, so both budgets were met in that run. An earlier run at ff on the doubled loads, with the slicer still carrying its memory of the last decision, had taken 1873 CPU s for the same 8798 time points.
+In the sign-off run in CI on the final circuits (doubled wire loads of the DFE slicer block, the slicer's equalising device, CTLE codes 4, 3 and 7) the lane-length run took 1080, 974 and 1103 CPU s at tt, ss and ff, and the bench 1329, 1229 and 1378 s, so both budgets were met in that run. The next CI run of the same sources took 1258, 1136 and 1339 CPU s for the lane-length run, over 20 minutes at tt and ff, so the budget stays open. An earlier run at ff on the doubled loads, with the slicer still carrying its memory of the last decision, had taken 1873 CPU s for the same 8798 time points.
