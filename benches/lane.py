@@ -284,6 +284,14 @@ def measure_lane(setting, raw_path, vdd, codes, parameters):
     figures["bits"], figures["errors"] = check.bits, check.errors
     figures["edge_late_share"] = late_share(words, edge_words)
 
+    # pad to rx_core's capture edge, taken for each word's first bit, which waits longest
+    tx_start = timing["tx_start_ns"] * 1e-9
+    peak = measure.peak_delay(times, vectors["padp"] - vectors["padn"], 2.0 * sent_bits(setting) - 1, tx_start,
+                              0.5e-9, CHANNEL_DELAY + 1e-9)
+    arrivals = tx_start + (check.lag + 8 * np.arange(edges.size)) * UI + peak - UI / 2
+    figures["pad_peak_delay_ns"] = peak * 1e9
+    figures["pad_to_capture_ns"] = float(np.max(measure.wrapped_delays(edges, arrivals, 127 * UI))) * 1e9
+
     # threshold-free eye at the summer outputs, conditioned on the previous sent bit
     levels = thresholds(codes, parameters)
     halves = []
@@ -331,6 +339,24 @@ def measure_lane(setting, raw_path, vdd, codes, parameters):
     figures["supply_drift_mv"] = measure.supply_drift(times, vectors["vdd_rx"], *window)
     figures["supply_mean_ma"] = float(np.mean(vectors["i(vmeter)"][(times > window[0]) & (times < window[1])]) * 1e3)
     return figures, np.concatenate(indices)
+
+
+def gearbox_delay(folder):
+    """Capture on clk_2g to the word register that holds the chunk, worst place in the word, from rx_gearbox in Icarus (s)."""
+    program = Path(folder) / "gearbox_latency.vvp"
+    sources = [ROOT / "benches" / "gearbox_latency.sv", ROOT / "rtl" / "rx_gearbox.sv"]
+    try:
+        built = subprocess.run(["iverilog", "-g2012", "-s", "gearbox_latency", "-o", str(program), *map(str, sources)],
+                               capture_output=True, text=True, timeout=120)
+        if built.returncode != 0:
+            raise LaneError(f"iverilog failed on the gearbox latency bench: {built.stderr.strip()[:300]}")
+        ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise LaneError(f"the gearbox latency bench did not run: {error}") from None
+    found = re.search(r"^gearbox_capture_to_word_ps = (\d+)$", ran.stdout, re.M)
+    if ran.returncode != 0 or not found:
+        raise LaneError(f"the gearbox latency bench failed (exit {ran.returncode}): {ran.stdout.strip()[-300:]}")
+    return int(found[1]) * 1e-12
 
 
 def decide(times, halves, instants, pairs):
@@ -523,6 +549,8 @@ def main():
         lane_cpu = run_ngspice(folder, deck(setting, header, codes, [path], subcircuit, held), args.minutes)
     figures, indices = measure_lane(setting, folder / "lane.raw", vdd, codes, parameters)
     compare(figures, parameters, codes, indices, setting)
+    figures["gearbox_ns"] = gearbox_delay(folder) * 1e9
+    figures["latency_ns"] = figures["pad_to_capture_ns"] + figures["gearbox_ns"]
     for name in ("ctle_code", "h2_code", "fe_trim", *(f"thr_{slicer}" for slicer in SLICERS)):
         figures[f"code_{name}"] = measure.sign_magnitude(codes[name]) if name.startswith(("thr", "fe")) else codes[name]
     for name in ("pi_data", "pi_edge", "pi_mon"):

@@ -124,6 +124,49 @@ def compare_prbs(received, order=7, lead_in=0, max_lag=None):
     return PrbsCheck(lag=lag % period, bits=int(counted.size), errors=int(counted.size - agreements[lag]))
 
 
+
+# LATENCY
+
+def peak_delay(time, wave, levels, start, lowest, highest, ui=UI, step=1e-12):
+    """Delay from a bit's start at the source to the peak of its pulse in wave.
+
+    levels are the sent bits as +1 and -1, bit k leaving the source at start + k*ui. The delay
+    is the lag at which wave, sampled mid-bit, correlates best with them, searched from lowest
+    to highest. A lag whose samples fall outside the waveform is not tried.
+    """
+    time, (wave,) = _waveform(time, wave)
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or not np.isin(levels, (-1.0, 1.0)).all():
+        raise ValueError("levels must be a 1-D array of +1 and -1")
+    if not lowest < highest:
+        raise ValueError(f"the search runs from {lowest} to {highest}")
+    lags = np.arange(lowest, highest + step / 2, step)
+    middles = start + (np.arange(levels.size) + 0.5) * ui
+    usable = (middles + lowest >= time[0]) & (middles + highest <= time[-1])
+    if usable.sum() < 32:
+        raise WaveformError(f"only {usable.sum()} bits lie inside the waveform at every searched lag")
+    samples = np.interp(middles[usable][None, :] + lags[:, None], time, wave)
+    correlation = samples @ levels[usable]
+    best = int(np.argmax(correlation))
+    if best in (0, lags.size - 1):
+        raise WaveformError(f"the best lag {lags[best] * 1e12:.1f} ps lies at the end of the search")
+    return float(lags[best])
+
+
+def wrapped_delays(later, earlier, period, spread=None):
+    """later - earlier, each brought into [0, period), for instants known only modulo a pattern's period.
+
+    The delays must agree to within spread (a quarter of the period unless given), or the pairing is wrong.
+    """
+    later, earlier = np.asarray(later, dtype=float), np.asarray(earlier, dtype=float)
+    if later.shape != earlier.shape or later.ndim != 1 or later.size == 0:
+        raise ValueError(f"{later.shape} later and {earlier.shape} earlier instants must pair one to one")
+    delays = np.mod(later - earlier, period)
+    limit = period / 4 if spread is None else spread
+    if np.ptp(delays) > limit:
+        raise WaveformError(f"the delays spread over {np.ptp(delays) * 1e12:.1f} ps, more than {limit * 1e12:.1f} ps")
+    return delays
+
 # CONDITIONED EYE
 
 @dataclass

@@ -105,3 +105,7 @@ def test_far_end_delay_is_taken_against_the_first_cki_crossing():
 def test_a_missing_raw_file_fails():
     with pytest.raises(raw.RawError):
         lane.measure_lane(lane.settings(), ROOT / "build" / "no_such_lane.raw", 0.7, CODES, Parameters.synthetic())
+
+
+def test_the_gearbox_holds_a_word_six_clk_2g_cycles_after_its_first_chunk_is_captured(tmp_path):
+    assert lane.gearbox_delay(tmp_path) == pytest.approx(3e-9)

@@ -117,6 +117,51 @@ def test_prbs_rejects_bad_input():
         measure.compare_prbs(np.full(100, 2), 7)
 
 
+
+# LATENCY
+
+LATENCY_SEED = 23
+
+
+def pulse_train(levels, start, delay, step=1e-12):
+    """levels sent from start through a triangular pulse of 2 UI base that peaks delay after each bit starts."""
+    time = np.arange(0, start + (levels.size + 4) * UI + delay, step)
+    wave = np.zeros(time.size)
+    for index, level in enumerate(levels):
+        peak = start + index * UI + delay
+        wave += level * np.clip(1 - np.abs(time - peak) / UI, 0, None)
+    return time, wave
+
+
+@pytest.mark.parametrize("delay", [1.2e-9, 2.05e-9])
+def test_peak_delay_finds_the_pulse_peak(delay):
+    levels = 2.0 * np.random.default_rng(LATENCY_SEED).integers(0, 2, 160) - 1
+    time, wave = pulse_train(levels, 0.3e-9, delay)
+    # the peak lies half a UI after the mid-bit sample of its own bit
+    assert measure.peak_delay(time, wave, levels, 0.3e-9, 0.5e-9, 3e-9) == pytest.approx(delay - UI / 2, abs=1.5e-12)
+
+
+def test_peak_delay_fails_clearly():
+    levels = 2.0 * np.random.default_rng(LATENCY_SEED).integers(0, 2, 160) - 1
+    time, wave = pulse_train(levels, 0.3e-9, 2e-9)
+    with pytest.raises(WaveformError, match="end of the search"):
+        measure.peak_delay(time, wave, levels, 0.3e-9, 1.85e-9, 1.92e-9)
+    with pytest.raises(ValueError, match="levels"):
+        measure.peak_delay(time, wave, (levels + 1) / 2, 0.3e-9, 0.5e-9, 3e-9)
+    with pytest.raises(WaveformError, match="inside the waveform"):
+        measure.peak_delay(time[:400], wave[:400], levels, 0.3e-9, 0.5e-9, 3e-9)
+
+
+def test_wrapped_delays_bring_each_delay_into_one_period():
+    period = 127 * UI
+    earlier = np.array([1e-9, 2e-9, 3e-9])
+    later = earlier + 0.9e-9 - np.array([0, 1, 2]) * period
+    assert measure.wrapped_delays(later, earlier, period) == pytest.approx([0.9e-9] * 3, abs=1e-15)
+    with pytest.raises(WaveformError, match="spread"):
+        measure.wrapped_delays(later + np.array([0, 3e-9, 0]), earlier, period)
+    with pytest.raises(ValueError, match="pair"):
+        measure.wrapped_delays(later[:2], earlier, period)
+
 # CONDITIONED EYE
 
 def triangle(phases, peak, centre, half_width):
