@@ -69,6 +69,13 @@ codes: $(VENV)/ready
 jtol: $(VENV)/ready
 	python3 -m model.jtol --corner $(CORNER) --trace
 
+# Eye scan of the seeded transistor lane at tt, outside CI: one lane run a monitor phase, five at once
+# (4.8 CPU hours, an hour of wall time). The codes come from the last `make lane` at tt when it left
+# them, else from training.
+.PHONY: eyescan
+eyescan: $(VENV)/ready
+	python3 benches/eyescan.py --corner tt --reuse build/lane/tt --plot doc/plots/eye_scan_tt.png
+
 # WIRE-LOAD VIEWS
 # Sign-off's benches on the 1x view of the DFE slicer block, outside CI. The figures are kept in
 # build/views/1x whatever the verdict, because a margin lost at 1x is a figure, not a stop.
@@ -80,3 +87,12 @@ view-1x: $(VENV)/ready
 # Margins at both views: the 1x run above against the sign-off run of the doubled view in build/signoff
 margins: $(VENV)/ready
 	python3 -m model.margins build/views/1x build/signoff/rx/spec
+
+# LOGIC FLOW
+# rx_core through the kit's stock OpenROAD flow and timed at the slow and fast Liberty corners, in build/flow
+.PHONY: flow flow-plot
+flow: $(VENV)/ready
+	python3 benches/flow.py
+
+flow-plot:
+	$(MAKE) --no-print-directory -f flow/Makefile plot RUN=$(CURDIR)/build/flow/run

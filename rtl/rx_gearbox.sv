@@ -20,12 +20,13 @@ module rx_gearbox (
   logic [11:0] mon_slots;
   logic [31:0] data_hold, edge_hold;
   logic [15:0] mon_hold;
+  logic        word_clock;
 
   // INPUT CHUNKS AND SLOTS
   always_ff @(posedge clk_2g or negedge rst_2g_n) begin
     if (!rst_2g_n) begin
       phase      <= 4'b1000;
-      clk_word   <= 1'b0;
+      word_clock <= 1'b0;
       data_chunk <= '0;
       edge_chunk <= '0;
       mon_chunk  <= '0;
@@ -43,7 +44,7 @@ module rx_gearbox (
 
       // clk_word rises two cycles after the hold registers load, so they are stable
       // for a whole clk_2g period on both sides of its edge
-      clk_word <= phase[1] || phase[2];
+      word_clock <= phase[1] || phase[2];
 
       if (phase[0]) begin
         data_slots[7:0] <= data_chunk;
@@ -67,6 +68,16 @@ module rx_gearbox (
       end
     end
   end
+
+  // WORD CLOCK
+  // Synthesis puts a cell between the divider register and the word clock tree, so that the
+  // generated clock is defined on a gate. The clock tree builder fails on one defined on the
+  // register's own output.
+`ifdef SYNTHESIS
+  rx_clock_buffer word_clock_buffer (.in(word_clock), .out(clk_word));
+`else
+  assign clk_word = word_clock;
+`endif
 
   // WORD REGISTERS
   always_ff @(posedge clk_word or negedge rst_word_n) begin

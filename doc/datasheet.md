@@ -133,6 +133,20 @@ The `psij` bench runs the seeded lane at ss on its trained codes, on the supply 
 
 The supply moves the data clock by −0.155 ps/mV, so the lane's 0.38 mV of supply ripple over the window accounts for about 0.06 ps. The rest of the difference between the lane and its ideal copy follows the clock buffer, where the lane's slicers decide on data while the copy's see a static input.
 
+## Eye scan on the transistor lane
+
+rx_eyescan's scan was run on the seeded transistor lane at tt (`make eyescan`, outside CI, 21 December 2026). rx_core moves the monitor phase one code a word, far too slowly to simulate, so the bench runs one lane a monitor phase, with the monitor interpolator code fixed from time 0 as rx_eyescan leaves it after its move, and steps `thr_mon` inside the run to rx_core's value for each offset. Each point has one word of dwell and two counted words, 32 monitor bits against the data slicer on the matching speculative path (rx_eyescan's rule: monitor bit k against data bit 2k + align, split by the bit before). The grid is 5 phases (−24 to +24 codes, 0.375 UI apart) by 5 offsets (−148 to +148 mV, 74 mV apart), five lane runs of 592.8 UI with 512 bits each and 0 PRBS errors in each, 17343 CPU s in all.
+
+| Figure | Scan | Summer eye, same runs |
+|---|---|---|
+| Height | 221.8 mV (open from −74 to +74 mV, closed at ±148 mV) | 206.7 mV |
+| Width | 1.125 UI (open from −0.375 to +0.375 UI, closed at ±0.75 UI) | 1.219 UI |
+| Align with the fewest disagreements | 0, so `mout[k]` is the bit of `dout[2k]` | |
+
+The grid brackets the opening, so the scan agrees with the summer eye to within one step on each axis. Reading the summer output at the monitor clock on the bits that each point counted gives the same open or closed answer at all 50 points and conditions. At phases before the data clock the monitor decision arrives within a few picoseconds of the data clock edge, so the scan retimes it on `clkb` there (MODE.mon_edge = 1) and on `clk` from phase 0 on. rx_eyescan does not switch MODE.mon_edge itself, so software sets it to 1 before a scan moves to a negative phase and back to 0 after.
+
+![Eye scan at tt](plots/eye_scan_tt.png)
+
 ## Margins at both wire loads
 
 Each margin below is from the 1× run and from sign-off (doubled view), on the same circuits and benches.
@@ -324,6 +338,85 @@ At ff the `gain_dac` bench gives a step of 7.46 mV and ±470 mV cancelled, with 
 rx_core trains the lane on the model at each corner: it holds the CTLE and h2 codes that the model chose by the margin at 1e-12, trims the gain stage and then each slicer under `cal_en` with the far end transmitting, and then acquires lock with the bang-bang CDR. The transistor lane takes every code that rx_core reached: CTLE, h1 (the speculative thresholds), h2, every trim, the front-end trim and the data, edge and monitor interpolator codes. At every corner the model chose h1 = h2 = 0: at the CTLE codes it picked (4, 3 and 7 at tt, ss and ff) the post-cursors at the summer output lie within 6.4 mV of zero, and the estimated margin at 1e-12 was largest with no tap. The `lane_dfe` run sets the CTLE to code 0 at ss, where both taps carry data.
 
 Register bits reach the lane from the bench through 10 kΩ, and `rst_n` alone starts the divider from its operating point. A pre-bias source at each mesh site carries the lane's clocked current until the clocks start.
+
+## Ports and registers
+
+The analog lane, `rx_lane` (circuits/rx_lane.sp), runs from `vdd` and takes its settings as static register bits from rx_core. Buses are single-ended CMOS levels, bit 0 least significant.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| padp, padn | in | 1 | line, AC coupled on the board, terminated 2 × 50 Ω on die |
+| ckin_i, ckin_ib, ckin_q, ckin_qb | in | 1 | 8 GHz quadrature clocks |
+| vdd, vss | supply | | 0.70 V ± 5 % from the supply model |
+| rst_n | in | 1 | lane reset, which also resets `rx_div` through its own synchroniser |
+| ctle_code | in | 3 | CTLE boost, higher is more |
+| h2_code | in | 4 | tap-2 weight, 0 is off |
+| thr_dp0, thr_dn0, thr_dp1, thr_dn1, thr_e0, thr_e1, thr_mon | in | 7 | sign-magnitude slicer thresholds (bit 6 set is negative), about 4 mV a step |
+| pi_data, pi_edge, pi_mon | in | 6 | interpolator codes, reflected Gray code, 125 ps / 64 a code |
+| fe_trim | in | 7 | sign-magnitude gain-stage offset trim |
+| cal_en, cal_sign | in | 1 | input short and static tap-2 sign for calibration |
+| sel_force | in | 2 | 0x in mission, 11 pins both muxes to the dp slicers, 10 to the dn slicers |
+| mon_edge | in | 1 | monitor retime edge |
+| dout, eout | out | 8 | data and edge chunks, bit 0 earliest, changing after the fall of `clk_2g` |
+| mout | out | 4 | monitor chunk, bit k an even bit |
+| clk_2g | out | 1 | 2 GHz from `rx_div` |
+
+rx_core (rtl/rx_core.sv) sits between the demux and the word interface.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk_2g | in | 1 | from `rx_div`, 2 GHz |
+| rst_n | in | 1 | lane reset, asserted asynchronously |
+| dout, eout | in | 8 | data and edge chunk, bit 0 earliest, captured on the rise of `clk_2g` |
+| mout | in | 4 | monitor chunk, bit k the same even bit as `dout[2k]` |
+| ctle_code | out | 3 | register CTLE |
+| h2_code | out | 4 | register H2 |
+| thr_dp0, thr_dn0, thr_dp1, thr_dn1, thr_e0, thr_e1, thr_mon | out | 7 | sign-magnitude thresholds: ±H1 (dp, dn), 0 (edge) or the scan offset (monitor), plus the slicer's trim |
+| fe_trim | out | 7 | sign-magnitude gain-stage trim |
+| pi_data, pi_edge, pi_mon | out | 6 | interpolator codes, Gray |
+| cal_en, cal_sign | out | 1 | calibration controls |
+| sel_force | out | 2 | 00 in mission, 11 and 10 during calibration |
+| mon_edge | out | 1 | register MODE |
+| clk_word | out | 1 | `clk_2g` / 4, high for two `clk_2g` cycles |
+| word | out | 32 | received data, bit 0 earliest, changes on the rise of `clk_word` |
+| ready | out | 1 | the sequencer has reached ready |
+| reg_write, reg_addr, reg_wdata | in | 1, 6, 16 | register write, sampled on the rise of `clk_word` |
+| reg_rdata | out | 16 | the register at `reg_addr`, registered, so it follows an address one `clk_word` cycle later |
+
+Every output of rx_core comes straight from a flip-flop. The thresholds and `fe_trim` are registered on `clk_word`, the interpolator codes on `clk_2g`.
+
+Writes to an address that is not in the table, or to a read-only register, change nothing, and such an address reads 0. Unsigned fields saturate at their largest value and signed fields at both ends. Other bits are ignored.
+
+| Address | Name | Access | Fields | Reset | Out of range |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | write | bit 0 restart, 1 clear counters, 2 snapshot counters, 3 PRBS resync, 4 scan start; each acts once | 0 | |
+| 0x01 | MODE | read, write | bit 0 cdr_hold, 1 skip_calibration, 2 PRBS31 (else PRBS7), 3 loopback, 4 mon_edge | 0 | other bits ignored |
+| 0x02 | CTLE | read, write | ctle_code, 0 to 7 | 0 | saturates at 7 |
+| 0x03 | H1 | read, write | h1 magnitude in threshold codes, 0 to 63 | 0 | saturates at 63 |
+| 0x04 | H2 | read, write | h2_code, 0 to 15 | 0 | saturates at 15 |
+| 0x05 | SKEW | read, write | signed, −16 to 15 codes | 0 | saturates |
+| 0x06 | PI_MANUAL | read, write | binary data code under cdr_hold, 0 to 63 | 0 | bits above 5 ignored |
+| 0x07 | CDR_GAIN | read, write | integral step 2^value, 0 to 7 | 2 | saturates at 7 |
+| 0x08 | CAL_DWELL | read, write | words, 0 to 255 | 12 | saturates at 255 |
+| 0x09 | CAL_BITS | read, write | bits a slicer at each code, 16 to 4080 in steps of 16 | 128 | rounded down to a step, saturates at both ends |
+| 0x0A | SCAN_PHASE | read, write | signed, −32 to 31 codes | 0 | saturates |
+| 0x0B | SCAN_OFFSET | read, write | signed, −63 to 63 codes | 0 | saturates |
+| 0x0C | SCAN_BITS | read, write | bits a scan point, 16 to 65520 in steps of 16 | 256 | rounded down to a step, 16 at least |
+| 0x0D | SCAN_ALIGN | read, write | signed, −8 to 7 bits | 0 | saturates |
+| 0x0E | BIAS_WAIT | read, write | words, 0 to 1023 | 128 | saturates at 1023 |
+| 0x0F | TIMEOUT | read, write | blocks of 64 words, 1 to 255 | 64 | saturates at both ends |
+| 0x10 | STATUS | read | bits 2:0 state, 3 ready, 4 timed_out, 7:5 state that timed out, 8 calibration done, 9 CDR locked, 10 PRBS locked, 11 scan done, 12 scan busy | 0 | |
+| 0x11 | CAL_FLAGS | read | bit 0 fe_trim, 1 dp0, 2 dn0, 3 dp1, 4 dn1, 5 e0, 6 e1, 7 mon | 0 | |
+| 0x12 | FE_TRIM | read | signed gain-stage trim | 0 | |
+| 0x13 to 0x19 | TRIM_DP0, TRIM_DN0, TRIM_DP1, TRIM_DN1, TRIM_E0, TRIM_E1, TRIM_MON | read | signed slicer trims | 0 | |
+| 0x1A | PI_CODES | read | bits 5:0 pi_data, 13:8 pi_edge, binary | 0, 16 | |
+| 0x1B | PI_MONITOR | read | bits 5:0 pi_mon, binary, 13:8 monitor phase, signed | 0 | |
+| 0x1C | FREQUENCY | read | signed integrator, 1/4096 code a word | 0 | |
+| 0x1D, 0x1E | ERRORS_LOW, ERRORS_HIGH | read | PRBS errors at the last snapshot | 0 | |
+| 0x1F, 0x20 | BITS_LOW, BITS_HIGH | read | bits checked at the last snapshot | 0 | |
+| 0x21 to 0x24 | SCAN_D0, SCAN_D1, SCAN_C0, SCAN_C1 | read | disagreements and compared bits after a 0 and after a 1 | 0 | |
+
+Signed fields read back sign-extended to 16 bits. The error and bit counters are 32 bits wide, saturate, start from zero when the checker locks or on a clear, and are read through a snapshot so that both halves belong together.
 
 ## CPU time and CI wall time
 

@@ -70,27 +70,7 @@ Each `rx_demux` turns one 8 Gb/s half-rate stream into 4 bits that change on the
 
 rx_core is the lane logic between the demux and the word interface, in SystemVerilog under `rtl/` (one module a file). It runs on `clk_2g` from `rx_div` and on `clk_word`, which it divides from `clk_2g` by 4 with a flip-flop. Both clocks are related, so no signal crosses between them through a synchroniser. Every value from `clk_2g` reaches a `clk_word` register with no logic between, and the settings that `clk_2g` logic takes from `clk_word` registers change at most once a word. `rst_n` clears every register at once and is released through two flip-flops in each domain. While `rst_n` is low, `rx_div` holds `clk_2g`, and every output of rx_core already stands at its reset value.
 
-| Port | Dir | Width | Meaning |
-|---|---|---|---|
-| clk_2g | in | 1 | from `rx_div`, 2 GHz |
-| rst_n | in | 1 | lane reset, asserted asynchronously |
-| dout, eout | in | 8 | data and edge chunk, bit 0 earliest, captured on the rise of `clk_2g` |
-| mout | in | 4 | monitor chunk, bit k the same even bit as `dout[2k]` |
-| ctle_code | out | 3 | register CTLE |
-| h2_code | out | 4 | register H2 |
-| thr_dp0, thr_dn0, thr_dp1, thr_dn1, thr_e0, thr_e1, thr_mon | out | 7 | sign-magnitude thresholds, see below |
-| fe_trim | out | 7 | sign-magnitude gain-stage trim |
-| pi_data, pi_edge, pi_mon | out | 6 | interpolator codes, Gray |
-| cal_en, cal_sign | out | 1 | calibration controls |
-| sel_force | out | 2 | 00 in mission, 11 and 10 during calibration |
-| mon_edge | out | 1 | register MODE |
-| clk_word | out | 1 | `clk_2g` / 4, high for two `clk_2g` cycles |
-| word | out | 32 | received data, bit 0 earliest, changes on the rise of `clk_word` |
-| ready | out | 1 | the sequencer has reached ready |
-| reg_write, reg_addr, reg_wdata | in | 1, 6, 16 | register write, sampled on the rise of `clk_word` |
-| reg_rdata | out | 16 | the register at `reg_addr`, registered, so it follows an address one `clk_word` cycle later |
-
-Every output comes straight from a flip-flop. The thresholds and `fe_trim` are registered on `clk_word`, the interpolator codes on `clk_2g`.
+The port table and the register map are in the datasheet (section Ports and registers).
 
 ### Word and latency
 
@@ -151,35 +131,4 @@ A time-out halts the sequencer, sets STATUS.timed_out and records the state that
 
 ### Registers
 
-Writes to an address that is not in the table, or to a read-only register, change nothing, and such an address reads 0. Unsigned fields saturate at their largest value and signed fields at both ends. Other bits are ignored.
-
-| Address | Name | Access | Fields | Reset | Out of range |
-|---|---|---|---|---|---|
-| 0x00 | CONTROL | write | bit 0 restart, 1 clear counters, 2 snapshot counters, 3 PRBS resync, 4 scan start; each acts once | 0 | |
-| 0x01 | MODE | read, write | bit 0 cdr_hold, 1 skip_calibration, 2 PRBS31 (else PRBS7), 3 loopback, 4 mon_edge | 0 | other bits ignored |
-| 0x02 | CTLE | read, write | ctle_code, 0 to 7 | 0 | saturates at 7 |
-| 0x03 | H1 | read, write | h1 magnitude in threshold codes, 0 to 63 | 0 | saturates at 63 |
-| 0x04 | H2 | read, write | h2_code, 0 to 15 | 0 | saturates at 15 |
-| 0x05 | SKEW | read, write | signed, −16 to 15 codes | 0 | saturates |
-| 0x06 | PI_MANUAL | read, write | binary data code under cdr_hold, 0 to 63 | 0 | bits above 5 ignored |
-| 0x07 | CDR_GAIN | read, write | integral step 2^value, 0 to 7 | 2 | saturates at 7 |
-| 0x08 | CAL_DWELL | read, write | words, 0 to 255 | 12 | saturates at 255 |
-| 0x09 | CAL_BITS | read, write | bits a slicer at each code, 16 to 4080 in steps of 16 | 128 | rounded down to a step, saturates at both ends |
-| 0x0A | SCAN_PHASE | read, write | signed, −32 to 31 codes | 0 | saturates |
-| 0x0B | SCAN_OFFSET | read, write | signed, −63 to 63 codes | 0 | saturates |
-| 0x0C | SCAN_BITS | read, write | bits a scan point, 16 to 65520 in steps of 16 | 256 | rounded down to a step, 16 at least |
-| 0x0D | SCAN_ALIGN | read, write | signed, −8 to 7 bits | 0 | saturates |
-| 0x0E | BIAS_WAIT | read, write | words, 0 to 1023 | 128 | saturates at 1023 |
-| 0x0F | TIMEOUT | read, write | blocks of 64 words, 1 to 255 | 64 | saturates at both ends |
-| 0x10 | STATUS | read | bits 2:0 state, 3 ready, 4 timed_out, 7:5 state that timed out, 8 calibration done, 9 CDR locked, 10 PRBS locked, 11 scan done, 12 scan busy | 0 | |
-| 0x11 | CAL_FLAGS | read | bit 0 fe_trim, 1 dp0, 2 dn0, 3 dp1, 4 dn1, 5 e0, 6 e1, 7 mon | 0 | |
-| 0x12 | FE_TRIM | read | signed gain-stage trim | 0 | |
-| 0x13 to 0x19 | TRIM_DP0, TRIM_DN0, TRIM_DP1, TRIM_DN1, TRIM_E0, TRIM_E1, TRIM_MON | read | signed slicer trims | 0 | |
-| 0x1A | PI_CODES | read | bits 5:0 pi_data, 13:8 pi_edge, binary | 0, 16 | |
-| 0x1B | PI_MONITOR | read | bits 5:0 pi_mon, binary, 13:8 monitor phase, signed | 0 | |
-| 0x1C | FREQUENCY | read | signed integrator, 1/4096 code a word | 0 | |
-| 0x1D, 0x1E | ERRORS_LOW, ERRORS_HIGH | read | PRBS errors at the last snapshot | 0 | |
-| 0x1F, 0x20 | BITS_LOW, BITS_HIGH | read | bits checked at the last snapshot | 0 | |
-| 0x21 to 0x24 | SCAN_D0, SCAN_D1, SCAN_C0, SCAN_C1 | read | disagreements and compared bits after a 0 and after a 1 | 0 | |
-
-Signed fields read back sign-extended to 16 bits. The error and bit counters are 32 bits wide, saturate, start from zero when the checker locks or on a clear, and are read through a snapshot so that both halves belong together.
+The register map is in the datasheet (section Ports and registers).
