@@ -50,5 +50,7 @@ export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 
 # RUN
-export NUM_CORES = 4
+# Sign-off reaches the flow's rows after the lanes' and the block benches', so it starts as the lanes
+# end and takes eight threads.
+export NUM_CORES = 8
 export OR_SEED   = 7
