@@ -139,7 +139,10 @@ def main():
     shutil.rmtree(timing, ignore_errors=True)
     timing.mkdir()
     started = time.process_time()
-    environment = dict(os.environ, TMPDIR="/tmp", PYTHONPATH=str(ROOT))
+    # The flow's makefile is not safe in parallel, and a parent make (make test runs sign-off under -j2)
+    # passes its jobs down through MAKEFLAGS, which made a step start before the file it needs existed.
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment |= {"TMPDIR": "/tmp", "PYTHONPATH": str(ROOT)}
     make = ["make", "--no-print-directory", "-f", "flow/Makefile", f"RUN={work}"]
 
     try:
