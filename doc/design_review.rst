@@ -114,7 +114,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - medium
      - The supply-jitter bench carries its ideal-supply replica inside its one lane run. No lane-length run passes 20 CPU minutes.
      - CI wall time recorded in the datasheet.
-     - built: the ``psij`` bench carries the ideal-supply copy of rx_pi and rx_clkbuf with the lane's loads, and two copies on supply models with the aggressors off and in phase, inside its one lane run; 0.30 ps peak to peak at ss against 3 ps (0.17 ps with the aggressors off and in phase). In one sign-off run in CI the lane-length runs took 18.0, 16.2 and 18.4 CPU minutes at tt, ss and ff and 16.3 for ``lane_dfe``, within 20, and in the next, on the same sources, 21.0, 18.9, 22.3 and 19.1; the ``psij`` run took 22.2 and 25.0, and CI took 40.2 and 47.5 minutes against 30; these budgets are listed as open
+     - built: the ``psij`` bench carries the ideal-supply copy of rx_pi and rx_clkbuf with the lane's loads, and two copies on supply models with the aggressors off and in phase, inside its one lane run; 0.30 ps peak to peak at ss against 3 ps (0.17 ps with the aggressors off and in phase). In one sign-off run in CI the lane-length runs took 18.0, 16.2 and 18.4 CPU minutes at tt, ss and ff and 16.3 for ``lane_dfe``, within 20, and in the last, with the flow added, 21.3, 19.8, 21.7 and 19.8; the ``psij`` run took 22.2, 25.0 and 25.0, and CI took 40.2 and 47.5 minutes and, with the flow, 79.3 against 30; these budgets are listed as open (CI wall time failure note)
    * - S1
      - Interpolator codes crossed from ``clk_word`` into each interpolator's divided clock as 6-bit binary buses, so a step from 31 to 32 could be captured torn and jump the phase by about 62 ps.
      - high
@@ -130,6 +130,6 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
    * - S3
      - The demux data had no agreed launch edge against ``clk_2g``, so rx_core's rising-edge capture could take bits of the next chunk.
      - high
-     - ``rx_demux`` changes its outputs on the fall of ``clk_2g``, half a period before rx_core's rising capture. rx_core's inputs are to be constrained with the smallest and largest fall-to-output delays simulated at ss and ff.
-     - ``demux`` bench (rows ``demux_launch_on_fall`` and ``demux_word_errors``), which prints the fall-to-output delays at every corner. The flow constraint comes with the flow.
-     - fixed in the circuit: no output change off a fall and no word error at any corner, 18.5 to 49 ps from the fall; the flow is not built yet and is listed as open
+     - ``rx_demux`` changes its outputs on the fall of ``clk_2g``, half a period before rx_core's rising capture. rx_core's inputs are constrained in the flow with the smallest and largest fall-to-output delays simulated at ss and ff.
+     - ``demux`` bench (rows ``demux_launch_on_fall`` and ``demux_word_errors``), which prints the fall-to-output delays at every corner. Input delays of the flow's constraints, rows ``flow_setup_slack`` and ``flow_hold_slack``.
+     - fixed: no output change off a fall and no word error at any corner, 18.5 to 49 ps from the fall (``demux`` bench); the flow constrains rx_core's inputs with that window, and the routed rx_core holds +22.8 and +143.3 ps of setup and +18.5 and +10.1 ps of hold slack at the slow and fast corners with 5 % derate (sign-off ``flow``)

@@ -33,6 +33,7 @@ Unless a row says otherwise, each figure is from the sign-off run of `make test`
 | Summer eye width, the same eye | at least 0.35 UI at ss | 1.27 UI | 1.24 UI | 1.25 UI | transistors, doubled, `lane` |
 | Model against transistors: eye height, eye width | at most 20 %, 20 % | 3.6 %, 1.8 % | 6.4 %, 6.2 % | 0.9 %, 3.8 % | model and transistors, doubled, `lane` |
 | Model against transistors: data sampling instant | at most 0.1 UI | 0.012 UI | 0.048 UI | 0.012 UI | model and transistors, doubled, `lane` |
+| Latency, a bit at the pad to the word register that holds it | at most 10 ns | 3.97 ns | 4.00 ns | 3.97 ns | transistors, doubled, and rx_gearbox in Icarus, `lane` |
 | Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.413 pJ/bit | 0.297 pJ/bit | 0.581 pJ/bit | transistors, doubled, `lane` |
 | Drift of the mean die supply over the counted window | at most 3 mV | 0.21 mV | 0.22 mV | 0.19 mV | transistors, doubled, `lane` |
 | Both DFE taps active (CTLE code 0, h1 code 7, h2 code 3): bits, errors | at least 127, 0 | | 128, 0 | | transistors, doubled, `lane_dfe` |
@@ -57,12 +58,16 @@ Unless a row says otherwise, each figure is from the sign-off run of `make test`
 | rx_core bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 10, 0 | | | RTL, `logic` |
 | Slicer residual after calibration with the far end transmitting | at most 8 mV | 1.0 mV | | | RTL and model, `logic` |
 | Largest interpolator code change between two `clk_2g` cycles | at most 1 code | 1 | | | RTL, `logic` |
+| Routed rx_core, worst setup and hold slack of the slow and fast Liberty corners, each alone, 5 % derate | at least 0 | 0.0228 ns, 0.0101 ns | | | OpenROAD flow and OpenSTA, `flow` |
+| Derate applied; Liberty corners timed | at least 5 %; at least 2 | 5 %; 2 | | | OpenROAD flow and OpenSTA, `flow` |
+| Detailed-route and antenna violations of the routed rx_core | 0; 0 | 0; 0 | | | OpenROAD flow, `flow` |
 | Demux output changes off a fall of `clk_2g`; word errors | 0; 0 | 0; 0 | 0; 0 | 0; 0 | transistors, `demux` |
 | DFE slicer block nets off the doubled 0.30 fF; other lane nets off 0.15 fF; nets without wire | 0; 0; 0 | 0; 0; 0 (163 block nets) | | | lane netlist, `wire_view` |
 | Anti-resonance error; peak reduction | at most 1 %; at least 50 % | 0.067 %; 87.7 % | 0.046 %; 85.2 % | 0.056 %; 89.0 % | supply model, `pdn` |
 | Channel loss at 8 GHz | 14.0 ± 0.3 dB | 14.00 dB | | | channel model, `make channel` |
+| Eye scan on the transistor lane against its summer eye: height, width | | 222 mV against 207 mV, 1.125 UI against 1.219 UI (one grid step) | | | transistors, doubled, `make eyescan` |
 
-Each transistor lane counts 128 bits through pads, channel, slicers and demux, so it shows that the lane carries data on its codes and proves no error rate. Error rates are the model's: zero errors in 100032 bits after training, and zero in 100000 bits at each tolerance point. The datasheet (`doc/datasheet.md`) has the figures behind these rows, the margins at both wire loads, the block figures, the crossed corners, the CPU time of each bench and the plots. Every row not met, and every part not built, is listed with its reason in `signoff/pending`, which `make test` prints. So are the project's own budgets that are missed: CI took 40.2 and 47.5 minutes on 8 cores in two runs against 30, and the lane, supply-jitter, slicer and interpolator benches take more CPU time than budgeted at some corners.
+Each transistor lane counts 128 bits through pads, channel, slicers and demux, so it shows that the lane carries data on its codes and proves no error rate. Error rates are the model's: zero errors in 100032 bits after training, and zero in 100000 bits at each tolerance point. The datasheet (`doc/datasheet.md`) has the figures behind these rows, the margins at both wire loads, the block figures, the crossed corners, the CPU time of each bench and the plots. Every row not met, and every part not built, is listed with its reason in `signoff/pending`, which `make test` prints. So are the project's own budgets that are missed: CI took 79.3 minutes on 8 cores in its last run against 30, the flow bench takes about 141 CPU minutes against 15, and the lane, supply-jitter, slicer and interpolator benches take more CPU time than budgeted at some corners. The eye scan on the transistor lane, the routed layout and the latency are described in the datasheet.
 
 ## Tools
 
@@ -70,6 +75,8 @@ The project needs these on the machine:
 
 - ngspice 45 with the OSDI BSIM-CMG model of ASAP7 under `$PDK_ROOT/asap7`.
 - Icarus Verilog 13 (`iverilog`, `vvp`), for rx_core in the logic bench and the model benches.
+- OpenROAD-flow-scripts with its asap7 platform in `$FLOW_HOME` (`/opt/orfs/flow` when unset), with OpenROAD and Yosys, whose built-in slang front end reads the SystemVerilog. The `flow` bench takes rx_core through it.
+- The `klayout` Python module in `$PYTHON_EXE`, for the plot of the routed layout (`make flow-plot`).
 - Python 3.11. The packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, cocotb, pytest) are installed from PyPI into `build/venv` by the commands below.
 - `signoff`, the sign-off command. It runs the project's benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/rx.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -82,7 +89,7 @@ make lane     # rx_core trained on the model at tt, then the whole seeded transi
 make test     # unit tests beside signoff run on every configuration in signoff/, then the open items
 ```
 
-`CORNER=ss make lane` runs another corner, and `make lane-dfe` runs the lane at ss with the CTLE set lower so that both DFE taps carry data. `make view-1x` runs sign-off's specification benches with the DFE slicer block at the estimated 1× wire load and keeps their figures in `build/views/1x` whatever the verdict; `make margins` prints the margins of that run beside those of the last sign-off run. `make bench-<name>` runs one block bench from `benches/` at `CORNER`. `make codes` runs the block simulations and the link model's choice of CTLE code, h1 and h2, and draws the bathtub; `make jtol` sweeps jitter tolerance against frequency on the model and draws the training trace; `make crossed` runs each block's shortest bench at the crossed corners; `make plots` redraws the channel and supply plots. These run outside CI, and their last results are in the datasheet.
+`CORNER=ss make lane` runs another corner, and `make lane-dfe` runs the lane at ss with the CTLE set lower so that both DFE taps carry data. `make view-1x` runs sign-off's specification benches with the DFE slicer block at the estimated 1× wire load and keeps their figures in `build/views/1x` whatever the verdict; `make margins` prints the margins of that run beside those of the last sign-off run. `make bench-<name>` runs one block bench from `benches/` at `CORNER`. `make codes` runs the block simulations and the link model's choice of CTLE code, h1 and h2, and draws the bathtub; `make jtol` sweeps jitter tolerance against frequency on the model and draws the training trace; `make crossed` runs each block's shortest bench at the crossed corners; `make plots` redraws the channel and supply plots. `make flow` takes rx_core through the OpenROAD flow and times it (about two CPU hours), and `make flow-plot` draws the routed layout. `make eyescan` runs the eye scan on the transistor lane at tt (about five CPU hours, five runs at once). These run outside CI, and their last results are in the datasheet.
 
 ## Layout
 
@@ -90,6 +97,7 @@ make test     # unit tests beside signoff run on every configuration in signoff/
 |---|---|
 | `circuits/` | one block a file, `rx_lane.sp` at the top |
 | `rtl/` | rx_core, one SystemVerilog module a file |
+| `flow/` | rx_core's OpenROAD flow: configuration, constraints, clock balancing, timing script and layout plot |
 | `benches/` | block benches, the lane bench, channel, transmitter, clock source and supply model |
 | `model/` | link model, block characterisation, cosimulation of rx_core, channel and supply analysis, measurements |
 | `tests/` | unit tests, the cocotb cases of the logic bench, the planted faults in `tests/faults/`, test inputs in `tests/cases/` |

@@ -10,6 +10,7 @@ Runs are named as follows.
 - **lane run**: `make lane` (and `CORNER=ss make lane`), the same script as sign-off's `lane` bench, run outside sign-off on the same circuits, with the same figures. The eye plots come from these runs.
 - **jtol run**: `make jtol` at tt, and **codes run**: `make codes` at each corner, on the block simulations of the lane runs.
 - **crossed run**: `make crossed`, each block's shortest bench at the crossed corners.
+- **eye-scan run**: `make eyescan`, the eye scan on the seeded transistor lane at tt, 21 December 2026.
 - **1× run**: `make view-1x`, the specification benches of sign-off on the 1× view (`RX_WIRE_VIEW=1x signoff run signoff/rx.toml --only spec`), run once on 21 December 2026 on the final circuits, before the `psij` bench was added to the configuration, so it has no supply-jitter figure. Under that run's load the interpolator bench at tt passed the 15-minute limit of one ngspice run (since raised to 35) and gave no figure there.
 
 Model figures are estimates. The model adds 1.5 mV rms noise at every slicer input and 0.5 ps rms random jitter on every sampling clock edge, from the fixed seeds noise-wren and jitter-finch, and takes the channel's pulse, the CTLE, gain and summer responses, the h2 weight, the DAC step and settling, every slicer's offset and step, the front-end offset and trim step, the interpolator's phase table and the clock-path delays from block simulations at the corner, inside the same bench.
@@ -24,6 +25,7 @@ Model figures are estimates. The model adds 1.5 mV rms noise at every slicer inp
 | Summer eye width, the same eye | at least 0.35 UI at ss | 1.27 UI | 1.24 UI | 1.25 UI | transistors, doubled, `lane` |
 | Model against transistors: eye height, eye width | at most 20 %, 20 % | 3.6 %, 1.8 % | 6.4 %, 6.2 % | 0.9 %, 3.8 % | model and transistors, doubled, `lane` |
 | Model against transistors: data sampling instant | at most 0.1 UI | 0.012 UI | 0.048 UI | 0.012 UI | model and transistors, doubled, `lane` |
+| Latency, a bit at the pad to the word register that holds it | at most 10 ns | 3.97 ns | 4.00 ns | 3.97 ns | transistors, doubled, and rx_gearbox in Icarus, `lane` |
 | Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.413 pJ/bit | 0.297 pJ/bit | 0.581 pJ/bit | transistors, doubled, `lane` |
 | Drift of the mean die supply over the counted window | at most 3 mV | 0.21 mV | 0.22 mV | 0.19 mV | transistors, doubled, `lane` |
 | Both DFE taps active (CTLE code 0, h1 code 7, h2 code 3): bits, errors | at least 127, 0 | | 128, 0 | | transistors, doubled, `lane_dfe` |
@@ -48,6 +50,9 @@ Model figures are estimates. The model adds 1.5 mV rms noise at every slicer inp
 | rx_core bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 10, 0 | | | RTL, `logic` |
 | Slicer residual after calibration with the far end transmitting | at most 8 mV | 1.0 mV | | | RTL and model, `logic` |
 | Largest interpolator code change between two `clk_2g` cycles | at most 1 code | 1 | | | RTL, `logic` |
+| Routed rx_core, worst setup and hold slack of the slow and fast Liberty corners, each alone, 5 % derate | at least 0 | 0.0228 ns, 0.0101 ns | | | OpenROAD flow and OpenSTA, `flow` |
+| Derate applied; Liberty corners timed | at least 5 %; at least 2 | 5 %; 2 | | | OpenROAD flow and OpenSTA, `flow` |
+| Detailed-route and antenna violations of the routed rx_core | 0; 0 | 0; 0 | | | OpenROAD flow, `flow` |
 | Demux output changes off a fall of `clk_2g`; word errors | 0; 0 | 0; 0 | 0; 0 | 0; 0 | transistors, `demux` |
 | DFE slicer block nets off the doubled 0.30 fF; other lane nets off 0.15 fF; nets without wire | 0; 0; 0 | 0; 0; 0 (163 block nets) | | | lane netlist, `wire_view` |
 | Anti-resonance error; peak reduction | at most 1 %; at least 50 % | 0.067 %; 87.7 % | 0.046 %; 85.2 % | 0.056 %; 89.0 % | supply model, `pdn` |
@@ -75,6 +80,19 @@ The `lane` bench runs the block simulations and rx_core's training on the model 
 | Codes: interpolators data, edge, monitor (binary) | 54, 6, 54 | 13, 29, 13 | 1, 17, 1 |
 
 128 bits show that the lane carries data on the trained codes and prove no error rate. The sampling instant is where rx_core's bang-bang CDR locked on the model, before the eye centre because the edge samples balance there; the lane lands within 0.048 UI of the model's instant at every corner. The trims leave the thresholds within 7.8 mV of their eye centres.
+
+## Latency
+
+The `lane` bench prints the latency from a bit at the pad to the word register that holds it, at each corner. The transistor lane gives the first part. The delay from a bit leaving the transmitter to the peak of its pulse at the pad is the lag at which the pad waveform correlates best with the sent bits, and the bit is taken to reach the pad half a UI before that peak. From there to the rising edge of `clk_2g` that captures its chunk into rx_core is measured for the first bit of every counted chunk, which waits longest, and the worst is kept. The second part is rx_gearbox's register stages in Icarus (`benches/gearbox_latency.sv`): from a chunk's capture to the word register that holds it, worst place in the word. The first chunk of a word is held 6 `clk_2g` cycles, 3.0 ns. Figures are from sign-off.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Source to pulse peak at the pad (channel and pads) | | 3.385 ns | 3.386 ns | 3.384 ns |
+| Pad to the capture into rx_core (front end, slicers, rx_dfe_select, demux and the wait for the edge) | | 0.973 ns | 0.995 ns | 0.966 ns |
+| Capture to the word register (rx_gearbox, RTL) | | 3.0 ns | 3.0 ns | 3.0 ns |
+| Latency | at most 10 ns | 3.97 ns | 4.00 ns | 3.97 ns |
+
+The RTL stages carry no gate delay, so the clock-to-output delay of the flip-flops and the word clock's tree are not in the figure. The routed rx_core balances `clk_word` against `clk_2g` to within 21 ps at the slow corner (see Logic flow).
 
 ## Lane with both DFE taps active
 
@@ -264,6 +282,24 @@ The `logic` bench runs rx_core's SystemVerilog in Icarus with cocotb, closed aro
 
 failures 0, cases 10.
 
+## Logic flow
+
+rx_core goes through the kit's stock OpenROAD flow (platform asap7) by `flow/Makefile`, and the `flow` bench times the routed design with our own OpenSTA script, once with the slow and once with the fast Liberty corner loaded alone, with a 5 % derate early and late on every cell and net. Synthesis uses the slang front end built into Yosys and maps at the slow corner. Placement, clock tree and routing repair against both corners. The constraints are in ps. `dout`, `eout` and `mout` arrive from the fall of `clk_2g` within the demux's fall-to-output window simulated at ff and ss (18.5 to 49 ps, demux bench in sign-off). The word clock leaves its divider register through a kit buffer, because the clock tree builder fails on a generated clock defined on a register's own output, and after the tree is built the `clk_2g` tree is delayed until both domains' mean latencies agree. Figures are from sign-off.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Worst setup slack, slow and fast corner | at least 0 | +22.8 ps, +143.3 ps |
+| Worst hold slack, slow and fast corner | at least 0 | +18.5 ps, +10.1 ps |
+| Derate; corners timed | at least 5 %; at least 2 | 5 %; 2 |
+| Detailed-route violations; antenna violations (nets, pins) | 0; 0 | 0; 0, 0 |
+| Cells of the routed design (fill, decap and tap cells aside); core area | | 13,142; 2872.4 µm² |
+
+The parasitics are the flow's estimate from placement, so the slack after detailed routing equals that after global routing. The flow's own repair, with both corners loaded in one session, still reports hold misses at the word clock's registers that neither corner shows alone: a generated clock's latency mixes the corners of one session.
+
+![Routed rx_core](plots/flow_layout.png)
+
+The routed layout of the sign-off run, routing layers only: M2 blue, M3 red, M4 green, M5 orange, M6 magenta, M7 cyan (`make flow-plot`). The power grid runs on M5 and M6.
+
 ## Supply model
 
 | Supply model | Limit | tt | ss | ff | Source and run |
@@ -420,25 +456,27 @@ Signed fields read back sign-extended to 16 bits. The error and bit counters are
 
 ## CPU time and CI wall time
 
-CPU seconds of each sign-off bench, from the sign-off run in CI, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`, `dfe_timing`) at a lower one. The slicer bench runs four seeds at a time, so the machine holds up to 17 simulations at once, and CPU time under that load runs up to 1.8 times that of the same run on an idle machine. Budgets are the project's own.
+CPU seconds of each sign-off bench, from the last sign-off run in CI, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`, `dfe_timing`) at a lower one. The slicer bench runs four seeds at a time and the flow eight threads, so the machine holds more simulations than cores, and CPU time under that load runs up to 1.8 times that of the same run on an idle machine. Budgets are the project's own.
 
 | Bench | Budget a corner | tt | ss | ff |
 |---|---|---|---|---|
-| `lane`: block simulations and training | | 249 s | 255 s | 275 s |
-| `lane`: the lane-length run | at most 20 min | 1080 s (18.0 min) | 974 s (16.2 min) | 1103 s (18.4 min) |
-| `lane` in all | at most 25 min | 1329 s (22.2 min) | 1229 s (20.5 min) | 1378 s (23.0 min) |
-| `lane_dfe`: training; the lane-length run | at most 20 min | | 258 s; 979 s (16.3 min) | |
-| `psij`: in all; the lane-length run | at most 20 min | | 1591 s; 1329 s (22.2 min, **over**) | |
-| `model` | at most 10 min | 399 s | 427 s | 444 s |
-| `slicer` | at most 10 min | 1214 s (**over**) | 1215 s (**over**) | 1765 s (**over**) |
-| `pi` | at most 5 min | 338 s (**over**) | 330 s (**over**) | 476 s (**over**) |
-| `dfe_timing` | | 228 s | 215 s | 215 s |
+| `lane`: block simulations and training | | 349 s | 364 s | 394 s |
+| `lane`: the lane-length run | at most 20 min | 1275 s (21.3 min, **over**) | 1187 s (19.8 min) | 1301 s (21.7 min, **over**) |
+| `lane`, both parts | at most 25 min | 1624 s (27.1 min, **over**) | 1550 s (25.8 min, **over**) | 1695 s (28.2 min, **over**) |
+| `lane_dfe`: training; the lane-length run | at most 20 min | | 370 s; 1189 s (19.8 min) | |
+| `psij`: in all; the lane-length run | at most 20 min | | 1877 s; 1501 s (25.0 min, **over**) | |
+| `model` | at most 10 min | 478 s | 483 s | 507 s |
+| `slicer` | at most 10 min | 1491 s (**over**) | 1501 s (**over**) | 2089 s (**over**) |
+| `pi` | at most 5 min | 366 s (**over**) | 355 s (**over**) | 542 s (**over**) |
+| `dfe_timing` | | 281 s | 273 s | 272 s |
+| `logic` (one run, RTL in Icarus) | | 113 s | | |
+| `flow` (one run, eight threads) | at most 15 min | 8458 s (141 min, **over**) | | |
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2409 s, 40.2 minutes, against the 30-minute budget, which is **missed**: 51 s of set-up, 1948 s of sign-off's specification checks with the unit tests beside them, and 410 s of the four planted faults. The specification checks hold about 256 CPU minutes of work, 32 minutes on 8 cores even if no processor ever waited. The five lane-length runs and the three slicer benches fill the eight places of sign-off's pool for the first 20 minutes, and the `model`, `pi` and `dfe_timing` benches run after them, for 12 more minutes. Every lane block simulation is run again by each bench that needs it (four times at ss), which costs about 22 CPU minutes of the total.
+The `demux` and `pdn` decks and the `wire_view` bench print no CPU time. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 4758 s, 79.3 minutes, against the 30-minute budget, which is **missed**. Sign-off starts its runs in the order of the rows that need them, which puts the flow after the lanes, the slicer and the model benches, and the four planted faults run after the specification checks. The lane's chain of training and a 128-bit lane-length run, with the faults after it, is already longer than 30 minutes, and the specification checks hold about 427 CPU minutes of work, 53 minutes on 8 cores with no processor ever idle (CI wall time failure note).
 
-A second CI run of the same sources, the last one, took 2848 s, 47.5 minutes (2352 s of specification checks and 447 s of faults), with the same value in every row. Its lane-length runs took 1258, 1136 and 1339 CPU s at tt, ss and ff, 1145 s for `lane_dfe` and 1503 s for `psij`, so CPU time, and with it the 20-minute budget at tt and ff, moves with the machine's load from run to run.
+Two earlier CI runs of the same circuits without the flow took 40.2 and 47.5 minutes, and their lane-length runs 1080 to 1339 CPU s: CPU time, and with it the 20-minute budget at tt and ff, moves with the machine's load from run to run. The lane-length run costs 5.7 to 6.2 CPU s a simulated UI under sign-off's load in the last run. Solver options tried on the slicer and interpolator decks (KLU, bypass, Gear) made no run faster, and a larger largest time step or merged breakpoints ended the lane at ff with a time step too small (the CPU budget failure notes of the lane, slicer, interpolator, psij and flow benches). These budgets are listed as open in `signoff/pending`.
 
-The lane-length run costs 4.7 to 5.3 CPU s a simulated UI under sign-off's load in the first of those runs. A larger largest time step (3 and 4 ps against 2 ps) and merging breakpoints closer than 6 ps each ended the run at ff with a time step too small where the bench clocks start (lane failure note on the CPU budget). The slicer bench makes 878 to 974 ngspice runs a corner of about one CPU second each (20 seeds, a search of seven halvings for the front end and for the slicers at each calibration sign, the summer operating points and the mission residuals), and at ff 96 of them run again at a 1 ps step after a time step too small. The supply-jitter run carries three copies of the data clock path beside the lane, so each of its time points costs 1.9 times one of the lane's. These budgets are listed as open in `signoff/pending`.
+The eye scan on the transistor lane (`make eyescan`, outside CI) took 17343 CPU s for five lane runs of 592.8 UI, 58 minutes of wall time.
 
 ## Plots
 
@@ -450,7 +488,9 @@ The lane-length run costs 4.7 to 5.3 CPU s a simulated UI under sign-off's load 
 
 ![Summer eye at ss](plots/lane_eye_ss.png)
 
-The eyes are from the lane runs at tt and ss (`make lane`, on the doubled loads, with the same figures as sign-off's). The eye with both DFE taps active and the supply-jitter plot are in their sections above, from the `lane_dfe` and `psij` benches.
+![Summer eye at ff](plots/lane_eye_ff.png)
+
+The eyes at tt and ss are from the lane runs (`make lane`, on the doubled loads, with the same figures as sign-off's), and the eye at ff is drawn from the raw file of sign-off's `lane` bench at ff (`benches/lane.py --measure-only --plot`). The eye with both DFE taps active, the supply-jitter plot, the eye scan and the routed layout are in their sections above.
 
 ![Bathtub at tt](plots/bathtub_tt.png)
 
@@ -468,4 +508,4 @@ Jitter tolerance and the training trace are from the jtol run at tt: the model w
 
 ## Open items
 
-Every figure not met yet, and every part not built, is listed with its reason in `signoff/pending`, which `make test` prints after sign-off.
+Every figure not met yet is listed with its reason in `signoff/pending`, which `make test` prints after sign-off. At ff the interpolator's largest phase change between consecutive edges while its code steps is 5.38 ps against 4 ps, after three recorded attempts (interpolator fast-corner failure note). The project's own budgets for CI wall time and for the CPU time of the lane, supply-jitter, slicer, interpolator and flow benches are missed, each with its failure note. A sign-off run with the release bars (`signoff run signoff/rx.toml --release`) has not been completed yet.

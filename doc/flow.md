@@ -46,19 +46,21 @@ Figures of the sign-off run in CI on a clean clone, 21 December 2026 (`flow` ben
 
 | Figure | Value | Limit |
 |---|---|---|
-| `setup_slack_ns`, worst of slow ({{SETUP_SLOW}} ps) and fast ({{SETUP_FAST}} ps) | {{SETUP}} ns | at least 0 |
-| `hold_slack_ns`, worst of slow ({{HOLD_SLOW}} ps) and fast ({{HOLD_FAST}} ps) | {{HOLD}} ns | at least 0 |
-| `derate_pct`, read back from the constraints as the tool holds them | {{DERATE}} | at least 5 |
-| `corners_timed` | {{CORNERS}} | at least 2 |
-| `route_violations` | {{ROUTE}} | 0 |
-| `antenna_violations` (nets; pins {{ANTENNA_PINS}}) | {{ANTENNA}} | 0 |
-| Cells of the final design, fill, decap and tap cells aside | {{CELLS}} | |
-| Core area | {{AREA}} µm² | |
+| `setup_slack_ns`, worst of slow (+22.8 ps) and fast (+143.3 ps) | 0.0228 ns | at least 0 |
+| `hold_slack_ns`, worst of slow (+18.5 ps) and fast (+10.1 ps) | 0.0101 ns | at least 0 |
+| `derate_pct`, read back from the constraints as the tool holds them | 5 | at least 5 |
+| `corners_timed` | 2 | at least 2 |
+| `route_violations` | 0 | 0 |
+| `antenna_violations` (nets; pins 0) | 0 | 0 |
+| Cells of the final design, fill, decap and tap cells aside | 13,142 | |
+| Core area | 2872.4 µm² | |
 
 The first whole run, on two threads and resumed at the clock tree step after a fix of the balancing script, gave +22.8 and +143.3 ps of setup and +18.5 and +10.1 ps of hold slack at the slow and fast corners, 13,142 cells after 10,369 from synthesis (1445 µm²), and a word clock balanced with 8 BUFx4 cells (`clk_2g` 502 ps against `clk_word` 523 ps mean latency at the slow corner).
 
 The parasitics are the placement estimate, so the slack after detailed routing is that after global routing. The flow's own repair, with both corners in one session, still reported hold misses at the end of the clock tree and global routing steps. They are the mixed corners of the generated clock, and neither corner alone shows them.
 
-That first run took 7696 CPU s in the flow's steps (from their logs) and 71 s in the two timing sessions, about 129 CPU minutes against the 15 we budget for the bench, and the run in sign-off {{FLOW_CPU_MIN}} CPU minutes, so the budget is missed by far (flow CPU budget failure note). Detailed routing took 5589 s (five passes to zero violations), global routing 921 s, most of it in pin access, and the clock tree step with the balance and repair 438 s. Each of the 14 OpenROAD steps also spends about 25 s reading the 30 Liberty files of three threshold voltages at two corners.
+That first run took 7696 CPU s in the flow's steps (from their logs) and 71 s in the two timing sessions, about 129 CPU minutes against the 15 we budget for the bench, and the run in sign-off 141 CPU minutes, so the budget is missed by far (flow CPU budget failure note). Detailed routing took 5589 s (five passes to zero violations), global routing 921 s, most of it in pin access, and the clock tree step with the balance and repair 438 s. Each of the 14 OpenROAD steps also spends about 25 s reading the 30 Liberty files of three threshold voltages at two corners.
 
 ![Routed rx_core, routing layers M2 to M9](plots/flow_layout.png)
+
+The routed layout of the sign-off run, routing layers only: M2 blue, M3 red, M4 green, M5 orange, M6 magenta, M7 cyan (`make flow-plot`). The power grid runs on M5 and M6.

@@ -1,6 +1,6 @@
 # Flow bench over its CPU budget
 
-The budget for the flow bench is 15 CPU minutes. Its first whole run took about 129: 7696 CPU s in the flow's steps and 71 s in the two timing sessions. Detailed routing took 5589 s over five passes to no violation, global routing 921 s (most of it pin access), and the clock tree step with its timing repair 438 s. Every OpenROAD step also reads the 30 Liberty files (three threshold voltages at two corners) in about 25 s.
+The budget for the flow bench is 15 CPU minutes. Its first whole run took about 129: 7696 CPU s in the flow's steps and 71 s in the two timing sessions. The run in sign-off in CI, on eight threads, took 8458 CPU s (141 minutes) and 35 minutes of wall time. Detailed routing took 5589 s over five passes to no violation, global routing 921 s (most of it pin access), and the clock tree step with its timing repair 438 s. Every OpenROAD step also reads the 30 Liberty files (three threshold voltages at two corners) in about 25 s.
 
 rx_core maps to 10369 cells in synthesis and 13142 after placement, the clock tree and repair, on a 2872 µm² core at 50 % utilisation. ASAP7 is slow to route at that size: on this machine 5000 cells had taken 3 to 15 minutes on 8 cores.
 
