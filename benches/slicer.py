@@ -22,15 +22,22 @@ from model import corners, mismatch, raw  # noqa: E402
 CELLS = ["rx_term", "rx_bias", "rx_ctle", "rx_gain", "rx_summer", "rx_slicer"]
 
 # HALF LANE
-# dp0 and the monitor on the even summer. Each slicer's kickback on the summer output moves
-# its neighbours' thresholds by about 2 mV with its decision. The third slicer there, dn0, sits
-# at code 0 while rx_offset_cal searches the front end, dp0 and the monitor, so its decision
-# follows cal_sign, and in mission with h1 at 0 it follows d2, because h2 is far larger than
-# its offset. Its kickback then moves the others by equal and opposite amounts at the two
-# signs and states, which cancel in every trim and residual, so it is left out and the run
-# costs a third less.
-SLICERS = ("dp0", "mon")
-SEARCHED = SLICERS
+# dp0, dn0 and the monitor on the even summer, and e0 on the edge replica, which is wired as in
+# rx_lane with its tap off and its own calibration inputs low. Each slicer's kickback on its
+# summer output moves its neighbours' thresholds by about 2 mV with its decision. dn0's
+# decision follows cal_sign only while dp0 and the monitor are searched. In its own search it
+# follows its probe, and in mission it decides near its threshold, so it sits in every deck
+# beside them.
+SLICERS = ("dp0", "dn0", "e0", "mon")
+SUMMER_OF = {"dp0": "e", "dn0": "e", "e0": "x", "mon": "e"}
+SUMMERS = ("e", "x")
+# The replica shares only the gain stage with the even summer, and on the lane e0 decides half
+# a UI away from the data slicers. It is simulated only in the decks where e0 is searched or
+# measured. In the other decks its inputs are a load on the gain stage, as the odd summer's are
+# in every deck.
+SUMMER_INPUT = 1.5                  # fF a side
+# rx_offset_cal searches dp0, e0 and the monitor together, then dn0 with the others at their trims.
+PASSES = {"upper": ("dp0", "e0", "mon"), "lower": ("dn0",)}
 # The data slicers belong to the DFE slicer block, whose wire loads the layout stage doubles.
 DFE_BLOCK = ("dp0", "dn0", "dp1", "dn1")
 # rx_offset_cal searches the front end against dp0 and then dp1 and keeps the mean. This
@@ -42,28 +49,46 @@ H1_LARGEST_MV = 64
 BIT_RESISTOR = "10k"
 
 # TIMING
-# The clock is low at the operating point and rises through vdd/2 at the slicers near 15 ps and
+# The clock is low at the operating point and rises through vdd/2 at the slicers at 5 ps and
 # every 125 ps after. The first decision is a lead-in, because one straight from the fully
 # precharged operating point reads up to 3 codes away from steady clocking, and so does a
 # decision held in the operating point with the clock high. The counted decisions follow from
-# near 140 ps. Each is read 80 ps after its edge, when the clock is low again and the SR latch
-# holds it: at ss a decision close to its threshold can still be moving q 60 ps after the edge.
-# In mission d2 toggles at every mid-period, so the lead-in sees d2 low and the counted pair
-# sees d2 high, then low.
+# 130 ps. Each is read 115 ps after its edge, where rx_dfe_select's hold latch shuts: at ss a
+# decision close to its threshold can still be moving q 100 ps after the edge. In mission d2
+# toggles at every mid-period, so the lead-in sees d2 low and the counted pair sees d2 high,
+# then low.
 PERIOD = 125e-12
-FIRST_EDGE = 140e-12
-SAMPLE_DELAY = 115e-12             # before the next edge, where rx_dfe_select's hold latch shuts
+FIRST_EDGE = 130e-12
+SAMPLE_DELAY = 115e-12
+# A run stops once its last decisions can no longer change. While the clock is high that needs
+# every StrongARM regenerated, op and on apart by most of the supply, and its q near the rail
+# that side drives: a regenerated latch keeps its state whatever its input does. 80 ps after
+# the edge the clock is low and the SR latch holds q, so q near a rail is enough. A run that
+# meets neither goes on to 115 ps.
+RESOLVED_DELAYS = (30e-12, 35e-12, 40e-12, 45e-12)
+HELD_DELAY = 80e-12
+SPLIT = 0.8                         # of vdd, between op and on
+RAIL = 0.1                          # of vdd, from q to its rail
 COUNTED = {"cal": 1, "mission": 2}
-MAX_STEP = "2p"                     # 3 ps and more abort with a time step too small
-# Every code change moves enough nodes that Newton fails from any stored point, and gmin
-# stepping takes 500 iterations there. Source stepping alone takes about 80. At ff the
-# trapezoidal rule rang at the CTLE outputs until the time step collapsed in one run of seven,
-# and damping it (xmu 0.3) cured all but a few.
-FAST_OPTIONS = ".options noopiter gminsteps=0 xmu=0.3"
+# The largest step alone sets the accuracy here, because a truncation-error tolerance of 1
+# instead of 7 left every time point where it was. At ff a step of 1.5 or 2 ps decided a
+# slicer 3 codes from its threshold on the wrong side, and 2 ps moved tt trims by up to 3 codes.
+MAX_STEP = "1p"
+# Newton fails from zero, and gmin stepping takes 500 iterations there. Source stepping alone
+# takes about 80. The trapezoidal rule stays undamped: xmu 0.3 stopped the time step
+# collapsing at the CTLE outputs at a 2 ps step, but at 1 ps it moved decisions within a code
+# of a threshold at ff, and the undamped rule no longer collapses there.
+FAST_OPTIONS = ".options noopiter gminsteps=0"
+# A run whose register setting an earlier run of the seed started from begins Newton at that
+# solution, with every slicer's threshold DAC nodes set for its own code, and takes about ten
+# iterations. From a solution with stale DAC nodes Newton failed and went on to source stepping.
+NODESET_OPTIONS = ".options gminsteps=0"
 
 # MEASUREMENT WINDOWS
-RESIDUAL_WINDOW = 8e-3              # half width of the mission search around each state's centre
-RESIDUAL_STEPS = 5                  # to 0.5 mV
+# The mission search spans four times the specification's 8 mV either way, so a residual
+# beyond the limit is read, and one that ends at an edge of its window counts as a hit.
+RESIDUAL_WINDOW = 32e-3             # half width around each state's centre
+RESIDUAL_STEPS = 7                  # to 0.5 mV
 NOMINAL = "nominal"                 # the same blocks without mismatch, for the DAC step
 STEP_CODE = 31
 # The input-referred step sits up to 10 % off the DAC nodes' own step, because it follows the
@@ -222,8 +247,8 @@ def ports(text, cell):
 
 
 def output_load(slicer):
-    """Capacitance on q and qb: 0.35 fF of rx_dfe_select's mux and the net's wire, at the view's load
-    for a data slicer, whose outputs are nets of the DFE slicer block."""
+    """Capacitance on q and qb: 0.35 fF of rx_dfe_select's mux (the demux's input latches for e0) and
+    the net's wire, at the view's load for a data slicer, whose outputs are nets of the DFE slicer block."""
     return "(0.35f+dfe_wire)" if slicer in DFE_BLOCK else "0.5f"
 
 
@@ -234,6 +259,56 @@ def cells_netlist(folder):
     return path
 
 
+# THRESHOLD DAC NODES
+# Where a slicer's code puts its DAC nodes at the operating point, with every bit leg and end
+# resistor of upper and lower driven from a rail and the drivers' own resistance left out. A
+# netlist that this does not read takes source stepping for every operating point.
+
+def spice_number(text):
+    match = re.fullmatch(r"\{?([-+\d.e]+)(meg|[fpnumk]?)[a-z]*(\*\w+)?\}?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a value: {text!r}")
+    scale = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
+    return float(match[1]) * scale[match[2]]
+
+
+def threshold_dac(text):
+    """{bit: leg resistance} and {(node, rail): end resistance} of rx_slicer, or None."""
+    cell = mismatch.subcircuits(text).get("rx_slicer")
+    if cell is None:
+        return None
+    legs, ends = {}, {}
+    try:
+        for line in cell.body:
+            words = line.lower().split()
+            if re.fullmatch(r"xbit\d", words[0]) and words[1:4] == [f"t{words[0][-1]}", "upper", "lower"]:
+                legs[int(words[0][-1])] = spice_number(next(word[2:] for word in words if word.startswith("r=")))
+            elif words[0].startswith("r") and words[1] in ("upper", "lower") and words[2] in ("vdd", "vss"):
+                ends[(words[1], words[2])] = spice_number(words[3])
+    except (ValueError, StopIteration):
+        return None
+    return {"legs": legs, "ends": ends} if sorted(legs) == list(range(6)) and len(ends) == 4 else None
+
+
+def dac_nodes(dac, slicer, code, vdd):
+    """Node voltages of a slicer's threshold DAC and register lines at a code."""
+    bits = sign_magnitude(code)
+    sign, magnitude = bits[0], {bit: value for bit, value in zip(range(5, -1, -1), bits[1:])}
+    levels = {}
+    for node, driven in (("upper", lambda bit: magnitude[bit]), ("lower", lambda bit: 1 - magnitude[bit])):
+        legs = [(1 / dac["legs"][bit], vdd * driven(bit)) for bit in range(6)]
+        ends = [(1 / dac["ends"][(node, rail)], vdd if rail == "vdd" else 0.0) for rail in ("vdd", "vss")]
+        levels[node] = sum(g * v for g, v in legs + ends) / sum(g for g, _ in legs + ends)
+    found = {f"x{slicer}.upper": levels["upper"], f"x{slicer}.lower": levels["lower"],
+             f"x{slicer}.auxn": levels["lower" if sign else "upper"], f"x{slicer}.auxp": levels["upper" if sign else "lower"],
+             f"x{slicer}.sign": vdd * sign, f"x{slicer}.signb": vdd * (1 - sign)}
+    for bit in range(6):
+        found[f"x{slicer}.xbit{bit}.tc"] = vdd * magnitude[bit]
+        found[f"x{slicer}.xbit{bit}.tb"] = vdd * (1 - magnitude[bit])
+    found.update({f"{slicer}_t{bit}": vdd * value for bit, value in zip(range(6, -1, -1), bits)})
+    return found
+
+
 def instance(name, cell, cell_ports, nets):
     missing = [port for port in cell_ports if port not in nets]
     if missing:
@@ -242,7 +317,8 @@ def instance(name, cell, cell_ports, nets):
 
 
 class Bench:
-    """Decks of one seed each: the front end, the even summer and its three slicers, every device seeded."""
+    """Decks of one seed each: the front end, the even summer, the edge replica and their four slicers,
+    every device seeded."""
 
     def __init__(self, netlist_path, seeds, folder, vdd):
         # runs work in folders of their own, so every path they include must be absolute
@@ -255,6 +331,7 @@ class Bench:
         self.has_gain_trim = all(port in ports(self.text, "rx_gain") for port in self.gain_trim)
         if "cal_sign" not in ports(self.text, "rx_summer"):
             raise SlicerError("rx_summer has no cal_sign port")
+        self.dac = threshold_dac(self.text)
         self.instances = {seed: self._seed(seed) for seed in self.seeds}
         self.instances[NOMINAL] = self._seed(NOMINAL, sigma=0.0)
 
@@ -279,11 +356,14 @@ class Bench:
             ("xgain", "rx_gain", "xlane.xgain",
              {**common, "inp": "ctlep", "inn": "ctlen", "outp": "gainp", "outn": "gainn",
               **{port: f"fe_{port}" for port in self.gain_trim}}),
-            ("xsum_e", "rx_summer", "xlane.xsum_e",
-             {**common, "inp": "gainp", "inn": "gainn", "d2": "d2", "d2b": "d2b",
-              **{f"h2c{bit}": f"h2c{bit}" for bit in range(4)}, "cal_en": "cal_en", "cal_sign": "cal_sign",
-              "outp": "sump", "outn": "sumn"}),
         ]
+        taps = {"e": {"d2": "d2", "d2b": "d2b", **{f"h2c{bit}": f"h2c{bit}" for bit in range(4)},
+                      "cal_en": "cal_en", "cal_sign": "cal_sign"},
+                "x": {"d2": "0", "d2b": "vdd", **{f"h2c{bit}": "0" for bit in range(4)}, "cal_en": "0", "cal_sign": "0"}}
+        for summer in SUMMERS:
+            blocks.append((f"xsum_{summer}", "rx_summer", f"xlane.xsum_{summer}",
+                           {**common, "inp": "gainp", "inn": "gainn", **taps[summer],
+                            "outp": f"sump_{summer}", "outn": f"sumn_{summer}"}))
         for slicer in SLICERS:
             blocks.append((f"x{slicer}", "rx_slicer", f"xlane.x{slicer}",
                            {**common, "inp": f"{slicer}_inp", "inn": f"{slicer}_inn", "clk": "clk",
@@ -293,14 +373,18 @@ class Bench:
 
     # DECK
 
-    def deck(self, header, seed, setting, analysis):
-        """setting: mode, cal_sign, h2, fe {seed: code}, codes {(seed, slicer): code} and, in mission,
-        levels {(seed, slicer): (level with d2 low, level with d2 high)} in volts at the slicer input."""
+    def deck(self, header, seed, setting, analysis, solution=None):
+        """setting: mode, cal_sign, h2, fe {seed: code}, codes {(seed, slicer): code}, the slicers
+        to simulate (all by default, with every slicer of their summers) and, in mission, levels
+        {(seed, slicer): (level with d2 low, level with d2 high)} in volts at the slicer input.
+        solution: node voltages of an operating point of the same blocks and register setting
+        but other slicer codes, from which Newton starts."""
         mission = setting["mode"] == "mission"
+        slicers = deck_slicers(setting.get("slicers", SLICERS))
+        summers = [summer for summer in SUMMERS if any(SUMMER_OF[slicer] == summer for slicer in slicers)]
         # in an operating point with d2 high, the sources start from their odd-edge state
         order = (lambda a, b: (b, a)) if setting.get("d2_first", 0) else (lambda a, b: (a, b))
         edges = [FIRST_EDGE + index * PERIOD for index in range(COUNTED[setting["mode"]])]
-        stop = edges[-1] + SAMPLE_DELAY + 5e-12
         lines = [f"* slicer offsets, seed {seed}", header.rstrip(), corners.dfe_wire_param(),
                  f'.include "{self.netlist_path}"', "",
                  "* SUPPLY AND REGISTER LEVELS",
@@ -308,18 +392,19 @@ class Bench:
                  "* CLOCK",
                  "* Low at the operating point, with 10 ps edges. A bench inverter chain here made",
                  "* the operating point fail at ss and the first edge fail at ff.",
-                 "vclk clk 0 pulse(0 {vdd} 10p 10p 10p 52.5p 125p)", "",
+                 "vclk clk 0 pulse(0 {vdd} 0 10p 10p 52.5p 125p)", "",
                  "* TAP-2 DECISION",
                  "* d2 changes at the mid-period before a decision, as the held decision of",
                  "* rx_dfe_select does. In mission it toggles, low at the operating point.",
                  f"vd2 d2 0 {toggle(edges, *order(0.0, 'vdd'), mission)}",
                  f"vd2b d2b 0 {toggle(edges, *order('vdd', 0.0), mission)}", "",
                  "* WIRE",
-                 "* The inputs of the other two summers hang on the gain stage as well."]
-        for name in ("ctlep", "ctlen", "sump", "sumn"):
+                 "* The inputs of the summers left out hang on the gain stage."]
+        for name in ("ctlep", "ctlen", *(f"sum{side}_{summer}" for summer in summers for side in "pn")):
             lines.append(f"cw_{name} {name} 0 {{0.15f*cscale}}")
+        gain_load = 0.15 + SUMMER_INPUT * (3 - len(summers))
         for name in ("gainp", "gainn"):
-            lines.append(f"cw_{name} {name} 0 {{3.15f*cscale}}")
+            lines.append(f"cw_{name} {name} 0 {{{gain_load:g}f*cscale}}")
 
         lines += ["", "* REGISTER BITS"]
         bits = {"cal_en": int(not mission), "cal_sign": setting.get("cal_sign", 0)}
@@ -327,7 +412,7 @@ class Bench:
         bits.update({f"h2c{bit}": (setting["h2"] >> bit) & 1 for bit in range(4)})
         if self.has_gain_trim:
             bits.update(zip((f"fe_{port}" for port in self.gain_trim), sign_magnitude(setting.get("fe", {}).get(seed, 0))))
-        for slicer in SLICERS:
+        for slicer in slicers:
             code = setting.get("codes", {}).get((seed, slicer), 0)
             bits.update(zip((f"{slicer}_t{bit}" for bit in range(6, -1, -1)), sign_magnitude(code)))
         lines += [f"rbit_{name} {name} {'high' if value else '0'} {BIT_RESISTOR}" for name, value in bits.items()]
@@ -335,24 +420,81 @@ class Bench:
         lines += ["", "* SLICER INPUTS AND LOADS",
                   "* The bench level splits evenly over the two slicer inputs. It changes 10 ps after d2,",
                   "* with the summer output, so the slicer input carries no spike."]
-        for slicer in SLICERS:
+        for slicer in slicers:
             low, high = setting.get("levels", {}).get((seed, slicer), (0.0, 0.0))
-            lines += [f"v{slicer}_up {slicer}_inp sump {toggle(edges, low / 2, high / 2, mission, 10e-12)}",
-                      f"v{slicer}_un {slicer}_inn sumn {toggle(edges, -low / 2, -high / 2, mission, 10e-12)}",
+            summer = SUMMER_OF[slicer]
+            lines += [f"v{slicer}_up {slicer}_inp sump_{summer} {toggle(edges, low / 2, high / 2, mission, 10e-12)}",
+                      f"v{slicer}_un {slicer}_inn sumn_{summer} {toggle(edges, -low / 2, -high / 2, mission, 10e-12)}",
                       f"N{slicer}_load1 {slicer}_load {slicer}_q vdd vdd pmos_lvt l=20n nfin=2",
                       f"N{slicer}_load2 {slicer}_load {slicer}_q 0 0 nmos_lvt l=20n nfin=2",
                       f"c{slicer}_q {slicer}_q 0 {{{output_load(slicer)}*cscale}}",
                       f"c{slicer}_qb {slicer}_qb 0 {{{output_load(slicer)}*cscale}}"]
 
-        lines += ["", "* LANE BLOCKS", *self.instances[seed], ""]
-        lines.append(FAST_OPTIONS)
-        if analysis == "op":
-            lines += [".control", "set filetype=binary", "op", "write op.raw v(sump) v(sumn)"]
+        present = {"xbias", "xterm", "xctle", "xgain", *(f"xsum_{summer}" for summer in summers),
+                   *(f"x{slicer}" for slicer in slicers)}
+        blocks = [line for line in self.instances[seed] if not line.startswith("x") or line.split()[0] in present]
+        lines += ["", "* LANE BLOCKS", *blocks, ""]
+        if analysis == "tran":
+            # A free SR latch came out of the operating point in either state, or with q near
+            # vdd/2 after gmin stepping, as the way the point was found and the stored solution
+            # chose. Within the band where a slicer alternates, the lead-in decision follows that
+            # state and the counted one follows the lead-in, so every run starts from q low.
+            lines += ["* LATCH STATE",
+                      ".ic " + " ".join(f"v({slicer}_q)=0 v({slicer}_qb)={self.vdd:g}" for slicer in slicers)]
+        if solution and self.dac:
+            start = dict(solution)
+            for slicer in slicers:
+                start.update(dac_nodes(self.dac, slicer, setting.get("codes", {}).get((seed, slicer), 0), self.vdd))
+            lines += [NODESET_OPTIONS, *(f".nodeset v({node})={value:.6g}" for node, value in start.items())]
         else:
-            saved = " ".join(f"v({slicer}_q)" for slicer in SLICERS)
-            lines += [".control", "set filetype=binary", f"tran 1p {stop:.4g} 0 {MAX_STEP}", f"write tran.raw {saved}"]
+            lines.append(FAST_OPTIONS)
+        outputs = " ".join(f"v(sum{side}_{summer})" for summer in summers for side in "pn")
+        if analysis == "op":
+            lines += [".control", "set filetype=binary", "op", f"write op.raw {outputs}"]
+        else:
+            # only the decisions asked for are read, and a regenerated latch keeps its state
+            # whatever the others' kickback does
+            decided = [slicer for slicer in slicers if slicer in setting.get("slicers", SLICERS)]
+            saved = " ".join(f"v({node})" for slicer in decided for node in (f"{slicer}_q", f"x{slicer}.op", f"x{slicer}.on"))
+            checks = [*RESOLVED_DELAYS, HELD_DELAY]
+            lines += [".control", "set filetype=binary", f"stop when time > {edges[-1] + checks[0]:.4g}",
+                      f"tran 1p {edges[-1] + SAMPLE_DELAY + 5e-12:.4g} 0 {MAX_STEP}"]
+            for index, delay in enumerate(checks):
+                lines += ["let last = length(time) - 1",
+                          f"let moving = {unsettled(decided, self.vdd, delay >= HELD_DELAY)}", "if moving", "delete all"]
+                if index + 1 < len(checks):
+                    lines.append(f"stop when time > {edges[-1] + checks[index + 1]:.4g}")
+                lines.append("resume")
+            lines += ["end"] * len(checks) + [f"write tran.raw {saved} {outputs}"]
         lines += ["echo slicer_run_finished", ".endc", ".end", ""]
         return "\n".join(lines)
+
+
+def settled(q, op, on, vdd, latched):
+    """True when a decision can no longer change: q near a rail and, before the clock has fallen,
+    the StrongARM regenerated towards that rail (op low drives q high)."""
+    near = abs(q - vdd / 2) >= (0.5 - RAIL) * vdd
+    return bool(near if latched else near and abs(op - on) >= SPLIT * vdd and (q > vdd / 2) == (op < on))
+
+
+def unsettled(slicers, vdd, latched):
+    """The ngspice expression, true at the last point when some decision there is not settled."""
+    tests = []
+    for slicer in slicers:
+        q, op, on = (f"v({node})[last]" for node in (f"{slicer}_q", f"x{slicer}.op", f"x{slicer}.on"))
+        tests.append(f"abs({q} - {vdd / 2:.6g}) lt {(0.5 - RAIL) * vdd:.6g}")
+        if not latched:
+            tests += [f"abs({op} - {on}) lt {SPLIT * vdd:.6g}", f"({q} gt {vdd / 2:.6g}) ne ({op} lt {on})"]
+    return " or ".join(tests)
+
+
+def deck_slicers(decided):
+    """The slicers that decide and every other slicer on their summers, in the bench's order."""
+    unknown = set(decided) - set(SLICERS)
+    if unknown or not decided:
+        raise SlicerError(f"no slicers {sorted(unknown)} in this bench" if unknown else "a deck needs a slicer")
+    summers = {SUMMER_OF[slicer] for slicer in decided}
+    return tuple(slicer for slicer in SLICERS if SUMMER_OF[slicer] in summers)
 
 
 def toggle(edges, first, second, toggling, delay=0.0):
@@ -371,16 +513,46 @@ def toggle(edges, first, second, toggling, delay=0.0):
 
 # RUNS
 
+def operating_key(setting, seed):
+    """What sets the summer outputs at the operating point. Slicer codes and bench levels don't:
+    the slicer inputs draw only gate leakage, which moves the outputs by less than a nanovolt."""
+    mission = setting["mode"] == "mission"
+    return (seed, setting["mode"], setting["h2"], setting.get("d2_first", 0) if mission else setting.get("cal_sign", 0),
+            setting.get("fe", {}).get(seed, 0))
+
+
+def initial_solution(log):
+    """{node: voltage} from the table of the transient's operating point that ngspice prints,
+    without branch currents; empty when the log has none."""
+    lines = log.split("\n")
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        return {}
+    found = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if not words:
+            if found:
+                break
+            continue
+        if len(words) == 2 and re.fullmatch(r"[-+\d.e]+", words[1]) and not set(words[0]) <= {"-"}:
+            if "#" not in words[0]:
+                found[words[0]] = float(words[1])
+    return found
+
+
 def failures(log):
     """Lines of an ngspice log that void its run. A singular matrix is the start of the operating
-    point's gmin or source stepping, and voids the run only when no stepping completed after it."""
+    point's gmin or source stepping, and voids the run only when no stepping completed after it.
+    With the latch state held, gmin stepping can fail twice before source stepping completes."""
     lines = log.split("\n")
+    completed = [index for index, line in enumerate(lines) if re.search(r"(?i)stepping completed", line)]
     found = []
     for index, line in enumerate(lines):
         if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted", line):
             found.append(line)
-        elif re.search(r"(?i)singular", line) and not any(
-                re.search(r"(?i)stepping completed", later) for later in lines[index + 1:index + 6]):
+        elif re.search(r"(?i)singular", line) and not any(later > index for later in completed):
             found.append(line)
     return found
 
@@ -392,6 +564,8 @@ class Runner:
         self.minutes = minutes
         self.count = 0
         self.retries = 0
+        self.outputs = {}       # summer outputs at the operating point, by seed and register setting
+        self.solutions = {}     # node voltages there, by seed, summers simulated and register setting
         self.lock = threading.Lock()
         # a start-up file of its own, because one shared with other runs may be caught half written
         self.environment = dict(os.environ)
@@ -400,13 +574,16 @@ class Runner:
 
     def ngspice(self, text, name):
         """Runs a deck in its own folder. A run whose operating point or time step fails runs once
-        more with ngspice's full operating-point search and a 1 ps largest step."""
+        more with ngspice's full operating-point search."""
         try:
             return self._ngspice(text, name)
         except NumericalTrouble:
             with self.lock:
                 self.retries += 1
-            careful = text.replace(FAST_OPTIONS, "").replace(f" 0 {MAX_STEP}\n", " 0 1p\n")
+            failed = self.folder / name / "run.log"
+            if failed.exists():
+                failed.replace(failed.with_name("fast.log"))
+            careful = text.replace(FAST_OPTIONS, "").replace(NODESET_OPTIONS, "")
             try:
                 return self._ngspice(careful, name)
             except NumericalTrouble as trouble:
@@ -440,35 +617,68 @@ class Runner:
             return list(pool.map(run, seeds))
 
     def decisions(self, setting, name, seeds):
-        """{(seed, slicer): the counted decisions, True for ones}, one transient for each seed asked."""
+        """{(seed, slicer): the counted decisions, True for ones} of the slicers that the setting
+        names (all by default), one transient for each seed asked. The summer outputs and node
+        voltages at its first point, the operating point, are kept for later runs."""
         edges = FIRST_EDGE + PERIOD * np.arange(COUNTED[setting["mode"]])
         instants = edges + SAMPLE_DELAY
+        slicers = deck_slicers(setting.get("slicers", SLICERS))
         found = {}
         ordered = sorted(set(seeds), key=list(self.bench.instances).index)
-        folders = self.each(ordered, lambda seed: self.ngspice(self.bench.deck(self.header, seed, setting, "tran"),
-                                                               f"{name}/{seed}"))
+        summers = tuple(sorted({SUMMER_OF[slicer] for slicer in slicers}))
+
+        def run(seed):
+            solution = self.solutions.get((summers, *operating_key(setting, seed)))
+            return self.ngspice(self.bench.deck(self.header, seed, setting, "tran", solution), f"{name}/{seed}")
+        folders = self.each(ordered, run)
         for seed, folder in zip(ordered, folders):
             plot = raw.plots(folder / "tran.raw")[-1]
             times = plot.vector("time")
-            if times[-1] < instants[-1]:
+            self._keep_outputs(seed, setting, plot, slicers)
+            key = (summers, *operating_key(setting, seed))
+            if key not in self.solutions:
+                self.solutions[key] = initial_solution((folder / "run.log").read_text(errors="replace"))
+            early = bool(times[-1] < instants[-1])
+            if times[-1] < edges[-1] + RESOLVED_DELAYS[0]:
                 raise SlicerError(f"{name}: the transient ends at {times[-1]:.4g} s, before the last decision")
-            for slicer in SLICERS:
-                levels = np.interp(instants, times, plot.vector(f"{slicer}_q"))
-                if np.any(np.abs(levels - self.bench.vdd / 2) < 0.25 * self.bench.vdd):
+            for slicer in [slicer for slicer in slicers if slicer in setting.get("slicers", SLICERS)]:
+                wave = plot.vector(f"{slicer}_q")
+                levels = np.interp(instants, times, wave)
+                if np.any(np.abs(levels[:len(levels) - early] - self.bench.vdd / 2) < 0.25 * self.bench.vdd):
                     raise SlicerError(f"{name}: {seed} {slicer} has not resolved at a counted decision: {levels}")
+                if early:
+                    levels[-1] = wave[-1]
+                    if not settled(wave[-1], plot.vector(f"x{slicer}.op")[-1], plot.vector(f"x{slicer}.on")[-1],
+                                   self.bench.vdd, times[-1] >= edges[-1] + HELD_DELAY):
+                        raise SlicerError(f"{name}: {seed} {slicer} stopped at {times[-1]:.4g} s before its "
+                                          "last decision settled")
                 found[(seed, slicer)] = levels > self.bench.vdd / 2
         return found
 
-    def summer_outputs(self, setting, name, seeds=None):
-        """{seed: vsump - vsumn} at the operating point."""
-        found = {}
+    def summer_outputs(self, setting, name, seeds=None, summers=SUMMERS):
+        """{seed: {summer: vsump - vsumn}} at the operating point. A summer output that a transient
+        has already started from is not simulated again, and the other summer is left out of an
+        operating point that does not need it."""
         ordered = list(seeds or self.bench.seeds)
-        folders = self.each(ordered, lambda seed: self.ngspice(self.bench.deck(self.header, seed, setting, "op"),
-                                                               f"{name}/{seed}"))
-        for seed, folder in zip(ordered, folders):
-            plot = raw.plots(folder / "op.raw")[-1]
-            found[seed] = float(plot.vector("sump")[0] - plot.vector("sumn")[0])
-        return found
+        missing = {seed: [summer for summer in summers if (summer, *operating_key(setting, seed)) not in self.outputs]
+                   for seed in ordered}
+        missing = {seed: needed for seed, needed in missing.items() if needed}
+
+        def run(seed):
+            needed = {**setting, "slicers": tuple(slicer for slicer in SLICERS if SUMMER_OF[slicer] in missing[seed])}
+            return self.ngspice(self.bench.deck(self.header, seed, needed, "op"), f"{name}/{seed}")
+        for seed, folder in zip(missing, self.each(list(missing), run)):
+            slicers = [slicer for slicer in SLICERS if SUMMER_OF[slicer] in missing[seed]]
+            self._keep_outputs(seed, setting, raw.plots(folder / "op.raw")[-1], slicers)
+        return {seed: {summer: self.outputs[(summer, *operating_key(setting, seed))] for summer in summers}
+                for seed in ordered}
+
+    def _keep_outputs(self, seed, setting, plot, slicers):
+        for summer in {SUMMER_OF[slicer] for slicer in slicers}:
+            value = float(plot.vector(f"sump_{summer}")[0] - plot.vector(f"sumn_{summer}")[0])
+            if not np.isfinite(value):
+                raise SlicerError(f"{seed}: summer {summer} has no finite output at the operating point")
+            self.outputs[(summer, *operating_key(setting, seed))] = value
 
     def settling(self, netlist_path):
         """Figures of the threshold settling deck, with the corner header and the cell netlist."""
@@ -498,8 +708,9 @@ def names(prefix):
 
 def calibrate(bench, runner):
     """Trims as rx_offset_cal finds them: the front end against dp0 with every threshold at
-    code 0, then every slicer, each at cal_sign 0 and 1 and the mission h2. Returns the
-    front-end trim and crossings, and the slicer trims and crossings."""
+    code 0, then dp0, e0 and the monitor with dn0 at code 0, then dn0 with the others at their
+    trims, each search at cal_sign 0 and 1 and the mission h2. Returns the front-end trim and
+    crossings, and the slicer trims and crossings."""
     seeds = bench.seeds
     fe = {seed: 0 for seed in seeds}
     fe_found = {seed: [] for seed in seeds}
@@ -509,7 +720,7 @@ def calibrate(bench, runner):
             front_names = names(f"front{sign}")
 
             def front(requests, sign=sign, front_names=front_names):
-                setting = {"mode": "cal", "cal_sign": sign, "h2": H2_FULL,
+                setting = {"mode": "cal", "cal_sign": sign, "h2": H2_FULL, "slicers": (FRONT_SLICER,),
                            "fe": {seed: -probe for seed, probe in requests.items()}}
                 found = runner.decisions(setting, next(front_names), requests)
                 return {seed: float(np.mean(found[(seed, FRONT_SLICER)])) for seed in requests}
@@ -517,19 +728,23 @@ def calibrate(bench, runner):
                 fe_found[seed] += list(pair)
         fe = {seed: -trim_code(found) for seed, found in fe_found.items()}
 
-    found = {(seed, slicer): [] for seed in seeds for slicer in SEARCHED}
-    for sign in (0, 1):
-        sign_names = names(f"sign{sign}")
-        parked = {}     # a slicer whose search has ended keeps its last code while the others go on
+    trims, found = {}, {}
+    for name, searched in PASSES.items():
+        keys = [(seed, slicer) for seed in seeds for slicer in searched]
+        found.update({key: [] for key in keys})
+        for sign in (0, 1):
+            sign_names = names(f"{name}{sign}")
+            parked = {}     # a slicer whose search has ended keeps its last code while the others go on
 
-        def evaluate(requests, sign=sign, sign_names=sign_names, parked=parked):
-            parked.update(requests)
-            setting = {"mode": "cal", "cal_sign": sign, "h2": H2_FULL, "fe": fe, "codes": dict(parked)}
-            decided = runner.decisions(setting, next(sign_names), [seed for seed, _ in requests])
-            return {key: float(np.mean(decided[key])) for key in requests}
-        for key, pair in run_searches({key: crossings() for key in found}, evaluate).items():
-            found[key] += list(pair)
-    trims = {key: trim_code(codes) for key, codes in found.items()}
+            def evaluate(requests, sign=sign, searched=searched, sign_names=sign_names, parked=parked):
+                parked.update(requests)
+                setting = {"mode": "cal", "cal_sign": sign, "h2": H2_FULL, "fe": fe, "slicers": searched,
+                           "codes": {**trims, **parked}}
+                decided = runner.decisions(setting, next(sign_names), [seed for seed, _ in requests])
+                return {key: float(np.mean(decided[key])) for key in requests}
+            for key, pair in run_searches({key: crossings() for key in keys}, evaluate).items():
+                found[key] += list(pair)
+        trims.update({key: trim_code(found[key]) for key in keys})
     return fe, fe_found, trims, found
 
 
@@ -542,18 +757,18 @@ def mission_offsets(bench, runner, fe, trims):
     # each state's search is centred where a trimmed slicer would flip in it, h2 away from the middle
     centres = {}
     for seed in bench.seeds:
-        middle = (outputs[0][seed] + outputs[1][seed]) / 2
-        for slicer in SEARCHED:
+        for slicer in SLICERS:
+            summer = SUMMER_OF[slicer]
+            middle = (outputs[0][seed][summer] + outputs[1][seed][summer]) / 2
             for state in (0, 1):
-                centres[(seed, slicer, state)] = middle - outputs[state][seed]
-    searches = {key: level_bounds(centre, RESIDUAL_WINDOW, RESIDUAL_STEPS) for key, centre in centres.items()}
+                centres[(seed, slicer, state)] = middle - outputs[state][seed][summer]
     mission_names = names("mission")
     last = {}
 
     def evaluate(requests):
         last.update(requests)
         levels = {(seed, slicer): (last[(seed, slicer, 0)], last[(seed, slicer, 1)])
-                  for seed in bench.seeds for slicer in SEARCHED if (seed, slicer, 0) in last}
+                  for seed in bench.seeds for slicer in SLICERS if (seed, slicer, 0) in last}
         found = runner.decisions({**setting, "levels": levels}, next(mission_names),
                                  [seed for seed, _, _ in requests])
         # d2 is high at the first counted decision and low at the second
@@ -563,24 +778,34 @@ def mission_offsets(bench, runner, fe, trims):
             fractions[(seed, slicer, state)] = float(np.mean(ones))
         return fractions
 
-    points = run_searches(searches, evaluate)
-    edge = RESIDUAL_WINDOW * (1 - 2.0 ** -RESIDUAL_STEPS)
-    offsets, hits = {}, 0
-    for seed in bench.seeds:
-        for slicer in SEARCHED:
-            levels = [sum(points[(seed, slicer, state)]) / 2 for state in (0, 1)]
-            hits += sum(abs(level - centres[(seed, slicer, state)]) >= edge * (1 - 1e-9)
-                        for state, level in enumerate(levels))
-            offsets[(seed, slicer)] = -sum(levels) / 2
+    levels, hits = residual_levels(centres, evaluate)
+    offsets = {(seed, slicer): -(levels[(seed, slicer, 0)] + levels[(seed, slicer, 1)]) / 2
+               for seed in bench.seeds for slicer in SLICERS}
     return offsets, hits
 
 
+def residual_levels(centres, evaluate):
+    """Flip level of every mission search, the middle of its 75 % and 25 % points, and the number
+    of searches with either point in the last step at an edge of the window."""
+    searches = {key: level_bounds(centre, RESIDUAL_WINDOW, RESIDUAL_STEPS) for key, centre in centres.items()}
+    points = run_searches(searches, evaluate)
+    hits = sum(any(at_window_edge(point, centres[key], RESIDUAL_WINDOW, RESIDUAL_STEPS) for point in pair)
+               for key, pair in points.items())
+    return {key: sum(pair) / 2 for key, pair in points.items()}, hits
+
+
+def at_window_edge(point, centre, half_width, steps):
+    """True when a bisection's point lies in the last step at either edge of its window, which
+    is where a level beyond the window ends too."""
+    return abs(point - centre) >= half_width * (1 - 2.0 ** -steps) * (1 - 1e-9)
+
+
 def summer_offsets(bench, runner, fe):
-    """Summer output under cal_en at the slicer searches' h2, the mean over both signs, with the
-    front end untrimmed and trimmed, and the reach of the front-end DAC from code 0 towards
-    zero output in the same mean."""
-    plain = {seed: 0.0 for seed in bench.seeds}
-    trimmed = dict(plain)
+    """Each summer's output under cal_en at the slicer searches' h2, the mean over both signs,
+    with the front end untrimmed and trimmed, and the reach of the front-end DAC from code 0
+    towards zero output of the even summer in the same mean."""
+    plain = {seed: dict.fromkeys(SUMMERS, 0.0) for seed in bench.seeds}
+    trimmed = {seed: dict.fromkeys(SUMMERS, 0.0) for seed in bench.seeds}
     reach, ends = {}, {}
     for sign in (0, 1):
         setting = {"mode": "cal", "cal_sign": sign, "h2": H2_FULL}
@@ -588,20 +813,21 @@ def summer_offsets(bench, runner, fe):
         moved = runner.summer_outputs({**setting, "fe": fe}, f"summer-trimmed{sign}") if bench.has_gain_trim \
             else untouched
         for seed in bench.seeds:
-            plain[seed] += untouched[seed] / 2
-            trimmed[seed] += moved[seed] / 2
+            for summer in SUMMERS:
+                plain[seed][summer] += untouched[seed][summer] / 2
+                trimmed[seed][summer] += moved[seed][summer] / 2
         if bench.has_gain_trim:
             for code in (CODE_HIGH, CODE_LOW):
                 end = runner.summer_outputs({**setting, "fe": {seed: code for seed in bench.seeds}},
-                                            f"reach{code:+d}-{sign}")
+                                            f"reach{code:+d}-{sign}", summers=("e",))
                 for seed in bench.seeds:
                     ends.setdefault(code, {}).setdefault(seed, 0.0)
-                    ends[code][seed] += end[seed] / 2
+                    ends[code][seed] += end[seed]["e"] / 2
     # An offset pushes the summer output into compression and the trim pulls it back out, so
     # the reach that counts is the one towards zero.
     if bench.has_gain_trim:
-        reach = {seed: plain[seed] - ends[CODE_LOW][seed] if plain[seed] > 0 else ends[CODE_HIGH][seed] - plain[seed]
-                 for seed in bench.seeds}
+        reach = {seed: plain[seed]["e"] - ends[CODE_LOW][seed] if plain[seed]["e"] > 0
+                 else ends[CODE_HIGH][seed] - plain[seed]["e"] for seed in bench.seeds}
     return plain, trimmed, reach
 
 
@@ -615,7 +841,7 @@ def dac_step(bench, runner, guess):
     flips = {}
     for code in (-STEP_CODE, STEP_CODE):
         step_names = names(f"step{code:+d}")
-        codes = {(NOMINAL, slicer): code for slicer in SEARCHED}
+        codes = {(NOMINAL, slicer): code for slicer in SLICERS}
         last = {}
 
         def evaluate(requests, codes=codes, step_names=step_names, last=last):
@@ -623,14 +849,13 @@ def dac_step(bench, runner, guess):
             levels = {key: (level, level) for key, level in last.items()}
             found = runner.decisions({**setting, "codes": codes, "levels": levels}, next(step_names), [NOMINAL])
             return {key: float(np.mean(found[key])) for key in requests}
-        # the slicer flips where the summer output and the level meet its threshold
-        centre = code * guess - output
-        searches = {(NOMINAL, slicer): level_bounds(centre, STEP_WINDOW, STEP_STEPS) for slicer in SEARCHED}
+        # the slicer flips where its summer's output and the level meet its threshold
+        centres = {(NOMINAL, slicer): code * guess - output[SUMMER_OF[slicer]] for slicer in SLICERS}
+        searches = {key: level_bounds(centre, STEP_WINDOW, STEP_STEPS) for key, centre in centres.items()}
         for key, points in run_searches(searches, evaluate).items():
-            level = sum(points) / 2
-            if abs(level - centre) >= STEP_WINDOW * (1 - 2.0 ** -STEP_STEPS) * (1 - 1e-9):
+            if any(at_window_edge(point, centres[key], STEP_WINDOW, STEP_STEPS) for point in points):
                 raise SlicerError(f"{key[1]} without mismatch flips beyond the step search window at code {code}")
-            flips.setdefault(key, []).append(level)
+            flips.setdefault(key, []).append(sum(points) / 2)
     return float(np.mean([(high - low) / (2 * STEP_CODE) for low, high in flips.values()]))
 
 
@@ -655,6 +880,28 @@ def front_end_step(seeds, plain, trimmed, fe):
     return float(min(steps))
 
 
+# The data and monitor thresholds carry h1 or the scan offset besides the trim, and the edge
+# thresholds carry the trim alone, so the edge part takes the whole range. What an edge trim
+# cancels includes the replica's offset against the even summer. The bench trims the front end
+# against dp0 alone, where the lane takes the mean of dp0 and dp1, so what dp0's trim cancels
+# reads low here, and the slicers' own offsets stand for the lane.
+RANGE_GROUPS = {"slicer": (("dp0", "dn0", "mon"), H1_LARGEST_MV), "edge": (("e0",), 0)}
+
+
+def slicer_ranges(own, cancelled, step):
+    """Each group's trim range left after its reserve, in mV, and the spreads over the seeds of
+    its slicers' own offsets and of what their trims cancel; with each group's range over the
+    larger spread."""
+    found, ratios = {}, []
+    for group, (slicers, reserve_mv) in RANGE_GROUPS.items():
+        found[f"{group}_own_sigma_mv"] = 1e3 * spread([value for (_, slicer), value in own.items() if slicer in slicers])
+        found[f"{group}_trim_sigma_mv"] = 1e3 * spread([value for (_, slicer), value in cancelled.items()
+                                                        if slicer in slicers])
+        found[f"{group}_range_mv"] = 1e3 * CODE_HIGH * step - reserve_mv
+        ratios.append(found[f"{group}_range_mv"] / max(found[f"{group}_own_sigma_mv"], found[f"{group}_trim_sigma_mv"]))
+    return found, ratios
+
+
 def figures(bench, runner, netlist_path):
     settling = runner.settling(netlist_path)
     guess = (settling["threshold_p63_mv"] - settling["threshold_m63_mv"]) / 126 * 1e-3
@@ -668,8 +915,8 @@ def figures(bench, runner, netlist_path):
     # alder at tt, so these read in nominal steps.
     step = dac_step(bench, runner, guess)
     cancelled = {key: (np.mean(codes) - 0.5) * step for key, codes in found_codes.items()}
-    own = {(seed, slicer): trimmed[seed] - value for (seed, slicer), value in cancelled.items()}
-    untrimmed = {(seed, slicer): plain[seed] - value for (seed, slicer), value in own.items()}
+    own = {(seed, slicer): trimmed[seed][SUMMER_OF[slicer]] - value for (seed, slicer), value in cancelled.items()}
+    untrimmed = {(seed, slicer): plain[seed][SUMMER_OF[slicer]] - value for (seed, slicer), value in own.items()}
     offsets, hits = mission_offsets(bench, runner, fe, trims)
 
     found = {
@@ -679,19 +926,17 @@ def figures(bench, runner, netlist_path):
         "offset_trimmed_mv": 1e3 * worst_magnitude(list(offsets.values())),
         "dac_settling_ns": settling["dac_settling_ns"],
         "dac_step_mv": 1e3 * step,
-        "slicer_own_sigma_mv": 1e3 * spread(list(own.values())),
-        "slicer_trim_sigma_mv": 1e3 * spread(list(cancelled.values())),
-        "slicer_range_mv": 1e3 * CODE_HIGH * step - H1_LARGEST_MV,
-        "trims_out_of_reach": sum(out_of_reach(codes) for codes in found_codes.values()),
-        "residual_window_hits": hits,
     }
-    # The bench trims the front end against dp0 alone, where the lane takes the mean of dp0 and
-    # dp1, so what dp0's trim cancels reads low here. The slicers' own offsets stand for the lane.
-    slicer_sigma = max(found["slicer_own_sigma_mv"], found["slicer_trim_sigma_mv"])
-    ratios = [found["slicer_range_mv"] / slicer_sigma]
+    parts, ratios = slicer_ranges(own, cancelled, step)
+    found.update(parts)
+    found["trims_out_of_reach"] = sum(out_of_reach(codes) for codes in found_codes.values())
+    found["residual_window_hits"] = hits
     if bench.has_gain_trim:
-        found["front_end_offset_sigma_mv"] = 1e3 * spread([trimmed[seed] - plain[seed] for seed in bench.seeds])
-        found["front_end_step_mv"] = 1e3 * front_end_step(bench.seeds, plain, trimmed, fe)
+        even = {name: {seed: value[seed]["e"] for seed in bench.seeds} for name, value in
+                (("plain", plain), ("trimmed", trimmed))}
+        found["front_end_offset_sigma_mv"] = 1e3 * spread([even["trimmed"][seed] - even["plain"][seed]
+                                                           for seed in bench.seeds])
+        found["front_end_step_mv"] = 1e3 * front_end_step(bench.seeds, even["plain"], even["trimmed"], fe)
         found["front_end_range_mv"] = CODE_HIGH * found["front_end_step_mv"]
         # The summer's output swing from code 0 to full scale, which compression caps; printed only.
         found["front_end_swing_mv"] = 1e3 * min(reach.values())

@@ -4,4 +4,4 @@ Two 20-seed runs of the slicer bench stopped early. At ss the operating point of
 
 The bench had driven the slicers through a two-inverter clock buffer of its own, whose 0.15 fF middle node switches in a fraction of a picosecond, and the trapezoidal rule rang at the CTLE outputs at ff, where the boost bank's large capacitors sit behind fast switches.
 
-The clock is now an ideal 10 ps edge at the slicers, and the trapezoidal rule is damped (xmu 0.3), with which the failing ff runs that we tried again finished at a 2 ps step. A run that still fails its operating point or its time step runs once more with ngspice's full operating-point search and a 1 ps step, and the bench prints how many runs needed that.
+The clock is now an ideal 10 ps edge at the slicers. The trapezoidal rule was then damped (xmu 0.3), with which the failing ff runs that we tried again finished at a 2 ps step, but a 2 ps step later proved to move slicer thresholds at ff by up to 3 codes, and the damping moved decisions near a threshold (bench time step note). The bench now runs every transient at a 1 ps largest step on the undamped rule, where no run has collapsed its time step. A run that still fails its operating point or its time step runs once more with ngspice's full operating-point search, and the bench prints how many runs needed that.
