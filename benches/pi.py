@@ -239,30 +239,85 @@ def clock_edges(times, vectors, name, vdd):
     return phase.edges(times, vectors[f"v({name})"], vdd)
 
 
-def measure_sweep(folder, codes, updates, vdd):
-    times, vectors = raw.read(folder / "sweep.raw", ["v(cki)", "v(clk)", "v(clkb)"])
-    jump = phase.largest_jump(times, [vectors["v(clk)"], vectors["v(clkb)"]], vdd, PERIOD,
-                              updates[0] - 4 * PERIOD)
-    sweep, delays = phase.sweep_from_waves(times, vectors["v(clk)"], vectors["v(cki)"], vdd, codes, updates,
-                                           PERIOD, LATENCY, LEAD / 2)
-    steps = sweep.steps()
-    table = sweep.table()
-    figures = {
-        "codes_per_period": sweep.codes_per_period(),
-        "nonmonotonic_steps": sweep.nonmonotonic_steps(),
-        "inl_deg": phase.inl_degrees(sweep.inl(), PERIOD),
-        "max_step_jump_ps": 1e12 * jump,
+def furthest_from_period(counts):
+    return max(counts, key=lambda count: abs(count - phase.CODES))
+
+
+# Each row figure is taken on rising clk and on rising clkb, and the row reads the worse.
+# The code step of each clock covers its falling edges as well.
+ROW_FIGURES = {
+    "codes_per_period": ("codes_per_period_{edge}", furthest_from_period),
+    "nonmonotonic_steps": ("nonmonotonic_steps_{edge}", max),
+    "inl_deg": ("inl_{edge}_deg", max),
+    "max_step_jump_ps": ("max_step_jump_{edge}_ps", max),
+}
+EDGES = ("clk", "clkb")
+
+
+def edge_sweep(times, vectors, edge, codes, updates, vdd):
+    """Sweep, code delays and largest jump of one clock."""
+    name = f"v({edge})"
+    if name not in vectors:
+        raise BenchError(f"the sweep holds no {name}")
+    try:
+        sweep, delays = phase.sweep_from_waves(times, vectors[name], vectors["v(cki)"], vdd, codes, updates,
+                                               PERIOD, LATENCY, LEAD / 2)
+        jump = phase.largest_jump(times, [vectors[name]], vdd, PERIOD, updates[0] - 4 * PERIOD)
+        figures = {"codes_per_period": sweep.codes_per_period(),
+                   "nonmonotonic_steps": sweep.nonmonotonic_steps(),
+                   "inl_deg": phase.inl_degrees(sweep.inl(), PERIOD),
+                   "max_step_jump_ps": 1e12 * jump}
+    except phase.PhaseError as problem:
+        raise BenchError(f"on {edge}: {problem}") from None
+    return sweep, delays, figures
+
+
+def sweep_figures(times, vectors, codes, updates, vdd):
+    """Figures of both clocks, the code delay table of clk and the odd skew of every code."""
+    if "v(cki)" not in vectors:
+        raise BenchError("the sweep holds no v(cki)")
+    sweeps, delays, own = {}, {}, {}
+    for edge in EDGES:
+        sweeps[edge], delays[edge], own[edge] = edge_sweep(times, vectors, edge, codes, updates, vdd)
+
+    figures = {}
+    for name, (pattern, worst) in ROW_FIGURES.items():
+        figures[name] = worst([own[edge][name] for edge in EDGES])
+        figures.update({pattern.format(edge=edge): own[edge][name] for edge in EDGES})
+
+    steps = np.concatenate([sweeps[edge].steps() for edge in EDGES])
+    code_delays = np.concatenate([delays[edge] for edge in EDGES])
+    table = sweeps["clk"].table()
+    # A dwell ends about four periods after its change shows, before the complement's skew has
+    # settled (five periods at tt), so this skew is a printed guide; the model reads its own.
+    try:
+        skew = phase.odd_skew(table, sweeps["clkb"].table(), PERIOD)
+    except phase.PhaseError as problem:
+        raise BenchError(f"clkb against clk: {problem}") from None
+    figures.update({
         "step_min_ps": 1e12 * float(steps.min()),
         "step_max_ps": 1e12 * float(steps.max()),
-        "direction_mismatch_ps": 1e12 * sweep.direction_mismatch(),
-        "code_delay_min_ps": 1e12 * float(delays.min()),
-        "code_delay_max_ps": 1e12 * float(delays.max()),
+        "direction_mismatch_ps": 1e12 * max(sweeps[edge].direction_mismatch() for edge in EDGES),
+        "code_delay_min_ps": 1e12 * float(code_delays.min()),
+        "code_delay_max_ps": 1e12 * float(code_delays.max()),
         "delay_code0_ps": 1e12 * table[0],
-    }
+        "odd_skew_min_ps": 1e12 * float(skew.min()),
+        "odd_skew_max_ps": 1e12 * float(skew.max()),
+    })
+    return figures, table, skew
+
+
+def measure_sweep(folder, codes, updates, vdd):
+    times, vectors = raw.read(folder / "sweep.raw", ["v(cki)", "v(clk)", "v(clkb)"])
+    figures, table, skew = sweep_figures(times, vectors, codes, updates, vdd)
     with open(folder / "pi_table.txt", "w") as stream:
         stream.write("# code delay_s\n")
         for code, delay in enumerate(table):
             stream.write(f"{code} {delay:.6e}\n")
+    with open(folder / "pi_odd_skew.txt", "w") as stream:
+        stream.write("# code odd_skew_s\n")
+        for code, value in enumerate(skew):
+            stream.write(f"{code} {value:.6e}\n")
     return figures
 
 

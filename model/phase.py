@@ -302,6 +302,26 @@ def inl_degrees(inl, period):
     return 360 * inl / period
 
 
+# COMPLEMENT
+
+def odd_skew(clock, inverse, period):
+    """Rising edge of the complement after that of the clock, less half a period, code by code.
+
+    clock and inverse are code tables (Sweep.table). The skew is folded into
+    [-period/2, period/2). Beyond a quarter period the inverse is not the complement
+    (the clock itself, or its falling edges), and that raises.
+    """
+    clock, inverse = (np.asarray(table, dtype=float) for table in (clock, inverse))
+    if clock.shape != (CODES,) or inverse.shape != (CODES,):
+        raise PhaseError(f"code tables of {clock.shape} and {inverse.shape}, not ({CODES},)")
+    skew = np.mod(inverse - clock, period) - period / 2
+    worst = int(np.argmax(np.abs(skew)))
+    if abs(skew[worst]) > period / 4:
+        raise PhaseError(f"at code {worst} the complement rises {1e12 * (skew[worst] + period / 2):.2f} ps after "
+                         "the clock, more than a quarter period away from half a period, so it is not the complement")
+    return skew
+
+
 # FROM WAVEFORMS
 
 def sweep_from_waves(time, clock, reference, vdd, codes, updates, period, earliest, start):

@@ -210,3 +210,24 @@ def test_inl_takes_the_worse_direction():
         sweep = phase.Sweep(codes, dwell, PERIOD)
         assert sweep.inl() == pytest.approx(3e-12, rel=1e-6)
         assert sweep.direction_mismatch() == pytest.approx(2e-12, rel=1e-6)
+
+
+# COMPLEMENT
+
+def test_odd_skew_known_and_across_the_wrap():
+    clock = code_phases()
+    skew = 1e-12 * np.linspace(-4, 6, CODES)
+    # code 0's complement lies below code 0, a period back
+    inverse = clock + PERIOD / 2 + skew - PERIOD * (np.arange(CODES) < 20)
+    assert phase.odd_skew(clock, inverse, PERIOD) == pytest.approx(skew, abs=1e-18)
+    assert phase.odd_skew(clock, inverse + PERIOD, PERIOD) == pytest.approx(skew, abs=1e-18)
+
+
+def test_odd_skew_rejects_what_is_not_the_complement():
+    clock = code_phases()
+    for inverse in (clock, clock + PERIOD, clock + PERIOD / 2 + 0.26 * PERIOD, clock + PERIOD / 2 - 0.26 * PERIOD):
+        with pytest.raises(PhaseError, match="not the complement"):
+            phase.odd_skew(clock, inverse, PERIOD)
+    assert phase.odd_skew(clock, clock + 0.74 * PERIOD, PERIOD) == pytest.approx(np.full(CODES, 0.24 * PERIOD))
+    with pytest.raises(PhaseError, match="code tables"):
+        phase.odd_skew(clock, clock[:-1] + PERIOD / 2, PERIOD)
