@@ -61,9 +61,10 @@ plots: $(VENV)/ready
 clean:
 	rm -rf build/run build/lane build/signoff build/channel
 
-# Link model at one corner: block simulations, the CTLE code, h1 and h2 by the margin at 1e-12, and the bathtub
+# Link model at one corner: block simulations, the CTLE code, h1 and h2, rx_core trained on the model, and
+# the bathtub with the margin at 1e-12 read at the locked phase
 codes: $(VENV)/ready
-	python3 -m model.link --corner $(CORNER) --plot
+	python3 -m model.link --corner $(CORNER) --lock --plot
 
 # Jitter tolerance against frequency and the training trace on the model at one corner, outside CI
 jtol: $(VENV)/ready

@@ -40,9 +40,13 @@ class ScanError(RuntimeError):
 
 # SETTINGS
 
-def scan_setting(points, count_words=COUNT_WORDS):
-    """The lane's settings with a counted window that holds every scan point of one phase run."""
+def scan_setting(points, channel, count_words=COUNT_WORDS):
+    """The lane's settings with a counted window that holds every scan point of one phase run.
+
+    channel holds the lane's channel windows (lane.channel_windows).
+    """
     setting = lane.settings()
+    setting["channel"] = channel
     setting["timing"]["counted_bits"] = points * (DWELL_WORDS + count_words) * 32 + TAIL_BITS
     return setting
 
@@ -110,7 +114,7 @@ def run_phase(job):
     """One seeded lane run at a monitor phase, stepping the monitor offset; writes run.json beside lane.raw."""
     folder = Path(job["folder"])
     folder.mkdir(parents=True, exist_ok=True)
-    setting = scan_setting(len(job["offsets"]), job["count_words"])
+    setting = scan_setting(len(job["offsets"]), job["channel"], job["count_words"])
     codes = dict(job["codes"])
     codes["pi_mon"] = monitor_code(codes, job["phase"])
     codes["mon_edge"] = retime_edge(job["phase"])
@@ -261,7 +265,8 @@ def decision_delays(times, vectors, level, start, stop):
 def phase_streams(folder, vdd, parameters):
     """Demux data and monitor streams of one phase run, the instant of each data bit, and the lane's own figures."""
     record = json.loads((folder / "run.json").read_text())
-    setting = scan_setting(len(record["offsets"]), record["count_words"])
+    setting = scan_setting(len(record["offsets"]), lane.channel_windows(parameters, record["codes"]["ctle_code"]),
+                           record["count_words"])
     codes = record["codes"]
     raw_path = folder / "lane.raw"
     times, vectors = raw.read(raw_path, lane.SAVED + MONITOR + ["xlane.clk_m", "xlane.mon"])
@@ -533,7 +538,8 @@ def main():
     run_folder = (lambda phase: folder / "pilot") if args.pilot else (lambda phase: folder / f"phase_{label(phase)}")
     jobs = [{"folder": str(run_folder(phase)), "phase": phase, "offsets": offsets, "count_words": args.count_words,
              "codes": codes, "trim": trim, "header": header, "netlist": str(netlist), "vdd": vdd,
-             "minutes": args.minutes} for phase in phases]
+             "minutes": args.minutes, "channel": lane.channel_windows(parameters, codes["ctle_code"])}
+            for phase in phases]
     if args.keep_runs:
         jobs = [job for job in jobs if not finished(job)]
     if not args.measure_only and jobs:

@@ -23,12 +23,25 @@ UI = 62.5e-12
 WORD = 500e-12
 LOGIC_LOAD = "1f"     # rx_core flop input and wire on each demux output
 BIT_RESISTOR = "10k"  # register bits reach the lane through this
-CHANNEL_DELAY = 3.5e-9  # pad pulse peak after the bit leaves the source, rounded up
 TRAINING_LIMIT_WORDS = 10000  # 20 us, twice the specification's training time
 
+# CHANNEL WINDOWS
+# The counted window and the pad-peak search follow the characterised summer pulse at the
+# lane's CTLE code. The first counted word holds bits sent at least a lead-in after the first
+# bit, and the lead-in spans the pulse's tail, down to this share of its peak, so that every
+# counted bit carries the channel's whole intersymbol interference. A word reaches rx_core's
+# capture edge up to CAPTURE_LATENCY after its oldest bit's peak at the pads, which the bench
+# checks on every run. A channel beyond the bounds stops the bench.
+TAIL_SHARE = 0.01
+CAPTURE_LATENCY = 1.1e-9
+ARRIVAL_LIMIT = 12e-9   # pulse peak after the bit leaves the source
+TAIL_LIMIT_BITS = 64
+PEAK_SEARCH = (1.0e-9, 0.3e-9)  # pad-peak search before and after the summer pulse's peak
+
 # vectors written to the raw file
-SAVED = ["padp", "padn", "xlane.sump_e", "xlane.sumn_e", "xlane.sump_o", "xlane.sumn_o", "xlane.clk_d", "xlane.clkb_d",
-         "clk_2g", "vdd_rx", "rst_n", *[f"dout{bit}" for bit in range(8)], *[f"eout{bit}" for bit in range(8)]]
+SAVED = ["padp", "padn", "xlane.sump_e", "xlane.sumn_e", "xlane.sump_o", "xlane.sumn_o", "xlane.sump_x", "xlane.sumn_x",
+         "xlane.clk_d", "xlane.clkb_d", "xlane.clk_e", "xlane.clkb_e", "clk_2g", "vdd_rx", "rst_n",
+         *[f"dout{bit}" for bit in range(8)], *[f"eout{bit}" for bit in range(8)]]
 
 
 class LaneError(RuntimeError):
@@ -37,8 +50,43 @@ class LaneError(RuntimeError):
 
 # SETTINGS
 
-def settings():
-    return tomllib.loads((ROOT / "benches" / "lane.toml").read_text())
+def settings(parameters=None, ctle_code=None, corner=None):
+    """The lane's settings, with the channel windows of the characterised pulse when parameters are
+    given and the largest time step of the corner's process when a corner is."""
+    setting = tomllib.loads((ROOT / "benches" / "lane.toml").read_text())
+    if parameters is not None:
+        setting["channel"] = channel_windows(parameters, ctle_code)
+    if corner is not None:
+        timing = setting["timing"]
+        timing["max_step_ps"] = timing.get(f"max_step_{corners.find(corner)['process'].lower()}_ps",
+                                           timing["max_step_ps"])
+    return setting
+
+
+def channel_windows(parameters, ctle_code):
+    """Arrival and tail of the summer pulse at a CTLE code: {"arrival_s", "tail_bits"}.
+
+    The arrival is the pulse peak after the bit leaves the far-end source, and the tail the
+    whole UI after it to the last cursor of at least TAIL_SHARE of the peak.
+    """
+    pulse = np.asarray(parameters.pulses[ctle_code], dtype=float)
+    peak = int(np.argmax(pulse))
+    if pulse[peak] <= 0:
+        raise LaneError(f"the summer pulse at CTLE code {ctle_code} has no positive peak")
+    arrival = parameters.peak_time(ctle_code)
+    samples = int(round(UI / parameters.step))
+    cursors = np.abs(pulse[peak::samples])
+    strong = np.flatnonzero(cursors >= TAIL_SHARE * pulse[peak])
+    tail = int(strong[-1])
+    if not 0 < arrival <= ARRIVAL_LIMIT:
+        raise LaneError(f"the summer pulse peaks {arrival * 1e9:.2f} ns after the bit leaves the source, beyond the "
+                        f"lane bench's {ARRIVAL_LIMIT * 1e9:g} ns")
+    if tail > TAIL_LIMIT_BITS:
+        raise LaneError(f"the summer pulse keeps {TAIL_SHARE:.0%} of its peak {tail} UI after it, beyond the lane "
+                        f"bench's {TAIL_LIMIT_BITS} UI")
+    if peak + tail * samples >= pulse.size - samples:
+        raise LaneError("the summer pulse's tail runs to the end of its characterisation")
+    return {"arrival_s": float(arrival), "tail_bits": tail}
 
 
 def far_end_delay(setting, parameters):
@@ -111,10 +159,14 @@ def stop_time(setting):
 
 
 def count_start(setting):
-    """Words sampled before this are lead-in: reset, divider start and the channel's delay plus the lead-in bits."""
-    timing = setting["timing"]
-    return max(timing["reset_release_ns"] * 1e-9 + 1e-9, timing["tx_start_ns"] * 1e-9 + CHANNEL_DELAY) \
-        + timing["lead_in_bits"] * UI
+    """Words captured before this are lead-in: reset and divider start, and the bits sent before the
+    lead-in (at least the pulse's tail) after the first, until they reach the capture edge."""
+    timing, channel = setting["timing"], setting.get("channel")
+    if channel is None:
+        raise LaneError("the lane setting has no channel windows; give settings() the characterisation")
+    lead_in = max(timing["lead_in_bits"], channel["tail_bits"]) * UI
+    return max(timing["reset_release_ns"] * 1e-9 + 1e-9 + timing["lead_in_bits"] * UI,
+               timing["tx_start_ns"] * 1e-9 + lead_in + channel["arrival_s"] + CAPTURE_LATENCY)
 
 
 def seeded_lane(netlist, folder):
@@ -232,7 +284,29 @@ def clocked_start(folder, setting, header, codes, netlist, minutes):
 
 # RUN
 
-def run_ngspice(folder, text, minutes, name="lane"):
+class TimestepTrouble(LaneError):
+    pass
+
+
+def run_ngspice(folder, text, minutes, name="lane", careful_step_ps=None):
+    """Run a deck and return its CPU seconds. With careful_step_ps, a run whose time step collapses runs
+    once more at that largest step, and the CPU seconds of both runs are returned."""
+    try:
+        return _run_ngspice(folder, text, minutes, name)
+    except TimestepTrouble as trouble:
+        if careful_step_ps is None:
+            raise
+        first = trouble.cpu_seconds
+    (folder / f"{name}.log").replace(folder / f"{name}_collapsed.log")
+    careful, count = re.subn(r"(?m)^(\.tran \S+ \S+ 0 )\S+$", rf"\g<1>{careful_step_ps}p", text)
+    if count != 1:
+        raise LaneError("the deck has no .tran line with a largest step to take down")
+    print(f"lane: the time step collapsed; {name} runs again at a largest step of {careful_step_ps} ps",
+          file=sys.stderr)
+    return first + _run_ngspice(folder, careful, minutes, name)
+
+
+def _run_ngspice(folder, text, minutes, name):
     (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
@@ -247,7 +321,12 @@ def run_ngspice(folder, text, minutes, name="lane"):
     log = (folder / f"{name}.log").read_text(errors="replace")
     failed = [line for line in log.split("\n") if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted", line)]
     if done.returncode != 0 or failed or "lane_run_finished" not in log:
-        raise LaneError(f"ngspice failed (exit {done.returncode}): {failed[:3]}; see {folder / f'{name}.log'}")
+        message = f"ngspice failed (exit {done.returncode}): {failed[:3]}; see {folder / f'{name}.log'}"
+        if any("timestep too small" in line.lower() for line in failed):
+            trouble = TimestepTrouble(message)
+            trouble.cpu_seconds = cpu_seconds() - started
+            raise trouble
+        raise LaneError(message)
     return cpu_seconds() - started
 
 
@@ -259,9 +338,9 @@ def cpu_seconds():
 # MEASUREMENT
 
 def thresholds(codes, parameters):
-    """Effective threshold of each data slicer at the summer output: code x DAC step plus its own offset (V)."""
-    return {name: measure.sign_magnitude(codes[f"thr_{name}"]) * parameters.dac_step + offset
-            for name, offset in zip(SLICERS, parameters.slicer_offsets)}
+    """Effective threshold of each slicer at its summer output: code x its own DAC step plus its own offset (V)."""
+    return {name: measure.sign_magnitude(codes[f"thr_{name}"]) * step + offset
+            for name, step, offset in zip(SLICERS, parameters.slicer_steps, parameters.slicer_offsets)}
 
 
 def measure_lane(setting, raw_path, vdd, codes, parameters):
@@ -286,13 +365,17 @@ def measure_lane(setting, raw_path, vdd, codes, parameters):
 
     # pad to rx_core's capture edge, taken for each word's first bit, which waits longest
     tx_start = timing["tx_start_ns"] * 1e-9
+    arrival = setting["channel"]["arrival_s"]
     peak = measure.peak_delay(times, vectors["padp"] - vectors["padn"], 2.0 * sent_bits(setting) - 1, tx_start,
-                              0.5e-9, CHANNEL_DELAY + 1e-9)
+                              max(arrival - PEAK_SEARCH[0], UI), arrival + PEAK_SEARCH[1])
     arrivals = tx_start + (check.lag + 8 * np.arange(edges.size)) * UI + peak - UI / 2
     figures["pad_peak_delay_ns"] = peak * 1e9
     figures["pad_to_capture_ns"] = float(np.max(measure.wrapped_delays(edges, arrivals, 127 * UI))) * 1e9
+    if figures["pad_to_capture_ns"] * 1e-9 + peak > setting["channel"]["arrival_s"] + CAPTURE_LATENCY:
+        raise LaneError(f"a word reached its capture edge {figures['pad_to_capture_ns']:.3f} ns after its oldest bit "
+                        f"at the pads, later than the counted window allows")
 
-    # threshold-free eye at the summer outputs, conditioned on the previous sent bit
+    # eye at the summer outputs, conditioned on the previous sent bit, at each slicer's threshold
     levels = thresholds(codes, parameters)
     halves = []
     for name, clock in (("e", "xlane.clk_d"), ("o", "xlane.clkb_d")):
@@ -314,11 +397,38 @@ def measure_lane(setting, raw_path, vdd, codes, parameters):
         bits.append(sent[index[keep]])
         previous.append(sent[index[keep] - 1])
         indices.append(alignment.lag + index[keep])
-    eye = measure.free_eye(times, waves, moments, bits, previous)
+    eye = measure.conditioned_eye(times, waves, moments, bits, previous,
+                                  [(levels["dn0"], levels["dp0"]), (levels["dn1"], levels["dp1"])])
+    if eye.height_mv <= 0 or eye.width_ui <= 0:
+        raise LaneError(f"the counted summer eye is closed at the slicers' thresholds ({eye.height_mv:.1f} mV, "
+                        f"{eye.width_ui:.3f} UI)")
     figures["eye_height_mv"] = eye.height_mv
     figures["eye_width_ui"] = eye.width_ui
-    figures["h1_mv"] = eye.h1_mv
     figures["sampling_offset_ui"] = measure.sampling_phase(instants, instants, eye.centre_ui)
+    free = measure.free_eye(times, waves, moments, bits, previous)
+    figures["free_eye_height_mv"] = free.height_mv
+    figures["free_eye_width_ui"] = free.width_ui
+    figures["h1_mv"] = free.h1_mv
+
+    # median data crossing at the replica summer against the edge clock, where a bang-bang loop would lock
+    replica = vectors["xlane.sump_x"] - vectors["xlane.sumn_x"]
+    clock_edges, crossing_levels = [], []
+    for slicer, clock in (("e0", "xlane.clk_e"), ("e1", "xlane.clkb_e")):
+        own = measure.crossings(times, vectors[clock], level, "rising")
+        own = own[(own > instants[0]) & (own < instants[-1])]
+        clock_edges.append(own)
+        crossing_levels.append(np.full(own.size, levels[slicer]))
+    clock_edges, crossing_levels = np.concatenate(clock_edges), np.concatenate(crossing_levels)
+    before = np.searchsorted(instants, clock_edges) - 1
+    if np.any(before < 0) or np.any(before + 1 >= instants.size) \
+            or np.any(np.diff(instants)[np.clip(before, 0, instants.size - 2)] > 1.5 * UI):
+        raise LaneError("an edge clock edge does not fall between two data sampling instants one UI apart")
+    directions = sent[before + 1].astype(int) - sent[before].astype(int)
+    signed, transitions, missing = measure.crossing_phase(times, replica, clock_edges, crossing_levels, directions)
+    figures["edge_phase_error_ui"] = abs(signed)
+    figures["edge_phase_error_signed_ui"] = signed
+    figures["edge_transitions"] = transitions
+    figures["edge_transitions_without_crossing"] = missing
 
     # each data slicer against its own half's eye centres, and the offset left after the front-end trim
     step_mv = parameters.dac_step * 1e3
@@ -384,8 +494,9 @@ def late_share(words, edge_words):
     return float(np.mean(edge[changed] == data[1:][changed]))
 
 
-def plot_eye(setting, raw_path, vdd, path, corner, codes="trained"):
-    """Summer output of both halves folded on their data clock edges, over the counted window."""
+def plot_eye(setting, raw_path, vdd, path, corner, levels, figures, which="trained"):
+    """Summer output of both halves folded on their data clock edges over the counted window, with
+    each data slicer's threshold and the span of the eye at the thresholds."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -399,14 +510,22 @@ def plot_eye(setting, raw_path, vdd, path, corner, codes="trained"):
             if start < edge < stop:
                 window = (times > edge - UI) & (times < edge + UI)
                 axes.plot((times[window] - edge) / UI, wave[window], color="tab:blue", linewidth=0.5)
+    for slicer, style in (("dp0", "-"), ("dn0", "-"), ("dp1", "--"), ("dn1", "--")):
+        axes.axhline(1e3 * levels[slicer], color="tab:orange", linewidth=0.8, linestyle=style,
+                     label="thresholds, even (solid) and odd (dashed)" if slicer == "dp0" else None)
+    centre = -figures["sampling_offset_ui"]
+    for edge in (centre - figures["eye_width_ui"] / 2, centre + figures["eye_width_ui"] / 2):
+        axes.axvline(edge, color="tab:red", linewidth=0.8, linestyle=":")
     axes.axvline(0, color="black", linewidth=1, label="data clock edge at the slicer")
     axes.set_xlabel("time from the data clock edge (UI)")
     axes.set_ylabel("summer output, differential (mV)")
-    which = "both DFE taps active" if codes == "dfe" else "trained codes"
-    axes.set_title(f"DFE summer eye, transistor lane, seed {mismatch.LANE_SEED}, {corner}, {which}", fontsize=9)
+    title = "both DFE taps active" if which == "dfe" else "trained codes"
+    axes.set_title(f"DFE summer eye, transistor lane, seed {mismatch.LANE_SEED}, {corner}, {title}\n"
+                   f"{figures['eye_height_mv']:.0f} mV and {figures['eye_width_ui']:.2f} UI at the slicers' thresholds "
+                   "(dotted: the span)", fontsize=8)
     axes.set_xlim(-1, 1)
     axes.grid(alpha=0.3)
-    axes.legend(loc="lower right", fontsize=8)
+    axes.legend(loc="lower right", fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
@@ -446,8 +565,11 @@ def setting_figures(parameters, bathtub, chosen):
             "model_cursor_2_mv": 1e3 * link.post_cursor(parameters, bathtub, 2)}
 
 
-def model_figures(parameters, bathtub, result):
+def model_figures(parameters, bathtub, result, setting):
     figures = {name: value for name, value in link.figures(parameters, bathtub).items()}
+    if result.get("codes"):
+        margin, residuals = link.trained_margin(parameters, bathtub, result, far_end_delay(setting, parameters))
+        figures |= link.margin_figures(margin, residuals)
     figures["characterisation_cpu_s"] = parameters.cpu_seconds
     trained = bool(result.get("codes"))
     figures["training_ready"] = int(trained)
@@ -519,7 +641,7 @@ def main():
         parser.error("the dfe setting is a lane run")
     if args.stage == "model":
         corners.yield_to_lanes()
-    setting = settings()
+    setting = settings(corner=args.corner)
     started = cpu_seconds()
 
     header, netlist, folder, vdd = corners.bench_run("lane_dfe" if args.setting == "dfe" else args.stage, args.corner,
@@ -533,7 +655,7 @@ def main():
         parameters, bathtub, result, chosen = train_on_model(args.corner, header, netlist, folder, setting,
                                                              tolerance=args.stage == "model", dfe=args.setting == "dfe")
         (folder / "setting.json").write_text(json.dumps(setting_figures(parameters, bathtub, chosen), indent=1))
-        figures = model_figures(parameters, bathtub, result)
+        figures = model_figures(parameters, bathtub, result, setting)
         if args.stage == "model":
             figures["cpu_seconds"] = cpu_seconds() - started
             for name, value in figures.items():
@@ -542,11 +664,13 @@ def main():
 
     codes = lane_codes(result)
     (folder / "codes.json").write_text(json.dumps(codes, indent=1))
+    setting["channel"] = channel_windows(parameters, codes["ctle_code"])
     if not args.measure_only:
         model_cpu = cpu_seconds() - started
         path, subcircuit = seeded_lane(netlist, folder)
         held = clocked_start(folder, setting, header, codes, netlist, args.minutes)
-        lane_cpu = run_ngspice(folder, deck(setting, header, codes, [path], subcircuit, held), args.minutes)
+        lane_cpu = run_ngspice(folder, deck(setting, header, codes, [path], subcircuit, held), args.minutes,
+                               careful_step_ps=setting["timing"]["careful_step_ps"])
     figures, indices = measure_lane(setting, folder / "lane.raw", vdd, codes, parameters)
     compare(figures, parameters, codes, indices, setting)
     figures["gearbox_ns"] = gearbox_delay(folder) * 1e9
@@ -563,7 +687,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:
-        plot_eye(setting, folder / "lane.raw", vdd, args.plot, args.corner, args.setting)
+        plot_eye(setting, folder / "lane.raw", vdd, args.plot, args.corner, thresholds(codes, parameters), figures,
+                 args.setting)
 
 
 if __name__ == "__main__":

@@ -50,9 +50,9 @@ class PsijError(RuntimeError):
 
 # SETTINGS
 
-def psij_setting():
-    """The lane's settings with the bench's own counted window."""
-    setting = lane.settings()
+def psij_setting(corner=None):
+    """The lane's settings at a corner with the bench's own counted window."""
+    setting = lane.settings(corner=corner)
     if "psij" not in setting or "counted_bits" not in setting["psij"]:
         raise PsijError("benches/lane.toml has no [psij] counted_bits")
     setting["timing"]["counted_bits"] = int(setting["psij"]["counted_bits"])
@@ -314,7 +314,7 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="run on the block figures and training in the folder")
     parser.add_argument("--plot", metavar="PNG", help="also draw the edge differences into this file")
     args = parser.parse_args()
-    setting = psij_setting()
+    setting = psij_setting(args.corner)
     if args.bits is not None:
         setting["timing"]["counted_bits"] = args.bits
     started = lane.cpu_seconds()
@@ -330,6 +330,7 @@ def main():
         parameters, _, result, _ = lane.train_on_model(args.corner, header, netlist, folder, setting, tolerance=False)
     codes = lane.lane_codes(result)
     (folder / "codes.json").write_text(json.dumps(codes, indent=1))
+    setting["channel"] = lane.channel_windows(parameters, codes["ctle_code"])
 
     if not args.measure_only:
         lane_path, lane_subcircuit = lane.seeded_lane(netlist, folder)
@@ -339,7 +340,7 @@ def main():
         held += analog_start(folder, held)
         text = lane.deck(setting, header, codes, [lane_path, path], lane_subcircuit, held,
                          extra=copy_lines(setting), saved=saved_vectors())
-        lane_cpu = lane.run_ngspice(folder, text, args.minutes)
+        lane_cpu = lane.run_ngspice(folder, text, args.minutes, careful_step_ps=setting["timing"]["careful_step_ps"])
 
     figures, series, supply = measure_psij(setting, folder / "lane.raw", vdd)
     lane_figures, _ = lane.measure_lane(setting, folder / "lane.raw", vdd, codes, parameters)

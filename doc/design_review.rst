@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was handed, with the requirements, to reviewers who had no part in it. Each worked concrete cases through the whole design, one kind of failure each (ordinary operation, limits and mode changes, budgets), and reported only faults with a failing case. A second reading of the first transistor lane gave R11 to R17, and a second reading of the plan gave the cases S1 to S3, which were worked out on paper and then each simulated here at the shortest bench that shows it. The plan was fixed for every finding below and no requirement was eased. The last column says whether the test or run that covers a finding is built, and what it showed. Figures name their run; "model" marks a figure of the link model, every other figure is from the transistor schematics.
+The plan was handed, with the requirements, to reviewers who had no part in it. Each worked concrete cases through the whole design, one kind of failure each (ordinary operation, limits and mode changes, budgets), and reported only faults with a failing case. A second reading of the first transistor lane gave R11 to R17, and a second reading of the plan gave the cases S1 to S3, which were worked out on paper and then each simulated here at the shortest bench that shows it. A reading of the trained lane gave R18 to R25, found on the sign-off run's raw files with a reader and an eye fold written apart from the project's code. R23 (the interpolator's code step at ff, which needs thermometer banks) and R24 (budgets measured with nothing else running, and a cheaper flow) are not built yet and are not in the table. The plan was fixed for every finding below and no requirement was eased. The last column says whether the test or run that covers a finding is built, and what it showed. Figures name their run; "model" marks a figure of the link model, every other figure is from the transistor schematics.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,42 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - The supply-jitter bench carries its ideal-supply replica inside its one lane run. No lane-length run passes 20 CPU minutes.
      - CI wall time recorded in the datasheet.
      - built: the ``psij`` bench carries the ideal-supply copy of rx_pi and rx_clkbuf with the lane's loads, and two copies on supply models with the aggressors off and in phase, inside its one lane run; 0.30 ps peak to peak at ss against 3 ps (0.17 ps with the aggressors off and in phase). In one sign-off run in CI the lane-length runs took 18.0, 16.2 and 18.4 CPU minutes at tt, ss and ff and 16.3 for ``lane_dfe``, within 20, and in the last, with the flow added, 21.3, 19.8, 21.7 and 19.8; the ``psij`` run took 22.2, 25.0 and 25.0, and CI took 40.2 and 47.5 minutes and, with the flow, 79.3 against 30; these budgets are listed as open (CI wall time failure note)
+   * - R18
+     - The conditioned summer eye let its level follow the phase, opening from the highest zero to the lowest one at each phase. Conditioned on the previous bit those stay apart before the crossing, so the width read 1.27, 1.24 and 1.25 UI at tt, ss and ff, the centre leaned early, and a slicer far off its condition's centre cost the eye nothing.
+     - high
+     - The eye is taken at each slicer's own threshold (trained code times its DAC step plus its own offset), one level for every phase, each half at its own dn and dp slicers, in the lane and the model by the same function. The threshold-free eye is printed beside it.
+     - Unit tests in ``tests/test_measure.py``: a plateau eye that must read at most 1 UI, a threshold 20 mV off its centre that must cost 40 mV, each half at its own thresholds. Rows ``eye_height_ss``, ``eye_width_ss`` and the agreement rows.
+     - built: the tests pass. On the retrained lane the eye at the thresholds reads 201.5 mV and 0.881 UI at tt and 230.4 mV and 0.893 UI at ff, against 207.9 mV and 1.255 UI and 233.0 mV and 1.247 UI free of thresholds (``make lane``); the model agrees within 5.7 % on height, 1.2 % on width and 0.043 UI in phase
+   * - R19
+     - The mission residual search spanned ±8 mV around the expected flip point in 5 halvings, so no slicer could read more than 7.75 mV whatever its trim did, and window hits were held to nothing. Only dp0 and the monitor were simulated.
+     - high
+     - The search spans ±32 mV in 7 halvings, to 0.5 mV, and a search that ends at its window's edge counts as a hit. dn0 and one edge slicer on a replica summer join dp0 and the monitor, each trimmed as rx_offset_cal trims it.
+     - Rows ``slicer_residual_window`` (hits, 0) and ``slicer_offset_trimmed`` over dp0, dn0, e0 and the monitor and 20 seeds. Unit tests that plant a 20 mV residual, which the old window could not read, and residuals beyond the new window, which must count as hits.
+     - built: 4.5 mV at tt and 6.0 mV at ss over 80 slicers, no window hit (``slicer`` bench). The edge slicer trims the replica summer's own offset as well, so its trim range over σ (4.25 at tt, 4.12 at ss) now sets the ``offset_range`` figure
+   * - R20
+     - The interpolator's codes, monotonicity and INL were taken on rising ``clk`` alone, where the odd half samples on rising ``clkb``, and the model took the complement skew of code 0 at every code.
+     - medium
+     - The ``pi`` bench takes every row figure on rising ``clk`` and on rising ``clkb`` and prints the worse. The characterisation sweeps each clock copy through eight codes and carries the complement skew at every code.
+     - Rows ``pi_codes``, ``pi_monotonic``, ``pi_inl`` and ``pi_code_step`` on both edges. Unit tests in ``tests/test_pi.py`` with a worse ``clkb``, a worse ``clk``, a swapped and a missing ``clkb``.
+     - built: at tt 64 codes, no backward step, INL 5.64° (on ``clkb``, 5.52° on ``clk``) and a 3.31 ps code step (``pi`` bench). The complement's skew settles only five periods after a code change, so the sweep now holds each code twelve periods (complement skew failure note); it runs from −1.4 to −0.1 ps on the data copy at tt
+   * - R21
+     - The model was held to the transistors only where both taps were zero, and the lane's edge samples took the new bit on 9 % of transitions at tt and 66 % at ff, so where a bang-bang loop on these transistors would lock was not where the model locked it.
+     - medium
+     - The lane prints the median data crossing at the replica summer output, at each edge slicer's threshold, against the edge clock, and it is held within 0.1 UI. ``lane_dfe`` is held to the three agreement rows. The model's edge clocks take the edge copy's own code table and complement skew, and the data clock path carries rx_div and rx_dfe_select.
+     - Rows ``cdr_lock_agreement``, ``model_eye_height_agreement_dfe``, ``model_eye_width_agreement_dfe`` and ``model_phase_agreement_dfe``. Unit tests of ``measure.crossing_phase`` with known offsets, a level off the middle, swapped directions and an edge clock on the bit centres.
+     - built: before the mend the crossing lay 0.086 UI after the edge clock at tt; after it −0.008 UI at tt, +0.019 UI at ss and −0.041 UI at ff (``make lane``; edge clock path failure note)
+   * - R22
+     - The margin at 1e-12 assumed every slicer within half a DAC step of its centre, where 8 mV is allowed, and was read around the bathtub's own optimum, not where rx_core locks.
+     - medium
+     - The CTLE, h1 and h2 are chosen with every data slicer 8 mV off its centre. After training the margin is read left and right of the phases where rx_core locked, each half's, with each data slicer's residual from its trim and the model's slicer characterisation, and it is twice the smaller side.
+     - Stretch row ``margin_1e12``. Unit tests of ``link.lock_margin`` with the lock centred, late, early and outside the bathtub, and one slicer off its centre. The bathtub plots mark the locked phases.
+     - built: 0.652 UI at tt, 0.392 UI to the left and 0.326 UI to the right of the lock, with residuals of −0.3 to +3.8 mV (``model`` bench run at tt); 0.698 UI around the optimum with 8 mV on every slicer
+   * - R25
+     - The lane bench and the characterisation assumed the 14 dB channel's delay and tail: the pad pulse ran a fixed 8 ns, counting began at a fixed instant, the pad-peak search was fixed, and a closed eye ended in a division by zero.
+     - medium
+     - The pad pulse runs until it has died out, doubling up to 64 ns. The lane counts from the summer pulse's arrival plus a lead-in of at least its tail down to 1 % of the peak, and searches the pad peak around the arrival. A channel beyond the stated bounds or a closed eye stops the bench with a message.
+     - Unit tests in ``tests/test_channel.py`` and ``tests/test_lane.py`` on synthetic pulses with a late peak and a slow tail, and on pulses that never die out.
+     - built: the tests pass. Our own channel's echo near 7.8 ns, which the fixed 8 ns had cut, is now part of the summer pulse (116 UI against 75), and the lead-in at tt is 19 bits (pad pulse span failure note)
    * - S1
      - Interpolator codes crossed from ``clk_word`` into each interpolator's divided clock as 6-bit binary buses, so a step from 31 to 32 could be captured torn and jump the phase by about 62 ps.
      - high

@@ -507,8 +507,11 @@ def read_slicer_dac(folder):
 
 CLOCK_START = 200e-12
 SWEEP_CODES = (0, 8, 16, 24, 32)   # read codes of the first half period; see sweep_table
+SKEW_CODES = SWEEP_CODES + (40, 48, 56)   # the sweep goes on through the second half period for odd_skew_table
 SWEEP_LEAD = 1.0e-9         # the clocks start and the code path loads code 0, read after a further segment
-SWEEP_PERIODS = 8           # clock periods a code holds: 2.7 periods of code path at tt and 4 at ss, then settling
+SWEEP_PERIODS = 12          # clock periods a code holds: 2.7 periods of code path at tt and 4 at ss, then settling
+# The complement's skew settles about five periods after a code change shows (the rising edge of
+# clkb moved by 1 ps between periods 5 and 9 at tt), so a code holds twelve periods, read in periods 9 and 10.
 PATHS_SPAN = 1.45e-9        # the interpolator creeps by 0.2 ps a period 1 ns after the clock start, 0.1 ps later
 SETTLED = 1e-12             # largest change between the last two read edges; the creep left is near 0.2 ps
 # The sweep takes a largest step of 3 ps and the path decks 1 ps: at ff and 0 C the interpolator's code
@@ -516,11 +519,16 @@ SETTLED = 1e-12             # largest change between the last two read edges; th
 # moves a delay by 0.3 ps against the trapezoidal rule.
 PATH_TRANSIENT = "0.5p {stop} 0 1p"
 SWEEP_TRANSIENT = "1p {stop} 0 3p"
-CLOCK_LOADS = {"data": ["xdp0", "xdn0", "xdp1", "xdn1"], "edge": ["xe0", "xe1"]}
-# rx_div and rx_dfe_select switch at their own moments and would double the data deck's steps, so they
-# stand as their clock-input capacitance (1 fF and 1.5 fF a phase)
-OTHER_LOADS = {"data": ["cdivider_d clk_d 0 {1f*cscale}", "cdivider_db clkb_d 0 {1f*cscale}",
-                        "cselect_d clk_d 0 {1.5f*cscale}", "cselect_db clkb_d 0 {1.5f*cscale}"], "edge": []}
+# The data clock drives rx_div and rx_dfe_select as well as its slicers. Standing as 1 fF and 1.5 fF
+# a phase, they left the model's data clock 1.3 ps late and its complement 2.5 ps late against the
+# seeded lane at ss, so they are simulated, with the divider released from reset as in the lane.
+CLOCK_LOADS = {"data": ["xdp0", "xdn0", "xdp1", "xdn1", "xsel", "xdiv"], "edge": ["xe0", "xe1"]}
+RESET_RELEASE = 600e-12     # after the clocks start
+OTHER_LOADS = {"data": [*register("sel_force1", 0), *register("sel_force0", 0), *register("mon_edge", 0),
+                        *register("mon", 0),
+                        f"vbit_rst_n bit_rst_n 0 pwl(0 0 {(CLOCK_START + RESET_RELEASE) * 1e12:g}p 0 "
+                        f"{(CLOCK_START + RESET_RELEASE) * 1e12 + 20:g}p {{vdd}})",
+                        f"rbit_rst_n bit_rst_n rst_n {BIT_RESISTOR}"], "edge": []}
 CLOCKS = {"data": ("xpi_d", "xbuf_d", "clk_d", "clkb_d", "pi_data"), "edge": ("xpi_e", "xbuf_e", "clk_e", "clkb_e", "pi_edge")}
 
 
@@ -533,7 +541,7 @@ def clock_bench(note):
 
 
 def clock_path_deck(header, netlist, seed, copy):
-    """One interpolator at code 0 into its own lane load (the data clock into four slicers).
+    """One interpolator at code 0 into its own lane load (the data clock into four slicers, rx_dfe_select and rx_div).
 
     Each copy runs alone, because copies whose edges drift apart under mismatch share one
     time step and cost several times their sum.
@@ -544,7 +552,8 @@ def clock_path_deck(header, netlist, seed, copy):
                           **{net: "inputn" for net in ("sumn_e", "sumn_o", "sumn_x")}} for instance in CLOCK_LOADS[copy]}
     ports = bus(code, 0, 6)
     for instance in CLOCK_LOADS[copy]:
-        ports.update(bus(f"thr_{instance[1:]}_", 0, 7, signed=True))
+        if instance in SLICER_INSTANCES:
+            ports.update(bus(f"thr_{instance[1:]}_", 0, 7, signed=True))
     bench = clock_bench("* The clocks start 200 ps in, and the edges after 1.1 ns are read.")
     bench += ["vinputp inputp 0 dc {vdd-0.14}", "vinputn inputn 0 dc {vdd-0.16}", *OTHER_LOADS[copy], "",
               "* REGISTER BITS"]
@@ -556,13 +565,17 @@ def clock_path_deck(header, netlist, seed, copy):
     return lane_deck(name, header, netlist, [interpolator, buffer, *CLOCK_LOADS[copy]], bench, control, seed, renames)
 
 
-def clock_sweep_deck(header, netlist, seed):
-    """The data interpolator and its buffer through SWEEP_CODES, Gray-coded, one every SWEEP_PERIODS periods."""
+def clock_sweep_deck(header, netlist, seed, copy="data"):
+    """A copy's interpolator and buffer through SKEW_CODES, Gray-coded, one every SWEEP_PERIODS periods.
+
+    Each copy carries its own mismatch, so its own sweep gives its own table.
+    """
+    interpolator, buffer, clock, inverse, code_port = CLOCKS[copy]
     segment = SWEEP_PERIODS * PERIOD
     bench = clock_bench("* Read code k is held from the lead plus k segments.")
     bench += ["", "* CODE"]
     for bit in range(6):
-        levels = [(binary_to_gray(code) >> bit) & 1 for code in SWEEP_CODES]
+        levels = [(binary_to_gray(code) >> bit) & 1 for code in SKEW_CODES]
         points = ["0 0"]
         for index, level in enumerate(levels):
             moment = CLOCK_START + SWEEP_LEAD + index * segment
@@ -570,14 +583,15 @@ def clock_sweep_deck(header, netlist, seed):
             if level != before:
                 points += [f"{(moment - 10e-12) * 1e12:.4g}p {'{vdd}' if before else '0'}",
                            f"{(moment + 10e-12) * 1e12:.4g}p {'{vdd}' if level else '0'}"]
-        bench += [f"vbit_pi_data{bit} bit_pi_data{bit} 0 pwl({' '.join(points)})",
-                  f"rbit_pi_data{bit} bit_pi_data{bit} pi_data{bit} {BIT_RESISTOR}"]
-    bench += ["", "* LOAD", "* Four slicer clock inputs, rx_div and rx_dfe_select on each phase, as capacitance.",
-              "cload clk_d 0 {8f*cscale}", "cloadb clkb_d 0 {8f*cscale}"]
-    stop = CLOCK_START + SWEEP_LEAD + len(SWEEP_CODES) * segment + PERIOD
+        bench += [f"vbit_{code_port}{bit} bit_{code_port}{bit} 0 pwl({' '.join(points)})",
+                  f"rbit_{code_port}{bit} bit_{code_port}{bit} {code_port}{bit} {BIT_RESISTOR}"]
+    bench += ["", "* LOAD", "* The copy's slicer clock inputs and the rest of its load, as capacitance.",
+              f"cload {clock} 0 {{8f*cscale}}", f"cloadb {inverse} 0 {{8f*cscale}}"]
+    stop = CLOCK_START + SWEEP_LEAD + len(SKEW_CODES) * segment + PERIOD
+    name = "clock_sweep" if copy == "data" else f"clock_sweep_{copy}"
     control = ["set filetype=binary", "tran " + SWEEP_TRANSIENT.format(stop=f"{stop * 1e12:g}p"),
-               "write clock_sweep.raw v(ckin_i) v(clk_d)"]
-    return lane_deck("clock_sweep", header, netlist, ["xpi_d", "xbuf_d"], bench, control, seed)
+               f"write {name}.raw v(ckin_i) v({clock}) v({inverse})"]
+    return lane_deck(name, header, netlist, [interpolator, buffer], bench, control, seed)
 
 
 def edge_delays(times, reference, clock, level, moments):
@@ -630,9 +644,45 @@ def source_lag(times, reference, vdd):
     return float(np.mean((crossings - CLOCK_START) % PERIOD))
 
 
-def read_clock_sweep(folder, vdd):
-    times, vectors = raw.read(Path(folder) / "clock_sweep.raw", ["ckin_i", "clk_d"])
-    return sweep_table(times, vectors["ckin_i"], vectors["clk_d"], vdd)
+def read_clock_sweep(folder, vdd, copy="data"):
+    """(sweep_table, odd_skew_table) of a copy's clock sweep deck."""
+    _, _, clock, inverse, _ = CLOCKS[copy]
+    name = "clock_sweep" if copy == "data" else f"clock_sweep_{copy}"
+    times, vectors = raw.read(Path(folder) / f"{name}.raw", ["ckin_i", clock, inverse])
+    return (sweep_table(times, vectors["ckin_i"], vectors[clock], vdd),
+            odd_skew_table(times, vectors[clock], vectors[inverse], vdd))
+
+
+def odd_skew_table(times, clock, inverse, vdd):
+    """clkb's rising edge after clk's less half a period at every binary code.
+
+    The skew is read over the two periods before the last of each of SKEW_CODES and taken linearly
+    between them, around the wrap from code 56 to code 0.
+    """
+    segment = SWEEP_PERIODS * PERIOD
+    try:
+        rises = measure.crossings(times, clock, vdd / 2, "rising")
+        inverse_rises = measure.crossings(times, inverse, vdd / 2, "rising")
+    except measure.WaveformError as error:
+        raise CharacterisationError(f"the data clock and its complement have too few edges: {error}") from None
+    skews = []
+    for index, code in enumerate(SKEW_CODES):
+        end = CLOCK_START + SWEEP_LEAD + (index + 1) * segment
+        read = rises[(rises > end - 3 * PERIOD) & (rises < end - PERIOD)]
+        values = []
+        for rise in read:
+            after = inverse_rises[inverse_rises > rise]
+            if after.size == 0:
+                break
+            values.append(after[0] - rise - PERIOD / 2)
+        if len(values) < 2:
+            raise CharacterisationError(f"the data clock and its complement have too few edges at code {code}")
+        if np.ptp(values) > SETTLED or abs(np.mean(values)) > PERIOD / 4:
+            raise CharacterisationError(f"the complement's skew at code {code} reads {np.round(np.array(values) * 1e12, 2)}"
+                                        " ps: unsettled, or not the complement")
+        skews.append(float(np.mean(values)))
+    codes = np.append(SKEW_CODES, CODES)
+    return np.interp(np.arange(CODES), codes, np.append(skews, skews[0]))
 
 
 def sweep_table(times, reference, clock, vdd):
@@ -731,8 +781,10 @@ def characterise(corner, header, netlist, folder, seed=mismatch.LANE_SEED):
     # Every deck but the slicers' is independent; the slicers take the gain stage's common mode
     # and the DAC nodes' step. The longest decks go first.
     with ThreadPoolExecutor(BLOCK_JOBS) as pool:
-        sweep = pool.submit(simulate, clock_sweep_deck(header, netlist, seed), folder / "clock_sweep", "clock_sweep",
-                            15)
+        sweeps = {copy: pool.submit(simulate, clock_sweep_deck(header, netlist, seed, copy),
+                                    folder / ("clock_sweep" if copy == "data" else f"clock_sweep_{copy}"),
+                                    "clock_sweep" if copy == "data" else f"clock_sweep_{copy}", 15)
+                  for copy in CLOCKS}
         front_dc = pool.submit(simulate, front_end_dc_deck(header, netlist, seed), folder / "front_end_dc",
                                "front_end_dc")
         dac = pool.submit(simulate, slicer_dac_deck(header, netlist, seed), folder / "slicer_dac", "slicer_dac")
@@ -762,25 +814,33 @@ def characterise(corner, header, netlist, folder, seed=mismatch.LANE_SEED):
         dac_step = float(np.mean(steps))
 
         # clocks
-        delays = {}
+        delays, skews = {}, {}
         for copy in CLOCKS:
             name = f"clock_{copy}"
             clocks[copy].result()
-            delays[copy], skew = read_clock_path(folder / name, copy, vdd)
+            delays[copy], skews[copy] = read_clock_path(folder / name, copy, vdd)
             if copy == "data":
-                odd_skew = skew
                 times, vectors = raw.read(folder / name / f"{name}.raw", ["ckin_i"])
                 lag = source_lag(times, vectors["ckin_i"], vdd)
-        sweep.result()
-    table = read_clock_sweep(folder / "clock_sweep", vdd)
-    # the monitor clock drives one slicer, as each edge clock does, so it takes the edge copy's delay
-    clock_tables = np.array([delays["data"] + table, delays["edge"] + table, delays["edge"] + table])
+        for job in sweeps.values():
+            job.result()
+
+    # each copy's code-0 delay and skew into its own load, and the change with code from its own sweep
+    tables, odd_skews = {}, {}
+    for copy in CLOCKS:
+        table, skew_table = read_clock_sweep(folder / ("clock_sweep" if copy == "data" else f"clock_sweep_{copy}"),
+                                             vdd, copy)
+        tables[copy] = delays[copy] + table
+        odd_skews[copy] = skews[copy] + skew_table - skew_table[0]
+    # the monitor clock drives one slicer, as each edge clock does, so it takes the edge copy's delay and table
+    clock_tables = np.array([tables["data"], tables["edge"], tables["edge"]])
 
     return Parameters(corner=corner, seed=seed, start=start, pulses=pulses, residuals=residuals, h2=dc["h2"],
                       offsets=dc["offsets"], edge_offset=dc["edge_offset"], cal_levels=dc["cal_levels"],
                       fe_step=dc["fe_step"], slicer_offsets=offsets, dac_step=dac_step, dac_tau=dac_tau,
                       slicer_step_ratios=np.array(steps) / dac_step,
-                      clock_tables=clock_tables, odd_skew=odd_skew, clock_source_lag=lag,
+                      clock_tables=clock_tables, odd_skew=skews["data"], clock_source_lag=lag,
+                      odd_skews=odd_skews["data"], edge_odd_skews=odd_skews["edge"],
                       cpu_seconds=cpu_seconds() - started)
 
 
@@ -829,6 +889,10 @@ def summary(parameters):
     figures["pi_step_max_ps"] = 1e12 * float(np.max(np.diff(span)))
     figures["pi_step_min_ps"] = 1e12 * float(np.min(np.diff(span)))
     figures["odd_skew_ps"] = 1e12 * parameters.odd_skew
+    figures["odd_skew_min_ps"] = 1e12 * float(np.min(parameters.odd_skews))
+    figures["odd_skew_max_ps"] = 1e12 * float(np.max(parameters.odd_skews))
+    figures["edge_odd_skew_min_ps"] = 1e12 * float(np.min(parameters.edge_odd_skews))
+    figures["edge_odd_skew_max_ps"] = 1e12 * float(np.max(parameters.edge_odd_skews))
     figures["clock_source_lag_ps"] = 1e12 * parameters.clock_source_lag
     figures["characterisation_cpu_s"] = parameters.cpu_seconds
     return figures

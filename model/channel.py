@@ -25,6 +25,15 @@ AC_STOP = 60e9
 STEP = 0.25e-12
 LAUNCH = 100e-12  # start of the pulse bit at the source
 SPAN = 8e-9
+# The pad pulse runs until its last TAIL_SPAN holds less than TAIL_SHARE of its peak, doubling
+# its span from SPAN up to SPAN_LIMIT, so a longer channel or a later echo is followed and not cut.
+TAIL_SPAN = 2e-9
+TAIL_SHARE = 2e-3
+SPAN_LIMIT = 64e-9
+
+
+class ChannelError(ValueError):
+    pass
 
 
 # BOARD
@@ -322,11 +331,23 @@ def source_waveform(time):
     return np.interp(time, points[:, 0], points[:, 1]) * tx.SWING
 
 
-def transient(name, body, folder, corner="tt", header=None, netlist=None):
+def transient(name, body, folder, corner="tt", header=None, netlist=None, span=SPAN):
     simulate(name, body, folder, corner, header, netlist)
     table = np.loadtxt(Path(folder) / "pulse.txt")
-    time = np.arange(0, SPAN, STEP)
+    time = np.arange(0, span, STEP)
     return time - LAUNCH, np.interp(time, table[:, 0], table[:, 1])
+
+
+def died_out(time, response, span=TAIL_SPAN, share=TAIL_SHARE):
+    """Whether a pulse peaks before its last span and stays within share of that peak over it."""
+    time, response = np.asarray(time, dtype=float), np.asarray(response, dtype=float)
+    if time.ndim != 1 or time.shape != response.shape or time.size < 2 or not np.all(np.isfinite(response)):
+        raise ChannelError("the pulse is not a finite waveform")
+    peak = int(np.argmax(np.abs(response)))
+    tail = time > time[-1] - span
+    if response[peak] <= 0 or tail[peak]:
+        return False
+    return bool(np.max(np.abs(response[tail])) < share * response[peak])
 
 
 def channel_pulse(folder):
@@ -373,9 +394,23 @@ def pulse_response(folder, corner="tt", header=None, netlist=None):
     The source steps from rest to the level of a one (half of 800 mVppd) for one UI, so a PRBS waveform is
     the sum of b[k] times the response shifted by k UI, with b[k] = +1 or -1. Time 0 is the start of the bit
     at the source, with a step of 0.25 ps. The transmitter has its pad, and the load is rx_term at the corner
-    (from netlist when given, with the corner's header).
+    (from netlist when given, with the corner's header). The run is repeated at twice the span until the
+    pulse has died out (see died_out), up to SPAN_LIMIT.
     """
-    body = "\n".join(["channel pulse response at the receiver pads",
+    span = SPAN
+    while True:
+        time, response = transient("pad_pulse", pad_pulse_deck(span), folder, corner, header, netlist, span)
+        if died_out(time, response):
+            return time, response
+        if 2 * span > SPAN_LIMIT:
+            raise ChannelError(f"the pad pulse has not died out within {span * 1e9:g} ns (its last "
+                               f"{TAIL_SPAN * 1e9:g} ns hold more than {TAIL_SHARE:.1%} of its peak), the "
+                               "characterisation's bound")
+        span *= 2
+
+
+def pad_pulse_deck(span):
+    return "\n".join(["channel pulse response at the receiver pads",
                       "$HEADER",
                       f'.include "{TX_DECK}"',
                       f'.include "{DECK}"',
@@ -390,14 +425,13 @@ def pulse_response(folder, corner="tt", header=None, netlist=None):
                       "xterm padp padn vcm 0 rx_term",
                       "vcm vcm 0 0",
                       "",
-                      f".tran {STEP:g} {SPAN:g} 0 {STEP:g}",
+                      f".tran {STEP:g} {span:g} 0 {STEP:g}",
                       ".control",
                       "run",
                       "wrdata pulse.txt v(padp)-v(padn)",
                       "echo pad_pulse_finished",
                       ".endc",
                       ".end", ""])
-    return transient("pad_pulse", body, folder, corner, header, netlist)
 
 
 def cursors(time, response, pre=1, post=8):

@@ -76,13 +76,20 @@ class Parameters:
     clock_source_lag: float = 0.0   # cki's crossing after the bench clock source starts its edge
     cpu_seconds: float = 0.0     # spent on the block simulations
     slicer_step_ratios: np.ndarray = None   # in SLICERS order, all 1 when not given
+    odd_skews: np.ndarray = None  # odd_skew at each binary data code, odd_skew at every code when not given
+    edge_odd_skews: np.ndarray = None  # the edge copy's, at each binary edge code, odd_skews when not given
 
     def __post_init__(self):
         if self.slicer_step_ratios is None:
             self.slicer_step_ratios = np.ones(len(SLICERS))
+        if self.odd_skews is None:
+            self.odd_skews = np.full(CODES, float(self.odd_skew))
+        if self.edge_odd_skews is None:
+            self.edge_odd_skews = np.array(self.odd_skews, dtype=float)
         shapes = {"pulses": (8, None), "residuals": (8, None), "h2": (2, 16), "offsets": (2, 16),
                   "cal_levels": (2, 16, 2), "fe_step": (3,), "slicer_offsets": (len(SLICERS),),
-                  "clock_tables": (3, CODES), "slicer_step_ratios": (len(SLICERS),)}
+                  "clock_tables": (3, CODES), "slicer_step_ratios": (len(SLICERS),), "odd_skews": (CODES,),
+                  "edge_odd_skews": (CODES,)}
         for name, shape in shapes.items():
             value = np.asarray(getattr(self, name), dtype=float)
             if value.ndim != len(shape) or any(want is not None and have != want
@@ -130,7 +137,8 @@ class Parameters:
     def load(cls, path):
         data = json.loads(Path(path).read_text())
         names = {item.name for item in fields(cls)}
-        missing = names - set(data) - {"odd_skew", "clock_source_lag", "cpu_seconds", "slicer_step_ratios"}
+        missing = names - set(data) - {"odd_skew", "clock_source_lag", "cpu_seconds", "slicer_step_ratios", "odd_skews",
+                                          "edge_odd_skews"}
         if missing:
             raise ValueError(f"{path} lacks {', '.join(sorted(missing))}")
         return cls(**{key: value for key, value in data.items() if key in names})
@@ -403,6 +411,8 @@ class LaneModel:
                         for signal in (parameters.pulses, parameters.residuals)]
         self._reference = parameters.peak_time(4)
         self._clock_tables = parameters.clock_tables.tolist()
+        self._odd_skews = parameters.odd_skews.tolist()
+        self._edge_odd_skews = parameters.edge_odd_skews.tolist()
 
     def _cursor_columns(self, cal, code, index, shift):
         """Cursors and their change per pulse sample at pulse sample index (within the first UI), oldest symbol first.
@@ -519,10 +529,11 @@ class LaneModel:
         far_first = self._far_time(first)
         slip = UI - (self._far_time(first + CHUNK) - far_first) / CHUNK
         phase = start - far_first - parameters.start
-        odd = parameters.odd_skew
+        odd = self._odd_skews[data_code]
+        edge_odd = self._edge_odd_skews[edge_code]
 
         # summer inputs from the cursors at each clock group's phase
-        shifts = (0.0, odd, edge_shift, edge_shift + odd, monitor_shift)
+        shifts = (0.0, odd, edge_shift, edge_shift + edge_odd, monitor_shift)
         positions = [(phase + shift) / step for shift in shifts]
         indices = tuple(int(math.floor(position)) for position in positions)
         reference = indices[0] // PHASES + SPARE

@@ -214,9 +214,10 @@ def eye_bounds(samples, bits, previous):
 
 def _checked_bounds(lowest, highest, phases):
     lowest, highest, phases = (np.asarray(values, dtype=float) for values in (lowest, highest, phases))
-    if phases.ndim != 1 or phases.size < 2 or lowest.shape != (2, phases.size) or highest.shape != lowest.shape:
-        raise ValueError(f"eye bounds {lowest.shape} and {highest.shape} need two rows of one value "
-                         f"for each of the {phases.shape} phases")
+    if phases.ndim != 1 or phases.size < 2 or lowest.ndim != 2 or lowest.shape[0] < 2 or lowest.shape[0] % 2 \
+            or lowest.shape[1] != phases.size or highest.shape != lowest.shape:
+        raise ValueError(f"eye bounds {lowest.shape} and {highest.shape} need two rows (after a 0, after a 1) "
+                         f"a half of one value for each of the {phases.shape} phases")
     if not (np.isfinite(lowest).all() and np.isfinite(highest).all() and np.isfinite(phases).all()):
         raise WaveformError("eye bounds or phases hold values that are not finite")
     if np.any(np.diff(phases) <= 0):
@@ -225,7 +226,7 @@ def _checked_bounds(lowest, highest, phases):
 
 
 def _eye(openings, phases, middles=None):
-    """Height, width and centre of the worse of two opening rows (volts)."""
+    """Height, width and centre of the worst of the opening rows (volts)."""
     worst = openings.min(axis=0)
     best = int(np.argmax(worst))
     height = worst[best]
@@ -250,29 +251,39 @@ def _eye(openings, phases, middles=None):
                centres_mv=None if middles is None else 1e3 * middles[:, best])
 
 
-def eye_from_bounds(lowest, highest, h1, phases):
-    """Conditioned eye from eye_bounds at slicer thresholds -h1 (after a 0) and +h1 (after a 1).
+def eye_from_bounds(lowest, highest, thresholds, phases):
+    """Conditioned eye from eye_bounds, each condition taken at its slicer's threshold.
 
-    The opening of one condition at one phase is twice the smaller margin of its ones and
-    zeros from that condition's threshold, so a misplaced threshold costs opening. The
-    height is the largest over phase of the worse condition. The width is the span of
-    phases around that point where both openings stay positive, with linear
-    interpolation at its ends, and the centre is the middle of that span. Volts in, mV out.
+    Rows of the bounds go by half and then by condition (after a 0, after a 1), and
+    thresholds holds one level for each row, the same at every phase. The opening of a row
+    at one phase is twice the smaller margin of its ones and zeros from that row's
+    threshold, so a misplaced threshold costs opening. The height is the largest over phase
+    of the worst row. The width is the span of phases around that point where every row
+    stays open, with linear interpolation at its ends, and the centre is the middle of that
+    span. Volts in, mV out.
     """
     lowest, highest, phases = _checked_bounds(lowest, highest, phases)
-    thresholds = np.array([[-h1], [h1]])
-    return _eye(2 * np.minimum(lowest - thresholds, thresholds - highest), phases)
+    thresholds = np.asarray(thresholds, dtype=float).reshape(-1)
+    if thresholds.size != lowest.shape[0] or not np.all(np.isfinite(thresholds)):
+        raise ValueError(f"{thresholds.size} thresholds for {lowest.shape[0]} rows of eye bounds; "
+                         "give one finite level a row")
+    levels = thresholds[:, None]
+    return _eye(2 * np.minimum(lowest - levels, levels - highest), phases)
 
 
 def free_eye_from_bounds(lowest, highest, phases):
     """Conditioned eye from eye_bounds, taken without thresholds.
 
-    Each condition opens from its highest zero to its lowest one, and an offset that moves
-    both bounds together costs nothing. Height, width and centre phase are taken as in
-    eye_from_bounds, and centres_mv gives the middle of each condition's opening at the
-    height's phase. Volts in, mV out.
+    Each condition opens from its highest zero to its lowest one at every phase, so its
+    level follows the phase, and an offset that moves both bounds together costs nothing.
+    Before the crossing the two conditions stay apart, so this width can pass 1 UI, and it
+    is printed beside the eye at the thresholds, never in its place. Height, width and
+    centre phase are taken as in eye_from_bounds, and centres_mv gives the middle of each
+    condition's opening at the height's phase. Volts in, mV out.
     """
     lowest, highest, phases = _checked_bounds(lowest, highest, phases)
+    if lowest.shape[0] != 2:
+        raise ValueError(f"a threshold-free eye takes two rows of bounds, not {lowest.shape[0]}")
     return _eye(lowest - highest, phases, middles=(lowest + highest) / 2)
 
 
@@ -280,8 +291,11 @@ def eye_phases(span=1.0, points_per_ui=32):
     return np.linspace(-span, span, int(round(2 * span * points_per_ui)) + 1)
 
 
-def _sampled_bounds(time, waves, instants, bits, previous, ui, span, points_per_ui):
-    """eye_bounds of waveforms sampled over +-span UI around their instants, with the phases."""
+def _sampled_bounds(time, waves, instants, bits, previous, ui, span, points_per_ui, by_half=False):
+    """eye_bounds of waveforms sampled over +-span UI around their instants, with the phases.
+
+    With by_half each half gives its own two rows, in the halves' order.
+    """
     if np.ndim(waves) == 1:
         waves, instants, bits, previous = [waves], [instants], [bits], [previous]
     if not len(waves) == len(instants) == len(bits) == len(previous):
@@ -297,19 +311,25 @@ def _sampled_bounds(time, waves, instants, bits, previous, ui, span, points_per_
         if moments.min() - span * ui < time[0] or moments.max() + span * ui > time[-1]:
             raise WaveformError(f"a sampling instant lies within {span} UI of the end of the waveform")
         rows.append(np.interp(moments[:, None] + phases[None, :] * ui, time, wave))
+    if by_half:
+        bounds = [eye_bounds(samples, half_bits, half_previous)
+                  for samples, half_bits, half_previous in zip(rows, bits, previous)]
+        return np.concatenate([low for low, _ in bounds]), np.concatenate([high for _, high in bounds]), phases
     lowest, highest = eye_bounds(np.concatenate(rows), np.concatenate(bits), np.concatenate(previous))
     return lowest, highest, phases
 
 
-def conditioned_eye(time, waves, instants, bits, previous, h1, ui=UI, span=1.0, points_per_ui=32):
-    """Conditioned eye of differential summer outputs at thresholds +-h1 (see eye_from_bounds).
+def conditioned_eye(time, waves, instants, bits, previous, thresholds, ui=UI, span=1.0, points_per_ui=32):
+    """Conditioned eye of differential summer outputs at their slicers' thresholds (see eye_from_bounds).
 
     waves holds one waveform a half (even, odd), and instants, bits and previous hold for
     each half its data sampling instants, the sent bit decided at each and the sent bit
-    before it. Phases run over +-span UI around the instants.
+    before it. thresholds holds for each half the level of its slicer after a 0 and after
+    a 1 (dn and dp). Phases run over +-span UI around the instants.
     """
-    lowest, highest, phases = _sampled_bounds(time, waves, instants, bits, previous, ui, span, points_per_ui)
-    return eye_from_bounds(lowest, highest, h1, phases)
+    lowest, highest, phases = _sampled_bounds(time, waves, instants, bits, previous, ui, span, points_per_ui,
+                                              by_half=True)
+    return eye_from_bounds(lowest, highest, thresholds, phases)
 
 
 def free_eye(time, waves, instants, bits, previous, ui=UI, span=1.0, points_per_ui=32):
@@ -357,6 +377,54 @@ def sampling_phase(clock_edges, instants, centre_ui, ui=UI):
     if np.any(np.abs(offsets) > 0.5):
         raise WaveformError("a clock edge lies more than 0.5 UI from every sampling instant")
     return float(np.mean(offsets) - centre_ui)
+
+
+# CDR LOCK POINT
+
+def crossing_phase(time, wave, clock_edges, levels, directions, ui=UI, least=16):
+    """Median of edge clock less data crossing over the transitions, in UI, with the counts of
+    transitions and of those without a crossing near their clock edge.
+
+    clock_edges are the edge slicers' sampling instants, levels the threshold of the slicer
+    that takes each one, and directions +1 where the data rise across it, -1 where they
+    fall and 0 where they hold. Each transition is paired with the crossing of its level in
+    its direction nearest to its clock edge. A transition with no such crossing within half
+    a UI counts as half a UI late where the wave is already on the new bit's side at the
+    clock edge and half a UI early where it is not, as its edge sample votes. Fewer than
+    least transitions fail. Positive when the clock is late, so that its edge sample takes
+    the new bit: a bang-bang loop would lock at zero.
+    """
+    time, (wave,) = _waveform(time, wave)
+    clock_edges, levels, directions = (np.asarray(values, dtype=float) for values in (clock_edges, levels, directions))
+    if clock_edges.ndim != 1 or levels.shape != clock_edges.shape or directions.shape != clock_edges.shape:
+        raise ValueError(f"{clock_edges.shape} clock edges need one level and one direction each, "
+                         f"not {levels.shape} and {directions.shape}")
+    if not (np.isfinite(clock_edges).all() and np.isfinite(levels).all() and np.isin(directions, (-1, 0, 1)).all()):
+        raise ValueError("clock edges and levels must be finite and directions -1, 0 or +1")
+    if np.any((clock_edges < time[0]) | (clock_edges > time[-1])):
+        raise WaveformError("a clock edge lies outside the waveform")
+    moving = directions != 0
+    if moving.sum() < least:
+        raise WaveformError(f"{moving.sum()} transitions under the edge clock, fewer than {least}")
+
+    errors = np.empty(int(moving.sum()))
+    found, missing = {}, 0
+    for number, (edge, level, direction) in enumerate(zip(clock_edges[moving], levels[moving], directions[moving])):
+        key = (float(level), int(direction))
+        if key not in found:
+            try:
+                found[key] = crossings(time, wave, level, "rising" if direction > 0 else "falling")
+            except WaveformError:
+                found[key] = np.empty(0)
+        candidates = found[key]
+        nearest = candidates[np.argmin(np.abs(candidates - edge))] if candidates.size else np.inf
+        if abs(nearest - edge) <= ui / 2:
+            errors[number] = (edge - nearest) / ui
+        else:
+            missing += 1
+            taken = (np.interp(edge, time, wave) - level) * direction > 0
+            errors[number] = 0.5 if taken else -0.5
+    return float(np.median(errors)), int(errors.size), missing
 
 
 # EYE SCAN

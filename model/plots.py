@@ -16,8 +16,12 @@ def quantised(path):
     Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
-def bathtub(result, corner, path=None, target=link.BER):
-    """Error rate against sampling phase of the chosen setting, from the statistical eye."""
+def bathtub(result, corner, path=None, target=link.BER, margin=None):
+    """Error rate against sampling phase of the chosen setting, from the statistical eye.
+
+    With margin (link.LockMargin) the curve is the one at the trained slicer residuals, and
+    the phases where rx_core locked are marked with the margin read left and right of them.
+    """
     import matplotlib
 
     matplotlib.use("Agg")
@@ -26,15 +30,28 @@ def bathtub(result, corner, path=None, target=link.BER):
     path = Path(path or PLOTS / f"bathtub_{corner}.png")
     path.parent.mkdir(parents=True, exist_ok=True)
     figure, axes = plt.subplots(figsize=(6, 4))
+    phases, ber = (result.phases_ui, result.ber) if margin is None else (margin.phases_ui, margin.ber)
     # the convolution's rounding leaves a floor near 1e-17, so rates below FLOOR are drawn at it
-    axes.semilogy(result.phases_ui, np.clip(result.ber, FLOOR, 1), color="tab:blue", linewidth=1.2)
+    axes.semilogy(phases, np.clip(ber, FLOOR, 1), color="tab:blue", linewidth=1.2)
     axes.axhline(target, color="black", linewidth=0.8, linestyle="--")
-    if result.margin_ui > 0:
+    if margin is None and result.margin_ui > 0:
         left = result.centre_ui - result.margin_ui / 2
         axes.annotate("", (left, target), (left + result.margin_ui, target),
                       arrowprops=dict(arrowstyle="<->", color="tab:red"))
         axes.text(result.centre_ui, target * 1e2, f"{result.margin_ui:.3f} UI at {target:.0e}", ha="center",
                   color="tab:red")
+    if margin is not None:
+        for index, phase in enumerate(margin.locked_ui):
+            axes.axvline(phase, color="tab:green", linewidth=1.0,
+                         label="phases where rx_core locked, even and odd half" if index == 0 else None)
+        start, stop = margin.locked_ui.min(), margin.locked_ui.max()
+        axes.annotate("", (start - margin.left_ui, target), (start, target),
+                      arrowprops=dict(arrowstyle="<->", color="tab:red"))
+        axes.annotate("", (stop, target), (stop + margin.right_ui, target),
+                      arrowprops=dict(arrowstyle="<->", color="tab:red"))
+        axes.text((start + stop) / 2, target * 1e2, f"{margin.left_ui:.3f} UI left, {margin.right_ui:.3f} UI right "
+                  f"at {target:.0e}", ha="center", color="tab:red")
+        axes.legend(loc="lower right", fontsize=8)
     axes.set_xlabel("sampling phase against the pulse peak (UI)")
     axes.set_ylabel("bit error rate")
     axes.set_ylim(FLOOR / 2, 2)

@@ -261,6 +261,42 @@ def test_sweep_table_follows_each_quadrant():
     assert table == pytest.approx(expected, abs=0.02e-12)
 
 
+def sweep_clocks(skew_of_code, swap=False):
+    """Data clock and complement of the sweep deck, the complement skewed by skew_of_code(code)."""
+    segment = blocks.SWEEP_PERIODS * PERIOD
+    stop = blocks.CLOCK_START + blocks.SWEEP_LEAD + len(blocks.SKEW_CODES) * segment + PERIOD
+    times = np.arange(0, stop, 0.5e-12)
+    reference = blocks.CLOCK_START + np.arange(int(stop / PERIOD)) * PERIOD
+    codes = [blocks.SKEW_CODES[min(max(int((edge - blocks.CLOCK_START - blocks.SWEEP_LEAD) // segment), 0),
+                                   len(blocks.SKEW_CODES) - 1)] for edge in reference]
+    edges = reference + 40e-12 + np.array(codes) * PERIOD / CODES
+    clock = square(times, edges)
+    inverse = square(times, edges + PERIOD / 2 + np.array([skew_of_code(code) for code in codes]))
+    return (times, inverse, clock) if swap else (times, clock, inverse)
+
+
+def test_odd_skew_table_reads_every_code():
+    skew = lambda code: (1.0 + 2.0 * np.sin(2 * np.pi * code / CODES)) * 1e-12  # noqa: E731
+    table = blocks.odd_skew_table(*sweep_clocks(skew), VDD)
+    assert table.shape == (CODES,)
+    for code in blocks.SKEW_CODES:
+        assert table[code] == pytest.approx(skew(code), abs=0.05e-12)
+    # codes between read ones are taken linearly, and 57 to 63 towards code 0
+    assert table[4] == pytest.approx((skew(0) + skew(8)) / 2, abs=0.05e-12)
+    assert table[60] == pytest.approx((skew(56) + skew(0)) / 2, abs=0.05e-12)
+    # clk and clkb swapped read the opposite skew
+    swapped = blocks.odd_skew_table(*sweep_clocks(skew, swap=True), VDD)
+    assert swapped[16] == pytest.approx(-skew(16), abs=0.05e-12)
+
+
+def test_odd_skew_table_fails_on_a_clock_that_is_not_the_complement():
+    times, clock, _ = sweep_clocks(lambda code: 0.0)
+    with pytest.raises(CharacterisationError, match="not the complement"):
+        blocks.odd_skew_table(times, clock, clock, VDD)
+    with pytest.raises(CharacterisationError, match="too few edges"):
+        blocks.odd_skew_table(times, clock, np.zeros_like(clock), VDD)
+
+
 def test_edge_delays_pairs_each_reference_with_the_next_clock():
     times = np.arange(0, 1e-9, 0.5e-12)
     reference = square(times, [100e-12, 225e-12, 350e-12])

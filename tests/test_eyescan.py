@@ -12,6 +12,7 @@ import eyescan  # noqa: E402
 from model import prbs  # noqa: E402
 
 DATA = prbs.sequence(7, 1024).astype(np.uint8)
+CHANNEL = {"arrival_s": 3.4e-9, "tail_bits": 19}
 INDICES = np.arange(8, 400)
 
 
@@ -163,7 +164,7 @@ def test_the_monitor_code_wraps_round_the_period():
 
 
 def test_the_monitor_bits_become_pwl_sources():
-    setting = eyescan.scan_setting(2)
+    setting = eyescan.scan_setting(2, CHANNEL)
     deck = "\n".join(["* lane"] + [f"rbit_thr_mon_{bit} thr_mon_{bit} 0 10k" for bit in range(6, -1, -1)]
                      + ["rbit_thr_dp0_0 thr_dp0_0 bench_hi 10k"])
     text = eyescan.monitor_sources(deck, setting, [-36, 18], 0, 0.7)
@@ -181,11 +182,11 @@ def test_the_monitor_bits_become_pwl_sources():
 
 def test_a_deck_without_the_monitor_bits_fails():
     with pytest.raises(eyescan.ScanError, match="not 7"):
-        eyescan.monitor_sources("* lane\nrbit_thr_mon_6 thr_mon_6 0 10k\n", eyescan.scan_setting(2), [0, 36], 0, 0.7)
+        eyescan.monitor_sources("* lane\nrbit_thr_mon_6 thr_mon_6 0 10k\n", eyescan.scan_setting(2, CHANNEL), [0, 36], 0, 0.7)
 
 
 def test_points_start_on_the_word_grid():
-    setting = eyescan.scan_setting(5)
+    setting = eyescan.scan_setting(5, CHANNEL)
     starts = [eyescan.point_start(setting, point) for point in range(5)]
     assert np.allclose(np.diff(starts), 3 * 2e-9)
 

@@ -137,13 +137,17 @@ def single_cursor(main=0.1, post=0.0):
 
 
 def expected_width(main, sigma, jitter, residual):
-    """Bathtub width of one bump by direct integration over the jitter."""
+    """Bathtub width of one bump by direct integration over the jitter, every slicer residual off its centre.
+
+    A one is lost below the threshold and a zero above it, so the residual costs the ones and
+    helps the zeros.
+    """
     from scipy.special import erfc
 
     def rate(phase):
         own, next_ = main * np.cos(np.pi * phase / 2) ** 2, main * np.sin(np.pi * np.abs(phase) / 2) ** 2
         tail = lambda margin: 0.5 * erfc(margin / (sigma * np.sqrt(2)))
-        return 0.5 * tail(own + next_ - residual) + 0.5 * tail(own - next_ - residual)
+        return sum(0.25 * tail(own + side * next_ - sign * residual) for side in (1, -1) for sign in (1, -1))
 
     moves = np.linspace(-8, 8, 801) * jitter / UI
     weights = np.exp(-0.5 * (moves * UI / jitter) ** 2)
@@ -157,7 +161,7 @@ def test_single_cursor_bathtub_has_the_known_width():
     parameters = single_cursor()
     bathtub = link.choose(parameters, h1_limit=0)
     assert (bathtub.h1_code, bathtub.h2_code) == (0, 0)
-    assert bathtub.margin_ui == pytest.approx(expected_width(0.1, 1.5e-3, 0.5e-12, 2e-3), abs=0.01)
+    assert bathtub.margin_ui == pytest.approx(expected_width(0.1, 1.5e-3, 0.5e-12, link.RESIDUAL_LIMIT), abs=0.01)
     assert bathtub.centre_ui == pytest.approx(0.0, abs=0.01)
     assert bathtub.sample_time == pytest.approx(1e-9, abs=0.5e-12)
     # a 0.25 ps jitter widens it, a 3 mV noise narrows it
@@ -179,29 +183,37 @@ def test_h1_follows_the_post_cursor():
 # MODEL EYE
 
 def test_model_eye_of_a_single_cursor():
-    parameters = single_cursor()
-    # Conditioned on the previous bit, a lone bump leaves each condition open from a whole UI
-    # early (the previous bit is known) to half a UI late (the next is not), so the eye is
-    # 1.5 UI wide and its centre lies 0.25 UI before the pulse peak.
+    parameters = dataclasses.replace(single_cursor(), slicer_offsets=np.zeros(7))
+    # At a fixed threshold each condition opens from half a UI early, where the bit before
+    # is known, to half a UI late, where the next is not: 1 UI centred on the pulse peak.
+    # Left free to follow the phase, the opening after a known bit starts a UI early.
     codes = dict(ctle=0, h2=0, fe_trim=0, pi_data=0, thresholds=dict(dp0=0, dn0=0, dp1=0, dn1=0))
     aligned = 1e-9 % UI - 80e-12 % UI
     bits = np.arange(40, 200)
     eye = link.model_eye(parameters, codes, bits, aligned)
     assert eye.height_mv == pytest.approx(200, abs=0.5)
-    assert eye.width_ui == pytest.approx(1.5, abs=0.04)
-    assert eye.sampling_offset_ui == pytest.approx(0.25, abs=0.02)
+    assert eye.width_ui == pytest.approx(1.0, abs=0.04)
+    assert eye.sampling_offset_ui == pytest.approx(0.0, abs=0.02)
+    assert eye.free.width_ui == pytest.approx(1.5, abs=0.04)
     assert eye.errors == 0
 
     # an early clock and a common summer offset that the thresholds follow cost no height
-    moved = dataclasses.replace(parameters, offsets=parameters.offsets + 0.03)
+    moved = dataclasses.replace(parameters, offsets=parameters.offsets + 0.028)
     early = link.model_eye(moved, {**codes, "thresholds": dict(dp0=7, dn0=7, dp1=7, dn1=7)}, bits, aligned - 0.1 * UI)
     assert early.height_mv == pytest.approx(200, abs=0.5)
-    assert early.sampling_offset_ui == pytest.approx(0.15, abs=0.02)
+    assert early.sampling_offset_ui == pytest.approx(-0.1, abs=0.02)
     assert early.errors == 0
 
-    # halves that differ in offset share one eye, so it loses the difference
-    split = dataclasses.replace(parameters, offsets=np.array([[0.030] * 16, [-0.025] * 16]))
-    assert link.model_eye(split, codes, bits, aligned).height_mv == pytest.approx(200 - 55, abs=0.5)
+    # each half is taken at its own slicers' thresholds, so a threshold off its half's centre costs twice its error
+    split = dataclasses.replace(parameters, offsets=np.array([[0.028] * 16, [-0.024] * 16]))
+    own = dict(dp0=7, dn0=7, dp1=-6, dn1=-6)
+    assert link.model_eye(split, {**codes, "thresholds": own}, bits, aligned).height_mv == pytest.approx(200, abs=0.5)
+    shared = dict(dp0=7, dn0=7, dp1=7, dn1=7)
+    assert link.model_eye(split, {**codes, "thresholds": shared}, bits, aligned).height_mv == pytest.approx(96, abs=0.5)
+
+    # a slicer's own offset moves its threshold
+    offset = dataclasses.replace(parameters, slicer_offsets=np.array([0, 0, 0, 0.010, 0, 0, 0]))
+    assert link.model_eye(offset, codes, bits, aligned).height_mv == pytest.approx(180, abs=0.5)
 
 
 # COMMAND LINE AND PLOT
@@ -215,7 +227,8 @@ def test_command_line_on_saved_parameters(tmp_path):
     done = subprocess.run([sys.executable, "-m", "model.link", "--parameters", str(path)], cwd=ROOT,
                           capture_output=True, text=True, check=True)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(figures["margin_1e12_ui"]) > 0.5
+    assert float(figures["margin_1e12_optimum_ui"]) > 0.5
+    assert "margin_1e12_ui" not in figures        # read at the locked phase only after training
     assert 20 <= float(figures["h1_mv"]) <= 40
     assert float(figures["cursor_0_mv"]) > 80
 
@@ -228,6 +241,71 @@ def test_bathtub_plot_has_a_small_palette(tmp_path):
     path = plots.bathtub(link.choose(single_cursor(), h1_limit=0), "test", tmp_path / "bathtub.png")
     image = Image.open(path)
     assert image.mode == "P" and len(image.getcolors()) <= 32
+    margin = link.lock_margin(single_cursor(), 0, 0, 0, [0.05, 0.02], np.full(4, 2e-3))
+    path = plots.bathtub(link.choose(single_cursor(), h1_limit=0), "test", tmp_path / "locked.png", margin=margin)
+    assert Image.open(path).mode == "P"
+
+
+# MARGIN AT THE LOCKED PHASE
+
+def test_the_margin_is_read_either_side_of_the_locked_phase():
+    parameters = single_cursor()
+    residuals = np.full(4, 2e-3)
+    width = expected_width(0.1, 1.5e-3, 0.5e-12, 2e-3)
+    centred = link.lock_margin(parameters, 0, 0, 0, [0.0, 0.0], residuals)
+    assert centred.left_ui == pytest.approx(width / 2, abs=0.01)
+    assert centred.right_ui == pytest.approx(width / 2, abs=0.01)
+    assert centred.margin_ui == pytest.approx(width, abs=0.01)
+
+    # locked late by 0.1 UI on the even half and 0.05 UI on the odd: the right side sets the margin
+    late = link.lock_margin(parameters, 0, 0, 0, [0.1, 0.05], residuals)
+    assert late.left_ui == pytest.approx(width / 2 + 0.05, abs=0.01)
+    assert late.right_ui == pytest.approx(width / 2 - 0.1, abs=0.01)
+    assert late.margin_ui == pytest.approx(width - 0.2, abs=0.02)
+    early = link.lock_margin(parameters, 0, 0, 0, [-0.05, -0.1], residuals)
+    assert early.margin_ui == pytest.approx(width - 0.2, abs=0.02)
+
+    # a lock outside the bathtub leaves nothing, and a larger residual narrows it
+    assert link.lock_margin(parameters, 0, 0, 0, [0.45, 0.45], residuals).margin_ui == 0
+    wider = link.lock_margin(parameters, 0, 0, 0, [0.0, 0.0], np.full(4, 8e-3))
+    assert wider.margin_ui == pytest.approx(expected_width(0.1, 1.5e-3, 0.5e-12, 8e-3), abs=0.01)
+    assert wider.margin_ui < centred.margin_ui - 0.02
+    with pytest.raises(ValueError, match="outside the bathtub"):
+        link.lock_margin(parameters, 0, 0, 0, [0.9, 0.0], residuals)
+    with pytest.raises(ValueError, match="dn0, dp0, dn1 and dp1"):
+        link.lock_margin(parameters, 0, 0, 0, [0.0, 0.0], residuals[:3])
+
+
+def test_one_slicer_off_its_centre_costs_the_margin():
+    parameters = single_cursor()
+    both = link.lock_margin(parameters, 0, 0, 0, [0.0, 0.0], [0.0, 0.0, 0.0, 0.0])
+    for slicer in range(4):
+        residuals = np.zeros(4)
+        residuals[slicer] = 0.030
+        assert link.lock_margin(parameters, 0, 0, 0, [0.0, 0.0], residuals).margin_ui < both.margin_ui - 0.02
+        # the sign does not matter: the ones lose what the zeros gain
+        assert link.lock_margin(parameters, 0, 0, 0, [0.0, 0.0], -residuals).margin_ui == pytest.approx(
+            link.lock_margin(parameters, 0, 0, 0, [0.0, 0.0], residuals).margin_ui, abs=5e-3)
+
+
+def test_trimmed_residuals_and_locked_phases_of_the_synthetic_link():
+    parameters = Parameters.synthetic()
+    # summers at +30 and -25 mV, slicers dp0 +12, dn0 -9, dp1 +6, dn1 -14 mV, 4 mV steps, h1 two codes
+    trims = {"dn0": 10, "dp0": 5, "dn1": -3, "dp1": -8}
+    residuals = link.trimmed_residuals(parameters, 2, 0, 0, trims)
+    assert 1e3 * residuals == pytest.approx([1, 2, -1, -1], abs=1e-9)
+    # fe_trim moves both summers by 2 mV a code, and the residuals against them
+    assert 1e3 * link.trimmed_residuals(parameters, 2, 0, 3, trims) == pytest.approx([-5, -4, -7, -7], abs=1e-9)
+    # dp0's step 10 % large moves it by 10 % of its trim plus h1 (15 codes of 4 mV); dn0 sits at trim - h1 = 0
+    steep = dataclasses.replace(parameters, slicer_step_ratios=np.array([1.1, 0.9, 1, 1, 1, 1, 1]))
+    moved = link.trimmed_residuals(steep, 10, 0, 0, trims) - link.trimmed_residuals(parameters, 10, 0, 0, trims)
+    assert 1e3 * moved == pytest.approx([0, 6, 0, 0], abs=1e-9)
+
+    # the data clock samples the pulse peak at code 23, 0.08 ps early, and half a UI later 16 codes on
+    assert link.locked_phases(parameters, 4, 23, 0.0) == pytest.approx([-0.00125] * 2, abs=1e-6)
+    assert link.locked_phases(parameters, 4, 39, 0.0) == pytest.approx([0.49875] * 2, abs=1e-6)
+    skewed = dataclasses.replace(parameters, odd_skews=np.full(64, 3.125e-12))
+    assert link.locked_phases(skewed, 4, 23, 0.0) == pytest.approx([-0.00125, 0.04875], abs=1e-6)
 
 
 # SETTING WITH THE DFE TAPS CARRYING DATA

@@ -177,7 +177,7 @@ def test_eye_takes_the_worse_condition(order):
     lowest = np.array([thresholds[c] + profiles[order[c]] / 2 for c in (0, 1)])
     highest = np.array([thresholds[c] - profiles[order[c]] / 2 for c in (0, 1)])
 
-    eye = measure.eye_from_bounds(lowest, highest, h1, phases)
+    eye = measure.eye_from_bounds(lowest, highest, thresholds, phases)
     crossing = (66.6667 - 45) / (150 + 333.333)
     assert eye.height_mv == pytest.approx(45 + 150 * crossing, abs=0.3)
     assert eye.best_ui == pytest.approx(crossing, abs=2e-3)
@@ -189,9 +189,9 @@ def test_eye_counts_a_misplaced_threshold():
     phases = measure.eye_phases(1.0, 32)
     lowest = np.array([np.full(phases.size, -0.05 + 0.1), np.full(phases.size, 0.05 + 0.1)])
     highest = lowest - 0.2
-    assert measure.eye_from_bounds(lowest, highest, 0.05, phases).height_mv == pytest.approx(200)
-    assert measure.eye_from_bounds(lowest, highest, 0.03, phases).height_mv == pytest.approx(160)
-    closed = measure.eye_from_bounds(lowest, highest, 0.20, phases)
+    assert measure.eye_from_bounds(lowest, highest, [-0.05, 0.05], phases).height_mv == pytest.approx(200)
+    assert measure.eye_from_bounds(lowest, highest, [-0.03, 0.03], phases).height_mv == pytest.approx(160)
+    closed = measure.eye_from_bounds(lowest, highest, [-0.20, 0.20], phases)
     assert closed.height_mv == pytest.approx(-100) and closed.width_ui == 0
 
 
@@ -216,17 +216,17 @@ def test_eye_of_a_waveform_with_known_opening():
 
     # instants given 0.1 UI late, so the eye centre lies 0.1 UI before them
     late = instants[picked] + 0.1 * UI
-    eye = measure.conditioned_eye(time, wave, late, bits[picked], bits[2:-4], cursor)
+    eye = measure.conditioned_eye(time, wave, late, bits[picked], bits[2:-4], [-cursor, cursor])
     assert eye.height_mv == pytest.approx(200, abs=0.5)
     assert eye.width_ui == pytest.approx(1.0, abs=0.01)
     assert eye.centre_ui == pytest.approx(-0.1, abs=0.01)
     assert measure.sampling_phase(late, late, eye.centre_ui) == pytest.approx(0.1, abs=0.01)
 
-    low = measure.conditioned_eye(time, wave, late, bits[picked], bits[2:-4], 0.03)
+    low = measure.conditioned_eye(time, wave, late, bits[picked], bits[2:-4], [-0.03, 0.03])
     assert low.height_mv == pytest.approx(160, abs=0.5)
 
     # a wrong previous bit closes the eye
-    wrong = measure.conditioned_eye(time, wave, late, bits[picked], 1 - bits[2:-4], cursor)
+    wrong = measure.conditioned_eye(time, wave, late, bits[picked], 1 - bits[2:-4], [-cursor, cursor])
     assert wrong.height_mv <= 0 and wrong.width_ui == 0
 
 
@@ -244,11 +244,13 @@ def test_eye_over_two_halves(amplitudes):
 
     picked = [np.arange(4 + half, bits.size - 4, 2) for half in (0, 1)]
     eye = measure.conditioned_eye(time, halves, [instants[index] for index in picked],
-                                  [bits[index] for index in picked], [bits[index - 1] for index in picked], cursor)
+                                  [bits[index] for index in picked], [bits[index - 1] for index in picked],
+                                  [(-cursor, cursor)] * 2)
     assert eye.height_mv == pytest.approx(160, abs=0.5)
 
     swapped = measure.conditioned_eye(time, halves[::-1], [instants[index] for index in picked],
-                                      [bits[index] for index in picked], [bits[index - 1] for index in picked], cursor)
+                                      [bits[index] for index in picked], [bits[index - 1] for index in picked],
+                                      [(-cursor, cursor)] * 2)
     assert swapped.height_mv < 0
 
 
@@ -256,11 +258,69 @@ def test_eye_fails_clearly():
     bits, symbols, instants = stream(40)
     time, wave = plateau_wave(instants, symbols * 0.1)
     with pytest.raises(WaveformError, match="within 1.0 UI of the end"):
-        measure.conditioned_eye(time, wave, instants, bits, bits, 0.0)
+        measure.conditioned_eye(time, wave, instants, bits, bits, [0.0, 0.0])
     with pytest.raises(ValueError, match="no 0 after a 1"):
-        measure.conditioned_eye(time, wave, instants[5:8], [1, 0, 1], [0, 0, 1], 0.0)
+        measure.conditioned_eye(time, wave, instants[5:8], [1, 0, 1], [0, 0, 1], [0.0, 0.0])
     with pytest.raises(WaveformError, match="not finite"):
-        measure.conditioned_eye(time, np.where(time > 1e-9, np.nan, wave), instants[5:30], bits[5:30], bits[4:29], 0.0)
+        measure.conditioned_eye(time, np.where(time > 1e-9, np.nan, wave), instants[5:30], bits[5:30], bits[4:29],
+                                [0.0, 0.0])
+
+
+def test_eye_at_the_thresholds_stays_within_one_ui_where_the_free_eye_does_not():
+    # after a 1 the ones hold their level into the bit before, so the free eye opens early
+    main, cursor, offset = 0.1, 0.02, 0.011
+    bits, symbols, instants = stream()
+    values = main * symbols + cursor * np.concatenate([[1], symbols[:-1]]) + offset
+    time, wave = plateau_wave(instants, values, plateau=0.7)
+    picked = slice(3, -3)
+    centres = [offset - cursor, offset + cursor]
+
+    eye = measure.conditioned_eye(time, wave, instants[picked], bits[picked], bits[2:-4], centres)
+    free = measure.free_eye(time, wave, instants[picked], bits[picked], bits[2:-4])
+    assert free.width_ui > 1.1
+    assert eye.width_ui <= 1.0 + 1e-9
+    assert eye.width_ui == pytest.approx(1.0, abs=1e-3)
+    assert eye.height_mv == pytest.approx(200, abs=0.5)
+    assert eye.centre_ui == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("condition", [0, 1])
+def test_a_threshold_moved_20_mv_off_its_centre_costs_40_mv(condition):
+    main, cursor, offset = 0.1, 0.05, -0.017
+    bits, symbols, instants = stream()
+    values = main * symbols + cursor * np.concatenate([[1], symbols[:-1]]) + offset
+    time, wave = plateau_wave(instants, values)
+    picked = slice(3, -3)
+    centres = np.array([offset - cursor, offset + cursor])
+    moved = centres + 0.020 * (np.arange(2) == condition)
+
+    eye = measure.conditioned_eye(time, wave, instants[picked], bits[picked], bits[2:-4], centres)
+    off = measure.conditioned_eye(time, wave, instants[picked], bits[picked], bits[2:-4], moved)
+    assert eye.height_mv == pytest.approx(200, abs=0.5)
+    assert off.height_mv == pytest.approx(eye.height_mv - 40, abs=0.5)
+    assert off.width_ui < eye.width_ui
+
+
+@pytest.mark.parametrize("offsets", [(0.030, -0.010), (-0.010, 0.030)])
+def test_each_half_is_taken_at_its_own_thresholds(offsets):
+    cursor = 0.04
+    bits, symbols, instants = stream()
+    previous = np.concatenate([[1], symbols[:-1]])
+    halves = []
+    for half, offset in enumerate(offsets):
+        values = np.where(np.arange(bits.size) % 2 == half, 0.1 * symbols + cursor * previous + offset, 0.0)
+        halves.append(plateau_wave(instants, values)[1])
+    time = plateau_wave(instants, bits)[0]
+    picked = [np.arange(4 + half, bits.size - 4, 2) for half in (0, 1)]
+    arguments = (time, halves, [instants[index] for index in picked], [bits[index] for index in picked],
+                 [bits[index - 1] for index in picked])
+    own = [(offset - cursor, offset + cursor) for offset in offsets]
+
+    assert measure.conditioned_eye(*arguments, own).height_mv == pytest.approx(200, abs=0.5)
+    # each half at the other's thresholds loses twice the difference of the offsets
+    assert measure.conditioned_eye(*arguments, own[::-1]).height_mv == pytest.approx(200 - 80, abs=0.5)
+    with pytest.raises(ValueError, match="thresholds for 4 rows"):
+        measure.conditioned_eye(*arguments, own[0])
 
 
 def test_sampling_phase_sign():
@@ -317,7 +377,7 @@ def test_free_eye_ignores_an_offset_that_the_trims_cancel(offset):
     assert measure.threshold_error(eye, 1, 12 + trim + 2, step, own_offset) == pytest.approx(8)
 
     # nominal thresholds would charge the offset to the eye
-    assert measure.eye_from_bounds(lowest, highest, h1, phases).height_mv == pytest.approx(200 - 2e3 * abs(offset))
+    assert measure.eye_from_bounds(lowest, highest, [-h1, h1], phases).height_mv == pytest.approx(200 - 2e3 * abs(offset))
 
 
 def test_free_eye_scales_with_its_opening():
@@ -408,13 +468,88 @@ def test_threshold_error_rejects_bad_input():
     lowest, highest = bounds_around([np.full(phases.size, 0.1)] * 2, [-0.04, 0.04])
     eye = measure.free_eye_from_bounds(lowest, highest, phases)
     with pytest.raises(ValueError, match="no eye centres"):
-        measure.threshold_error(measure.eye_from_bounds(lowest, highest, 0.04, phases), 1, 10, 4.0, 0.0)
+        measure.threshold_error(measure.eye_from_bounds(lowest, highest, [-0.04, 0.04], phases), 1, 10, 4.0, 0.0)
     with pytest.raises(ValueError, match="previous bit"):
         measure.threshold_error(eye, 2, 10, 4.0, 0.0)
     with pytest.raises(ValueError, match="signed value"):
         measure.threshold_error(eye, 0, 0b1001010, 4.0, 0.0)
     with pytest.raises(ValueError, match="finite"):
         measure.threshold_error(eye, 0, -10, np.nan, 0.0)
+
+
+# CDR LOCK POINT
+
+def edge_stream(count=200, rise_ui=0.4):
+    """Data stream with straight edges of rise_ui around each boundary, and the boundaries."""
+    bits = prbs.sequence(7, count)
+    boundaries = (np.arange(1, count) + 0.5) * UI + 1e-9
+    time = np.ravel(np.column_stack([boundaries - rise_ui * UI / 2, boundaries + rise_ui * UI / 2]))
+    levels = 0.1 * (2.0 * bits - 1)
+    wave = np.ravel(np.column_stack([levels[:-1], levels[1:]]))
+    return time, wave, bits, boundaries
+
+
+@pytest.mark.parametrize("shift", [0.12, -0.2, 0.0])
+def test_crossing_phase_reads_the_edge_clock_against_the_crossings(shift):
+    time, wave, bits, boundaries = edge_stream()
+    directions = np.diff(bits.astype(int))
+    edges = boundaries + shift * UI
+    median, count, missing = measure.crossing_phase(time, wave, edges, np.zeros(edges.size), directions)
+    assert median == pytest.approx(shift, abs=1e-6)
+    assert count == np.count_nonzero(directions) and missing == 0
+
+
+def test_crossing_phase_at_the_slicer_level():
+    # with straight edges of 0.4 UI across 200 mV, a level 50 mV up crosses 0.1 UI later when rising
+    time, wave, bits, boundaries = edge_stream()
+    directions = np.diff(bits.astype(int))
+    rising_only = np.where(directions > 0, 1, 0)
+    median, _, _ = measure.crossing_phase(time, wave, boundaries, np.full(boundaries.size, 0.05), rising_only)
+    assert median == pytest.approx(-0.1, abs=1e-6)
+    falling_only = np.where(directions < 0, -1, 0)
+    median, _, _ = measure.crossing_phase(time, wave, boundaries, np.full(boundaries.size, 0.05), falling_only)
+    assert median == pytest.approx(0.1, abs=1e-6)
+
+
+def test_a_transition_without_a_crossing_votes_as_its_edge_sample():
+    # a level beyond the swing is never crossed: every edge sample reads the old bit, so the clock is early
+    time, wave, bits, boundaries = edge_stream()
+    directions = np.diff(bits.astype(int))
+    rising_only = np.where(directions > 0, 1, 0)
+    median, count, missing = measure.crossing_phase(time, wave, boundaries, np.full(boundaries.size, 0.2),
+                                                    rising_only)
+    assert median == -0.5 and missing == count
+    median, _, missing = measure.crossing_phase(time, wave, boundaries, np.full(boundaries.size, -0.2), rising_only)
+    assert median == 0.5 and missing == count
+
+    # a few transitions without a crossing move the median only as far as their votes
+    levels = np.zeros(boundaries.size)
+    moving = np.flatnonzero(directions)
+    levels[moving[:5]] = 0.2 * directions[moving[:5]]
+    median, count, missing = measure.crossing_phase(time, wave, boundaries + 0.1 * UI, levels, directions)
+    assert missing == 5 and median == pytest.approx(0.1, abs=1e-6)
+
+
+def test_crossing_phase_fails_clearly():
+    time, wave, bits, boundaries = edge_stream()
+    directions = np.diff(bits.astype(int))
+    levels = np.zeros(boundaries.size)
+    # an edge clock on the bit centres, or swapped directions, reads half a UI
+    median, count, missing = measure.crossing_phase(time, wave, boundaries[:-1] + 0.5 * UI + 1e-13, levels[:-1],
+                                                    directions[:-1])
+    assert median == 0.5 and missing == count
+    median, count, missing = measure.crossing_phase(time, wave, boundaries, levels, -directions)
+    assert abs(median) == 0.5 and missing == count
+    with pytest.raises(WaveformError, match="fewer than 16"):
+        measure.crossing_phase(time, wave, boundaries[:10], levels[:10], directions[:10])
+    with pytest.raises(ValueError, match="one level"):
+        measure.crossing_phase(time, wave, boundaries, levels[:-1], directions)
+    with pytest.raises(ValueError, match="-1, 0 or"):
+        measure.crossing_phase(time, wave, boundaries, levels, 2 * directions)
+    with pytest.raises(WaveformError, match="not finite"):
+        measure.crossing_phase(time, np.where(time > 3e-9, np.nan, wave), boundaries, levels, directions)
+    with pytest.raises(WaveformError, match="outside the waveform"):
+        measure.crossing_phase(time, wave, boundaries + 1e-6, levels, directions)
 
 
 def test_sign_magnitude():
