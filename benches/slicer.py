@@ -264,30 +264,69 @@ def cells_netlist(folder):
 # resistor of upper and lower driven from a rail and the drivers' own resistance left out. A
 # netlist that this does not read takes source stepping for every operating point.
 
-def spice_number(text):
-    match = re.fullmatch(r"\{?([-+\d.e]+)(meg|[fpnumk]?)[a-z]*(\*\w+)?\}?", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a value: {text!r}")
+def spice_number(text, parameters=None):
+    """A value, or a product of values and parameters in braces; rscale and cscale count as 1, since
+    they scale every resistor or capacitor of the DAC alike."""
+    parameters = {"rscale": 1.0, "cscale": 1.0, **(parameters or {})}
+    text = text.strip().lower()
+    factors = text[1:-1].split("*") if text.startswith("{") and text.endswith("}") else [text]
+    value = 1.0
     scale = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
-    return float(match[1]) * scale[match[2]]
+    for factor in factors:
+        match = re.fullmatch(r"([-+\d.e]+)(meg|[fpnumk]?)[a-z]*", factor.strip())
+        if match:
+            value *= float(match[1]) * scale[match[2]]
+        elif factor.strip() in parameters:
+            value *= parameters[factor.strip()]
+        else:
+            raise ValueError(f"not a value: {text!r}")
+    return value
 
 
-def threshold_dac(text):
-    """{bit: leg resistance} and {(node, rail): end resistance} of rx_slicer, or None."""
+def cell_parameters(header, overrides=()):
+    """{name: value} of a .subckt line's defaults, with key=value words of an instance line over them."""
+    found = {}
+    for word in [*header.split(), *overrides]:
+        if "=" in word:
+            name, value = word.lower().split("=", 1)
+            try:
+                found[name] = spice_number(value, found)
+            except ValueError:
+                continue
+    return found
+
+
+def threshold_dac(text, overrides=()):
+    """{bit: leg resistance} and {(node, rail): end resistance} of rx_slicer with an instance's
+    parameters, or None."""
     cell = mismatch.subcircuits(text).get("rx_slicer")
     if cell is None:
         return None
+    parameters = cell_parameters(cell.header, overrides)
     legs, ends = {}, {}
     try:
         for line in cell.body:
             words = line.lower().split()
             if re.fullmatch(r"xbit\d", words[0]) and words[1:4] == [f"t{words[0][-1]}", "upper", "lower"]:
-                legs[int(words[0][-1])] = spice_number(next(word[2:] for word in words if word.startswith("r=")))
+                legs[int(words[0][-1])] = spice_number(next(word[2:] for word in words if word.startswith("r=")),
+                                                       parameters)
             elif words[0].startswith("r") and words[1] in ("upper", "lower") and words[2] in ("vdd", "vss"):
-                ends[(words[1], words[2])] = spice_number(words[3])
+                ends[(words[1], words[2])] = spice_number(words[3], parameters)
     except (ValueError, StopIteration):
         return None
     return {"legs": legs, "ends": ends} if sorted(legs) == list(range(6)) and len(ends) == 4 else None
+
+
+def lane_parameters(slicer):
+    """The key=value words of a slicer's instance line in rx_lane, its wire load aside."""
+    definition = mismatch.subcircuits((ROOT / "circuits" / "rx_lane.sp").read_text()).get("rx_lane")
+    if definition is None:
+        raise SlicerError("circuits/rx_lane.sp has no .subckt rx_lane")
+    for line in definition.body:
+        words = line.split()
+        if words[0].lower() == f"x{slicer}":
+            return [word for word in words if "=" in word and not word.lower().startswith("cw=")]
+    raise SlicerError(f"rx_lane has no instance x{slicer}")
 
 
 def dac_nodes(dac, slicer, code, vdd):
@@ -331,15 +370,28 @@ class Bench:
         self.has_gain_trim = all(port in ports(self.text, "rx_gain") for port in self.gain_trim)
         if "cal_sign" not in ports(self.text, "rx_summer"):
             raise SlicerError("rx_summer has no cal_sign port")
-        self.dac = threshold_dac(self.text)
+        self.parameters = {slicer: lane_parameters(slicer) for slicer in SLICERS}
+        self.dac = {slicer: threshold_dac(self.text, self.parameters[slicer]) for slicer in SLICERS}
+        self.plain_dac = threshold_dac(self.text)
         self.instances = {seed: self._seed(seed) for seed in self.seeds}
         self.instances[NOMINAL] = self._seed(NOMINAL, sigma=0.0)
+
+    def step_ratio(self, slicer):
+        """A slicer's DAC step over that of rx_slicer's own, from the resistors; 1 where either is unread."""
+        dac = self.dac.get(slicer)
+        if not dac or not self.plain_dac:
+            return 1.0
+        moves = [dac_nodes(table, slicer, 63, self.vdd)[f"x{slicer}.upper"]
+                 - dac_nodes(table, slicer, 0, self.vdd)[f"x{slicer}.upper"] for table in (dac, self.plain_dac)]
+        return moves[0] / moves[1]
 
     def _seed(self, seed, sigma=mismatch.SIGMA):
         """Writes the seeded copies of one seed and returns its instance lines."""
         cell_ports = {cell: ports(self.text, cell) for cell in CELLS}
-        pending = [(instance(name, cell, cell_ports[cell], nets) + (" cw={dfe_wire}" if name[1:] in DFE_BLOCK else ""),
-                    path) for name, cell, path, nets in self._blocks()]
+        pending = [(" ".join([instance(name, cell, cell_ports[cell], nets),
+                              *(["cw={dfe_wire}"] if name[1:] in DFE_BLOCK else []),
+                              *self.parameters.get(name[1:], [])]), path)
+                   for name, cell, path, nets in self._blocks()]
         text, lines, _ = mismatch.seed_instances(self.text, pending, seed, sigma)
         path = self.folder / f"seeded_{seed}.spice"
         path.write_text(text)
@@ -441,10 +493,11 @@ class Bench:
             # state and the counted one follows the lead-in, so every run starts from q low.
             lines += ["* LATCH STATE",
                       ".ic " + " ".join(f"v({slicer}_q)=0 v({slicer}_qb)={self.vdd:g}" for slicer in slicers)]
-        if solution and self.dac:
+        if solution and all(self.dac[slicer] for slicer in slicers):
             start = dict(solution)
             for slicer in slicers:
-                start.update(dac_nodes(self.dac, slicer, setting.get("codes", {}).get((seed, slicer), 0), self.vdd))
+                start.update(dac_nodes(self.dac[slicer], slicer, setting.get("codes", {}).get((seed, slicer), 0),
+                                       self.vdd))
             lines += [NODESET_OPTIONS, *(f".nodeset v({node})={value:.6g}" for node, value in start.items())]
         else:
             lines.append(FAST_OPTIONS)
@@ -832,8 +885,9 @@ def summer_offsets(bench, runner, fe):
 
 
 def dac_step(bench, runner, guess):
-    """Input-referred DAC step at the corner, from the bench levels at which the slicers of the
-    blocks without mismatch flip at codes -STEP_CODE and +STEP_CODE, under cal_en at cal_sign 0.
+    """{slicer: input-referred DAC step} at the corner, from the bench levels at which the slicers of
+    the blocks without mismatch flip at codes -STEP_CODE and +STEP_CODE, under cal_en at cal_sign 0.
+    The edge slicer's DAC has a coarser step than the others'.
     The DAC's own nodes read a few per cent off, because their common mode follows vdd and the
     summer's does not."""
     setting = {"mode": "cal", "cal_sign": 0, "h2": H2_FULL}
@@ -850,13 +904,14 @@ def dac_step(bench, runner, guess):
             found = runner.decisions({**setting, "codes": codes, "levels": levels}, next(step_names), [NOMINAL])
             return {key: float(np.mean(found[key])) for key in requests}
         # the slicer flips where its summer's output and the level meet its threshold
-        centres = {(NOMINAL, slicer): code * guess - output[SUMMER_OF[slicer]] for slicer in SLICERS}
+        centres = {(NOMINAL, slicer): code * guess * bench.step_ratio(slicer) - output[SUMMER_OF[slicer]]
+                   for slicer in SLICERS}
         searches = {key: level_bounds(centre, STEP_WINDOW, STEP_STEPS) for key, centre in centres.items()}
         for key, points in run_searches(searches, evaluate).items():
             if any(at_window_edge(point, centres[key], STEP_WINDOW, STEP_STEPS) for point in points):
                 raise SlicerError(f"{key[1]} without mismatch flips beyond the step search window at code {code}")
             flips.setdefault(key, []).append(sum(points) / 2)
-    return float(np.mean([(high - low) / (2 * STEP_CODE) for low, high in flips.values()]))
+    return {slicer: (high - low) / (2 * STEP_CODE) for (_, slicer), (low, high) in flips.items()}
 
 
 # FIGURES
@@ -888,12 +943,13 @@ def front_end_step(seeds, plain, trimmed, fe):
 RANGE_GROUPS = {"slicer": (("dp0", "dn0", "mon"), H1_LARGEST_MV), "edge": (("e0",), 0)}
 
 
-def slicer_ranges(own, cancelled, step):
-    """Each group's trim range left after its reserve, in mV, and the spreads over the seeds of
-    its slicers' own offsets and of what their trims cancel; with each group's range over the
-    larger spread."""
+def slicer_ranges(own, cancelled, steps):
+    """Each group's trim range left after its reserve, in mV, at the mean of its slicers' steps,
+    and the spreads over the seeds of its slicers' own offsets and of what their trims cancel;
+    with each group's range over the larger spread."""
     found, ratios = {}, []
     for group, (slicers, reserve_mv) in RANGE_GROUPS.items():
+        step = float(np.mean([steps[slicer] for slicer in slicers]))
         found[f"{group}_own_sigma_mv"] = 1e3 * spread([value for (_, slicer), value in own.items() if slicer in slicers])
         found[f"{group}_trim_sigma_mv"] = 1e3 * spread([value for (_, slicer), value in cancelled.items()
                                                         if slicer in slicers])
@@ -912,9 +968,9 @@ def figures(bench, runner, netlist_path):
     # crossings, half a code above that threshold, give what its trim cancels before rounding,
     # and with the summer outputs its own offset and the offset before any trim. Each slicer's
     # own step differs from the nominal with its mismatch, by 10 % between the two of seed
-    # alder at tt, so these read in nominal steps.
-    step = dac_step(bench, runner, guess)
-    cancelled = {key: (np.mean(codes) - 0.5) * step for key, codes in found_codes.items()}
+    # alder at tt, so these read in the nominal step of its own DAC.
+    steps = dac_step(bench, runner, guess)
+    cancelled = {key: (np.mean(codes) - 0.5) * steps[key[1]] for key, codes in found_codes.items()}
     own = {(seed, slicer): trimmed[seed][SUMMER_OF[slicer]] - value for (seed, slicer), value in cancelled.items()}
     untrimmed = {(seed, slicer): plain[seed][SUMMER_OF[slicer]] - value for (seed, slicer), value in own.items()}
     offsets, hits = mission_offsets(bench, runner, fe, trims)
@@ -925,9 +981,10 @@ def figures(bench, runner, netlist_path):
         "offset_untrimmed_mv": 1e3 * worst_magnitude(list(untrimmed.values())),
         "offset_trimmed_mv": 1e3 * worst_magnitude(list(offsets.values())),
         "dac_settling_ns": settling["dac_settling_ns"],
-        "dac_step_mv": 1e3 * step,
+        "dac_step_mv": 1e3 * float(np.mean([steps[slicer] for slicer in RANGE_GROUPS["slicer"][0]])),
+        "edge_dac_step_mv": 1e3 * float(np.mean([steps[slicer] for slicer in RANGE_GROUPS["edge"][0]])),
     }
-    parts, ratios = slicer_ranges(own, cancelled, step)
+    parts, ratios = slicer_ranges(own, cancelled, steps)
     found.update(parts)
     found["trims_out_of_reach"] = sum(out_of_reach(codes) for codes in found_codes.values())
     found["residual_window_hits"] = hits

@@ -36,8 +36,14 @@ xdp1 sump_o sumn_o clkb_d thr_dp1_6 thr_dp1_5 thr_dp1_4 thr_dp1_3 thr_dp1_2 thr_
 xdn1 sump_o sumn_o clkb_d thr_dn1_6 thr_dn1_5 thr_dn1_4 thr_dn1_3 thr_dn1_2 thr_dn1_1 thr_dn1_0 dn1 dn1b vbn vdd vss rx_slicer cw={dfe_wire}
 
 * EDGE AND MONITOR SLICERS
+* An edge slicer trims its own offset, the data slicer's that the front-end trim follows, and the
+* replica summer's against the even one, about 61 mV sigma at ss over 20 seeds, and takes no h1.
+* Its legs carry 1.15 times the data slicers' conductance at the same node resistance and
+* code-0 level, for a step and range 1.15 times as large.
 xe0 sump_x sumn_x clk_e thr_e0_6 thr_e0_5 thr_e0_4 thr_e0_3 thr_e0_2 thr_e0_1 thr_e0_0 e0 e0b vbn vdd vss rx_slicer
++ rleg=43.48k rup2=654.2k rlow1=7.860k
 xe1 sump_x sumn_x clkb_e thr_e1_6 thr_e1_5 thr_e1_4 thr_e1_3 thr_e1_2 thr_e1_1 thr_e1_0 e1 e1b vbn vdd vss rx_slicer
++ rleg=43.48k rup2=654.2k rlow1=7.860k
 xmon sump_e sumn_e clk_m thr_mon_6 thr_mon_5 thr_mon_4 thr_mon_3 thr_mon_2 thr_mon_1 thr_mon_0 mon monb vbn vdd vss rx_slicer
 
 * DFE SELECT

@@ -12,9 +12,11 @@ cw2 tc vss {cw*cscale}
 .ends rx_slicer_bit
 
 .subckt rx_slicer inp inn clk t6 t5 t4 t3 t2 t1 t0 q qb vbn vdd vss cw=0.15f
++ rleg=50k rup1=5.841k rup2=134.5k rlow1=7.511k rlow2=21.36k
 * vbn is not used. The threshold DAC is resistive and needs no tail bias.
 * cw is the wire load of each local net: 0.15 fF as estimated, and twice that where the
-* layout stage doubles the wire loads of the DFE slicer block.
+* layout stage doubles the wire loads of the DFE slicer block. rleg and the end resistors
+* set the threshold DAC's step; the edge slicers take a coarser step for more range.
 
 * STRONGARM
 N1 tail clk vss vss nmos_lvt l=20n nfin=8       $ foot for the input and threshold pairs together
@@ -56,16 +58,16 @@ N25 qb q vss vss nmos_lvt l=20n nfin=1          $ keeper, unit
 * 1 mV within about 2.5 ns at ss. The end resistors balance the legs and are
 * trimmed by 0.2 % against the driver resistance, which would otherwise leave
 * upper 0.45 mV above lower at code 0 and split the two signs by twice that.
-xbit5 t5 upper lower vdd vss rx_slicer_bit r=50k fins=16 cw={cw}
-xbit4 t4 upper lower vdd vss rx_slicer_bit r=100k fins=8 cw={cw}
-xbit3 t3 upper lower vdd vss rx_slicer_bit r=200k fins=4 cw={cw}
-xbit2 t2 upper lower vdd vss rx_slicer_bit r=400k fins=2 cw={cw}
-xbit1 t1 upper lower vdd vss rx_slicer_bit r=800k cw={cw}
-xbit0 t0 upper lower vdd vss rx_slicer_bit r=1.6meg cw={cw}
-rupper1 upper vdd {5.841k*rscale}
-rupper2 upper vss {134.5k*rscale}
-rlower1 lower vdd {7.511k*rscale}
-rlower2 lower vss {21.36k*rscale}
+xbit5 t5 upper lower vdd vss rx_slicer_bit r={rleg} fins=16 cw={cw}
+xbit4 t4 upper lower vdd vss rx_slicer_bit r={2*rleg} fins=8 cw={cw}
+xbit3 t3 upper lower vdd vss rx_slicer_bit r={4*rleg} fins=4 cw={cw}
+xbit2 t2 upper lower vdd vss rx_slicer_bit r={8*rleg} fins=2 cw={cw}
+xbit1 t1 upper lower vdd vss rx_slicer_bit r={16*rleg} cw={cw}
+xbit0 t0 upper lower vdd vss rx_slicer_bit r={32*rleg} cw={cw}
+rupper1 upper vdd {rup1*rscale}
+rupper2 upper vss {rup2*rscale}
+rlower1 lower vdd {rlow1*rscale}
+rlower2 lower vss {rlow2*rscale}
 
 * SIGN
 N26 signb t6 vdd vdd pmos_lvt l=20n nfin=1      $ buffers the 10 kohm register line

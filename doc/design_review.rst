@@ -126,7 +126,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - The search spans ±32 mV in 7 halvings, to 0.5 mV, and a search that ends at its window's edge counts as a hit. dn0 and one edge slicer on a replica summer join dp0 and the monitor, each trimmed as rx_offset_cal trims it.
      - Rows ``slicer_residual_window`` (hits, 0) and ``slicer_offset_trimmed`` over dp0, dn0, e0 and the monitor and 20 seeds. Unit tests that plant a 20 mV residual, which the old window could not read, and residuals beyond the new window, which must count as hits.
-     - built: 4.5 mV at tt and 6.0 mV at ss over 80 slicers, no window hit (``slicer`` bench). The edge slicer trims the replica summer's own offset as well, so its trim range over σ (4.25 at tt, 4.12 at ss) now sets the ``offset_range`` figure
+     - built: 4.0, 4.0 and 5.0 mV at tt, ss and ff over 80 slicers, no window hit (sign-off ``slicer``). The wider window first showed residuals up to 16.75 mV at ff, which a 2 ps time step had made (bench time step failure note). The edge slicer trims the replica summer's offset as well, and its range over σ read 3.99 at ss, so the edge slicers now take a DAC step 1.15 times the data slicers' (edge trim range failure note)
    * - R20
      - The interpolator's codes, monotonicity and INL were taken on rising ``clk`` alone, where the odd half samples on rising ``clkb``, and the model took the complement skew of code 0 at every code.
      - medium

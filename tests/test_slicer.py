@@ -245,13 +245,18 @@ def offsets_of(sigmas):
 
 def test_the_edge_part_takes_the_whole_range_and_the_smaller_part_counts():
     own = offsets_of({"dp0": 0.020, "dn0": 0.020, "mon": 0.020, "e0": 0.010})
-    # data part (63 steps of 4 mV less 64 mV) over 30 mV, edge part (the whole 252 mV) over 50 mV
-    parts, ratios = slicer.slicer_ranges(own, offsets_of({"dp0": 0.030, "dn0": 0.030, "mon": 0.030, "e0": 0.050}), 4e-3)
-    assert parts["slicer_range_mv"] == pytest.approx(188) and parts["edge_range_mv"] == pytest.approx(252)
+    steps = {"dp0": 4e-3, "dn0": 4e-3, "mon": 4e-3, "e0": 4.6e-3}
+    # data part (63 steps of 4 mV less 64 mV) over 30 mV, edge part (the whole 63 steps of 4.6 mV) over 50 mV
+    parts, ratios = slicer.slicer_ranges(own, offsets_of({"dp0": 0.030, "dn0": 0.030, "mon": 0.030, "e0": 0.050}), steps)
+    assert parts["slicer_range_mv"] == pytest.approx(188) and parts["edge_range_mv"] == pytest.approx(289.8)
     assert parts["edge_trim_sigma_mv"] == pytest.approx(50) and parts["slicer_trim_sigma_mv"] == pytest.approx(30)
-    assert min(ratios) == pytest.approx(252 / 50)
-    parts, ratios = slicer.slicer_ranges(own, offsets_of({"dp0": 0.030, "dn0": 0.040, "mon": 0.030, "e0": 0.020}), 4e-3)
+    assert min(ratios) == pytest.approx(289.8 / 50)
+    parts, ratios = slicer.slicer_ranges(own, offsets_of({"dp0": 0.030, "dn0": 0.040, "mon": 0.030, "e0": 0.020}), steps)
     assert min(ratios) == pytest.approx(188 / np.sqrt((30 ** 2 * 2 + 40 ** 2) / 3))
+    # each part reads its own slicers' step
+    parts, _ = slicer.slicer_ranges(own, offsets_of({"dp0": 0.030, "dn0": 0.030, "mon": 0.030, "e0": 0.050}),
+                                    {**steps, "e0": 4e-3})
+    assert parts["edge_range_mv"] == pytest.approx(252)
 
 
 @pytest.mark.parametrize("values", [[], [1.0], [1.0, float("nan")], [float("inf"), 1.0]])
@@ -388,10 +393,10 @@ def test_every_transient_takes_1_ps_at_most_on_the_undamped_trapezoidal_rule(ben
 
 def test_the_threshold_dac_nodes_follow_the_code(bench):
     # at code 0 upper and lower both sit near 0.786 vdd
-    start = slicer.dac_nodes(bench.dac, "dp0", 0, 0.7)
+    start = slicer.dac_nodes(bench.dac["dp0"], "dp0", 0, 0.7)
     assert start["xdp0.upper"] == pytest.approx(0.786 * 0.7, rel=2e-3)
     assert start["xdp0.lower"] == pytest.approx(0.786 * 0.7, rel=2e-3)
-    up, down = slicer.dac_nodes(bench.dac, "mon", 5, 0.7), slicer.dac_nodes(bench.dac, "mon", -5, 0.7)
+    up, down = slicer.dac_nodes(bench.dac["mon"], "mon", 5, 0.7), slicer.dac_nodes(bench.dac["mon"], "mon", -5, 0.7)
     assert [up[f"xmon.xbit{bit}.tc"] for bit in range(6)] == [0.7, 0, 0.7, 0, 0, 0]
     assert up["xmon.xbit1.tb"] == 0.7 and up["mon_t6"] == 0 and down["mon_t6"] == 0.7 and down["mon_t0"] == 0.7
     assert up["xmon.upper"] > start["xdp0.upper"] and up["xmon.lower"] < start["xdp0.lower"]
@@ -407,19 +412,41 @@ def test_a_deck_starts_newton_from_a_solution_with_its_own_codes(bench):
     starts = dict(line[len(".nodeset v("):].split(")=") for line in text.split("\n") if line.startswith(".nodeset"))
     assert slicer.NODESET_OPTIONS in text and slicer.FAST_OPTIONS not in text
     assert float(starts["gainp"]) == 0.54
-    assert float(starts["xdn0.upper"]) == pytest.approx(slicer.dac_nodes(bench.dac, "dn0", -5, 0.7)["xdn0.upper"], abs=1e-5)
-    assert float(starts["xdp0.auxn"]) == pytest.approx(slicer.dac_nodes(bench.dac, "dp0", 0, 0.7)["xdp0.auxn"], abs=1e-5)
+    assert float(starts["xdn0.upper"]) == pytest.approx(slicer.dac_nodes(bench.dac["dn0"], "dn0", -5, 0.7)["xdn0.upper"],
+                                                        abs=1e-5)
+    assert float(starts["xdp0.auxn"]) == pytest.approx(slicer.dac_nodes(bench.dac["dp0"], "dp0", 0, 0.7)["xdp0.auxn"],
+                                                       abs=1e-5)
     assert "xe0.upper" in starts
     # a netlist whose DAC the bench cannot read gets source stepping
-    bench.dac = None
+    bench.dac = {name: None for name in bench.dac}
     text = bench.deck("* header", "alder", setting, "tran", {"vdd": 0.7})
     assert slicer.FAST_OPTIONS in text and ".nodeset" not in text
 
 
 def test_an_unreadable_threshold_dac_is_none():
-    assert slicer.threshold_dac(CELLS.replace("r=50k", "r=fifty")) is None
+    assert slicer.threshold_dac(CELLS.replace("r={rleg}", "r={fifty}")) is None
     assert slicer.threshold_dac(CELLS.replace("rupper2 upper vss", "rupper2 upper mid")) is None
     assert slicer.threshold_dac(CELLS)["legs"][0] == pytest.approx(1.6e6)
+
+
+def test_the_edge_slicer_takes_its_lane_instance_parameters(bench):
+    # the edge slicer's legs carry 1.15 times the conductance at the same code-0 level
+    assert slicer.lane_parameters("dp0") == []
+    assert slicer.lane_parameters("e0") == ["rleg=43.48k", "rup2=654.2k", "rlow1=7.860k"]
+    data, edge = bench.dac["dp0"], bench.dac["e0"]
+    assert edge["legs"][0] == pytest.approx(32 * 43.48e3) and data["legs"][0] == pytest.approx(1.6e6)
+    zero = [slicer.dac_nodes(dac, name, 0, 0.7) for dac, name in ((data, "dp0"), (edge, "e0"))]
+    assert zero[1]["xe0.upper"] == pytest.approx(zero[0]["xdp0.upper"], abs=1e-4)
+    assert zero[1]["xe0.lower"] == pytest.approx(zero[0]["xdp0.lower"], abs=1e-4)
+    steps = [slicer.dac_nodes(dac, name, 63, 0.7)[f"x{name}.upper"] - slicer.dac_nodes(dac, name, 0, 0.7)[f"x{name}.upper"]
+             for dac, name in ((data, "dp0"), (edge, "e0"))]
+    assert steps[1] / steps[0] == pytest.approx(1.15, abs=0.005)
+    assert bench.step_ratio("e0") == pytest.approx(1.15, abs=0.005) and bench.step_ratio("dn0") == 1.0
+    text = bench.deck("* header", "alder", {"mode": "cal", "cal_sign": 0, "h2": 15}, "tran")
+    assert any(line.startswith("xe0 ") and line.endswith("rleg=43.48k rup2=654.2k rlow1=7.860k")
+               for line in text.split("\n"))
+    with pytest.raises(slicer.SlicerError, match="no instance xnone"):
+        slicer.lane_parameters("none")
 
 
 def test_a_netlist_without_the_calibration_sign_fails(tmp_path):
@@ -673,3 +700,23 @@ def test_a_singular_matrix_with_no_stepping_after_it_fails():
     log = "Warning: singular matrix:  check nodes dp0_inn and vdp0_un#branch\n\n\nslicer_run_finished\n"
     assert slicer.failures(log) == ["Warning: singular matrix:  check nodes dp0_inn and vdp0_un#branch"]
     assert slicer.failures("doAnalyses: TRAN:  Timestep too small\n") == ["doAnalyses: TRAN:  Timestep too small"]
+
+
+def test_the_dac_step_is_read_for_each_slicer(bench, tmp_path):
+    # blocks without mismatch whose slicers flip at code x their own step, the edge slicer's 15 % coarser
+    steps = {"dp0": 4.0e-3, "dn0": 4.0e-3, "mon": 4.0e-3, "e0": 4.6e-3}
+    outputs = {"e": 0.002, "x": -0.003}
+    runner = slicer.Runner(bench, "* header", tmp_path, 1)
+    runner.summer_outputs = lambda setting, name, seeds=None: {slicer.NOMINAL: dict(outputs)}
+
+    def decisions(setting, name, seeds):
+        found = {}
+        for (seed, name_of), (level, _) in setting["levels"].items():
+            code = setting["codes"][(seed, name_of)]
+            found[(seed, name_of)] = np.array([level + outputs[slicer.SUMMER_OF[name_of]] > code * steps[name_of]])
+        return found
+    runner.decisions = decisions
+    found = slicer.dac_step(bench, runner, 4.0e-3)
+    assert set(found) == set(steps)
+    for name, step in steps.items():
+        assert found[name] == pytest.approx(step, abs=0.02e-3)
