@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, corners, cosim, link, measure, mismatch, prbs, raw, tx  # noqa: E402
+from model import blocks, corners, cosim, link, measure, mismatch, plots, prbs, raw, tx  # noqa: E402
 
 CELLS = ["rx_term", "rx_bias", "rx_ctle", "rx_gain", "rx_summer", "rx_slicer", "rx_dfe_select",
          "rx_pi", "rx_clkbuf", "rx_div", "rx_demux"]
@@ -635,7 +635,8 @@ def main():
     parser.add_argument("--setting", choices=("trained", "dfe"), default="trained",
                         help="trained: the codes the model chose; dfe: the CTLE set lower so that both DFE taps "
                              "carry data (lane stage only)")
-    parser.add_argument("--plot", metavar="PNG", help="also draw the summer eye into this file")
+    parser.add_argument("--plot", metavar="PNG", help="also draw the summer eye, or at the model stage the bathtub with "
+                                                      "the locked phases, into this file")
     args = parser.parse_args()
     if args.setting == "dfe" and args.stage == "model":
         parser.error("the dfe setting is a lane run")
@@ -651,6 +652,15 @@ def main():
         from model.lane_model import Parameters
         parameters = Parameters.load(folder / "parameters.json")
         result = json.loads((folder / "training.json").read_text())
+        if args.stage == "model":
+            # the setting the model chose, which the training held, and the margin at its locked phase
+            bathtub = link.choose(parameters)
+            margin, residuals = link.trained_margin(parameters, bathtub, result, far_end_delay(setting, parameters))
+            for name, value in link.margin_figures(margin, residuals).items():
+                print(f"{name} = {value:.6g}")
+            if args.plot:
+                plots.bathtub(bathtub, args.corner, args.plot, margin=margin)
+            return
     else:
         parameters, bathtub, result, chosen = train_on_model(args.corner, header, netlist, folder, setting,
                                                              tolerance=args.stage == "model", dfe=args.setting == "dfe")
@@ -660,6 +670,9 @@ def main():
             figures["cpu_seconds"] = cpu_seconds() - started
             for name, value in figures.items():
                 print(f"{name} = {value:.6g}")
+            if args.plot:
+                margin = link.trained_margin(parameters, bathtub, result, far_end_delay(setting, parameters))[0]
+                plots.bathtub(bathtub, args.corner, args.plot, margin=margin)
             return
 
     codes = lane_codes(result)
