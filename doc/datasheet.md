@@ -6,11 +6,11 @@ Figures are from the transistor schematics in ngspice 45 on ASAP7 unless marked 
 
 Runs are named as follows.
 
-- **sign-off**: `make test` on a clean clone, 21 December 2026, which runs `signoff run signoff/rx.toml`; the bench is named in each table. Simulations are deterministic, so its figures are those of the same benches run outside it; only CPU times differ with the machine's load.
-- **lane run**: `make lane` (and `CORNER=ss make lane`), the same script as sign-off's `lane` bench, run outside sign-off on the same circuits, with the same figures. The eye plots come from these runs.
-- **jtol run**: `make jtol` at tt, and **codes run**: `make codes` at each corner, on the block simulations of the lane runs.
+- **sign-off**: `.ci/run` (`make test`) on a clean clone with an empty HOME and nothing else running, 22 December 2026, which runs `signoff run signoff/rx.toml`; the bench is named in each table. Simulations are deterministic, so its figures are those of the same benches run outside it; only CPU times differ with the machine's load.
+- **lane run**: `make lane` (and `CORNER=ss make lane`), the same script as sign-off's `lane` bench, run outside sign-off. The eye plots and bathtubs are drawn from sign-off's own raw files and trainings (`benches/lane.py --measure-only --plot`, with `--stage model` for the bathtubs).
+- **jtol run**: `make jtol` at tt, on the block simulations of a lane run of 21 December 2026, before the eye at the thresholds and the model's clock paths were changed.
 - **crossed run**: `make crossed`, each block's shortest bench at the crossed corners.
-- **eye-scan run**: `make eyescan`, the eye scan on the seeded transistor lane at tt, 21 December 2026.
+- **eye-scan run**: `make eyescan`, the eye scan on the seeded transistor lane at tt, 21 December 2026, on the lane of that day (threshold-free summer eye, 8 ns pad pulse, the model's clock paths before they were mended).
 - **1× run**: `make view-1x`, the specification benches of sign-off on the 1× view (`RX_WIRE_VIEW=1x signoff run signoff/rx.toml --only spec`), run once on 21 December 2026 on the final circuits, before the `psij` bench was added to the configuration, so it has no supply-jitter figure. Under that run's load the interpolator bench at tt passed the 15-minute limit of one ngspice run (since raised to 35) and gave no figure there.
 
 Model figures are estimates. The model adds 1.5 mV rms noise at every slicer input and 0.5 ps rms random jitter on every sampling clock edge, from the fixed seeds noise-wren and jitter-finch, and takes the channel's pulse, the CTLE, gain and summer responses, the h2 weight, the DAC step and settling, every slicer's offset and step, the front-end offset and trim step, the interpolator's phase table and the clock-path delays from block simulations at the corner, inside the same bench.
@@ -21,16 +21,19 @@ Model figures are estimates. The model adds 1.5 mV rms noise at every slicer inp
 |---|---|---|---|---|---|
 | PRBS7 bits counted, transistor lane through pads and channel | at least 127 | 128 | 128 | 128 | transistors, doubled, `lane` |
 | PRBS7 errors over those bits | 0 | 0 | 0 | 0 | transistors, doubled, `lane` |
-| Summer eye height, conditioned on the previous bit, free of thresholds | at least 40 mV at ss | 210 mV | 158 mV | 233 mV | transistors, doubled, `lane` |
-| Summer eye width, the same eye | at least 0.35 UI at ss | 1.27 UI | 1.24 UI | 1.25 UI | transistors, doubled, `lane` |
-| Model against transistors: eye height, eye width | at most 20 %, 20 % | 3.6 %, 1.8 % | 6.4 %, 6.2 % | 0.9 %, 3.8 % | model and transistors, doubled, `lane` |
-| Model against transistors: data sampling instant | at most 0.1 UI | 0.012 UI | 0.048 UI | 0.012 UI | model and transistors, doubled, `lane` |
-| Latency, a bit at the pad to the word register that holds it | at most 10 ns | 3.97 ns | 4.00 ns | 3.97 ns | transistors, doubled, and rx_gearbox in Icarus, `lane` |
-| Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.413 pJ/bit | 0.297 pJ/bit | 0.581 pJ/bit | transistors, doubled, `lane` |
-| Drift of the mean die supply over the counted window | at most 3 mV | 0.21 mV | 0.22 mV | 0.19 mV | transistors, doubled, `lane` |
+| Summer eye height at the slicers' thresholds, conditioned on the previous bit | at least 40 mV at ss | 209.9 mV | 155.8 mV | 230.0 mV | transistors, doubled, `lane` |
+| Summer eye width, the same eye | at least 0.35 UI at ss | 0.875 UI | 0.818 UI | 0.897 UI | transistors, doubled, `lane` |
+| Summer eye free of thresholds (printed beside): height, width | | 207.8 mV, 1.247 UI | 159.6 mV, 1.239 UI | 226.9 mV, 1.242 UI | transistors, doubled, `lane` |
+| Model against transistors: eye height, eye width | at most 20 %, 20 % | 2.8 %, 2.7 % | 5.4 %, 6.5 % | 0.2 %, 0.8 % | model and transistors, doubled, `lane` |
+| Model against transistors: data sampling instant | at most 0.1 UI | 0.024 UI | 0.032 UI | 0.060 UI | model and transistors, doubled, `lane` |
+| Median data crossing at the replica summer against the edge clock | at most 0.1 UI | +0.028 UI | +0.030 UI | −0.005 UI | transistors, doubled, on the model's codes, `lane` |
+| Latency, a bit at the pad to the word register that holds it | at most 10 ns | 3.98 ns | 4.00 ns | 3.97 ns | transistors, doubled, and rx_gearbox in Icarus, `lane` |
+| Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.414 pJ/bit | 0.297 pJ/bit | 0.582 pJ/bit | transistors, doubled, `lane` |
+| Drift of the mean die supply over the counted window | at most 3 mV | 0.010 mV | 0.052 mV | 0.014 mV | transistors, doubled, `lane` |
 | Both DFE taps active (CTLE code 0, h1 code 7, h2 code 3): bits, errors | at least 127, 0 | | 128, 0 | | transistors, doubled, `lane_dfe` |
-| Both DFE taps active: h1 at the summer output | at least 20 mV | | 26.5 mV | | transistors, doubled, `lane_dfe` |
-| Both DFE taps active: summer eye height, conditioned | at least 40 mV | | 64.9 mV | | transistors, doubled, `lane_dfe` |
+| Both DFE taps active: h1 at the summer output | at least 20 mV | | 26.3 mV | | transistors, doubled, `lane_dfe` |
+| Both DFE taps active: summer eye height at the slicers' thresholds, conditioned | at least 40 mV | | 67.1 mV | | transistors, doubled, `lane_dfe` |
+| Both DFE taps active, model against transistors: eye height, eye width, sampling instant | at most 20 %, 20 %, 0.1 UI | | 0.2 %, 18.0 %, 0.057 UI | | model and transistors, doubled, `lane_dfe` |
 | Supply-induced jitter of the data clock, seven aggressors, peak to peak | at most 3 ps | | 0.30 ps | | transistors, doubled, `psij` |
 | Data slicer clock to latch output, 5 mV in | at most 48 ps | 29.8 ps | 43.7 ps | 21.5 ps | transistors, doubled, `dfe_timing` |
 | Summer tap-2 and input-step settling to 90 % | at most 35 ps | 7.6, 5.5 ps | 10.2, 5.9 ps | 6.1, 5.2 ps | transistors, doubled, `dfe_timing` |
@@ -39,14 +42,15 @@ Model figures are estimates. The model adds 1.5 mV rms noise at every slicer inp
 | Errors on the model after rx_core reports ready | 0 | 0 in 100032 bits | 0 in 100032 bits | 0 in 100032 bits | model, `model` |
 | Reset release to ready | at most 10 µs | 5.60 µs | 5.60 µs | 5.60 µs | model, `model` |
 | Sinusoidal jitter tolerated at 4 MHz | at least 0.6 UIpp | 1.5 UIpp | 1.5 UIpp | 1.5 UIpp | model, `model` |
-| Sinusoidal jitter tolerated at 100 MHz | at least 0.1 UIpp | 0.6 UIpp | 0.6 UIpp | 0.45 UIpp | model, `model` |
+| Sinusoidal jitter tolerated at 100 MHz | at least 0.1 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | model, `model` |
 | Frequency offset tracked, either sign | at least 300 ppm | 600 ppm | 600 ppm | 600 ppm | model, `model` |
-| Estimated timing margin at 1e-12 (stretch) | at least 0.15 UI | 0.730 UI | 0.721 UI | 0.728 UI | model, `model` |
-| Slicer offset after trim, worst of 20 seeds | at most 8 mV | 6.0 mV | 4.0 mV | 6.0 mV | transistors, doubled, `slicer` |
-| Trim range over σ of the offset it cancels | at least 4 | 5.66 | 4.81 | 6.12 | transistors, doubled, `slicer` |
-| Slicer offset before trim, worst (stretch) | | 144 mV | 119 mV | 162 mV | transistors, doubled, `slicer` |
-| Interpolator codes a period, backward steps, INL | 64, 0, at most 15° | 64, 0, 5.5° | 64, 0, 4.0° | 64, 0, 9.7° | transistors, doubled, `pi` |
-| Interpolator phase change between consecutive edges while stepping | at most 4 ps | 3.31 ps | 3.33 ps | **5.38 ps, missed** | transistors, doubled, `pi` |
+| Estimated timing margin at 1e-12, twice the smaller side of the phases where rx_core locked (stretch) | at least 0.15 UI | 0.591 UI | 0.548 UI | 0.557 UI | model, `model` |
+| Slicer offset after trim, worst of dp0, dn0, e0 and the monitor over 20 seeds | at most 8 mV | 6.0 mV | 4.0 mV | 5.0 mV | transistors, doubled, `slicer` |
+| Residual searches (±32 mV) ending at their window's edge | 0 | 0 | 0 | 0 | transistors, doubled, `slicer` |
+| Trim range over σ of the offset it cancels, smallest part | at least 4 | 5.11 | 4.62 | 5.59 | transistors, doubled, `slicer` |
+| Slicer offset before trim, worst (stretch) | | 138 mV | 117 mV | 152 mV | transistors, doubled, `slicer` |
+| Interpolator codes a period, backward steps, INL, the worse of rising `clk` and `clkb` | 64, 0, at most 15° | 64, 0, 5.6° | 64, 0, 5.0° | 64, 0, 9.7° | transistors, doubled, `pi` |
+| Interpolator phase change between consecutive edges of `clk` and `clkb` while stepping | at most 4 ps | 3.31 ps | 3.33 ps | **5.38 ps, missed** | transistors, doubled, `pi` |
 | rx_core bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 10, 0 | | | RTL, `logic` |
 | Slicer residual after calibration with the far end transmitting | at most 8 mV | 1.0 mV | | | RTL and model, `logic` |
 | Largest interpolator code change between two `clk_2g` cycles | at most 1 code | 1 | | | RTL, `logic` |
@@ -60,26 +64,30 @@ Model figures are estimates. The model adds 1.5 mV rms noise at every slicer inp
 
 ## Transistor lane with the trained codes
 
-The `lane` bench runs the block simulations and rx_core's training on the model at the corner, then the whole transistor lane with seed heron on every device, through the transmitter, channel and supply model with seven aggressors, on the codes that rx_core reached. It runs 208.8 UI (13.05 ns) and counts 128 bits at the demux outputs after a 16-bit lead-in. The conditioned eye is taken free of thresholds (each half's summer output against the sent bits, conditioned on the previous bit); each data slicer's effective threshold (its code times its own step plus its own offset, from the model's block simulations) is given against its condition's eye centre. Figures are from sign-off.
+The `lane` bench runs the block simulations and rx_core's training on the model at the corner, then the whole transistor lane with seed heron on every device, through the transmitter, channel and supply model with seven aggressors, on the codes that rx_core reached. It counts 128 bits at the demux outputs. The counted window follows the channel: the first counted word holds bits sent at least the summer pulse's tail (down to 1 % of its peak, 19 UI at tt and ss and 15 UI at ff) after the first bit, so the run is 225 to 228 UI long (14.05 to 14.25 ns). At ff the lane takes a largest time step of 1.5 ps and at tt and ss 2 ps (lane time step failure note). Figures are from sign-off.
+
+The summer eye is conditioned on the previous bit and taken at each data slicer's effective threshold, its trained code times its own DAC step plus its own offset (from the model's block simulations), one level for every phase and each half at its own dn and dp slicers. Its height is twice the smaller margin of the ones and the zeros from that threshold at the best phase, and its width is the span around that phase where every condition stays open. The model's eye over the same bits is taken by the same function. The threshold-free eye, which opens at each phase from the highest zero to the lowest one, is printed beside it. The edge figure is the median, over the 64 counted transitions, of the edge slicer's clock edge less the instant the replica summer output crosses that slicer's threshold, positive where the clock is late: a bang-bang loop on these transistors would lock at zero.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Bits counted, errors | 128, 0 | 128, 0 | 128, 0 |
-| Eye height, width | 210.2 mV, 1.270 UI | 157.9 mV, 1.235 UI | 232.9 mV, 1.248 UI |
-| The model's eye at the same codes over the same bits | 217.9 mV, 1.248 UI | 168.0 mV, 1.311 UI | 235.0 mV, 1.200 UI |
-| Data clock edge before the eye centre, lane and model | 0.120, 0.131 UI | 0.170, 0.219 UI | 0.159, 0.171 UI |
-| h1 at the summer output (half the distance between the conditioned eye centres) | 2.3 mV | 5.5 mV | −4.2 mV |
-| Share of counted edge samples that read late | 0.09 | 0.55 | 0.66 |
-| Thresholds against their eye centres: dp0, dn0, dp1, dn1 | −3.0, −1.1, +0.3, +6.3 mV | +0.4, +5.1, −2.7, −1.6 mV | +5.7, −7.8, +7.0, −2.2 mV |
+| Eye at the thresholds: height, width | 209.9 mV, 0.875 UI | 155.8 mV, 0.818 UI | 230.0 mV, 0.897 UI |
+| The model's eye at the same codes over the same bits | 215.8 mV, 0.899 UI | 164.3 mV, 0.871 UI | 230.4 mV, 0.890 UI |
+| Threshold-free eye: height, width | 207.8 mV, 1.247 UI | 159.6 mV, 1.239 UI | 226.9 mV, 1.242 UI |
+| Data clock edge after the eye centre, lane and model | 0.043, 0.067 UI | 0.042, 0.074 UI | 0.027, 0.087 UI |
+| Edge clock after the median crossing at the replica summer | +0.028 UI | +0.030 UI | −0.005 UI |
+| Share of counted edge samples that read late | 0.98 | 0.95 | 0.75 |
+| h1 at the summer output (half the distance between the threshold-free eye centres) | 2.4 mV | 3.1 mV | −2.3 mV |
+| Thresholds against their eye centres: dp0, dn0, dp1, dn1 | +0.1, +2.9, +2.7, +2.1 mV | 0.0, +4.3, −4.2, +4.5 mV | +5.4, −0.7, +8.9, −6.0 mV |
 | Front-end offset at the even and odd summer outputs, before the trim (block simulation) | −59.5, −55.5 mV | −38.1, −36.3 mV | −69.7, −65.1 mV |
-| The same after the trim (the lane's eye centres) | +3.5, +4.0 mV | −1.9, +3.8 mV | −0.7, +0.6 mV |
-| Energy; mean lane supply current | 0.413 pJ/bit; 9.48 mA | 0.297 pJ/bit; 7.17 mA | 0.581 pJ/bit; 12.69 mA |
-| Drift of the mean die supply, first against last 2 ns | 0.21 mV | 0.22 mV | 0.19 mV |
+| The same after the trim (the lane's threshold-free eye centres) | −0.1, +5.4 mV | −1.2, +1.7 mV | −4.4, +1.9 mV |
+| Energy; mean lane supply current | 0.414 pJ/bit; 9.48 mA | 0.297 pJ/bit; 7.16 mA | 0.582 pJ/bit; 12.72 mA |
+| Drift of the mean die supply, first against last 2 ns | 0.010 mV | 0.052 mV | 0.014 mV |
 | Codes: CTLE, h2, fe_trim | 4, 0, +8 | 3, 0, +8 | 7, 0, +7 |
-| Codes: dp0, dn0, dp1, dn1, e0, e1, mon | −3, +2, +4, +2, +1, −7, 0 | −2, +3, +3, 0, 0, −9, 0 | −4, +1, +3, +1, 0, −7, −1 |
-| Codes: interpolators data, edge, monitor (binary) | 54, 6, 54 | 13, 29, 13 | 1, 17, 1 |
+| Codes: dp0, dn0, dp1, dn1, e0, e1, mon | −3, +2, +4, +2, +1, −6, 0 | −2, +3, +3, 0, 0, −8, 0 | −4, +1, +3, +1, 0, −7, −1 |
+| Codes: interpolators data, edge, monitor (binary) | 57, 9, 57 | 16, 32, 16 | 2, 18, 2 |
 
-128 bits show that the lane carries data on the trained codes and prove no error rate. The sampling instant is where rx_core's bang-bang CDR locked on the model, before the eye centre because the edge samples balance there; the lane lands within 0.048 UI of the model's instant at every corner. The trims leave the thresholds within 7.8 mV of their eye centres.
+128 bits show that the lane carries data on the trained codes and prove no error rate. The edge clock lands within 0.03 UI of the median crossing at every corner. The share of edge samples that read late is 0.75 to 0.98 although the clock sits on the median crossing, because a StrongARM samples a few picoseconds after its clock's mid-rail crossing; the data slicers share that delay. The data clock lands 0.03 to 0.04 UI after the eye centre on the lane and 0.07 to 0.09 UI after it on the model, within 0.06 UI of each other. The trims leave the thresholds within 8.9 mV of their threshold-free eye centres (dp1 at ff). The eye at the thresholds reads 2.1 to 3.8 mV off the threshold-free height, higher at tt and ff, where the halves' centres differ by 5.5 and 6.3 mV, because each half is taken at its own thresholds.
 
 ## Latency
 
@@ -88,9 +96,9 @@ The `lane` bench prints the latency from a bit at the pad to the word register t
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Source to pulse peak at the pad (channel and pads) | | 3.385 ns | 3.386 ns | 3.384 ns |
-| Pad to the capture into rx_core (front end, slicers, rx_dfe_select, demux and the wait for the edge) | | 0.973 ns | 0.995 ns | 0.966 ns |
+| Pad to the capture into rx_core (front end, slicers, rx_dfe_select, demux and the wait for the edge) | | 0.979 ns | 0.999 ns | 0.966 ns |
 | Capture to the word register (rx_gearbox, RTL) | | 3.0 ns | 3.0 ns | 3.0 ns |
-| Latency | at most 10 ns | 3.97 ns | 4.00 ns | 3.97 ns |
+| Latency | at most 10 ns | 3.98 ns | 4.00 ns | 3.97 ns |
 
 The RTL stages carry no gate delay, so the clock-to-output delay of the flip-flops and the word clock's tree are not in the figure. The routed rx_core balances `clk_word` against `clk_2g` to within 21 ps at the slow corner (see Logic flow).
 
@@ -101,17 +109,20 @@ At ss the model chooses CTLE code 3, which leaves the first post-cursor at the s
 | Figure | Limit | ss |
 |---|---|---|
 | Bits counted, errors | at least 127, 0 | 128, 0 |
-| h1 at the summer output (half the distance between the conditioned eye centres) | at least 20 mV | 26.5 mV |
-| Eye height, width, conditioned and free of thresholds | at least 40 mV | 64.9 mV, 0.903 UI |
-| The model at code 0, best phase: main cursor, h1, h2 | | 54.2, 26.2, 11.0 mV |
-| The model's eye at the same codes over the same bits | | 66.5 mV, 1.021 UI |
-| Data clock edge before the eye centre, lane and model | | 0.112, 0.205 UI |
-| Thresholds against their eye centres: dp0, dn0, dp1, dn1 | | +1.3, −1.7, 0.0, +2.2 mV |
-| Front-end offset at the even and odd summer outputs, before and after the trim | | −37.0, −36.5 mV; +1.1, −1.3 mV |
-| Codes: CTLE, h2, fe_trim; dp0, dn0, dp1, dn1 | | 0, 3, +8; +5, −4, +9, −7 |
+| h1 at the summer output (half the distance between the threshold-free eye centres) | at least 20 mV | 26.3 mV |
+| Eye at the thresholds: height, width | at least 40 mV | 67.1 mV, 0.715 UI |
+| The model's eye at the same codes over the same bits | | 67.0 mV, 0.843 UI |
+| Model against transistors: height, width, data sampling instant | at most 20 %, 20 %, 0.1 UI | 0.2 %, 18.0 %, 0.057 UI |
+| Threshold-free eye: height, width | | 66.7 mV, 0.879 UI |
+| The model at code 0, best phase: main cursor, h1, h2 | | 53.9, 26.7, 11.1 mV |
+| Data clock edge after the eye centre, lane and model | | 0.182, 0.239 UI |
+| Edge clock after the median crossing at the replica summer (4 of 64 transitions cross more than half a UI from it) | | +0.101 UI |
+| Thresholds against their eye centres: dp0, dn0, dp1, dn1 | | +2.0, +0.3, +2.8, −7.5 mV |
+| Front-end offset at the even and odd summer outputs, before and after the trim | | −37.0, −36.5 mV; −0.2, +2.3 mV |
+| Codes: CTLE, h2, fe_trim; dp0, dn0, dp1, dn1; interpolators data, edge (binary) | | 0, 3, +8; +5, −4, +9, −7; 57, 9 |
 | Energy | | 0.297 pJ/bit |
 
-Each speculative threshold is the h1 code 7 away from its own slicer's trim, so the two slicers of a pair disagree on every bit that lands between them, and the held decisions drive tap 2 at code 3. The model's eye width is 13 % wider than the lane's and its sampling instant 0.093 UI later; the lane with the trained codes holds both within the agreement rows at every corner.
+Each speculative threshold is the h1 code 7 away from its own slicer's trim, so the two slicers of a pair disagree on every bit that lands between them, and the held decisions drive tap 2 at code 3. The model's eye width at the thresholds is 18.0 % wider than the lane's, against the 20 % of the agreement row, and its eye height agrees within 0.2 %. With h1 at 26 mV left on the replica summer, which has no DFE, the bang-bang loop locks the data clock 0.18 UI after the eye centre on the lane and 0.24 UI after it on the model. The edge figure is printed for this run and held to nothing, because the row on the lock point is the trained lane's. In an earlier run of this bench at ss, whose count began about 12 UI after the first bit reached the slicers, the first counted bits had no history on the line and one was an error (pad pulse span failure note); the count now starts after the pulse's tail of 20 UI.
 
 ![Summer eye at ss with both DFE taps active](plots/eye_dfe_ss.png)
 
@@ -139,35 +150,35 @@ The `psij` bench runs the seeded lane at ss on its trained codes, on the supply 
 
 | Figure | Limit | ss |
 |---|---|---|
-| Data clock against its ideal-supply copy, peak to peak, seven aggressors staggered | at most 3 ps | 0.30 ps (rms 0.10 ps, 36 edges) |
+| Data clock against its ideal-supply copy, peak to peak, seven aggressors staggered | at most 3 ps | 0.31 ps (rms 0.11 ps, 36 edges) |
 | The same with the aggressors off; in phase (copies on the stand-in load) | | 0.17 ps; 0.17 ps |
-| Interpolator output alone against its copy, peak to peak | | 0.06 ps |
-| Lane supply ripple over the window, peak to peak; the copies' | | 0.38 mV; 0.34 mV off, 0.38 mV in phase |
-| Mean supply of the copies against the lane's, off and in phase | | +2.11 mV, −0.01 mV |
+| Interpolator output alone against its copy, peak to peak | | 0.05 ps |
+| Lane supply ripple over the window, peak to peak; the copies' | | 0.37 mV; 0.33 mV off, 0.36 mV in phase |
+| Mean supply of the copies against the lane's, off and in phase | | +2.08 mV, −0.01 mV |
 | Data clock delay against the supply | | −0.155 ps/mV |
 | Lane bits, errors | | 72, 0 |
 
 ![Supply-induced jitter at ss](plots/psij_ss.png)
 
-The supply moves the data clock by −0.155 ps/mV, so the lane's 0.38 mV of supply ripple over the window accounts for about 0.06 ps. The rest of the difference between the lane and its ideal copy follows the clock buffer, where the lane's slicers decide on data while the copy's see a static input.
+The supply moves the data clock by −0.155 ps/mV, so the lane's 0.37 mV of supply ripple over the window accounts for about 0.06 ps. The rest of the difference between the lane and its ideal copy follows the clock buffer, where the lane's slicers decide on data while the copy's see a static input.
 
 ## Eye scan on the transistor lane
 
 rx_eyescan's scan was run on the seeded transistor lane at tt (`make eyescan`, outside CI, 21 December 2026). rx_core moves the monitor phase one code a word, far too slowly to simulate, so the bench runs one lane a monitor phase, with the monitor interpolator code fixed from time 0 as rx_eyescan leaves it after its move, and steps `thr_mon` inside the run to rx_core's value for each offset. Each point has one word of dwell and two counted words, 32 monitor bits against the data slicer on the matching speculative path (rx_eyescan's rule: monitor bit k against data bit 2k + align, split by the bit before). The grid is 5 phases (−24 to +24 codes, 0.375 UI apart) by 5 offsets (−148 to +148 mV, 74 mV apart), five lane runs of 592.8 UI with 512 bits each and 0 PRBS errors in each, 17343 CPU s in all.
 
-| Figure | Scan | Summer eye, same runs |
+| Figure | Scan | Threshold-free summer eye, same runs |
 |---|---|---|
 | Height | 221.8 mV (open from −74 to +74 mV, closed at ±148 mV) | 206.7 mV |
 | Width | 1.125 UI (open from −0.375 to +0.375 UI, closed at ±0.75 UI) | 1.219 UI |
 | Align with the fewest disagreements | 0, so `mout[k]` is the bit of `dout[2k]` | |
 
-The grid brackets the opening, so the scan agrees with the summer eye to within one step on each axis. Reading the summer output at the monitor clock on the bits that each point counted gives the same open or closed answer at all 50 points and conditions. At phases before the data clock the monitor decision arrives within a few picoseconds of the data clock edge, so the scan retimes it on `clkb` there (MODE.mon_edge = 1) and on `clk` from phase 0 on. rx_eyescan does not switch MODE.mon_edge itself, so software sets it to 1 before a scan moves to a negative phase and back to 0 after.
+The grid brackets the opening, so the scan agrees with the threshold-free summer eye to within one step on each axis. The scan has not been run again on the present lane, and its summer eye is the threshold-free one of that day. Reading the summer output at the monitor clock on the bits that each point counted gives the same open or closed answer at all 50 points and conditions. At phases before the data clock the monitor decision arrives within a few picoseconds of the data clock edge, so the scan retimes it on `clkb` there (MODE.mon_edge = 1) and on `clk` from phase 0 on. rx_eyescan does not switch MODE.mon_edge itself, so software sets it to 1 before a scan moves to a negative phase and back to 0 after.
 
 ![Eye scan at tt](plots/eye_scan_tt.png)
 
 ## Margins at both wire loads
 
-Each margin below is from the 1× run and from sign-off (doubled view), on the same circuits and benches.
+Each margin below is from the 1× run and from the sign-off run in CI of 21 December 2026 (doubled view), on the same circuits and benches of that day. Both predate the eye at the slicers' thresholds, the model's mended clock paths, the slicer bench's four slicers and wider search and the edge slicers' coarser DAC, so both columns hold the earlier figures: the eye here is the threshold-free one and the slicer offset is over dp0 and the monitor. The 1× run has not been repeated on the present lane, and that is listed as open in `signoff/pending`. The doubled view's present figures are in the sections above.
 
 <!-- This table is generated by `python3 -m model.margins build/views/1x build/views/doubled` from the logs of the two runs; edit the generator, not the table. -->
 
@@ -212,54 +223,61 @@ No margin falls below its limit on the doubled loads. The slicer's clock to latc
 
 ## Link model and rx_core
 
-rx_core runs in Icarus with the link model at each corner, in the sign-off bench `model`. The CTLE code and the taps are the model's choice by the estimated margin at 1e-12; rx_core then calibrates with the far end transmitting and acquires lock. Each tolerance point counts 100000 bits after lock, and a ladder stops at its first point with an error.
+rx_core runs in Icarus with the link model at each corner, in the sign-off bench `model`. The CTLE code and the taps are the model's choice by the estimated margin at 1e-12, with every data slicer taken 8 mV (the specification's limit) off its condition's centre; rx_core then calibrates with the far end transmitting and acquires lock. After training the margin at 1e-12 is read left and right of the phases where rx_core locked, the even and the odd half's, with each data slicer's residual from its trim, and the figure is twice the smaller side. Each tolerance point counts 100000 bits after lock, and a ladder stops at its first point with an error. The margin is an estimate with 1.5 mV rms noise and 0.5 ps rms random jitter.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | CTLE code; h1 and h2 codes | | 4; 0, 0 | 3; 0, 0 | 7; 0, 0 |
 | Pulse at the summer output: pre-cursor, main, h1, h2 | | 3.9, 130.2, −1.0, −3.3 mV | 4.0, 102.3, +3.1, −4.0 mV | 3.4, 139.0, −6.4, −5.7 mV |
-| Estimated timing margin at 1e-12 (stretch row) | at least 0.15 UI | 0.730 UI | 0.721 UI | 0.728 UI |
-| Reset release to ready | at most 10 µs | 5.60 µs | 5.60 µs | 5.60 µs |
+| Estimated timing margin at 1e-12 at the locked phases (stretch row) | at least 0.15 UI | 0.591 UI | 0.548 UI | 0.557 UI |
+| The same, left and right of the locked phases | | 0.423, 0.296 UI | 0.418, 0.274 UI | 0.451, 0.278 UI |
+| Locked phases against the pulse peak, even and odd half | | +0.045, +0.037 UI | +0.065, +0.037 UI | +0.064, +0.063 UI |
+| Residuals of dn0, dp0, dn1, dp1 from their trims | | −0.3, +2.5, +2.1, +3.8 mV | +1.1, +2.9, −0.2, +2.4 mV | +0.9, +2.6, +0.4, +2.8 mV |
+| Bathtub width around its own optimum, every slicer 8 mV off | | 0.698 UI | 0.674 UI | 0.700 UI |
+| Reset release to ready | at most 10 µs | 5.60 µs | 5.73 µs | 5.60 µs |
 | Errors after ready | 0 | 0 in 100032 bits | 0 in 100032 bits | 0 in 100032 bits |
 | Frequency offset of either sign (ladder 300, 600, 900 ppm) | at least 300 ppm | 600 ppm | 600 ppm | 600 ppm |
 | Sinusoidal jitter at 4 MHz (ladder 0.6, 1.0, 1.5, 2.0 UIpp) | at least 0.6 UIpp | 1.5 UIpp | 1.5 UIpp | 1.5 UIpp |
-| Sinusoidal jitter at 100 MHz (ladder 0.1, 0.2, 0.3, 0.45, 0.6 UIpp) | at least 0.1 UIpp | 0.6 UIpp (top of ladder) | 0.6 UIpp (top of ladder) | 0.45 UIpp |
+| Sinusoidal jitter at 100 MHz (ladder 0.1, 0.2, 0.3, 0.45, 0.6 UIpp) | at least 0.1 UIpp | 0.6 UIpp (top of ladder) | 0.6 UIpp (top of ladder) | 0.6 UIpp (top of ladder) |
 
-Training takes the same time at every corner because its steps are counted in words: the sequencer's dwell and count lengths, not the analog figures, set it. The chosen CTLE codes leave both post-cursors within 6.4 mV of zero, so the model keeps h1 and h2 at 0 and the speculative pairs share one threshold. The run with both taps active is described above.
+Training time is set mostly by the sequencer's dwell and count lengths, which are counted in words, not by the analog figures. The locked phases lie 0.04 to 0.07 UI after the pulse peak, where the bang-bang loop balances its edge votes, so the margin to the right is the smaller. The chosen CTLE codes leave both post-cursors within 6.4 mV of zero, so the model keeps h1 and h2 at 0 and the speculative pairs share one threshold. The run with both taps active is described above.
 
-The jitter tolerance sweep at tt (jtol run, on the block simulations of the lane run at tt on the final circuits, its own ladders at each frequency) tolerated 5, 3, 1.5, 0.8, 0.6, 0.6, 0.5 and 0.6 UIpp at 1, 2, 4, 10, 20, 50, 100 and 200 MHz, each with zero errors in 100000 bits, and failed at the next ladder point each time.
+The jitter tolerance sweep at tt (jtol run, on the block simulations of a lane run at tt of 21 December 2026, before the model's clock paths were mended, and not run again since; its own ladders at each frequency) tolerated 5, 3, 1.5, 0.8, 0.6, 0.6, 0.5 and 0.6 UIpp at 1, 2, 4, 10, 20, 50, 100 and 200 MHz, each with zero errors in 100000 bits, and failed at the next ladder point each time.
 
 ## Slicer offsets and trims
 
-The `slicer` bench runs 20 named seeds at each corner. For each seed the front end, the even summer and three slicers (dp0, dn0, mon) are simulated with every device seeded, and the trims are found under `cal_en` as rx_offset_cal finds them: the front-end trim against dp0, then each slicer at both `cal_sign` values at full-scale h2, each trim midway between the 75 % and 25 % crossings. The residual is then read in mission mode with d[n−2] toggling. Figures are from sign-off.
+The `slicer` bench runs 20 named seeds at each corner. For each seed the front end, the even summer with dp0, dn0 and the monitor, and an edge replica summer with e0 (wired as in rx_lane, tap off) are simulated with every device seeded, and the trims are found under `cal_en` as rx_offset_cal finds them: the front-end trim against dp0, then dp0, e0 and the monitor and after them dn0, each at both `cal_sign` values at full-scale h2, each trim midway between the 75 % and 25 % crossings. The residual is then read in mission mode with d[n−2] toggling, by a bench level at the slicer input searched over ±32 mV (four times the 8 mV limit) in seven halvings, to 0.5 mV; a search that ends at its window's edge counts as a hit. Every transient runs at a 1 ps largest step, because a 2 ps step moved thresholds at ff by up to 3 codes (bench time step failure note). Figures are from sign-off.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Slicer offset after trim, worst of 40 slicers | at most 8 mV | 6.0 mV | 4.0 mV | 6.0 mV |
-| Slicer offset before trim, worst (reported) | | 144.4 mV | 119.0 mV | 161.8 mV |
-| Trim range over σ, the smaller of the two parts | at least 4 | 5.66 | 4.81 | 6.12 |
-| Slicer part: range left after the largest h1, σ of the offsets it trims | | 205.5 mV, 36.3 mV (5.66) | 180.3 mV, 34.0 mV (5.30) | 237.9 mV, 38.7 mV (6.14) |
-| Front-end part: 63 steps at the summer output, σ of the offset the trim cancels | | 252.4 mV, 43.7 mV (5.77) | 173.3 mV, 36.0 mV (4.81) | 310.4 mV, 50.7 mV (6.12) |
+| Slicer offset after trim, worst of 80 slicers (dp0, dn0, e0, monitor) | at most 8 mV | 6.0 mV | 4.0 mV | 5.0 mV |
+| Residual searches ending at their window's edge | 0 | 0 | 0 | 0 |
+| Slicer offset before trim, worst (reported) | | 137.7 mV | 117.1 mV | 151.7 mV |
+| Trim range over σ, the smallest of the three parts | at least 4 | 5.11 | 4.62 | 5.59 |
+| Data and monitor part: range left after the largest h1 (64 mV), σ of the offsets they trim | | 214.6 mV, 36.9 mV (5.81) | 182.1 mV, 36.7 mV (4.96) | 248.7 mV, 37.8 mV (6.58) |
+| Edge part: the whole range, σ of what e0's trim cancels | | 310.9 mV, 60.8 mV (5.11) | 278.2 mV, 60.2 mV (4.62) | 349.9 mV, 62.6 mV (5.59) |
+| Front-end part: 63 steps at the summer output, σ of the offset the trim cancels | | 252.3 mV, 44.3 mV (5.69) | 173.3 mV, 35.6 mV (4.87) | 310.3 mV, 50.2 mV (6.18) |
+| Threshold DAC step, data and monitor slicers; edge slicer (blocks without mismatch) | | 4.42; 4.93 mV | 3.91; 4.42 mV | 4.96; 5.55 mV |
 | Front-end trim step at the summer output, smallest over the seeds | | 4.01 mV | 2.75 mV | 4.93 mV |
 | Summer output swing from code 0 to full scale, smallest over the seeds (reported) | | 184.3 mV | 148.4 mV | 207.5 mV |
-| Threshold DAC step, blocks without mismatch driven by the summer | | 4.28 mV | 3.88 mV | 4.79 mV |
 | Full-scale threshold step, settling to within 1 mV | within the 24 ns dwell | 1.56 ns | 2.31 ns | 1.06 ns |
 | Trims out of reach (slicers, front end) | | 0, 0 | 0, 0 | 0, 0 |
 
-Each decision is read 115 ps after its clock edge, just before the next one, where rx_dfe_select's hold latch shuts on the lane. The front-end range is taken where the trim works, at the summer's balance; the swing from code 0 to full scale stops growing where the summer compresses, and is printed for reference only.
+An edge slicer trims its own offset, dp0's, which the front-end trim follows, and the replica summer's against the even summer's, so what it cancels spreads over 60 mV σ against 37 mV for the data and monitor slicers. The edge thresholds carry no h1, and the edge slicers take a threshold DAC step 1.15 times the data slicers' (edge trim range failure note). Each decision is read where it can no longer change, after the StrongARM has regenerated and q has reached its rail, and at the latest 115 ps after its clock edge, where rx_dfe_select's hold latch shuts on the lane. The front-end range is taken where the trim works, at the summer's balance; the swing from code 0 to full scale stops growing where the summer compresses, and is printed for reference only.
 
 ## Interpolator
 
-The `pi` bench steps every code both ways across the wrap through the Gray-code path, from a register on a 1.82 GHz clock unrelated to the interpolator's own divided clock, with the clock buffers and slicer loads in place. Figures are from sign-off.
+The `pi` bench steps every code both ways across the wrap through the Gray-code path, from a register on a 1.82 GHz clock unrelated to the interpolator's own divided clock, with the clock buffers and slicer loads in place. The even half samples on rising `clk` and the odd half on rising `clkb`, so every row figure is taken on both and the worse is the figure. Figures are from sign-off.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Codes in one 125 ps period | 64 | 64 | 64 | 64 |
-| Steps that move backwards | 0 | 0 | 0 | 0 |
-| Integral nonlinearity | at most 15° | 5.52° | 3.97° | 9.68° |
-| Largest phase change between consecutive edges while the code steps | at most 4 ps | 3.31 ps | 3.33 ps | **5.38 ps, missed** |
-| Smallest and largest code step | | 1.06, 2.74 ps | 1.04, 2.43 ps | 0.82, 3.79 ps |
+| Codes in one 125 ps period, `clk` and `clkb` | 64 | 64, 64 | 64, 64 | 64, 64 |
+| Steps that move backwards, `clk` and `clkb` | 0 | 0, 0 | 0, 0 | 0, 0 |
+| Integral nonlinearity, `clk` and `clkb` | at most 15° | 5.52°, 5.64° | 3.97°, 5.00° | 9.68°, 9.48° |
+| Largest phase change between consecutive edges while the code steps, `clk` and `clkb` (rising and falling edges) | at most 4 ps | 3.31, 3.30 ps | 3.31, 3.33 ps | **5.34, 5.38 ps, missed** |
+| Smallest and largest code step, both edges | | 1.01, 2.85 ps | 0.90, 2.59 ps | 0.80, 3.79 ps |
 | Delay from cki to the slicer clock at code 0 | | 77.0 ps | 106.3 ps | 56.3 ps |
+| Rising `clkb` after rising `clk` less half a period, over the codes (read 550 ps after each code change, before it has settled) | | −2.0 to −1.1 ps | −4.0 to −2.7 ps | −1.1 to −0.7 ps |
 
 At ff the largest phase change is 5.38 ps against 4. Three attempts are recorded in the interpolator's fast-corner failure note, and the row stays open in `signoff/pending` with this figure.
 
@@ -360,7 +378,7 @@ Block figures are from each block's own bench with its real next stage or a stat
 | rx_summer | h2 step, full scale | 4.0, 58 mV | 3.6, 51 mV | `summer_step` |
 | rx_summer | tap-2 settling, decision to 90 %, doubled loads | 7.6 ps | 10.2 ps | `dfe_timing` |
 | rx_slicer | clock to latch output, ±5 mV in, doubled loads (1×) | 24.5, 29.8 ps | 35.6, 43.7 ps (29.5, 34.4 ps) | `dfe_timing` |
-| rx_slicer | threshold step, range | 3.98 mV, ±251 mV | 3.89 mV, ±245 mV | `slicer_dac` |
+| rx_slicer | threshold step, range (the data slicers' DAC; the edge slicers' step is 1.15 times as large) | 3.98 mV, ±251 mV | 3.89 mV, ±245 mV | `slicer_dac` |
 | rx_dfe_select | mux select to output, doubled loads | 11 ps | 15.5 ps | `dfe_timing` |
 | rx_dfe_select | wrong decisions at the slicer's own delay; at 20, 35 and 48 ps, doubled loads | 0; 0 | 0; 4 (complements read 0.5 ps early at 48 ps) | `dfe_timing` |
 | rx_div | rst_n rising to first clk2g edge | 366 ps | 388 ps | `div_reset` |
@@ -456,27 +474,24 @@ Signed fields read back sign-extended to 16 bits. The error and bit counters are
 
 ## CPU time and CI wall time
 
-CPU seconds of each sign-off bench, from the last sign-off run in CI, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`, `dfe_timing`) at a lower one. The slicer bench runs four seeds at a time and the flow eight threads, so the machine holds more simulations than cores, and CPU time under that load runs up to 1.8 times that of the same run on an idle machine. Budgets are the project's own.
+CPU seconds of each sign-off bench, from the sign-off run in CI of 22 December 2026 on a clean clone with nothing else running, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`, `dfe_timing`) at a lower one. The slicer bench runs four seeds at a time and the flow eight threads, so the machine holds more simulations than cores (a load of 15 to 17 while the slicer benches ran), and CPU time under that load runs up to 1.8 times that of the same run on an idle machine. Budgets are the project's own.
 
 | Bench | Budget a corner | tt | ss | ff |
 |---|---|---|---|---|
-| `lane`: block simulations and training | | 349 s | 364 s | 394 s |
-| `lane`: the lane-length run | at most 20 min | 1275 s (21.3 min, **over**) | 1187 s (19.8 min) | 1301 s (21.7 min, **over**) |
-| `lane`, both parts | at most 25 min | 1624 s (27.1 min, **over**) | 1550 s (25.8 min, **over**) | 1695 s (28.2 min, **over**) |
-| `lane_dfe`: training; the lane-length run | at most 20 min | | 370 s; 1189 s (19.8 min) | |
-| `psij`: in all; the lane-length run | at most 20 min | | 1877 s; 1501 s (25.0 min, **over**) | |
-| `model` | at most 10 min | 478 s | 483 s | 507 s |
-| `slicer` | at most 10 min | 1491 s (**over**) | 1501 s (**over**) | 2089 s (**over**) |
-| `pi` | at most 5 min | 366 s (**over**) | 355 s (**over**) | 542 s (**over**) |
-| `dfe_timing` | | 281 s | 273 s | 272 s |
-| `logic` (one run, RTL in Icarus) | | 113 s | | |
-| `flow` (one run, eight threads) | at most 15 min | 8458 s (141 min, **over**) | | |
+| `lane`: block simulations and training | | 265 s | 259 s | 295 s |
+| `lane`: the lane-length run | at most 12 min | 724 s (12.1 min, **over**) | 665 s (11.1 min) | 1096 s (18.3 min, **over**) |
+| `lane_dfe`: training; the lane-length run | at most 12 min | | 268 s; 707 s (11.8 min) | |
+| `psij`: in all; the lane-length run | at most 12 min | | 1174 s; 902 s (15.0 min, **over**) | |
+| `model` | at most 10 min | 269 s | 291 s | 315 s |
+| `slicer` | at most 15 min | 1413 s (23.6 min, **over**) | 1611 s (26.8 min, **over**) | 1352 s (22.5 min, **over**) |
+| `pi` | at most 5 min | 142 s | 137 s | 230 s |
+| `dfe_timing` | | 121 s | 114 s | 112 s |
+| `logic` (one run, RTL in Icarus) | | 34 s | | |
+| `flow` (one run, eight threads) | at most 25 min | 3366 s (56.1 min, **over**) | | |
 
-The `demux` and `pdn` decks and the `wire_view` bench print no CPU time. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 4758 s, 79.3 minutes, against the 30-minute budget, which is **missed**. Sign-off starts its runs in the order of the rows that need them, which puts the flow after the lanes, the slicer and the model benches, and the four planted faults run after the specification checks. The lane's chain of training and a 128-bit lane-length run, with the faults after it, is already longer than 30 minutes, and the specification checks hold about 427 CPU minutes of work, 53 minutes on 8 cores with no processor ever idle (CI wall time failure note).
+The `demux` and `pdn` decks and the `wire_view` bench print no CPU time. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2474 s, 41.2 minutes, and 16407 CPU s, against the 30-minute budget, which is **missed** (CI wall time failure note). The lane-length run at ff takes a 1.5 ps largest step, against 2 ps at tt and ss, and every lane-length run is 225 to 228 UI long against 208.8 before its window followed the channel. The slicer bench now trims and measures four slicers a seed at a 1 ps largest step, where it trimmed two at 2 ps (slicer CPU budget failure note). These budgets are listed as open in `signoff/pending`.
 
-Two earlier CI runs of the same circuits without the flow took 40.2 and 47.5 minutes, and their lane-length runs 1080 to 1339 CPU s: CPU time, and with it the 20-minute budget at tt and ff, moves with the machine's load from run to run. The lane-length run costs 5.7 to 6.2 CPU s a simulated UI under sign-off's load in the last run. Solver options tried on the slicer and interpolator decks (KLU, bypass, Gear) made no run faster, and a larger largest time step or merged breakpoints ended the lane at ff with a time step too small (the CPU budget failure notes of the lane, slicer, interpolator, psij and flow benches). These budgets are listed as open in `signoff/pending`.
-
-The eye scan on the transistor lane (`make eyescan`, outside CI) took 17343 CPU s for five lane runs of 592.8 UI, 58 minutes of wall time.
+The eye scan on the transistor lane (`make eyescan`, outside CI, 21 December 2026) took 17343 CPU s for five lane runs of 592.8 UI, 58 minutes of wall time.
 
 ## Plots
 
@@ -490,7 +505,7 @@ The eye scan on the transistor lane (`make eyescan`, outside CI) took 17343 CPU 
 
 ![Summer eye at ff](plots/lane_eye_ff.png)
 
-The eyes at tt and ss are from the lane runs (`make lane`, on the doubled loads, with the same figures as sign-off's), and the eye at ff is drawn from the raw file of sign-off's `lane` bench at ff (`benches/lane.py --measure-only --plot`). The eye with both DFE taps active, the supply-jitter plot, the eye scan and the routed layout are in their sections above.
+The eyes are drawn from the raw files of sign-off's `lane` bench (`benches/lane.py --corner C --measure-only --plot`), with each data slicer's threshold and the span of the eye at the thresholds. The eye with both DFE taps active, the supply-jitter plot, the eye scan and the routed layout are in their sections above.
 
 ![Bathtub at tt](plots/bathtub_tt.png)
 
@@ -498,7 +513,7 @@ The eyes at tt and ss are from the lane runs (`make lane`, on the doubled loads,
 
 ![Bathtub at ff](plots/bathtub_ff.png)
 
-The bathtubs are the model's estimate at the chosen codes, with 1.5 mV rms noise and 0.5 ps rms random jitter (`python3 -m model.link --parameters ... --plot` on the block simulations of sign-off's lane bench at each corner).
+The bathtubs are the model's estimate at the chosen codes with each data slicer's residual from its trim, with 1.5 mV rms noise and 0.5 ps rms random jitter, and they mark the phases where rx_core locked and the margin either side. They are drawn from the block simulations and training of sign-off's `model` bench (`benches/lane.py --stage model --corner C --measure-only --plot`).
 
 ![Jitter tolerance at tt](plots/jtol_tt.png)
 
@@ -508,4 +523,4 @@ Jitter tolerance and the training trace are from the jtol run at tt: the model w
 
 ## Open items
 
-Every figure not met yet is listed with its reason in `signoff/pending`, which `make test` prints after sign-off. At ff the interpolator's largest phase change between consecutive edges while its code steps is 5.38 ps against 4 ps, after three recorded attempts (interpolator fast-corner failure note). The project's own budgets for CI wall time and for the CPU time of the lane, supply-jitter, slicer, interpolator and flow benches are missed, each with its failure note. A sign-off run with the release bars (`signoff run signoff/rx.toml --release`) has not been completed yet.
+Every figure not met yet is listed with its reason in `signoff/pending`, which `make test` prints after sign-off. At ff the interpolator's largest phase change between consecutive edges while its code steps is 5.38 ps against 4 ps, after three recorded attempts (interpolator fast-corner failure note). The project's own budgets for CI wall time and for the CPU time of the lane-length runs, the slicer bench and the flow are missed, each with its failure note, and the margins at the 1× wire load have not been run again since the eye was taken at the slicers' thresholds. A sign-off run with the release bars (`signoff run signoff/rx.toml --release`) has not been completed yet.

@@ -8,6 +8,7 @@ Every block is one `.subckt` in `circuits/<block>.sp`, with its ports in exactly
 - Devices are ASAP7 BSIM-CMG FinFETs named `N...`, with `l=20n` and an `nfin`, and a short reason for the size beside each one.
 - Every resistor is `{value*rscale}` and every capacitor `{value*cscale}`. Every internal net of a block carries `{0.15f*cscale}` to `vss`, named `cw...`.
 - rx_slicer and rx_dfe_select take their wire load as the parameter `cw` (default `0.15f`), and rx_lane passes them its own `dfe_wire` (default `0.30f`, the doubled view of the DFE slicer block). The nets between the four data slicers and rx_dfe_select carry `dfe_wire` too.
+- rx_slicer's threshold DAC resistors are parameters (`rleg`, `rup1`, `rup2`, `rlow1`, `rlow2`) with the data slicers' values as defaults. rx_lane gives the edge slicers e0 and e1 `rleg=43.48k rup2=654.2k rlow1=7.860k`, a step 1.15 times as large at the same node resistance and code-0 level, because an edge trim also cancels the replica summer's offset.
 - Nothing inside a block is an ideal source, switch, delay or controlled source.
 - Static register bits (codes, `cal_en`, `sel_force`, `mon_edge`) arrive as CMOS levels through a bench resistor of 10 kΩ. A block buffers them before use.
 - Bus bits are separate ports, most significant first (`code2 code1 code0`).

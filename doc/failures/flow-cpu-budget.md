@@ -5,3 +5,5 @@ The budget for the flow bench is 15 CPU minutes. Its first whole run took about 
 rx_core maps to 10369 cells in synthesis and 13142 after placement, the clock tree and repair, on a 2872 µm² core at 50 % utilisation. ASAP7 is slow to route at that size: on this machine 5000 cells had taken 3 to 15 minutes on 8 cores.
 
 No cut has been tried yet. Those that could help are a lower utilisation, so that detailed routing needs fewer passes, fewer threshold-voltage flavours (fewer Liberty files a step and a smaller repair space) and fewer repair passes. The budget stays open in `signoff/pending`.
+
+The plan's budget for the flow is now 25 CPU minutes. In the sign-off run in CI of 22 December 2026 on a clean clone with nothing else running, the flow bench took 3366 CPU s (56.1 minutes), on the same sources as before.

@@ -12,3 +12,5 @@ What was tried:
 The CI wall time stays open in `signoff/pending`.
 
 In the sign-off run in CI on the final circuits (doubled wire loads of the DFE slicer block, the slicer's equalising device, CTLE codes 4, 3 and 7) the lane-length run took 1080, 974 and 1103 CPU s at tt, ss and ff, and the bench 1329, 1229 and 1378 s, so both budgets were met in that run. The next CI run of the same sources took 1258, 1136 and 1339 CPU s for the lane-length run, over 20 minutes at tt and ff, so the budget stays open. An earlier run at ff on the doubled loads, with the slicer still carrying its memory of the last decision, had taken 1873 CPU s for the same 8798 time points.
+
+The plan's budget for a lane-length run is now 12 CPU minutes on a quiet machine. In the sign-off run in CI of 22 December 2026, on a clean clone with nothing else running, the lane-length run took 724, 665 and 1096 CPU s at tt, ss and ff and 707 s for `lane_dfe`. The runs are 225 to 228 UI long, against 208.8 UI before, because the first counted word now holds bits sent a whole pulse tail after the first (pad pulse span failure note), and at ff the largest step is 1.5 ps (lane time step failure note). tt and ff are over 12 minutes, and the budget stays open in `signoff/pending`.

@@ -9,3 +9,5 @@ What was tried:
 3. The attempts on the lane deck itself, which the psij deck contains, are in the lane CPU budget failure note: a larger largest step and merged breakpoints each ended the run with a time step too small.
 
 The run stays over 20 CPU minutes, and the budget stays open in `signoff/pending`.
+
+The plan's budget for a lane-length run is now 12 CPU minutes. In the sign-off run in CI of 22 December 2026, on a clean clone with nothing else running, the psij lane-length run took 902 CPU s (15.0 minutes) and the bench 1174 CPU s.

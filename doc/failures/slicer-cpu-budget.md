@@ -17,3 +17,5 @@ What was tried:
 No seed, search step or window was cut. At a 2 ps step the 20-seed run at tt (`benches/slicer.py --corner tt`) made 1172 ngspice runs in 811 CPU s, and at ff 1368 runs in 1451 CPU s, 212 of them run again after their time step collapsed at ctlep. At 1 ps no run collapsed. The run at ff made 1158 ngspice runs in 1499 CPU s (25.0 minutes) and 438 s of wall time, and the run at tt 1156 runs in 1319 CPU s (22.0 minutes) and 384 s, with other benches' simulations beside them and the load between 3.2 and 3.7 on 8 cores. The budget is missed at both corners. The bench was not run at ss at 1 ps, nor in CI.
 
 A 0.5 ps step moved residuals by up to 2 mV (bench time step note) and cost 1.75 times as much on six seeds at ff.
+
+In the sign-off run in CI of 22 December 2026, on a clean clone with nothing else running but with sign-off's own eight benches beside it (a load of 15 to 17 on 8 cores while the three slicer benches ran), the bench took 1413, 1611 and 1352 CPU s at tt, ss and ff in 1156 to 1158 ngspice runs, with no run needing a second try. That is over the 15 minutes at every corner, and the budget stays open in `signoff/pending`.
