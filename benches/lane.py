@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,84 +14,29 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, corners, cosim, link, measure, mismatch, plots, prbs, raw, tx  # noqa: E402
+from model.constants import TRAINING_LIMIT_WORDS, UI  # noqa: E402
+from model.lane_setting import LaneError, channel_windows, far_end_delay, settings  # noqa: E402
 
 CELLS = ["rx_term", "rx_bias", "rx_ctle", "rx_gain", "rx_summer", "rx_slicer", "rx_dfe_select",
          "rx_pi", "rx_clkbuf", "rx_div", "rx_demux"]
 SLICERS = ["dp0", "dn0", "dp1", "dn1", "e0", "e1", "mon"]
-UI = 62.5e-12
 WORD = 500e-12
 LOGIC_LOAD = "1f"     # rx_core flop input and wire on each demux output
 BIT_RESISTOR = "10k"  # register bits reach the lane through this
-TRAINING_LIMIT_WORDS = 10000  # 20 us, twice the specification's training time
 
 # CHANNEL WINDOWS
 # The counted window and the pad-peak search follow the characterised summer pulse at the
-# lane's CTLE code. The first counted word holds bits sent at least a lead-in after the first
-# bit, and the lead-in spans the pulse's tail, down to this share of its peak, so that every
-# counted bit carries the channel's whole intersymbol interference. A word reaches rx_core's
-# capture edge up to CAPTURE_LATENCY after its oldest bit's peak at the pads, which the bench
-# checks on every run. A channel beyond the bounds stops the bench.
-TAIL_SHARE = 0.01
+# lane's CTLE code (channel_windows). The first counted word holds bits sent at least a lead-in
+# after the first bit, and the lead-in spans the pulse's tail. A word reaches rx_core's capture
+# edge up to CAPTURE_LATENCY after its oldest bit's peak at the pads, which the bench checks on
+# every run.
 CAPTURE_LATENCY = 1.1e-9
-ARRIVAL_LIMIT = 12e-9   # pulse peak after the bit leaves the source
-TAIL_LIMIT_BITS = 64
 PEAK_SEARCH = (1.0e-9, 0.3e-9)  # pad-peak search before and after the summer pulse's peak
 
 # vectors written to the raw file
 SAVED = ["padp", "padn", "xlane.sump_e", "xlane.sumn_e", "xlane.sump_o", "xlane.sumn_o", "xlane.sump_x", "xlane.sumn_x",
          "xlane.clk_d", "xlane.clkb_d", "xlane.clk_e", "xlane.clkb_e", "clk_2g", "vdd_rx", "rst_n",
          *[f"dout{bit}" for bit in range(8)], *[f"eout{bit}" for bit in range(8)]]
-
-
-class LaneError(RuntimeError):
-    pass
-
-
-# SETTINGS
-
-def settings(parameters=None, ctle_code=None, corner=None):
-    """The lane's settings, with the channel windows of the characterised pulse when parameters are
-    given and the largest time step of the corner's process when a corner is."""
-    setting = tomllib.loads((ROOT / "benches" / "lane.toml").read_text())
-    if parameters is not None:
-        setting["channel"] = channel_windows(parameters, ctle_code)
-    if corner is not None:
-        timing = setting["timing"]
-        timing["max_step_ps"] = timing.get(f"max_step_{corners.find(corner)['process'].lower()}_ps",
-                                           timing["max_step_ps"])
-    return setting
-
-
-def channel_windows(parameters, ctle_code):
-    """Arrival and tail of the summer pulse at a CTLE code: {"arrival_s", "tail_bits"}.
-
-    The arrival is the pulse peak after the bit leaves the far-end source, and the tail the
-    whole UI after it to the last cursor of at least TAIL_SHARE of the peak.
-    """
-    pulse = np.asarray(parameters.pulses[ctle_code], dtype=float)
-    peak = int(np.argmax(pulse))
-    if pulse[peak] <= 0:
-        raise LaneError(f"the summer pulse at CTLE code {ctle_code} has no positive peak")
-    arrival = parameters.peak_time(ctle_code)
-    samples = int(round(UI / parameters.step))
-    cursors = np.abs(pulse[peak::samples])
-    strong = np.flatnonzero(cursors >= TAIL_SHARE * pulse[peak])
-    tail = int(strong[-1])
-    if not 0 < arrival <= ARRIVAL_LIMIT:
-        raise LaneError(f"the summer pulse peaks {arrival * 1e9:.2f} ns after the bit leaves the source, beyond the "
-                        f"lane bench's {ARRIVAL_LIMIT * 1e9:g} ns")
-    if tail > TAIL_LIMIT_BITS:
-        raise LaneError(f"the summer pulse keeps {TAIL_SHARE:.0%} of its peak {tail} UI after it, beyond the lane "
-                        f"bench's {TAIL_LIMIT_BITS} UI")
-    if peak + tail * samples >= pulse.size - samples:
-        raise LaneError("the summer pulse's tail runs to the end of its characterisation")
-    return {"arrival_s": float(arrival), "tail_bits": tail}
-
-
-def far_end_delay(setting, parameters):
-    """Instant the first bit leaves the source, against the first cki crossing (the model's time 0)."""
-    timing = setting["timing"]
-    return (timing["tx_start_ns"] - timing["clock_start_ns"]) * 1e-9 - parameters.clock_source_lag
 
 
 # REGISTER BITS
@@ -580,7 +524,7 @@ def model_figures(parameters, bathtub, result, setting):
     else:
         # rx_core never reported ready: the time waited stands as training time, and the model counts the errors
         print(f"rx_core did not train on the model: {result.get('failure')}", file=sys.stderr)
-        figures["training_time_us"] = TRAINING_LIMIT_WORDS * WORD * 1e6
+        figures["training_time_us"] = TRAINING_LIMIT_WORDS * cosim.WORD_PS * 1e-6
         figures["errors_after_training"] = result.get("model_errors", 0)
         figures["bits_after_training"] = result.get("model_bits", 0)
     figures["model_errors_after_training"] = result.get("model_errors", 0)

@@ -1,15 +1,15 @@
-import os
 import re
 import resource
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import curve_fit
 
-from model import channel, corners, link, measure, mismatch, raw, run
-from model.lane_model import CODES, PERIOD, PHASES, SLICERS, UI, Parameters, binary_to_gray
+from model import channel, corners, front_end, measure, mismatch, raw, run
+from model.constants import PERIOD, UI
+from model.lane_model import CODES, PHASES, SLICERS, Parameters, binary_to_gray
+from model.run import CharacterisationError, simulate
 
 ROOT = corners.ROOT
 LANE = ROOT / "circuits" / "rx_lane.sp"
@@ -28,43 +28,12 @@ AC_POINTS = 20            # per decade, 100 MHz to 100 GHz; the response is flat
 RESIDUAL_CODES = (0, 3, 7)  # CTLE codes at which the line left by the input short is read
 
 
-class CharacterisationError(RuntimeError):
-    pass
-
-
 # Block decks run side by side, each ngspice run on one thread. The lane's block simulations come
 # before its lane-length run, so running them four at a time shortens the longest job of sign-off.
 BLOCK_JOBS = 4
 
 
 # NGSPICE
-
-def simulate(text, folder, name, minutes=10):
-    """Run one deck in folder with ngspice and return its log. Raises on any sign of failure.
-
-    Every deck ends its control block by echoing <name>_finished, so a run that stops early
-    is caught even when ngspice exits with 0.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ) if "SPICE_USERINIT_DIR" in os.environ else corners.spiceinit(folder)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise CharacterisationError(f"{name}: ngspice ran past {minutes} min in {folder}") from None
-    except FileNotFoundError:
-        raise CharacterisationError("ngspice is not on the path") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if run.FAILED.search(line)]
-    if done.returncode != 0 or bad:
-        raise CharacterisationError(f"{name} failed (exit {done.returncode}): {bad[:3]}; see {folder / (name + '.log')}")
-    if f"{name}_finished" not in log:
-        raise CharacterisationError(f"{name}: the log shows no end of the analysis; see {folder / (name + '.log')}")
-    return log
-
 
 def figures(log, names, name="deck"):
     """The named figures that a deck echoed, each exactly once and finite."""
@@ -323,10 +292,10 @@ def read_transfers(folder):
             path = Path(folder) / f"front_c{code}_cal{cal}.dat"
             if not path.is_file():
                 raise CharacterisationError(f"front_end_ac wrote no {path.name}")
-            frequencies, _ = link.read_table(path)
+            frequencies, _ = front_end.read_table(path)
             if frequencies[0] > 110e6 or frequencies[-1] < 90e9:
                 raise CharacterisationError(f"{path.name} covers {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz only")
-            transfers[cal].append(link.table(path))
+            transfers[cal].append(front_end.table(path))
     return transfers
 
 
@@ -738,7 +707,7 @@ def summer_pulses(time, pads, transfers, residual_transfers):
     pulse = np.interp(np.arange(0, time[-1], step), time[keep], pads[keep])
     grid = np.arange(0, time[-1], UI / PHASES)
     source_time = np.arange(pulse.size + int(1e-9 / step)) * step
-    shaped = [[np.interp(grid, source_time, link.filtered_pulse(pulse, step, transfer)) for transfer in group]
+    shaped = [[np.interp(grid, source_time, front_end.filtered_pulse(pulse, step, transfer)) for transfer in group]
               for group in (transfers, residual_transfers)]
     pulses = np.array(shaped[0])
     if len(shaped[1]) != len(RESIDUAL_CODES):

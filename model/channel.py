@@ -8,6 +8,7 @@ import skrf
 from scipy.optimize import least_squares, nnls
 
 from model import corners, run, tx
+from model.constants import UI
 
 ROOT = run.ROOT
 DECK = ROOT / "benches" / "channel.sp"
@@ -16,7 +17,6 @@ TERMINATION = ROOT / "circuits" / "rx_term.sp"
 RUNS = ROOT / "build" / "channel"
 PLOT = ROOT / "doc" / "plots" / "channel_loss.png"
 
-UI = tx.UI
 NYQUIST = 8e9  # Z0, delay per length and loss tangent are quoted here
 BRANCHES = 5  # R-L branches per arm, G-C branches per shunt
 FIT = np.geomspace(30e6, 40e9, 240)
@@ -265,12 +265,10 @@ def simulate(name, body, folder, corner="tt", header=None, netlist=None):
     header holds the corner's models, temperature and parameters (by default those of corner),
     and netlist, when given, stands in for circuits/rx_term.sp.
     """
-    from model import blocks
-
     folder = Path(folder)
     text = body.replace("$HEADER", (header or corners.header(corner)).rstrip())
     text = text.replace("$TERMINATION", str(netlist or TERMINATION))
-    blocks.simulate(text, folder, name, minutes=10)
+    run.simulate(text, folder, name, minutes=10)
     return folder
 
 

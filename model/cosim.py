@@ -14,13 +14,13 @@ from cocotb.utils import get_sim_time
 from cocotb_tools.runner import get_runner
 
 from model import measure, prbs
+from model.constants import UI
 from model.lane_model import LaneModel
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "rx_core_harness"
 
-UI = 62.5e-12
 CODES_PER_PERIOD = 64          # interpolator codes in 2 UI
 CLOCK_PERIOD_PS = 500          # clk_2g
 WORD_PS = 4 * CLOCK_PERIOD_PS  # clk_word

@@ -6,9 +6,10 @@ import time
 import tomllib
 from pathlib import Path
 
-from benches import lane as lane_bench
 from model import cosim, link, plots
-from model.lane_model import JITTER_RMS, NOISE_RMS, Parameters
+from model.constants import JITTER_RMS, NOISE_RMS, TRAINING_LIMIT_WORDS
+from model.lane_model import Parameters
+from model.lane_setting import far_end_delay, settings
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "rx.limits.toml"
@@ -92,10 +93,10 @@ def sweep(corner, parameters_path, folder):
     if parameters.corner != corner:
         raise JitterError(f"{parameters_path} holds corner {parameters.corner}, not {corner}")
     bathtub = link.choose(parameters)
-    delay = lane_bench.far_end_delay(lane_bench.settings(), parameters)
+    delay = far_end_delay(settings(), parameters)
     ladders = [(frequency, ladder(frequency)) for frequency in FREQUENCIES_HZ]
     result = cosim.train(parameters, folder / "training", bathtub.code, bathtub.h1_code, bathtub.h2_code,
-                         far_end_delay=delay, limit_words=lane_bench.TRAINING_LIMIT_WORDS, jtol_ladders=ladders)
+                         far_end_delay=delay, limit_words=TRAINING_LIMIT_WORDS, jtol_ladders=ladders)
     (folder / "training.json").write_text(json.dumps(result))
 
     report = {"corner": corner, "source": "model", "parameters": source_name(parameters_path),

@@ -7,15 +7,12 @@ from pathlib import Path
 import numpy as np
 
 from model import prbs
+from model.constants import JITTER_RMS, NOISE_RMS, PERIOD, UI
 
-UI = 62.5e-12
-PERIOD = 2 * UI          # cki and data clock period
 CHUNK = 8                # bits a clk_2g cycle
 PHASES = 256             # pulse samples a UI
 CODES = 64               # interpolator codes a period
 SLICERS = ("dp0", "dn0", "dp1", "dn1", "e0", "e1", "mon")
-NOISE_RMS = 1.5e-3       # V at the slicer input
-JITTER_RMS = 0.5e-12     # s on every sampling clock edge
 SPARE = 3                # symbols either side of the pulse in a sample's window, for the edge and monitor phases
 FLIP_SPACING = 97        # far-end bits between injected errors, beyond the reach of tap 2 and of a PRBS31 checker
 

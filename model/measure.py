@@ -4,8 +4,7 @@ import numpy as np
 from scipy import ndimage
 
 from model import prbs
-
-UI = 62.5e-12
+from model.constants import UI
 
 
 class WaveformError(ValueError):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import link
+from model.constants import BER
 
 ROOT = Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc" / "plots"
@@ -16,7 +16,7 @@ def quantised(path):
     Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
-def bathtub(result, corner, path=None, target=link.BER, margin=None):
+def bathtub(result, corner, path=None, target=BER, margin=None):
     """Error rate against sampling phase of the chosen setting, from the statistical eye.
 
     With margin (link.LockMargin) the curve is the one at the trained slicer residuals, and

@@ -5,6 +5,7 @@ wire load of the DFE slicer block follows the view (RX_WIRE_VIEW) in the same wa
 """
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -59,6 +60,41 @@ def figures(log):
             found[match[1].lower()] = float(match[2])
     return found
 
+
+# DECKS OF THE MODEL
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def simulate(text, folder, name, minutes=10):
+    """Run one deck in folder with ngspice and return its log. Raises on any sign of failure.
+
+    Every deck ends its control block by echoing <name>_finished, so a run that stops early
+    is caught even when ngspice exits with 0.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    environment = dict(os.environ) if "SPICE_USERINIT_DIR" in os.environ else corners.spiceinit(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise CharacterisationError(f"{name}: ngspice ran past {minutes} min in {folder}") from None
+    except FileNotFoundError:
+        raise CharacterisationError("ngspice is not on the path") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if FAILED.search(line)]
+    if done.returncode != 0 or bad:
+        raise CharacterisationError(f"{name} failed (exit {done.returncode}): {bad[:3]}; see {folder / (name + '.log')}")
+    if f"{name}_finished" not in log:
+        raise CharacterisationError(f"{name}: the log shows no end of the analysis; see {folder / (name + '.log')}")
+    return log
+
+
+# COMMAND LINE
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)

@@ -1,8 +1,8 @@
 import argparse
 
 from model import prbs
+from model.constants import UI
 
-UI = 62.5e-12
 SWING = 0.8  # V peak to peak differential, launched into a matched 100 ohm load
 EDGE = 15e-12  # 20-80 %
 RAMP = EDGE / 0.6  # 0-100 % of a linear edge

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from model import blocks, corners, link, mismatch
-from model.blocks import CharacterisationError
-from model.lane_model import CODES, PERIOD, PHASES, UI
+from model.constants import PERIOD, UI
+from model.lane_model import CODES, PHASES
+from model.run import CharacterisationError
 
 VDD = 0.7
 

@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
 from model import corners, mismatch, raw  # noqa: E402
-from model.lane_model import PHASES, UI, Parameters  # noqa: E402
+from model.constants import UI  # noqa: E402
+from model.lane_model import PHASES, Parameters  # noqa: E402
 
 # rx_core's port values: thresholds and fe_trim sign-magnitude, interpolator codes Gray
 CODES = {"ctle_code": 5, "h2_code": 9, "thr_dp0": 12, "thr_dn0": 64 + 10, "thr_dp1": 3, "thr_dn1": 64 + 20,
@@ -206,3 +207,10 @@ def test_a_collapsed_time_step_runs_once_more_at_the_careful_step(monkeypatch, t
     monkeypatch.setattr(lane, "_run_ngspice", lambda *arguments: (_ for _ in ()).throw(lane.LaneError("exit 1")))
     with pytest.raises(lane.LaneError, match="exit 1"):
         lane.run_ngspice(tmp_path, text, 10, careful_step_ps=1.0)
+
+
+def test_a_lane_that_never_trains_reports_the_whole_wait(monkeypatch):
+    monkeypatch.setattr(lane.link, "figures", lambda parameters, bathtub: {})
+    figures = lane.model_figures(Parameters.synthetic(), None, {"failure": "no lock"}, SETTING)
+    assert figures["training_ready"] == 0
+    assert figures["training_time_us"] == pytest.approx(20.0)

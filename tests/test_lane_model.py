@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from model import measure, prbs
-from model.lane_model import (CHUNK, PERIOD, PHASES, UI, LaneModel, Parameters, binary_to_gray, gray_to_binary,
-                              sign_magnitude)
+from model.constants import PERIOD, UI
+from model.lane_model import CHUNK, PHASES, LaneModel, Parameters, binary_to_gray, gray_to_binary, sign_magnitude
 
 PEAK = 1.0e-9
 

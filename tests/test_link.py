@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import link, prbs, run
+from model import front_end, link, prbs, run
+from model.constants import UI
 from model.lane_model import PHASES, Parameters
-from model.link import UI
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 1e-12
@@ -31,10 +31,10 @@ def flat(frequency):
 # FRONT-END TRANSFER
 
 def test_pole_zero_values():
-    ctle = link.pole_zero(0.5, zeros=[2e9], poles=[10e9, 30e9])
+    ctle = front_end.pole_zero(0.5, zeros=[2e9], poles=[10e9, 30e9])
     assert abs(ctle(2e9)) == pytest.approx(0.5 * np.sqrt(2) / np.sqrt(1.04 * (1 + 1 / 225)))
     assert abs(ctle(0.0)) == pytest.approx(0.5)
-    pole = link.pole_zero(2.0, poles=[10e9])
+    pole = front_end.pole_zero(2.0, poles=[10e9])
     assert abs(pole(10e9)) == pytest.approx(2 / np.sqrt(2))
     assert np.angle(pole(10e9)) == pytest.approx(-np.pi / 4)
 
@@ -43,7 +43,7 @@ def test_filtered_pulse_is_a_causal_rc_response():
     tau = 1 / (2 * np.pi * 10e9)
     time = np.arange(0, 2e-9, STEP)
     pulse = np.where((time >= 0.2e-9) & (time < 1.2e-9), 1.0, 0.0)
-    output = link.filtered_pulse(pulse, STEP, link.pole_zero(1.0, poles=[10e9]))[:time.size]
+    output = front_end.filtered_pulse(pulse, STEP, front_end.pole_zero(1.0, poles=[10e9]))[:time.size]
 
     # a sampled edge acts half a step before its first sample
     after = np.clip(time - 0.2e-9 + STEP / 2, 0, None)
@@ -54,12 +54,12 @@ def test_filtered_pulse_is_a_causal_rc_response():
 
 def test_table_from_ngspice_wrdata(tmp_path):
     run.run(ROOT / "tests" / "cases" / "table_rc.sp", "tt", folder=tmp_path)
-    frequencies, values = link.read_table(tmp_path / "table.dat")
+    frequencies, values = front_end.read_table(tmp_path / "table.dat")
     corner = 1 / (2 * np.pi * 1e3 * 100e-15)
     assert frequencies[0] == pytest.approx(10e6) and frequencies[-1] == pytest.approx(40e9)
     assert np.allclose(values, 1 / (1 + 1j * frequencies / corner), rtol=1e-6, atol=1e-9)
 
-    transfer = link.table(tmp_path / "table.dat")
+    transfer = front_end.table(tmp_path / "table.dat")
     between = np.array([1.234e9, 7.7e9, 23e9])
     assert np.allclose(transfer(between), 1 / (1 + 1j * between / corner), rtol=2e-3)
     assert transfer(np.array([50e9]))[0] == 0
@@ -72,7 +72,7 @@ def test_table_delay_moves_the_pulse(tmp_path):
     np.savetxt(tmp_path / "delay.dat", np.column_stack([frequencies, response.real, response.imag]),
                header="frequency h h", comments=" ")
     pulse = synthetic_pulse()
-    output = link.filtered_pulse(pulse, STEP, link.table(tmp_path / "delay.dat"))
+    output = front_end.filtered_pulse(pulse, STEP, front_end.table(tmp_path / "delay.dat"))
     assert (np.argmax(output) - np.argmax(pulse)) * STEP == pytest.approx(delay, abs=1.5e-12)
     assert output.max() == pytest.approx(pulse.max(), rel=0.01)
 
@@ -80,10 +80,10 @@ def test_table_delay_moves_the_pulse(tmp_path):
 def test_table_rejects_a_bad_file(tmp_path):
     (tmp_path / "bad.dat").write_text("frequency h h\n1e7 1 0\n2e7 x 0\n")
     with pytest.raises(ValueError, match="text among the numbers"):
-        link.read_table(tmp_path / "bad.dat")
+        front_end.read_table(tmp_path / "bad.dat")
     (tmp_path / "short.dat").write_text("1e7 1\n2e7 1\n")
     with pytest.raises(ValueError, match="frequency, real and imaginary"):
-        link.read_table(tmp_path / "short.dat")
+        front_end.read_table(tmp_path / "short.dat")
 
 
 def test_pulse_file_keeps_its_time_origin(tmp_path):
@@ -94,8 +94,8 @@ def test_pulse_file_keeps_its_time_origin(tmp_path):
     for name, times, values in (("at_zero", time, pulse), ("early", np.concatenate([early, time]),
                                                            np.concatenate([np.zeros(early.size), pulse]))):
         np.savetxt(tmp_path / f"{name}.txt", np.column_stack([times, values]))
-    at_zero, step = link.read_pulse(tmp_path / "at_zero.txt")
-    shifted, _ = link.read_pulse(tmp_path / "early.txt")
+    at_zero, step = front_end.read_pulse(tmp_path / "at_zero.txt")
+    shifted, _ = front_end.read_pulse(tmp_path / "early.txt")
     assert step == pytest.approx(STEP)
     assert time[np.argmax(at_zero)] == pytest.approx(PEAK, abs=STEP)
     assert time[np.argmax(shifted)] == pytest.approx(PEAK, abs=STEP)

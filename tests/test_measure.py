@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from model import measure, prbs
-from model.measure import UI, WaveformError
+from model.constants import UI
+from model.measure import WaveformError
 
 SAMPLE_SEED = 11
 
