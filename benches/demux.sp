@@ -47,40 +47,13 @@ rreset reset_src rst_n 10k
 * Data leave the DFE select 79.5 ps after their clock edge, edge samples
 * leave their slicer 35 ps after the edge clock (31.25 ps after the data
 * clock), and the monitor leaves its retime 34 ps after clk. Each stream
-* carries the data bits, so aligned words hold the same sequence.
-veven even_src 0 pwl(
-+ 0p 0 570p 0 580p {vdd} 695p {vdd} 705p 0 945p 0 955p {vdd} 1070p {vdd} 1080p 0 1320p 0
-+ 1330p {vdd} 1570p {vdd} 1580p 0 1695p 0 1705p {vdd} 1945p {vdd} 1955p 0 2070p 0 2080p {vdd}
-+ 2195p {vdd} 2205p 0 2320p 0 2330p {vdd} 2570p {vdd} 2580p 0 2695p 0 2705p {vdd} 3195p {vdd}
-+ 3205p 0 3320p 0 3330p {vdd} 3570p {vdd} 3580p 0 3945p 0 3955p {vdd} 4195p {vdd} 4205p 0 4320p 0
-+ 4330p {vdd} 4445p {vdd} 4455p 0
-+ ) td={data_delay - tdriver}
-vodd odd_src 0 pwl(
-+ 0p 0 1007.5p 0 1017.5p {vdd} 1132.5p {vdd} 1142.5p 0 1757.5p 0 1767.5p {vdd} 2007.5p {vdd}
-+ 2017.5p 0 2507.5p 0 2517.5p {vdd} 2632.5p {vdd} 2642.5p 0 2757.5p 0 2767.5p {vdd} 2882.5p {vdd}
-+ 2892.5p 0 3257.5p 0 3267.5p {vdd} 3757.5p {vdd} 3767.5p 0 4007.5p 0 4017.5p {vdd} 4132.5p {vdd}
-+ 4142.5p 0 4507.5p 0 4517.5p {vdd} 4632.5p {vdd} 4642.5p 0
-+ ) td={data_delay - tdriver}
-vedge_even edge_even_src 0 pwl(
-+ 0p 0 570p 0 580p {vdd} 695p {vdd} 705p 0 945p 0 955p {vdd} 1070p {vdd} 1080p 0 1320p 0
-+ 1330p {vdd} 1570p {vdd} 1580p 0 1695p 0 1705p {vdd} 1945p {vdd} 1955p 0 2070p 0 2080p {vdd}
-+ 2195p {vdd} 2205p 0 2320p 0 2330p {vdd} 2570p {vdd} 2580p 0 2695p 0 2705p {vdd} 3195p {vdd}
-+ 3205p 0 3320p 0 3330p {vdd} 3570p {vdd} 3580p 0 3945p 0 3955p {vdd} 4195p {vdd} 4205p 0 4320p 0
-+ 4330p {vdd} 4445p {vdd} 4455p 0
-+ ) td={edge_delay - tdriver}
-vedge_odd edge_odd_src 0 pwl(
-+ 0p 0 1007.5p 0 1017.5p {vdd} 1132.5p {vdd} 1142.5p 0 1757.5p 0 1767.5p {vdd} 2007.5p {vdd}
-+ 2017.5p 0 2507.5p 0 2517.5p {vdd} 2632.5p {vdd} 2642.5p 0 2757.5p 0 2767.5p {vdd} 2882.5p {vdd}
-+ 2892.5p 0 3257.5p 0 3267.5p {vdd} 3757.5p {vdd} 3767.5p 0 4007.5p 0 4017.5p {vdd} 4132.5p {vdd}
-+ 4142.5p 0 4507.5p 0 4517.5p {vdd} 4632.5p {vdd} 4642.5p 0
-+ ) td={edge_delay - tdriver}
-vmonitor monitor_src 0 pwl(
-+ 0p 0 570p 0 580p {vdd} 695p {vdd} 705p 0 945p 0 955p {vdd} 1070p {vdd} 1080p 0 1320p 0
-+ 1330p {vdd} 1570p {vdd} 1580p 0 1695p 0 1705p {vdd} 1945p {vdd} 1955p 0 2070p 0 2080p {vdd}
-+ 2195p {vdd} 2205p 0 2320p 0 2330p {vdd} 2570p {vdd} 2580p 0 2695p 0 2705p {vdd} 3195p {vdd}
-+ 3205p 0 3320p 0 3330p {vdd} 3570p {vdd} 3580p 0 3945p 0 3955p {vdd} 4195p {vdd} 4205p 0 4320p 0
-+ 4330p {vdd} 4445p {vdd} 4455p 0
-+ ) td={monitor_delay - tdriver}
+* carries the data bits, so aligned words hold the same sequence. The control
+* block sets the points of these sources from sent before the run.
+veven even_src 0 pwl(0 0) td={data_delay - tdriver}
+vodd odd_src 0 pwl(0 0) td={data_delay - tdriver}
+vedge_even edge_even_src 0 pwl(0 0) td={edge_delay - tdriver}
+vedge_odd edge_odd_src 0 pwl(0 0) td={edge_delay - tdriver}
+vmonitor monitor_src 0 pwl(0 0) td={monitor_delay - tdriver}
 xeven even_src even_drive vdd 0 bench_driver
 xodd odd_src din_odd vdd 0 bench_driver
 xedge_even edge_even_src din_e0 vdd 0 bench_driver
@@ -134,6 +107,41 @@ compose sent values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 
 let ui = 62.5e-12
 let step = 0.5e-12
 let words = 6
+
+* STREAMS
+* Each source steps to its next bit over 10 ps centred on the decision time.
+* The even sources carry the even bits of sent and the odd sources the odd bits.
+let supply = @vbench[dc]
+let first_even = 0
+let first_odd = 1
+foreach parity even odd
+  let k = first_$parity
+  let level = sent[k]
+  let points = vector(4 * length(sent))
+  let points[0] = 0
+  let points[1] = level * supply
+  let count = 2
+  let k = k + 2
+  while k lt length(sent)
+    if sent[k] ne level
+      let centre = 200p + k * ui
+      let points[count] = centre - 5p
+      let points[count+1] = level * supply
+      let level = sent[k]
+      let points[count+2] = centre + 5p
+      let points[count+3] = level * supply
+      let count = count + 4
+    end
+    let k = k + 2
+  end
+  let points_$parity = points[0,count-1]
+end
+alter @veven[pwl] = points_even
+alter @vedge_even[pwl] = points_even
+alter @vmonitor[pwl] = points_even
+alter @vodd[pwl] = points_odd
+alter @vedge_odd[pwl] = points_odd
+
 tran 0.5p 4.7n 0 1p
 linearize
 let half = v(vdd)[10] / 2

@@ -44,46 +44,13 @@ vsense_clk clk_drive clk 0
 * Each decision lands slicer_ps after its clock edge. Bit k is decided at
 * 200 ps + k UI, even bits on clk and odd bits on clkb. The first six pairs
 * agree, which starts the recursion right. After that dp and dn always
-* disagree, so a wrong select shows as a wrong bit.
-vdp0 dp0_src 0 pwl(
-+ 0p {vdd} 320p {vdd} 330p 0 445p 0 455p {vdd} 570p {vdd} 580p 0 945p 0 955p {vdd} 1070p {vdd}
-+ 1080p 0 1320p 0 1330p {vdd} 1695p {vdd} 1705p 0 1945p 0 1955p {vdd} 2070p {vdd} 2080p 0 2195p 0
-+ 2205p {vdd} 2445p {vdd} 2455p 0 2570p 0 2580p {vdd} 2695p {vdd} 2705p 0 3070p 0 3080p {vdd}
-+ 3195p {vdd} 3205p 0 3570p 0 3580p {vdd} 3820p {vdd} 3830p 0 4070p 0 4080p {vdd} 4445p {vdd}
-+ 4455p 0 4695p 0 4705p {vdd} 4820p {vdd} 4830p 0 4945p 0 4955p {vdd} 5070p {vdd} 5080p 0 5320p 0
-+ 5330p {vdd} 5445p {vdd} 5455p 0
-+ ) td={slicer_ps*1p - tdriver}
-vdn0 dn0_src 0 pwl(
-+ 0p {vdd} 320p {vdd} 330p 0 445p 0 455p {vdd} 945p {vdd} 955p 0 1070p 0 1080p {vdd} 1320p {vdd}
-+ 1330p 0 1695p 0 1705p {vdd} 1945p {vdd} 1955p 0 2070p 0 2080p {vdd} 2195p {vdd} 2205p 0 2445p 0
-+ 2455p {vdd} 2570p {vdd} 2580p 0 2695p 0 2705p {vdd} 3070p {vdd} 3080p 0 3195p 0 3205p {vdd}
-+ 3570p {vdd} 3580p 0 3820p 0 3830p {vdd} 4070p {vdd} 4080p 0 4445p 0 4455p {vdd} 4695p {vdd}
-+ 4705p 0 4820p 0 4830p {vdd} 4945p {vdd} 4955p 0 5070p 0 5080p {vdd} 5320p {vdd} 5330p 0 5445p 0
-+ 5455p {vdd}
-+ ) td={slicer_ps*1p - tdriver}
-vdp1 dp1_src 0 pwl(
-+ 0p 0 632.5p 0 642.5p {vdd} 1007.5p {vdd} 1017.5p 0 1507.5p 0 1517.5p {vdd} 1757.5p {vdd}
-+ 1767.5p 0 1882.5p 0 1892.5p {vdd} 2257.5p {vdd} 2267.5p 0 2382.5p 0 2392.5p {vdd} 2507.5p {vdd}
-+ 2517.5p 0 2757.5p 0 2767.5p {vdd} 3007.5p {vdd} 3017.5p 0 3382.5p 0 3392.5p {vdd} 3507.5p {vdd}
-+ 3517.5p 0 3632.5p 0 3642.5p {vdd} 3757.5p {vdd} 3767.5p 0 3882.5p 0 3892.5p {vdd} 4132.5p {vdd}
-+ 4142.5p 0 4507.5p 0 4517.5p {vdd} 5132.5p {vdd} 5142.5p 0 5382.5p 0 5392.5p {vdd} 5882.5p {vdd}
-+ 5892.5p 0
-+ ) td={slicer_ps*1p - tdriver}
-vdn1 dn1_src 0 pwl(
-+ 0p 0 1007.5p 0 1017.5p {vdd} 1507.5p {vdd} 1517.5p 0 1757.5p 0 1767.5p {vdd} 1882.5p {vdd}
-+ 1892.5p 0 2257.5p 0 2267.5p {vdd} 2382.5p {vdd} 2392.5p 0 2507.5p 0 2517.5p {vdd} 2757.5p {vdd}
-+ 2767.5p 0 3007.5p 0 3017.5p {vdd} 3382.5p {vdd} 3392.5p 0 3507.5p 0 3517.5p {vdd} 3632.5p {vdd}
-+ 3642.5p 0 3757.5p 0 3767.5p {vdd} 3882.5p {vdd} 3892.5p 0 4132.5p 0 4142.5p {vdd} 4507.5p {vdd}
-+ 4517.5p 0 5132.5p 0 5142.5p {vdd} 5382.5p {vdd} 5392.5p 0 5882.5p 0 5892.5p {vdd}
-+ ) td={slicer_ps*1p - tdriver}
-vmon mon_src 0 pwl(
-+ 0p 0 320p 0 330p {vdd} 445p {vdd} 455p 0 570p 0 580p {vdd} 820p {vdd} 830p 0 945p 0 955p {vdd}
-+ 1445p {vdd} 1455p 0 1570p 0 1580p {vdd} 1820p {vdd} 1830p 0 2195p 0 2205p {vdd} 2445p {vdd}
-+ 2455p 0 2570p 0 2580p {vdd} 2695p {vdd} 2705p 0 2945p 0 2955p {vdd} 3070p {vdd} 3080p 0 3195p 0
-+ 3205p {vdd} 3570p {vdd} 3580p 0 3695p 0 3705p {vdd} 4070p {vdd} 4080p 0 4320p 0 4330p {vdd}
-+ 4570p {vdd} 4580p 0 4820p 0 4830p {vdd} 4945p {vdd} 4955p 0 5070p 0 5080p {vdd} 5195p {vdd}
-+ 5205p 0 5320p 0 5330p {vdd} 5445p {vdd} 5455p 0 5570p 0 5580p {vdd}
-+ ) td={93.75p - tdriver}
+* disagree, so a wrong select shows as a wrong bit. The control block sets the
+* points of these sources from spec_p, spec_n and monitor before each run.
+vdp0 dp0_src 0 pwl(0 0) td={slicer_ps*1p - tdriver}
+vdn0 dn0_src 0 pwl(0 0) td={slicer_ps*1p - tdriver}
+vdp1 dp1_src 0 pwl(0 0) td={slicer_ps*1p - tdriver}
+vdn1 dn1_src 0 pwl(0 0) td={slicer_ps*1p - tdriver}
+vmon mon_src 0 pwl(0 0) td={93.75p - tdriver}
 xdp0 dp0_src dp0_drive vdd 0 bench_driver
 xdn0 dn0_src dn0 vdd 0 bench_driver
 xdp1 dp1_src dp1 vdd 0 bench_driver
@@ -130,12 +97,60 @@ let ui = 62.5e-12
 let first = 200e-12
 let step = 0.5e-12
 
+* SLICER OUTPUTS
+* Each source steps to its next bit over 10 ps centred on the decision time.
+* dp0 and dn0 carry the even bits of spec_p and spec_n, dp1 and dn1 the odd
+* bits, and mon one bit of monitor each clk period.
+let supply = @vbench[dc]
+let bits_mon = vector(2 * length(monitor))
+let k = 0
+while k lt length(bits_mon)
+  let bits_mon[k] = monitor[floor(k/2)]
+  let k = k + 1
+end
+let bits_dp0 = spec_p
+let bits_dn0 = spec_n
+let bits_dp1 = spec_p
+let bits_dn1 = spec_n
+let first_dp0 = 0
+let first_dn0 = 0
+let first_dp1 = 1
+let first_dn1 = 1
+let first_mon = 0
+foreach source dp0 dn0 dp1 dn1 mon
+  let bits = bits_$source
+  let k = first_$source
+  let level = bits[k]
+  let points = vector(4 * length(bits))
+  let points[0] = 0
+  let points[1] = level * supply
+  let count = 2
+  let k = k + 2
+  while k lt length(bits)
+    if bits[k] ne level
+      let centre = first + k * ui
+      let points[count] = centre - 5p
+      let points[count+1] = level * supply
+      let level = bits[k]
+      let points[count+2] = centre + 5p
+      let points[count+3] = level * supply
+      let count = count + 4
+    end
+    let k = k + 2
+  end
+  let points_$source = points[0,count-1]
+end
+
 * RUNS
 * Slicer delays of 20, 35 and 48 ps, the ff, tt and ss figures, all at this
 * corner. The force checks run at 35 ps only.
 foreach delay 20 35 48
   alterparam slicer_ps = $delay
   reset
+  * reset brings back the netlist's points, so they are set again after it
+  foreach source dp0 dn0 dp1 dn1 mon
+    alter @v{$source}[pwl] = points_$source
+  end
   let last_bit = 64
   if $delay eq 35
     let last_bit = 96
