@@ -25,8 +25,8 @@ LEAD = 2.0e-9            # the clocks start, and the first code reaches the outp
 # showed for one cycle only, and its dwell held no settled edge.
 UPDATE_HZ = 1.82e9
 TAIL = 1.25e-9           # the last code reaches the output and settles
-# At ff the sweep took eight iterations a step at 5p and ended in a step too
-# small, so the ff process runs at 3p.
+# At ff a 5 ps step read the largest code step 0.3 ps high and the INL 0.5 degrees
+# high against a run at 2 ps, and 3 ps reads both within 0.05 of it.
 MAX_STEP = {"ff": "3p"}
 MAX_STEP_OTHER = "5p"
 START_CODE = 8           # mid-quadrant, where the steps on either side are the largest

@@ -50,11 +50,36 @@ Np y a vdd vdd pmos_lvt l=20n nfin={fins}    $ minimum for logic, 2 on the enabl
 Nn y a vss vss nmos_lvt l=20n nfin={fins}    $ matches the pmos
 .ends rx_pi_inv
 
-* ENABLE DRIVER
-.subckt rx_pi_driver a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=8    $ a third wider than the nmos, so a line rises as fast as it falls at tt
-Nn y a vss vss nmos_lvt l=20n nfin=6    $ 3 ps edges into 24 enable fins and 1 fF
-.ends rx_pi_driver
+* NAND
+.subckt rx_pi_nand a b y vdd vss
+Npa y a vdd vdd pmos_lvt l=20n nfin=1      $ minimum, decode settles within half a divided cycle
+Npb y b vdd vdd pmos_lvt l=20n nfin=1      $ minimum
+Nna y a stack vss nmos_lvt l=20n nfin=1    $ minimum
+Nnb stack b vss vss nmos_lvt l=20n nfin=1  $ minimum
+cw_stack stack vss {0.15f*cscale}
+.ends rx_pi_nand
+
+* NOR
+.subckt rx_pi_nor a b y vdd vss
+Npa stack a vdd vdd pmos_lvt l=20n nfin=1  $ minimum
+Npb y b stack vdd pmos_lvt l=20n nfin=1    $ minimum
+Nna y a vss vss nmos_lvt l=20n nfin=1      $ minimum
+Nnb y b vss vss nmos_lvt l=20n nfin=1      $ minimum
+cw_stack stack vss {0.15f*cscale}
+.ends rx_pi_nor
+
+* AND-OR-INVERT
+* y is low when a and b are both high or c is high.
+.subckt rx_pi_aoi a b c y vdd vss
+Npa push a vdd vdd pmos_lvt l=20n nfin=1   $ minimum
+Npb push b vdd vdd pmos_lvt l=20n nfin=1   $ minimum
+Npc y c push vdd pmos_lvt l=20n nfin=1     $ minimum
+Nna y a pull vss nmos_lvt l=20n nfin=1     $ minimum
+Nnb pull b vss vss nmos_lvt l=20n nfin=1   $ minimum
+Nnc y c vss vss nmos_lvt l=20n nfin=1      $ minimum
+cw_push push vss {0.15f*cscale}
+cw_pull pull vss {0.15f*cscale}
+.ends rx_pi_aoi
 
 * MINORITY
 * y is low when two or more inputs are high (an inverted majority).
@@ -84,17 +109,50 @@ Nn1 y b a_b vss nmos_lvt l=20n nfin=1        $ minimum, static path
 Np1 y b_b a_b vdd pmos_lvt l=20n nfin=1      $ minimum, static path
 .ends rx_pi_xor
 
-* WEIGHTED SLICE
-* The enable devices sit next to the mixing node, so a disabled slice
-* isolates its input ramp from the node.
-.subckt rx_pi_slice a y en en_b vdd vss weight=1
-Npa up a vdd vdd pmos_lvt l=20n nfin={weight}    $ one fin per weight unit
-Npe y en_b up vdd pmos_lvt l=20n nfin={2*weight} $ two fins per unit, so the pmos stack matches the nmos stack
-Nne y en dn vss nmos_lvt l=20n nfin={weight}     $ one fin per weight unit
-Nna dn a vss vss nmos_lvt l=20n nfin={weight}    $ one fin per weight unit
-cw_up up vss {0.15f*cscale}
-cw_dn dn vss {0.15f*cscale}
-.ends rx_pi_slice
+* UNIT SLICE
+* One sixteenth of the interpolator weight, in the I bank while g_b is high
+* and in the Q bank while it is low. The slave latch moves it on the rising
+* edge of ck. The enable devices sit next to the mixing node, so the bank
+* that is off isolates its input ramp from the node.
+* t and tb each come from an inverter two stages after store, so they switch
+* together and cross near mid-rail, above the nmos threshold and below the
+* pmos one. Each half of the slice therefore turns the arriving bank on
+* before it turns the leaving bank off.
+.subckt rx_pi_unit g_b ck ck_b drive_i drive_q mix vdd vss
+Ntn store ck g_b vss nmos_lvt l=20n nfin=1          $ slave latch as rx_pi_latch
+Ntp store ck_b g_b vdd pmos_lvt l=20n nfin=2        $ twice the nmos, so store rises as fast as it falls
+Nop q store vdd vdd pmos_lvt l=20n nfin=1           $ minimum
+Non q store vss vss nmos_lvt l=20n nfin=1           $ matches the pmos
+Nkp1 keep_up q vdd vdd pmos_lvt l=20n nfin=1        $ minimum keeper
+Nkp2 store ck keep_up vdd pmos_lvt l=20n nfin=1     $ minimum keeper, on while shut
+Nkn2 store ck_b keep_down vss nmos_lvt l=20n nfin=1 $ minimum keeper, on while shut
+Nkn1 keep_down q vss vss nmos_lvt l=20n nfin=1      $ minimum keeper
+Ndn delayed vdd store vss nmos_lvt l=20n nfin=1     $ always on, stands in for the inverter that makes q
+Ndp delayed vss store vdd pmos_lvt l=20n nfin=1     $ always on, with the nmos
+Nbp tb q vdd vdd pmos_lvt l=20n nfin=1              $ minimum, drives 3 enable fins
+Nbn tb q vss vss nmos_lvt l=20n nfin=1              $ matches the pmos
+Nap t delayed vdd vdd pmos_lvt l=20n nfin=1         $ as tb
+Nan t delayed vss vss nmos_lvt l=20n nfin=1         $ as tb
+Nqpa up_q drive_q vdd vdd pmos_lvt l=20n nfin=1     $ one fin a unit, as every slice
+Nqpe mix tb up_q vdd pmos_lvt l=20n nfin=2          $ two fins, so the pmos stack matches the nmos stack
+Nqne mix t dn_q vss nmos_lvt l=20n nfin=1           $ one fin a unit
+Nqna dn_q drive_q vss vss nmos_lvt l=20n nfin=1     $ one fin a unit
+Nipa up_i drive_i vdd vdd pmos_lvt l=20n nfin=1     $ as the Q half
+Nipe mix t up_i vdd pmos_lvt l=20n nfin=2           $ as the Q half
+Nine mix tb dn_i vss nmos_lvt l=20n nfin=1          $ as the Q half
+Nina dn_i drive_i vss vss nmos_lvt l=20n nfin=1     $ as the Q half
+cw_store store vss {0.15f*cscale}
+cw_q q vss {0.15f*cscale}
+cw_keep_up keep_up vss {0.15f*cscale}
+cw_keep_down keep_down vss {0.15f*cscale}
+cw_delayed delayed vss {0.15f*cscale}
+cw_t t vss {0.15f*cscale}
+cw_tb tb vss {0.15f*cscale}
+cw_up_q up_q vss {0.15f*cscale}
+cw_dn_q dn_q vss {0.15f*cscale}
+cw_up_i up_i vss {0.15f*cscale}
+cw_dn_i dn_i vss {0.15f*cscale}
+.ends rx_pi_unit
 
 .subckt rx_pi cki ckib ckq ckqb c5 c4 c3 c2 c1 c0 out vdd vss
 
@@ -125,8 +183,8 @@ xsync0 code0_b div_clk div_clk_b sync0_b sync0_hold vdd vss rx_pi_dff
 
 * SECOND FLOP, MASTER LATCHES
 * The second flop is split around the decode. Its master latches take the
-* Gray code as div_clk falls, and its slave latches take the decoded weights,
-* so every weight line of a step moves on the same rising edge of div_clk.
+* Gray code as div_clk falls, and the slave latches of the unit slices take
+* the decoded lines, so a step moves its slice on the rising edge of div_clk.
 xmaster5 sync5_b div_clk_b div_clk gray5 vdd vss rx_pi_latch
 xmaster4 sync4_b div_clk_b div_clk gray4 vdd vss rx_pi_latch
 xmaster3 sync3_b div_clk_b div_clk gray3 vdd vss rx_pi_latch
@@ -140,37 +198,51 @@ xgray2 gray2 gray2_b vdd vss rx_pi_inv
 xgray1 gray1 gray1_b vdd vss rx_pi_inv
 xgray0 gray0 gray0_b vdd vss rx_pi_inv
 
-* GRAY DECODE
+* FOLD
 * Binary bit k folded by b4 is the parity of gray3..grayk, so the Q weight
 * needs no binary code. b5 is gray5 (Q polarity), b5 ^ b4 is gray4 (I
-* polarity) and b4 is gray5 ^ gray4 (which bank holds the unit slice).
+* polarity) and b4 is gray5 ^ gray4 (the unit slice that moves between
+* banks at a quadrant boundary). fold0 takes gray1 ^ gray0 in parallel
+* with fold2, so the decode settles well within the low half of div_clk.
 xfold2 gray3 gray3_b gray2 gray2_b fold2 vdd vss rx_pi_xor
 xfold2b fold2 fold2_b vdd vss rx_pi_inv
 xfold2d fold2_b fold2_buf vdd vss rx_pi_inv
+xlow gray1 gray1_b gray0 gray0_b low vdd vss rx_pi_xor
+xlowb low low_b vdd vss rx_pi_inv
+xlowd low_b low_buf vdd vss rx_pi_inv
 xfold1 fold2_buf fold2_b gray1 gray1_b fold1 vdd vss rx_pi_xor
 xfold1b fold1 fold1_b vdd vss rx_pi_inv
 xfold1d fold1_b fold1_buf vdd vss rx_pi_inv
-xfold0 fold1_buf fold1_b gray0 gray0_b fold0 vdd vss rx_pi_xor
-xunit gray5 gray5_b gray4 gray4_b unit_early vdd vss rx_pi_xor
-
-* SECOND FLOP, SLAVE LATCHES
-* Each enable line has its own slave latch, fed with the true or the
-* complement of its bit, so both polarities of every bit move together.
-* Every slave input comes from an inverter, so each latch charges alike.
+xfold0 fold2_buf fold2_b low_buf low_b fold0 vdd vss rx_pi_xor
 xfold0b fold0 fold0_b vdd vss rx_pi_inv
-xfold0d fold0_b fold0_buf vdd vss rx_pi_inv
+xunit gray5 gray5_b gray4 gray4_b unit_early vdd vss rx_pi_xor
 xunitb unit_early unit_early_b vdd vss rx_pi_inv
-xunitd unit_early_b unit_early_buf vdd vss rx_pi_inv
-xslave3 gray3 div_clk div_clk_b flip3_b vdd vss rx_pi_latch
-xslave3b gray3_b div_clk div_clk_b flip3 vdd vss rx_pi_latch
-xslave2 fold2_buf div_clk div_clk_b flip2_b vdd vss rx_pi_latch
-xslave2b fold2_b div_clk div_clk_b flip2 vdd vss rx_pi_latch
-xslave1 fold1_buf div_clk div_clk_b flip1_b vdd vss rx_pi_latch
-xslave1b fold1_b div_clk div_clk_b flip1 vdd vss rx_pi_latch
-xslave0 fold0_buf div_clk div_clk_b flip0_b vdd vss rx_pi_latch
-xslave0b fold0_b div_clk div_clk_b flip0 vdd vss rx_pi_latch
-xslaveu unit_early_buf div_clk div_clk_b unit_b vdd vss rx_pi_latch
-xslaveub unit_early_b div_clk div_clk_b unit vdd vss rx_pi_latch
+
+* THERMOMETER DECODE
+* Line j is high when the folded weight is j or more (j = 1 to 15), so one
+* line changes at each step. The upper pair of folded bits gives the rows
+* (one or more, two or more and three or more fours) and the lower pair the
+* columns. Every line enters its slave latch as its complement.
+xrow1 gray3_b fold2_b row1 vdd vss rx_pi_nand
+xrow3 gray3_b fold2_b row3 vdd vss rx_pi_nor
+xrow3b row3 row3_b vdd vss rx_pi_inv
+xrow1b row1 row1_b vdd vss rx_pi_inv
+xcolumn1 fold1_b fold0_b column1 vdd vss rx_pi_nand
+xcolumn3 fold1_b fold0_b column3 vdd vss rx_pi_nor
+xline1 row1 column1 line1_b vdd vss rx_pi_nor
+xline2 row1 fold1_buf line2_b vdd vss rx_pi_nor
+xline3 row1 column3 line3_b vdd vss rx_pi_nor
+xline5 row1 column1 gray3 line5_b vdd vss rx_pi_aoi
+xline6 row1 fold1_buf gray3 line6_b vdd vss rx_pi_aoi
+xline7 row1 column3 gray3 line7_b vdd vss rx_pi_aoi
+xline9 gray3 column1 row3 line9_b vdd vss rx_pi_aoi
+xline10 gray3 fold1_buf row3 line10_b vdd vss rx_pi_aoi
+xline11 gray3 column3 row3 line11_b vdd vss rx_pi_aoi
+xline13 row3 column1 line13_b vdd vss rx_pi_nand
+xline14 row3 fold1_buf line14_b vdd vss rx_pi_nand
+xline15 row3 column3 line15_b vdd vss rx_pi_nand
+
+* POLARITY LATCHES
 xslave4 gray4 div_clk div_clk_b gray4_slave_b vdd vss rx_pi_latch
 xslave5 gray5 div_clk div_clk_b gray5_slave_b vdd vss rx_pi_latch
 xlate4 gray4_slave_b div_clk_b div_clk gray4_late vdd vss rx_pi_latch
@@ -189,45 +261,8 @@ xlate5 gray5_slave_b div_clk_b div_clk gray5_late vdd vss rx_pi_latch
 xpolarity_i gray4 gray4_late gray5 select_i_b vdd vss rx_pi_minority
 xpolarity_q gray5 gray5_late gray4_b select_q_b vdd vss rx_pi_minority
 
-* ENABLE DRIVERS
-* The enable gates sit on the mixing node and pick up its swing. Both
-* polarities come from inverters of equal size, so the I and Q banks see the
-* same disturbance.
-xw3 flip3_b weight3 vdd vss rx_pi_driver
-xw2 flip2_b weight2 vdd vss rx_pi_driver
-xw1 flip1_b weight1 vdd vss rx_pi_driver
-xw0 flip0_b weight0 vdd vss rx_pi_driver
-xwb3 flip3 weight3_b vdd vss rx_pi_driver
-xwb2 flip2 weight2_b vdd vss rx_pi_driver
-xwb1 flip1 weight1_b vdd vss rx_pi_driver
-xwb0 flip0 weight0_b vdd vss rx_pi_driver
-xub unit_b unit_q vdd vss rx_pi_driver
-xu unit unit_q_b vdd vss rx_pi_driver
 xsi select_i_b select_i vdd vss rx_pi_inv
 xsq select_q_b select_q vdd vss rx_pi_inv
-
-* ENABLE LOAD BALANCE
-* Idle gates bring every enable line to the load of bit 3 (16 pmos and 8 nmos
-* enable fins), so all lines switch together at every corner. When the light
-* lines of a step from 7 to 8 moved first, the code passed 0 or 15 for a few
-* picoseconds while the mixing node crossed, and that edge moved up to 2 ps
-* the wrong way.
-Nbw0p vdd weight0 vdd vdd pmos_lvt l=20n nfin=14      $ 16 less bit 0's 2
-Nbw0n vss weight0 vss vss nmos_lvt l=20n nfin=7       $ 8 less bit 0's 1
-Nbv0p vdd weight0_b vdd vdd pmos_lvt l=20n nfin=14    $ as weight0
-Nbv0n vss weight0_b vss vss nmos_lvt l=20n nfin=7     $ as weight0
-Nbw1p vdd weight1 vdd vdd pmos_lvt l=20n nfin=12      $ 16 less bit 1's 4
-Nbw1n vss weight1 vss vss nmos_lvt l=20n nfin=6       $ 8 less bit 1's 2
-Nbv1p vdd weight1_b vdd vdd pmos_lvt l=20n nfin=12    $ as weight1
-Nbv1n vss weight1_b vss vss nmos_lvt l=20n nfin=6     $ as weight1
-Nbw2p vdd weight2 vdd vdd pmos_lvt l=20n nfin=8       $ 16 less bit 2's 8
-Nbw2n vss weight2 vss vss nmos_lvt l=20n nfin=4       $ 8 less bit 2's 4
-Nbv2p vdd weight2_b vdd vdd pmos_lvt l=20n nfin=8     $ as weight2
-Nbv2n vss weight2_b vss vss nmos_lvt l=20n nfin=4     $ as weight2
-Nbuqp vdd unit_q vdd vdd pmos_lvt l=20n nfin=14       $ as weight0
-Nbuqn vss unit_q vss vss nmos_lvt l=20n nfin=7        $ as weight0
-Nbubp vdd unit_q_b vdd vdd pmos_lvt l=20n nfin=14     $ as weight0
-Nbubn vss unit_q_b vss vss nmos_lvt l=20n nfin=7      $ as weight0
 
 * PHASE SELECT
 Nsin0 phase_i select_i_b cki vss nmos_lvt l=20n nfin=1    $ minimum, drives one shaper gate
@@ -253,21 +288,25 @@ rshq shape_q drive_q {3k*rscale}
 cdri drive_i vss {1f*cscale}
 cdrq drive_q vss {1f*cscale}
 
-* I BANK
-* The binary slices carry 0 to 15 units and the extra unit slice the sixteenth,
-* so one bank can hold the whole weight at a quadrant boundary.
-xi3 drive_i mix weight3_b weight3 vdd vss rx_pi_slice weight=8
-xi2 drive_i mix weight2_b weight2 vdd vss rx_pi_slice weight=4
-xi1 drive_i mix weight1_b weight1 vdd vss rx_pi_slice weight=2
-xi0 drive_i mix weight0_b weight0 vdd vss rx_pi_slice weight=1
-xiu drive_i mix unit_q_b unit_q vdd vss rx_pi_slice weight=1
-
-* Q BANK
-xq3 drive_q mix weight3 weight3_b vdd vss rx_pi_slice weight=8
-xq2 drive_q mix weight2 weight2_b vdd vss rx_pi_slice weight=4
-xq1 drive_q mix weight1 weight1_b vdd vss rx_pi_slice weight=2
-xq0 drive_q mix weight0 weight0_b vdd vss rx_pi_slice weight=1
-xqu drive_q mix unit_q unit_q_b vdd vss rx_pi_slice weight=1
+* UNIT SLICES
+* Fifteen slices follow the thermometer lines and the sixteenth moves at the
+* quadrant boundaries, so one bank can hold the whole weight there.
+xunit1 line1_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit2 line2_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit3 line3_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit4 row1_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit5 line5_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit6 line6_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit7 line7_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit8 gray3_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit9 line9_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit10 line10_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit11 line11_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit12 row3_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit13 line13_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit14 line14_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit15 line15_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
+xunit16 unit_early_b div_clk div_clk_b drive_i drive_q mix vdd vss rx_pi_unit
 
 * MIXING NODE
 * The capacitor makes the node integrate the bank currents over the I-to-Q gap.
@@ -325,49 +364,48 @@ cw35 gray0_b vss {0.15f*cscale}
 cw36 fold2 vss {0.15f*cscale}
 cw37 fold2_b vss {0.15f*cscale}
 cw38 fold2_buf vss {0.15f*cscale}
-cw39 fold1 vss {0.15f*cscale}
-cw40 fold1_b vss {0.15f*cscale}
-cw41 fold1_buf vss {0.15f*cscale}
-cw42 fold0 vss {0.15f*cscale}
-cw43 unit_early vss {0.15f*cscale}
-cw44 fold0_b vss {0.15f*cscale}
-cw45 fold0_buf vss {0.15f*cscale}
-cw46 unit_early_b vss {0.15f*cscale}
-cw47 unit_early_buf vss {0.15f*cscale}
-cw48 flip3_b vss {0.15f*cscale}
-cw49 flip3 vss {0.15f*cscale}
-cw50 flip2_b vss {0.15f*cscale}
-cw51 flip2 vss {0.15f*cscale}
-cw52 flip1_b vss {0.15f*cscale}
-cw53 flip1 vss {0.15f*cscale}
-cw54 flip0_b vss {0.15f*cscale}
-cw55 flip0 vss {0.15f*cscale}
-cw56 unit_b vss {0.15f*cscale}
-cw57 unit vss {0.15f*cscale}
-cw58 gray4_slave_b vss {0.15f*cscale}
-cw59 gray5_slave_b vss {0.15f*cscale}
-cw60 gray4_late vss {0.15f*cscale}
-cw61 gray5_late vss {0.15f*cscale}
-cw62 select_i_b vss {0.15f*cscale}
-cw63 select_q_b vss {0.15f*cscale}
-cw64 weight3 vss {0.15f*cscale}
-cw65 weight2 vss {0.15f*cscale}
-cw66 weight1 vss {0.15f*cscale}
-cw67 weight0 vss {0.15f*cscale}
-cw68 weight3_b vss {0.15f*cscale}
-cw69 weight2_b vss {0.15f*cscale}
-cw70 weight1_b vss {0.15f*cscale}
-cw71 weight0_b vss {0.15f*cscale}
-cw72 unit_q vss {0.15f*cscale}
-cw73 unit_q_b vss {0.15f*cscale}
-cw74 select_i vss {0.15f*cscale}
-cw75 select_q vss {0.15f*cscale}
-cw76 phase_i vss {0.15f*cscale}
-cw77 phase_q vss {0.15f*cscale}
-cw78 shape_i vss {0.15f*cscale}
-cw79 shape_q vss {0.15f*cscale}
-cw80 drive_i vss {0.15f*cscale}
-cw81 drive_q vss {0.15f*cscale}
-cw82 mix vss {0.15f*cscale}
-cw83 sense vss {0.15f*cscale}
+cw39 low vss {0.15f*cscale}
+cw40 low_b vss {0.15f*cscale}
+cw41 low_buf vss {0.15f*cscale}
+cw42 fold1 vss {0.15f*cscale}
+cw43 fold1_b vss {0.15f*cscale}
+cw44 fold1_buf vss {0.15f*cscale}
+cw45 fold0 vss {0.15f*cscale}
+cw46 fold0_b vss {0.15f*cscale}
+cw47 unit_early vss {0.15f*cscale}
+cw48 unit_early_b vss {0.15f*cscale}
+cw49 row1 vss {0.15f*cscale}
+cw50 row1_b vss {0.15f*cscale}
+cw51 row3 vss {0.15f*cscale}
+cw52 row3_b vss {0.15f*cscale}
+cw53 column1 vss {0.15f*cscale}
+cw54 column3 vss {0.15f*cscale}
+cw55 line1_b vss {0.15f*cscale}
+cw56 line2_b vss {0.15f*cscale}
+cw57 line3_b vss {0.15f*cscale}
+cw58 line5_b vss {0.15f*cscale}
+cw59 line6_b vss {0.15f*cscale}
+cw60 line7_b vss {0.15f*cscale}
+cw61 line9_b vss {0.15f*cscale}
+cw62 line10_b vss {0.15f*cscale}
+cw63 line11_b vss {0.15f*cscale}
+cw64 line13_b vss {0.15f*cscale}
+cw65 line14_b vss {0.15f*cscale}
+cw66 line15_b vss {0.15f*cscale}
+cw67 gray4_slave_b vss {0.15f*cscale}
+cw68 gray5_slave_b vss {0.15f*cscale}
+cw69 gray4_late vss {0.15f*cscale}
+cw70 gray5_late vss {0.15f*cscale}
+cw71 select_i_b vss {0.15f*cscale}
+cw72 select_q_b vss {0.15f*cscale}
+cw73 select_i vss {0.15f*cscale}
+cw74 select_q vss {0.15f*cscale}
+cw75 phase_i vss {0.15f*cscale}
+cw76 phase_q vss {0.15f*cscale}
+cw77 shape_i vss {0.15f*cscale}
+cw78 shape_q vss {0.15f*cscale}
+cw79 drive_i vss {0.15f*cscale}
+cw80 drive_q vss {0.15f*cscale}
+cw81 mix vss {0.15f*cscale}
+cw82 sense vss {0.15f*cscale}
 .ends rx_pi

@@ -110,7 +110,7 @@ def test_the_clock_path_takes_the_lane_s_own_draw(tmp_path):
     blocks_of_path = tuple(f"xlane.{name}." for name in ("xpi_d", "xbuf_d", "xdp0", "xdn0", "xdp1", "xdn1", "xsel",
                                                           "xdiv"))
     assert shifts == {name: shift for name, shift in lane_shifts.items() if name.startswith(blocks_of_path)}
-    assert sum(name.startswith(("xlane.xpi_d.", "xlane.xbuf_d.")) for name in shifts) == 448 + 12
+    assert sum(name.startswith(("xlane.xpi_d.", "xlane.xbuf_d.")) for name in shifts) == 728 + 12
 
     # the stand-in copy holds the interpolator and clock buffer alone
     stub = text[text.index(f".subckt {psij.STUB} "):]
