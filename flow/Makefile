@@ -10,6 +10,10 @@ ORFS = $(MAKE) --no-print-directory -C $(RUN) -f $(FLOW_HOME)/Makefile \
 export TMPDIR = /tmp
 export RX_TIMING_DIR
 
+# Idle OpenMP threads sleep rather than spin, because spinning counts as CPU time. Global placement
+# gives the same result either way.
+export OMP_WAIT_POLICY = PASSIVE
+
 .PHONY: all synth timing plot clean
 
 all:

@@ -18,8 +18,10 @@ export ADDER_MAP_FILE :=
 export RX_SDC_FILE        = $(RX_ROOT)/flow/constraints.sdc
 
 # CELLS
-# RVT cells alone miss the CDR's vote and step paths at the slow corner, so repair may take LVT and SLVT.
-export ASAP7_USE_VT = RVT LVT SLVT
+# RVT cells alone miss the CDR's vote and step paths at the slow corner, so synthesis and repair may
+# take SLVT cells too. LVT is not needed for timing and is left out, because each flavour adds ten
+# Liberty files to every step and its cells to the router's pin access.
+export ASAP7_USE_VT = RVT SLVT
 
 # CORNERS
 # Synthesis maps at the slow corner; placement, tree and routing repair both.
@@ -45,12 +47,21 @@ export POST_PDN_TCL           = $(RX_ROOT)/flow/connect_clock_buffer.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(RX_ROOT)/flow/post_cts.tcl
 
+# ROUTING
+# The detailed router takes the pin access points that global routing has stored, rather than
+# computing them a second time. The other arguments are the flow's defaults.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1 -no_pin_access
+
+# REPORTS
+# No row reads the flow's own metrics, so their reports after each step are not run.
+export SKIP_REPORT_METRICS = 1
+
 # The kit's M8 and M9 have no resistance, which stops the flow's drop analysis, so none is run.
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 
 # RUN
 # Sign-off reaches the flow's rows after the lanes' and the block benches', so it starts as the lanes
-# end and takes eight threads.
-export NUM_CORES = 8
+# end and takes eight threads. A run beside other jobs sets NUM_CORES in the environment.
+export NUM_CORES ?= 8
 export OR_SEED   = 7

@@ -8,4 +8,4 @@ With both Liberty corners in the flow's session, a generated clock carries the s
 
 The same run measured the interpolator and static code budgets from the ideal clock edge, so the balanced tree's latency counted against them. They are now bounded from the register's clock pin (`set_max_delay -ignore_clock_latency`).
 
-The ripple adders of the kit's full-adder map also made the CDR's monitor gap path a chain of eight full-adder cells, so the flow leaves the adders to ABC (ADDER_MAP_FILE empty) and may use LVT and SLVT cells.
+The ripple adders of the kit's full-adder map also made the CDR's monitor gap path a chain of eight full-adder cells, so the flow leaves the adders to ABC (ADDER_MAP_FILE empty) and may use SLVT cells as well as RVT.
