@@ -46,3 +46,5 @@ CPU seconds of the steps, from the flow's logs. The rest of each total is the tw
 | Fill and final report | 72 | 38 | 48 |
 
 The settings of trial run 2 are now in the flow. Its 2301 CPU s still miss the budget, and its detailed routing alone took 1675 CPU s, more than the whole budget. On eight threads the router's first pass on the CI run's design took 678 CPU s against 609 s on three, so a sign-off run on eight threads will take more CPU than trial run 2. The budget stays open.
+
+A whole run of the bench with these settings on eight threads (22 December 2026, machine shared with two lane runs) gave the figures of trial run 2 to the last digit (+17.2 ps setup, +2.2 ps hold, 13,163 cells) and took 2542 CPU s.
