@@ -122,7 +122,8 @@ def seeded_lane(netlist, folder):
     return path, line.split()[-1]
 
 
-def deck(setting, header, codes, includes, subcircuit, held=(), operating_point=False, extra=(), saved=()):
+def deck(setting, header, codes, includes, subcircuit, held=(), operating_point=False, extra=(), saved=(),
+         klu=True):
     """The lane deck: the transient, or with operating_point the operating point alone, written to guess.raw.
 
     extra lines go in after the lane, and saved names more vectors to write to lane.raw.
@@ -178,7 +179,7 @@ def deck(setting, header, codes, includes, subcircuit, held=(), operating_point=
         *extra,
         "",
         *held,
-        ".options klu",
+        *([".options klu"] if klu else []),
     ]
     if operating_point:
         # op inside the control block alone: an .op card would be run a second time by batch mode

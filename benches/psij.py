@@ -338,8 +338,11 @@ def main():
         held = lane.clocked_start(folder, setting, header, codes, netlist, args.minutes)
         held += path_start(held)
         held += analog_start(folder, held)
+        # KLU left the time step collapsing at the victim's supply site 70 ps after rst_n rose at ss,
+        # at 2, 1.5 and 1 ps largest steps, with Gear and with damped trapezoids; the default solver runs
+        # through (psij solver failure note).
         text = lane.deck(setting, header, codes, [lane_path, path], lane_subcircuit, held,
-                         extra=copy_lines(setting), saved=saved_vectors())
+                         extra=copy_lines(setting), saved=saved_vectors(), klu=False)
         lane_cpu = lane.run_ngspice(folder, text, args.minutes, careful_step_ps=setting["timing"]["careful_step_ps"])
 
     figures, series, supply = measure_psij(setting, folder / "lane.raw", vdd)
