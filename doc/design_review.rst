@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was handed, with the requirements, to reviewers who had no part in it. Each worked concrete cases through the whole design, one kind of failure each (ordinary operation, limits and mode changes, budgets), and reported only faults with a failing case. A second reading of the first transistor lane gave R11 to R17, and a second reading of the plan gave the cases S1 to S3, which were worked out on paper and then each simulated here at the shortest bench that shows it. A reading of the trained lane gave R18 to R25, found on the sign-off run's raw files with a reader and an eye fold written apart from the project's code. R23 (the interpolator's code step at ff, which needs thermometer banks) and R24 (budgets measured with nothing else running, and a cheaper flow) are not built yet and are not in the table. The plan was fixed for every finding below and no requirement was eased. The last column says whether the test or run that covers a finding is built, and what it showed. Figures name their run; "model" marks a figure of the link model, every other figure is from the transistor schematics.
+The plan was handed, with the requirements, to reviewers who had no part in it. Each worked concrete cases through the whole design, one kind of failure each (ordinary operation, limits and mode changes, budgets), and reported only faults with a failing case. A second reading of the first transistor lane gave R11 to R17, and a second reading of the plan gave the cases S1 to S3, which were worked out on paper and then each simulated here at the shortest bench that shows it. A reading of the trained lane gave R18 to R25, found on the sign-off run's raw files with a reader and an eye fold written apart from the project's code. The plan was fixed for every finding below and no requirement was eased. The last column says whether the test or run that covers a finding is built, and what it showed. Figures name their run; "model" marks a figure of the link model, every other figure is from the transistor schematics.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +145,18 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - The CTLE, h1 and h2 are chosen with every data slicer 8 mV off its centre. After training the margin is read left and right of the phases where rx_core locked, each half's, with each data slicer's residual from its trim and the model's slicer characterisation, and it is twice the smaller side.
      - Stretch row ``margin_1e12``. Unit tests of ``link.lock_margin`` with the lock centred, late, early and outside the bathtub, and one slicer off its centre. The bathtub plots mark the locked phases.
      - built: 0.591, 0.548 and 0.557 UI at tt, ss and ff, the right side the smaller (0.296, 0.274 and 0.278 UI), with residuals of −0.3 to +3.8 mV (sign-off ``model`` of 22 December 2026); 0.698, 0.674 and 0.700 UI around the optimum with 8 mV on every slicer
+   * - R23
+     - At ff the interpolator's code step was 5.38 ps against 4, and 6.06 ps at ff_rc_high. Where all four binary weight bits changed (7 to 8 within a quadrant), a falling edge first moved the wrong way while the old slices turned off and the new ones turned on.
+     - high
+     - Each bank is 16 unit slices. Fifteen follow a thermometer decode of the folded weight and the sixteenth moves at the quadrant boundaries, so every code step moves one slice. Each slice has its own slave latch and an enable pair that switches together and crosses at mid-rail, so each half makes the new slice before it breaks the old one.
+     - Row ``pi_code_step`` at every corner on both clock edges. The ``pi`` bench at ff_rc_high and ff_hot_low (``python3 benches/pi.py --corner <crossing>``), outside CI.
+     - built: 3.20, 3.63 and 3.80 ps at tt, ss and ff, worse edge, with INL 5.25°, 5.10° and 9.45° (sign-off ``pi`` of 22 December 2026), and 3.21 ps at ff_rc_high and 3.54 ps at ff_hot_low (``pi`` bench outside CI). What is left at ff is the bow of the phase curve, and at ss a 1.1 ps overshoot of the first falling edge after a step. Four variants tried on the thermometer interpolator are recorded in the interpolator fast-corner failure note. The interpolator grew from 448 to 728 devices, and the ``psij`` deck, which holds six of them, now runs without KLU (supply-jitter solver failure note)
+   * - R24
+     - The budget rows reported CI at 79 minutes and the flow at 141 CPU minutes, figures taken beside other heavy jobs, and the flow was the largest bench.
+     - medium
+     - Budgets are read from the sign-off run in CI on a clean clone with an empty HOME and nothing else running, and the run is named. The flow takes RVT and SLVT cells only, reuses the pin access of global routing, skips its metrics reports and lets idle threads sleep.
+     - CPU seconds printed by every bench, CI wall time in the datasheet, the project's budget rows in ``signoff/pending``.
+     - built: the sign-off run in CI of 22 December 2026 on a clean clone with nothing else running took 39.7 minutes; the flow took 2299 CPU s against 3366 before its cuts and still misses 25 minutes, as do the lane-length, psij, slicer and ff interpolator runs, each listed with its figure in ``signoff/pending``
    * - R25
      - The lane bench and the characterisation assumed the 14 dB channel's delay and tail: the pad pulse ran a fixed 8 ns, counting began at a fixed instant, the pad-peak search was fixed, and a closed eye ended in a division by zero.
      - medium

@@ -29,19 +29,19 @@ Unless a row says otherwise, each figure is from the sign-off run of `make test`
 |---|---|---|---|---|---|
 | PRBS7 bits counted, transistor lane through pads and channel | at least 127 | 128 | 128 | 128 | transistors, doubled, `lane` |
 | PRBS7 errors over those bits | 0 | 0 | 0 | 0 | transistors, doubled, `lane` |
-| Summer eye height at the slicers' thresholds, conditioned on the previous bit | at least 40 mV at ss | 209.9 mV | 155.8 mV | 230.0 mV | transistors, doubled, `lane` |
-| Summer eye width, the same eye | at least 0.35 UI at ss | 0.875 UI | 0.818 UI | 0.897 UI | transistors, doubled, `lane` |
-| Summer eye free of thresholds (printed beside): height, width | | 207.8 mV, 1.247 UI | 159.6 mV, 1.239 UI | 226.9 mV, 1.242 UI | transistors, doubled, `lane` |
-| Model against transistors: eye height, eye width | at most 20 %, 20 % | 2.8 %, 2.7 % | 5.4 %, 6.5 % | 0.2 %, 0.8 % | model and transistors, doubled, `lane` |
-| Model against transistors: data sampling instant | at most 0.1 UI | 0.024 UI | 0.032 UI | 0.060 UI | model and transistors, doubled, `lane` |
-| Median data crossing at the replica summer against the edge clock, where a bang-bang loop on the transistors would lock | at most 0.1 UI | +0.028 UI | +0.030 UI | −0.005 UI | transistors, doubled, on the model's codes, `lane` |
+| Summer eye height at the slicers' thresholds, conditioned on the previous bit | at least 40 mV at ss | 201.5 mV | 155.5 mV | 230.0 mV | transistors, doubled, `lane` |
+| Summer eye width, the same eye | at least 0.35 UI at ss | 0.883 UI | 0.816 UI | 0.892 UI | transistors, doubled, `lane` |
+| Summer eye free of thresholds (printed beside): height, width | | 208.1 mV, 1.260 UI | 159.5 mV, 1.238 UI | 226.6 mV, 1.230 UI | transistors, doubled, `lane` |
+| Model against transistors: eye height, eye width | at most 20 %, 20 % | 5.0 %, 0.8 % | 2.9 %, 0.6 % | 0.4 %, 0.7 % | model and transistors, doubled, `lane` |
+| Model against transistors: data sampling instant | at most 0.1 UI | 0.031 UI | 0.014 UI | 0.057 UI | model and transistors, doubled, `lane` |
+| Median data crossing at the replica summer against the edge clock, where a bang-bang loop on the transistors would lock | at most 0.1 UI | −0.017 UI | +0.034 UI | +0.017 UI | transistors, doubled, on the model's codes, `lane` |
 | Latency, a bit at the pad to the word register that holds it | at most 10 ns | 3.98 ns | 4.00 ns | 3.97 ns | transistors, doubled, and rx_gearbox in Icarus, `lane` |
-| Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.414 pJ/bit | 0.297 pJ/bit | 0.582 pJ/bit | transistors, doubled, `lane` |
-| Drift of the mean die supply over the counted window | at most 3 mV | 0.010 mV | 0.052 mV | 0.014 mV | transistors, doubled, `lane` |
+| Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.415 pJ/bit | 0.298 pJ/bit | 0.584 pJ/bit | transistors, doubled, `lane` |
+| Drift of the mean die supply over the counted window | at most 3 mV | 0.039 mV | 0.060 mV | 0.027 mV | transistors, doubled, `lane` |
 | Both DFE taps active (CTLE code 0, h1 code 7, h2 code 3): bits, errors | at least 127, 0 | | 128, 0 | | transistors, doubled, `lane_dfe` |
 | Both DFE taps active: h1 at the summer output | at least 20 mV | | 26.3 mV | | transistors, doubled, `lane_dfe` |
-| Both DFE taps active: summer eye height at the slicers' thresholds, conditioned | at least 40 mV | | 67.1 mV | | transistors, doubled, `lane_dfe` |
-| Both DFE taps active, model against transistors: eye height, eye width, sampling instant | at most 20 %, 20 %, 0.1 UI | | 0.2 %, 18.0 %, 0.057 UI | | model and transistors, doubled, `lane_dfe` |
+| Both DFE taps active: summer eye height at the slicers' thresholds, conditioned | at least 40 mV | | 67.3 mV | | transistors, doubled, `lane_dfe` |
+| Both DFE taps active, model against transistors: eye height, eye width, sampling instant | at most 20 %, 20 %, 0.1 UI | | 0.7 %, 10.4 %, 0.064 UI | | model and transistors, doubled, `lane_dfe` |
 | Supply-induced jitter of the data clock, seven aggressors, peak to peak | at most 3 ps | | 0.30 ps | | transistors, doubled, `psij` |
 | Data slicer clock to latch output, 5 mV in | at most 48 ps | 29.8 ps | 43.7 ps | 21.5 ps | transistors, doubled, `dfe_timing` |
 | Summer tap-2 and input-step settling to 90 % | at most 35 ps | 7.6, 5.5 ps | 10.2, 5.9 ps | 6.1, 5.2 ps | transistors, doubled, `dfe_timing` |
@@ -50,19 +50,19 @@ Unless a row says otherwise, each figure is from the sign-off run of `make test`
 | Errors on the model after rx_core reports ready | 0 | 0 in 100032 bits | 0 in 100032 bits | 0 in 100032 bits | model, `model` |
 | Reset release to ready | at most 10 µs | 5.60 µs | 5.60 µs | 5.60 µs | model, `model` |
 | Sinusoidal jitter tolerated at 4 MHz | at least 0.6 UIpp | 1.5 UIpp | 1.5 UIpp | 1.5 UIpp | model, `model` |
-| Sinusoidal jitter tolerated at 100 MHz | at least 0.1 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | model, `model` |
+| Sinusoidal jitter tolerated at 100 MHz | at least 0.1 UIpp | 0.6 UIpp | 0.45 UIpp | 0.6 UIpp | model, `model` |
 | Frequency offset tracked, either sign | at least 300 ppm | 600 ppm | 600 ppm | 600 ppm | model, `model` |
-| Estimated timing margin at 1e-12, twice the smaller side of the phases where rx_core locked (stretch) | at least 0.15 UI | 0.591 UI | 0.548 UI | 0.557 UI | model, `model` |
+| Estimated timing margin at 1e-12, twice the smaller side of the phases where rx_core locked (stretch) | at least 0.15 UI | 0.646 UI | 0.514 UI | 0.510 UI | model, `model` |
 | Slicer offset after trim, worst of dp0, dn0, e0 and the monitor over 20 seeds | at most 8 mV | 6.0 mV | 4.0 mV | 5.0 mV | transistors, doubled, `slicer` |
 | Residual searches (±32 mV) ending at their window's edge | 0 | 0 | 0 | 0 | transistors, doubled, `slicer` |
 | Trim range over σ of the offset it cancels, smallest part | at least 4 | 5.11 | 4.62 | 5.59 | transistors, doubled, `slicer` |
 | Slicer offset before trim, worst (stretch) | | 138 mV | 117 mV | 152 mV | transistors, doubled, `slicer` |
-| Interpolator codes a period, backward steps, INL, the worse of rising `clk` and `clkb` | 64, 0, at most 15° | 64, 0, 5.6° | 64, 0, 5.0° | 64, 0, 9.7° | transistors, doubled, `pi` |
-| Interpolator phase change between consecutive edges of `clk` and `clkb` while stepping | at most 4 ps | 3.31 ps | 3.33 ps | **5.38 ps, missed** | transistors, doubled, `pi` |
+| Interpolator codes a period, backward steps, INL, the worse of rising `clk` and `clkb` | 64, 0, at most 15° | 64, 0, 5.3° | 64, 0, 5.1° | 64, 0, 9.5° | transistors, doubled, `pi` |
+| Interpolator phase change between consecutive edges of `clk` and `clkb` while stepping | at most 4 ps | 3.20 ps | 3.63 ps | 3.80 ps | transistors, doubled, `pi` |
 | rx_core bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 10, 0 | | | RTL, `logic` |
 | Slicer residual after calibration with the far end transmitting | at most 8 mV | 1.0 mV | | | RTL and model, `logic` |
 | Largest interpolator code change between two `clk_2g` cycles | at most 1 code | 1 | | | RTL, `logic` |
-| Routed rx_core, worst setup and hold slack of the slow and fast Liberty corners, each alone, 5 % derate | at least 0 | 0.0228 ns, 0.0101 ns | | | OpenROAD flow and OpenSTA, `flow` |
+| Routed rx_core, worst setup and hold slack of the slow and fast Liberty corners, each alone, 5 % derate | at least 0 | 0.0172 ns, 0.0022 ns | | | OpenROAD flow and OpenSTA, `flow` |
 | Derate applied; Liberty corners timed | at least 5 %; at least 2 | 5 %; 2 | | | OpenROAD flow and OpenSTA, `flow` |
 | Detailed-route and antenna violations of the routed rx_core | 0; 0 | 0; 0 | | | OpenROAD flow, `flow` |
 | Demux output changes off a fall of `clk_2g`; word errors | 0; 0 | 0; 0 | 0; 0 | 0; 0 | transistors, `demux` |
@@ -71,7 +71,7 @@ Unless a row says otherwise, each figure is from the sign-off run of `make test`
 | Channel loss at 8 GHz | 14.0 ± 0.3 dB | 14.00 dB | | | channel model, `make channel` |
 | Eye scan on the transistor lane against its threshold-free summer eye: height, width | | 222 mV against 207 mV, 1.125 UI against 1.219 UI (one grid step) | | | transistors, doubled, `make eyescan`, 21 December 2026, before the eye at the thresholds |
 
-Each transistor lane counts 128 bits through pads, channel, slicers and demux, so it shows that the lane carries data on its codes and proves no error rate. Error rates are the model's: zero errors in 100032 bits after training, and zero in 100000 bits at each tolerance point. The datasheet (`doc/datasheet.md`) has the figures behind these rows, the margins at both wire loads, the block figures, the crossed corners, the CPU time of each bench and the plots. Every row not met, and every part not built, is listed with its reason in `signoff/pending`, which `make test` prints. So are the project's own budgets that are missed: CI took 41.2 minutes on 8 cores in its last run against 30, the flow bench took 56 CPU minutes against 25, the slicer bench 22.5 to 26.8 CPU minutes a corner against 15, and the lane-length runs at tt and ff and in the supply-jitter bench 12.1 to 18.3 CPU minutes against 12. The eye scan on the transistor lane, the routed layout and the latency are described in the datasheet.
+Each transistor lane counts 128 bits through pads, channel, slicers and demux, so it shows that the lane carries data on its codes and proves no error rate. Error rates are the model's: zero errors in 100032 bits after training, and zero in 100000 bits at each tolerance point. The datasheet (`doc/datasheet.md`) has the figures behind these rows, the margins at both wire loads, the block figures, the crossed corners, the CPU time of each bench and the plots. Every row not met, and every part not built, is listed with its reason in `signoff/pending`, which `make test` prints. So are the project's own budgets that are missed: CI took 39.7 minutes on 8 cores in its last run against 30, the flow bench took 38 CPU minutes against 25, the slicer bench 22.5 to 26.8 CPU minutes a corner against 15, and the lane-length runs at tt and ff and in the supply-jitter bench 12.1 to 18.3 CPU minutes against 12. The eye scan on the transistor lane, the routed layout and the latency are described in the datasheet.
 
 ## Tools
 
@@ -89,7 +89,7 @@ The project needs these on the machine:
 Both commands do their own set-up on a fresh machine.
 
 ```
-make lane     # rx_core trained on the model at tt, then the whole seeded transistor lane on its codes (about 17 CPU minutes)
+make lane     # rx_core trained on the model at tt, then the whole seeded transistor lane on its codes (about 20 CPU minutes)
 make test     # unit tests beside signoff run on every configuration in signoff/, then the open items
 ```
 

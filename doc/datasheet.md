@@ -21,19 +21,19 @@ Model figures are estimates. The model adds 1.5 mV rms noise at every slicer inp
 |---|---|---|---|---|---|
 | PRBS7 bits counted, transistor lane through pads and channel | at least 127 | 128 | 128 | 128 | transistors, doubled, `lane` |
 | PRBS7 errors over those bits | 0 | 0 | 0 | 0 | transistors, doubled, `lane` |
-| Summer eye height at the slicers' thresholds, conditioned on the previous bit | at least 40 mV at ss | 209.9 mV | 155.8 mV | 230.0 mV | transistors, doubled, `lane` |
-| Summer eye width, the same eye | at least 0.35 UI at ss | 0.875 UI | 0.818 UI | 0.897 UI | transistors, doubled, `lane` |
-| Summer eye free of thresholds (printed beside): height, width | | 207.8 mV, 1.247 UI | 159.6 mV, 1.239 UI | 226.9 mV, 1.242 UI | transistors, doubled, `lane` |
-| Model against transistors: eye height, eye width | at most 20 %, 20 % | 2.8 %, 2.7 % | 5.4 %, 6.5 % | 0.2 %, 0.8 % | model and transistors, doubled, `lane` |
-| Model against transistors: data sampling instant | at most 0.1 UI | 0.024 UI | 0.032 UI | 0.060 UI | model and transistors, doubled, `lane` |
-| Median data crossing at the replica summer against the edge clock | at most 0.1 UI | +0.028 UI | +0.030 UI | −0.005 UI | transistors, doubled, on the model's codes, `lane` |
+| Summer eye height at the slicers' thresholds, conditioned on the previous bit | at least 40 mV at ss | 201.5 mV | 155.5 mV | 230.0 mV | transistors, doubled, `lane` |
+| Summer eye width, the same eye | at least 0.35 UI at ss | 0.883 UI | 0.816 UI | 0.892 UI | transistors, doubled, `lane` |
+| Summer eye free of thresholds (printed beside): height, width | | 208.1 mV, 1.260 UI | 159.5 mV, 1.238 UI | 226.6 mV, 1.230 UI | transistors, doubled, `lane` |
+| Model against transistors: eye height, eye width | at most 20 %, 20 % | 5.0 %, 0.8 % | 2.9 %, 0.6 % | 0.4 %, 0.7 % | model and transistors, doubled, `lane` |
+| Model against transistors: data sampling instant | at most 0.1 UI | 0.031 UI | 0.014 UI | 0.057 UI | model and transistors, doubled, `lane` |
+| Median data crossing at the replica summer against the edge clock | at most 0.1 UI | −0.017 UI | +0.034 UI | +0.017 UI | transistors, doubled, on the model's codes, `lane` |
 | Latency, a bit at the pad to the word register that holds it | at most 10 ns | 3.98 ns | 4.00 ns | 3.97 ns | transistors, doubled, and rx_gearbox in Icarus, `lane` |
-| Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.414 pJ/bit | 0.297 pJ/bit | 0.582 pJ/bit | transistors, doubled, `lane` |
-| Drift of the mean die supply over the counted window | at most 3 mV | 0.010 mV | 0.052 mV | 0.014 mV | transistors, doubled, `lane` |
+| Energy, clock buffers and interpolators included | at most 1.0 pJ/bit at tt | 0.415 pJ/bit | 0.298 pJ/bit | 0.584 pJ/bit | transistors, doubled, `lane` |
+| Drift of the mean die supply over the counted window | at most 3 mV | 0.039 mV | 0.060 mV | 0.027 mV | transistors, doubled, `lane` |
 | Both DFE taps active (CTLE code 0, h1 code 7, h2 code 3): bits, errors | at least 127, 0 | | 128, 0 | | transistors, doubled, `lane_dfe` |
 | Both DFE taps active: h1 at the summer output | at least 20 mV | | 26.3 mV | | transistors, doubled, `lane_dfe` |
-| Both DFE taps active: summer eye height at the slicers' thresholds, conditioned | at least 40 mV | | 67.1 mV | | transistors, doubled, `lane_dfe` |
-| Both DFE taps active, model against transistors: eye height, eye width, sampling instant | at most 20 %, 20 %, 0.1 UI | | 0.2 %, 18.0 %, 0.057 UI | | model and transistors, doubled, `lane_dfe` |
+| Both DFE taps active: summer eye height at the slicers' thresholds, conditioned | at least 40 mV | | 67.3 mV | | transistors, doubled, `lane_dfe` |
+| Both DFE taps active, model against transistors: eye height, eye width, sampling instant | at most 20 %, 20 %, 0.1 UI | | 0.7 %, 10.4 %, 0.064 UI | | model and transistors, doubled, `lane_dfe` |
 | Supply-induced jitter of the data clock, seven aggressors, peak to peak | at most 3 ps | | 0.30 ps | | transistors, doubled, `psij` |
 | Data slicer clock to latch output, 5 mV in | at most 48 ps | 29.8 ps | 43.7 ps | 21.5 ps | transistors, doubled, `dfe_timing` |
 | Summer tap-2 and input-step settling to 90 % | at most 35 ps | 7.6, 5.5 ps | 10.2, 5.9 ps | 6.1, 5.2 ps | transistors, doubled, `dfe_timing` |
@@ -42,19 +42,19 @@ Model figures are estimates. The model adds 1.5 mV rms noise at every slicer inp
 | Errors on the model after rx_core reports ready | 0 | 0 in 100032 bits | 0 in 100032 bits | 0 in 100032 bits | model, `model` |
 | Reset release to ready | at most 10 µs | 5.60 µs | 5.60 µs | 5.60 µs | model, `model` |
 | Sinusoidal jitter tolerated at 4 MHz | at least 0.6 UIpp | 1.5 UIpp | 1.5 UIpp | 1.5 UIpp | model, `model` |
-| Sinusoidal jitter tolerated at 100 MHz | at least 0.1 UIpp | 0.6 UIpp | 0.6 UIpp | 0.6 UIpp | model, `model` |
+| Sinusoidal jitter tolerated at 100 MHz | at least 0.1 UIpp | 0.6 UIpp | 0.45 UIpp | 0.6 UIpp | model, `model` |
 | Frequency offset tracked, either sign | at least 300 ppm | 600 ppm | 600 ppm | 600 ppm | model, `model` |
-| Estimated timing margin at 1e-12, twice the smaller side of the phases where rx_core locked (stretch) | at least 0.15 UI | 0.591 UI | 0.548 UI | 0.557 UI | model, `model` |
+| Estimated timing margin at 1e-12, twice the smaller side of the phases where rx_core locked (stretch) | at least 0.15 UI | 0.646 UI | 0.514 UI | 0.510 UI | model, `model` |
 | Slicer offset after trim, worst of dp0, dn0, e0 and the monitor over 20 seeds | at most 8 mV | 6.0 mV | 4.0 mV | 5.0 mV | transistors, doubled, `slicer` |
 | Residual searches (±32 mV) ending at their window's edge | 0 | 0 | 0 | 0 | transistors, doubled, `slicer` |
 | Trim range over σ of the offset it cancels, smallest part | at least 4 | 5.11 | 4.62 | 5.59 | transistors, doubled, `slicer` |
 | Slicer offset before trim, worst (stretch) | | 138 mV | 117 mV | 152 mV | transistors, doubled, `slicer` |
-| Interpolator codes a period, backward steps, INL, the worse of rising `clk` and `clkb` | 64, 0, at most 15° | 64, 0, 5.6° | 64, 0, 5.0° | 64, 0, 9.7° | transistors, doubled, `pi` |
-| Interpolator phase change between consecutive edges of `clk` and `clkb` while stepping | at most 4 ps | 3.31 ps | 3.33 ps | **5.38 ps, missed** | transistors, doubled, `pi` |
+| Interpolator codes a period, backward steps, INL, the worse of rising `clk` and `clkb` | 64, 0, at most 15° | 64, 0, 5.3° | 64, 0, 5.1° | 64, 0, 9.5° | transistors, doubled, `pi` |
+| Interpolator phase change between consecutive edges of `clk` and `clkb` while stepping | at most 4 ps | 3.20 ps | 3.63 ps | 3.80 ps | transistors, doubled, `pi` |
 | rx_core bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 10, 0 | | | RTL, `logic` |
 | Slicer residual after calibration with the far end transmitting | at most 8 mV | 1.0 mV | | | RTL and model, `logic` |
 | Largest interpolator code change between two `clk_2g` cycles | at most 1 code | 1 | | | RTL, `logic` |
-| Routed rx_core, worst setup and hold slack of the slow and fast Liberty corners, each alone, 5 % derate | at least 0 | 0.0228 ns, 0.0101 ns | | | OpenROAD flow and OpenSTA, `flow` |
+| Routed rx_core, worst setup and hold slack of the slow and fast Liberty corners, each alone, 5 % derate | at least 0 | 0.0172 ns, 0.0022 ns | | | OpenROAD flow and OpenSTA, `flow` |
 | Derate applied; Liberty corners timed | at least 5 %; at least 2 | 5 %; 2 | | | OpenROAD flow and OpenSTA, `flow` |
 | Detailed-route and antenna violations of the routed rx_core | 0; 0 | 0; 0 | | | OpenROAD flow, `flow` |
 | Demux output changes off a fall of `clk_2g`; word errors | 0; 0 | 0; 0 | 0; 0 | 0; 0 | transistors, `demux` |
@@ -71,23 +71,23 @@ The summer eye is conditioned on the previous bit and taken at each data slicer'
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Bits counted, errors | 128, 0 | 128, 0 | 128, 0 |
-| Eye at the thresholds: height, width | 209.9 mV, 0.875 UI | 155.8 mV, 0.818 UI | 230.0 mV, 0.897 UI |
-| The model's eye at the same codes over the same bits | 215.8 mV, 0.899 UI | 164.3 mV, 0.871 UI | 230.4 mV, 0.890 UI |
-| Threshold-free eye: height, width | 207.8 mV, 1.247 UI | 159.6 mV, 1.239 UI | 226.9 mV, 1.242 UI |
-| Data clock edge after the eye centre, lane and model | 0.043, 0.067 UI | 0.042, 0.074 UI | 0.027, 0.087 UI |
-| Edge clock after the median crossing at the replica summer | +0.028 UI | +0.030 UI | −0.005 UI |
-| Share of counted edge samples that read late | 0.98 | 0.95 | 0.75 |
-| h1 at the summer output (half the distance between the threshold-free eye centres) | 2.4 mV | 3.1 mV | −2.3 mV |
-| Thresholds against their eye centres: dp0, dn0, dp1, dn1 | +0.1, +2.9, +2.7, +2.1 mV | 0.0, +4.3, −4.2, +4.5 mV | +5.4, −0.7, +8.9, −6.0 mV |
+| Eye at the thresholds: height, width | 201.5 mV, 0.883 UI | 155.5 mV, 0.816 UI | 230.0 mV, 0.892 UI |
+| The model's eye at the same codes over the same bits | 211.6 mV, 0.890 UI | 160.1 mV, 0.812 UI | 230.9 mV, 0.886 UI |
+| Threshold-free eye: height, width | 208.1 mV, 1.260 UI | 159.5 mV, 1.238 UI | 226.6 mV, 1.230 UI |
+| Data clock edge after the eye centre, lane and model | 0.005, 0.036 UI | 0.047, 0.061 UI | 0.051, 0.108 UI |
+| Edge clock after the median crossing at the replica summer | −0.017 UI | +0.034 UI | +0.017 UI |
+| Share of counted edge samples that read late | 0.69 | 0.95 | 0.94 |
+| h1 at the summer output (half the distance between the threshold-free eye centres) | 2.8 mV | 2.7 mV | −2.0 mV |
+| Thresholds against their eye centres: dp0, dn0, dp1, dn1 | −0.1, +7.3, +2.1, +2.6 mV | +0.4, +4.1, −4.0, +4.3 mV | +5.9, −1.7, +8.6, −5.7 mV |
 | Front-end offset at the even and odd summer outputs, before the trim (block simulation) | −59.5, −55.5 mV | −38.1, −36.3 mV | −69.7, −65.1 mV |
-| The same after the trim (the lane's threshold-free eye centres) | −0.1, +5.4 mV | −1.2, +1.7 mV | −4.4, +1.9 mV |
-| Energy; mean lane supply current | 0.414 pJ/bit; 9.48 mA | 0.297 pJ/bit; 7.16 mA | 0.582 pJ/bit; 12.72 mA |
-| Drift of the mean die supply, first against last 2 ns | 0.010 mV | 0.052 mV | 0.014 mV |
+| The same after the trim (the lane's threshold-free eye centres) | −0.1, +5.6 mV | −1.3, +1.7 mV | −4.1, +1.9 mV |
+| Energy; mean lane supply current | 0.415 pJ/bit; 9.50 mA | 0.298 pJ/bit; 7.19 mA | 0.584 pJ/bit; 12.75 mA |
+| Drift of the mean die supply, first against last 2 ns | 0.039 mV | 0.060 mV | 0.027 mV |
 | Codes: CTLE, h2, fe_trim | 4, 0, +8 | 3, 0, +8 | 7, 0, +7 |
-| Codes: dp0, dn0, dp1, dn1, e0, e1, mon | −3, +2, +4, +2, +1, −6, 0 | −2, +3, +3, 0, 0, −8, 0 | −4, +1, +3, +1, 0, −7, −1 |
-| Codes: interpolators data, edge, monitor (binary) | 57, 9, 57 | 16, 32, 16 | 2, 18, 2 |
+| Codes: dp0, dn0, dp1, dn1, e0, e1, mon | −3, +3, +4, +2, +1, −6, 0 | −2, +3, +3, 0, 0, −8, 0 | −4, +1, +3, +1, 0, −7, −1 |
+| Codes: interpolators data, edge, monitor (binary) | 55, 7, 55 | 14, 30, 14 | 2, 18, 2 |
 
-128 bits show that the lane carries data on the trained codes and prove no error rate. The edge clock lands within 0.03 UI of the median crossing at every corner. The share of edge samples that read late is 0.75 to 0.98 although the clock sits on the median crossing, because a StrongARM samples a few picoseconds after its clock's mid-rail crossing; the data slicers share that delay. The data clock lands 0.03 to 0.04 UI after the eye centre on the lane and 0.07 to 0.09 UI after it on the model, within 0.06 UI of each other. The trims leave the thresholds within 8.9 mV of their threshold-free eye centres (dp1 at ff). The eye at the thresholds reads 2.1 to 3.8 mV off the threshold-free height, higher at tt and ff, where the halves' centres differ by 5.5 and 6.3 mV, because each half is taken at its own thresholds.
+128 bits show that the lane carries data on the trained codes and prove no error rate. The edge clock lands within 0.034 UI of the median crossing at every corner. The share of edge samples that read late is 0.69 to 0.95 although the clock sits on the median crossing, because a StrongARM samples a few picoseconds after its clock's mid-rail crossing; the data slicers share that delay. The data clock lands 0.005 to 0.051 UI after the eye centre on the lane and 0.036 to 0.108 UI after it on the model, within 0.06 UI of each other. The trims leave the thresholds within 8.6 mV of their threshold-free eye centres (dp1 at ff). The eye at the thresholds reads 3.4 to 6.6 mV off the threshold-free height, lower at tt and ss and higher at ff, because each half is taken at its own thresholds.
 
 ## Latency
 
@@ -96,7 +96,7 @@ The `lane` bench prints the latency from a bit at the pad to the word register t
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Source to pulse peak at the pad (channel and pads) | | 3.385 ns | 3.386 ns | 3.384 ns |
-| Pad to the capture into rx_core (front end, slicers, rx_dfe_select, demux and the wait for the edge) | | 0.979 ns | 0.999 ns | 0.966 ns |
+| Pad to the capture into rx_core (front end, slicers, rx_dfe_select, demux and the wait for the edge) | | 0.977 ns | 1.000 ns | 0.968 ns |
 | Capture to the word register (rx_gearbox, RTL) | | 3.0 ns | 3.0 ns | 3.0 ns |
 | Latency | at most 10 ns | 3.98 ns | 4.00 ns | 3.97 ns |
 
@@ -110,19 +110,19 @@ At ss the model chooses CTLE code 3, which leaves the first post-cursor at the s
 |---|---|---|
 | Bits counted, errors | at least 127, 0 | 128, 0 |
 | h1 at the summer output (half the distance between the threshold-free eye centres) | at least 20 mV | 26.3 mV |
-| Eye at the thresholds: height, width | at least 40 mV | 67.1 mV, 0.715 UI |
-| The model's eye at the same codes over the same bits | | 67.0 mV, 0.843 UI |
-| Model against transistors: height, width, data sampling instant | at most 20 %, 20 %, 0.1 UI | 0.2 %, 18.0 %, 0.057 UI |
-| Threshold-free eye: height, width | | 66.7 mV, 0.879 UI |
+| Eye at the thresholds: height, width | at least 40 mV | 67.3 mV, 0.717 UI |
+| The model's eye at the same codes over the same bits | | 67.8 mV, 0.791 UI |
+| Model against transistors: height, width, data sampling instant | at most 20 %, 20 %, 0.1 UI | 0.7 %, 10.4 %, 0.064 UI |
+| Threshold-free eye: height, width | | 67.2 mV, 0.881 UI |
 | The model at code 0, best phase: main cursor, h1, h2 | | 53.9, 26.7, 11.1 mV |
-| Data clock edge after the eye centre, lane and model | | 0.182, 0.239 UI |
-| Edge clock after the median crossing at the replica summer (4 of 64 transitions cross more than half a UI from it) | | +0.101 UI |
-| Thresholds against their eye centres: dp0, dn0, dp1, dn1 | | +2.0, +0.3, +2.8, −7.5 mV |
-| Front-end offset at the even and odd summer outputs, before and after the trim | | −37.0, −36.5 mV; −0.2, +2.3 mV |
-| Codes: CTLE, h2, fe_trim; dp0, dn0, dp1, dn1; interpolators data, edge (binary) | | 0, 3, +8; +5, −4, +9, −7; 57, 9 |
-| Energy | | 0.297 pJ/bit |
+| Data clock edge after the eye centre, lane and model | | 0.163, 0.226 UI |
+| Edge clock after the median crossing at the replica summer | | +0.062 UI |
+| Thresholds against their eye centres: dp0, dn0, dp1, dn1 | | +2.4, +0.1, +2.7, −7.5 mV |
+| Front-end offset at the even and odd summer outputs, before and after the trim | | −37.0, −36.5 mV; −0.3, +2.3 mV |
+| Codes: CTLE, h2, fe_trim; dp0, dn0, dp1, dn1; interpolators data, edge (binary) | | 0, 3, +8; +5, −4, +9, −7; 55, 7 |
+| Energy | | 0.298 pJ/bit |
 
-Each speculative threshold is the h1 code 7 away from its own slicer's trim, so the two slicers of a pair disagree on every bit that lands between them, and the held decisions drive tap 2 at code 3. The model's eye width at the thresholds is 18.0 % wider than the lane's, against the 20 % of the agreement row, and its eye height agrees within 0.2 %. With h1 at 26 mV left on the replica summer, which has no DFE, the bang-bang loop locks the data clock 0.18 UI after the eye centre on the lane and 0.24 UI after it on the model. The edge figure is printed for this run and held to nothing, because the row on the lock point is the trained lane's. In an earlier run of this bench at ss, whose count began about 12 UI after the first bit reached the slicers, the first counted bits had no history on the line and one was an error (pad pulse span failure note); the count now starts after the pulse's tail of 20 UI.
+Each speculative threshold is the h1 code 7 away from its own slicer's trim, so the two slicers of a pair disagree on every bit that lands between them, and the held decisions drive tap 2 at code 3. The model's eye width at the thresholds is 10.4 % wider than the lane's, against the 20 % of the agreement row, and its eye height agrees within 0.7 %. With h1 at 26 mV left on the replica summer, which has no DFE, the bang-bang loop locks the data clock 0.16 UI after the eye centre on the lane and 0.23 UI after it on the model. The edge figure is printed for this run and held to nothing, because the row on the lock point is the trained lane's. In an earlier run of this bench at ss, whose count began about 12 UI after the first bit reached the slicers, the first counted bits had no history on the line and one was an error (pad pulse span failure note); the count now starts after the pulse's tail of 20 UI.
 
 ![Summer eye at ss with both DFE taps active](plots/eye_dfe_ss.png)
 
@@ -229,18 +229,18 @@ rx_core runs in Icarus with the link model at each corner, in the sign-off bench
 |---|---|---|---|---|
 | CTLE code; h1 and h2 codes | | 4; 0, 0 | 3; 0, 0 | 7; 0, 0 |
 | Pulse at the summer output: pre-cursor, main, h1, h2 | | 3.9, 130.2, −1.0, −3.3 mV | 4.0, 102.3, +3.1, −4.0 mV | 3.4, 139.0, −6.4, −5.7 mV |
-| Estimated timing margin at 1e-12 at the locked phases (stretch row) | at least 0.15 UI | 0.591 UI | 0.548 UI | 0.557 UI |
-| The same, left and right of the locked phases | | 0.423, 0.296 UI | 0.418, 0.274 UI | 0.451, 0.278 UI |
-| Locked phases against the pulse peak, even and odd half | | +0.045, +0.037 UI | +0.065, +0.037 UI | +0.064, +0.063 UI |
-| Residuals of dn0, dp0, dn1, dp1 from their trims | | −0.3, +2.5, +2.1, +3.8 mV | +1.1, +2.9, −0.2, +2.4 mV | +0.9, +2.6, +0.4, +2.8 mV |
+| Estimated timing margin at 1e-12 at the locked phases (stretch row) | at least 0.15 UI | 0.646 UI | 0.514 UI | 0.510 UI |
+| The same, left and right of the locked phases | | 0.390, 0.323 UI | 0.375, 0.257 UI | 0.471, 0.255 UI |
+| Locked phases against the pulse peak, even and odd half | | +0.018, +0.009 UI | +0.082, −0.006 UI | +0.083, +0.087 UI |
+| Residuals of dn0, dp0, dn1, dp1 from their trims | | +3.8, +2.5, +2.1, +3.8 mV | +1.1, +2.9, −0.2, +2.4 mV | +0.9, +2.6, +0.4, +2.8 mV |
 | Bathtub width around its own optimum, every slicer 8 mV off | | 0.698 UI | 0.674 UI | 0.700 UI |
-| Reset release to ready | at most 10 µs | 5.60 µs | 5.73 µs | 5.60 µs |
+| Reset release to ready | at most 10 µs | 5.60 µs | 5.60 µs | 5.60 µs |
 | Errors after ready | 0 | 0 in 100032 bits | 0 in 100032 bits | 0 in 100032 bits |
 | Frequency offset of either sign (ladder 300, 600, 900 ppm) | at least 300 ppm | 600 ppm | 600 ppm | 600 ppm |
 | Sinusoidal jitter at 4 MHz (ladder 0.6, 1.0, 1.5, 2.0 UIpp) | at least 0.6 UIpp | 1.5 UIpp | 1.5 UIpp | 1.5 UIpp |
-| Sinusoidal jitter at 100 MHz (ladder 0.1, 0.2, 0.3, 0.45, 0.6 UIpp) | at least 0.1 UIpp | 0.6 UIpp (top of ladder) | 0.6 UIpp (top of ladder) | 0.6 UIpp (top of ladder) |
+| Sinusoidal jitter at 100 MHz (ladder 0.1, 0.2, 0.3, 0.45, 0.6 UIpp) | at least 0.1 UIpp | 0.6 UIpp (top of ladder) | 0.45 UIpp | 0.6 UIpp (top of ladder) |
 
-Training time is set mostly by the sequencer's dwell and count lengths, which are counted in words, not by the analog figures. The locked phases lie 0.04 to 0.07 UI after the pulse peak, where the bang-bang loop balances its edge votes, so the margin to the right is the smaller. The chosen CTLE codes leave both post-cursors within 6.4 mV of zero, so the model keeps h1 and h2 at 0 and the speculative pairs share one threshold. The run with both taps active is described above.
+Training time is set mostly by the sequencer's dwell and count lengths, which are counted in words, not by the analog figures. The locked phases lie −0.01 to +0.09 UI from the pulse peak, where the bang-bang loop balances its edge votes, and the margin to the right is the smaller at every corner. The chosen CTLE codes leave both post-cursors within 6.4 mV of zero, so the model keeps h1 and h2 at 0 and the speculative pairs share one threshold. The run with both taps active is described above.
 
 The jitter tolerance sweep at tt (jtol run, on the block simulations of a lane run at tt of 21 December 2026, before the model's clock paths were mended, and not run again since; its own ladders at each frequency) tolerated 5, 3, 1.5, 0.8, 0.6, 0.6, 0.5 and 0.6 UIpp at 1, 2, 4, 10, 20, 50, 100 and 200 MHz, each with zero errors in 100000 bits, and failed at the next ladder point each time.
 
@@ -273,13 +273,13 @@ The `pi` bench steps every code both ways across the wrap through the Gray-code 
 |---|---|---|---|---|
 | Codes in one 125 ps period, `clk` and `clkb` | 64 | 64, 64 | 64, 64 | 64, 64 |
 | Steps that move backwards, `clk` and `clkb` | 0 | 0, 0 | 0, 0 | 0, 0 |
-| Integral nonlinearity, `clk` and `clkb` | at most 15° | 5.52°, 5.64° | 3.97°, 5.00° | 9.68°, 9.48° |
-| Largest phase change between consecutive edges while the code steps, `clk` and `clkb` (rising and falling edges) | at most 4 ps | 3.31, 3.30 ps | 3.31, 3.33 ps | **5.34, 5.38 ps, missed** |
-| Smallest and largest code step, both edges | | 1.01, 2.85 ps | 0.90, 2.59 ps | 0.80, 3.79 ps |
-| Delay from cki to the slicer clock at code 0 | | 77.0 ps | 106.3 ps | 56.3 ps |
-| Rising `clkb` after rising `clk` less half a period, over the codes (read 550 ps after each code change, before it has settled) | | −2.0 to −1.1 ps | −4.0 to −2.7 ps | −1.1 to −0.7 ps |
+| Integral nonlinearity, `clk` and `clkb` | at most 15° | 5.09°, 5.25° | 4.24°, 5.10° | 9.45°, 9.14° |
+| Largest phase change between consecutive edges while the code steps, `clk` and `clkb` (rising and falling edges) | at most 4 ps | 3.20, 3.13 ps | 3.63, 3.50 ps | 3.76, 3.80 ps |
+| Smallest and largest code step, both edges | | 1.00, 2.72 ps | 0.78, 2.71 ps | 0.77, 3.58 ps |
+| Delay from cki to the slicer clock at code 0 | | 79.3 ps | 109.3 ps | 57.6 ps |
+| Rising `clkb` after rising `clk` less half a period, over the codes (read 550 ps after each code change, before it has settled) | | −2.0 to −1.2 ps | −4.4 to −3.2 ps | −1.0 to −0.6 ps |
 
-At ff the largest phase change is 5.38 ps against 4. Three attempts are recorded in the interpolator's fast-corner failure note, and the row stays open in `signoff/pending` with this figure.
+Each bank holds 16 unit slices. Fifteen follow a thermometer decode of the folded weight and the sixteenth moves between the banks at a quadrant boundary, so every code step moves exactly one slice, on the rising edge of the interpolator's divided clock. Each slice's enable pair switches together and crosses near mid-rail, so both halves of the slice turn the arriving bank on before they turn the leaving bank off. With binary weights the row read 5.38 ps at ff, because a falling edge first moved the wrong way where all four weight bits changed (interpolator fast-corner failure note). What is left at ff is the bow of the phase curve: mid-quadrant steps of up to 3.58 ps where the steps near a quadrant boundary are 0.8 ps. At ss the first falling edge after a step overshoots by about 1.1 ps and comes back on the next edge. At ff the sweep runs at a 3 ps largest step, because 5 ps read the largest code step 0.3 ps high.
 
 ## Logic
 
@@ -331,7 +331,7 @@ The routed layout of the sign-off run, routing layers only: M2 blue, M3 red, M4 
 
 ## Crossed corners
 
-The specification's ranges (0.70 V ± 5 %, 0 to 100 °C, passives ± 20 %) allow crossings that the three locked corners do not cover. Each block's shortest bench ran once at four of them, outside CI (crossed run, `make crossed`; `model/corners.py` defines them): ss_cold (ss, 0.665 V, 0 °C, passives +20 %), ff_hot_low (ff, 0.665 V, 100 °C, passives −20 %), ss_rc_low (ss, 0.665 V, 100 °C, passives −20 %) and ff_rc_high (ff, 0.735 V, 0 °C, passives +20 %). Nominal devices; the front-end offset σ is from the 20-seed front-end offset bench (`benches/fe_offset.py`) at the same crossings. The CTLE, summer, slicer and rx_dfe_select rows were run again on the final circuits, with the slicer and rx_dfe_select at doubled wire loads (`python3 -m model.crossed --bench ctle_ac ctle_cal slicer_clkq summer_step slicer_dac dfe_select`). The rows of rx_gain, rx_div, rx_demux and the interpolator are from the crossed run before the CTLE's fixed boost was removed and the slicer gained its equalising device, and were not run again.
+The specification's ranges (0.70 V ± 5 %, 0 to 100 °C, passives ± 20 %) allow crossings that the three locked corners do not cover. Each block's shortest bench ran once at four of them, outside CI (crossed run, `make crossed`; `model/corners.py` defines them): ss_cold (ss, 0.665 V, 0 °C, passives +20 %), ff_hot_low (ff, 0.665 V, 100 °C, passives −20 %), ss_rc_low (ss, 0.665 V, 100 °C, passives −20 %) and ff_rc_high (ff, 0.735 V, 0 °C, passives +20 %). Nominal devices; the front-end offset σ is from the 20-seed front-end offset bench (`benches/fe_offset.py`) at the same crossings. The CTLE, summer, slicer and rx_dfe_select rows were run again on the final circuits, with the slicer and rx_dfe_select at doubled wire loads (`python3 -m model.crossed --bench ctle_ac ctle_cal slicer_clkq summer_step slicer_dac dfe_select`). The rows of rx_gain, rx_div and rx_demux are from the crossed run before the CTLE's fixed boost was removed and the slicer gained its equalising device, and were not run again. The interpolator row was run again on the thermometer interpolator.
 
 | Block, bench | Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
@@ -345,15 +345,15 @@ The specification's ranges (0.70 V ± 5 %, 0 to 100 °C, passives ± 20 %) allow
 | rx_dfe_select, `dfe_select` | wrong decisions; latch setup and hold slack at 48 ps, doubled loads | 0; 66, 32.5 ps | 0; 70, 23 ps | 0; 67.5, 29.5 ps | 0; 70, 22 ps |
 | rx_div, `div_reset` | wrong starts; moves in reset | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 | rx_demux, `demux` | word errors; changes off the fall; fall to output | 0; 0; 33.5 to 46 ps | 0; 0; 22.5 to 32 ps | 0; 0; 32.5 to 45 ps | 0; 0; 20 to 29 ps |
-| rx_pi, rx_clkbuf, `pi` bench | codes a period; backward steps; INL; largest phase change while stepping (limit 4 ps) | 64; 0; 3.7°; 3.29 ps | 64; 0; 7.8°; **4.28 ps** | 64; 0; 5.6°; 3.24 ps | 64; 0; 6.2°; **6.06 ps** |
+| rx_pi, rx_clkbuf, `pi` bench | codes a period; backward steps; INL; largest phase change while stepping (limit 4 ps) | 64; 0; 4.6°; 3.10 ps | 64; 0; 7.2°; 3.54 ps | 64; 0; 5.1°; 3.15 ps | 64; 0; 5.7°; 3.21 ps |
 
-No block stopped working at a crossing. One row is missed there: the interpolator's largest phase change while stepping is 4.28 ps at ff_hot_low and 6.06 ps at ff_rc_high against 4 ps, as at ff (5.38 ps), where the row `pi_code_step` stays open with three recorded attempts; the fast crossings are listed with it in `signoff/pending`. Three more things are recorded and not acted on:
+No block stopped working at a crossing, and no row is missed there. With binary weights the interpolator's largest phase change while stepping was 4.28 ps at ff_hot_low and 6.06 ps at ff_rc_high; with the thermometer banks it is 3.54 and 3.21 ps. Three things are recorded and not acted on:
 
 - The front end is weakest at ss_rc_low: at the strongest CTLE code the pads-to-gain-output response is −1.8 dB at 8 GHz, against +2.6 to +12.6 dB elsewhere, because hot slow devices on 20 % lower loads give the least gain. The lane was not run at the crossings.
 - The CML common mode sits 2 mV inside its ±40 mV band at ss_rc_low and 4 mV inside at ff_rc_high.
 - Near its threshold a slicer alternates its decisions over a band up to 4.1 mV wide at ff_hot_low and ss_rc_low (0.75 mV at ss_cold); rx_offset_cal's trim takes the middle of such a band from its 75 % and 25 % points.
 
-The gain-stage trim covers 8.5 to 9.9 σ of the front-end offset at the gain output at every crossing. The interpolator row is from the `pi` bench (`python3 benches/pi.py --corner <crossing>`), which steps every code both ways through the Gray-code path.
+The gain-stage trim covers 8.5 to 9.9 σ of the front-end offset at the gain output at every crossing. The interpolator row is from the `pi` bench (`python3 benches/pi.py --corner <crossing> --no-paths`, 22 December 2026, on the thermometer interpolator, one crossing at a time beside other benches), which steps every code both ways through the Gray-code path.
 
 ## Channel and transmitter
 
@@ -489,7 +489,7 @@ CPU seconds of each sign-off bench, from the sign-off run in CI of 22 December 2
 | `logic` (one run, RTL in Icarus) | | 34 s | | |
 | `flow` (one run, eight threads) | at most 25 min | 3366 s (56.1 min, **over**) | | |
 
-The `demux` and `pdn` decks and the `wire_view` bench print no CPU time. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2474 s, 41.2 minutes, and 16407 CPU s, against the 30-minute budget, which is **missed** (CI wall time failure note). The lane-length run at ff takes a 1.5 ps largest step, against 2 ps at tt and ss, and every lane-length run is 225 to 228 UI long against 208.8 before its window followed the channel. The slicer bench now trims and measures four slicers a seed at a 1 ps largest step, where it trimmed two at 2 ps (slicer CPU budget failure note). These budgets are listed as open in `signoff/pending`.
+The `demux` and `pdn` decks and the `wire_view` bench print no CPU time. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, on 9b5b1c5 with the thermometer interpolators) took 2384 s, 39.7 minutes, against the 30-minute budget, which is **missed** (CI wall time failure note). The lane-length run at ff takes a 1.5 ps largest step, against 2 ps at tt and ss, and every lane-length run is 225 to 228 UI long against 208.8 before its window followed the channel. The slicer bench now trims and measures four slicers a seed at a 1 ps largest step, where it trimmed two at 2 ps (slicer CPU budget failure note). These budgets are listed as open in `signoff/pending`.
 
 The eye scan on the transistor lane (`make eyescan`, outside CI, 21 December 2026) took 17343 CPU s for five lane runs of 592.8 UI, 58 minutes of wall time.
 
@@ -523,4 +523,4 @@ Jitter tolerance and the training trace are from the jtol run at tt: the model w
 
 ## Open items
 
-Every figure not met yet is listed with its reason in `signoff/pending`, which `make test` prints after sign-off. At ff the interpolator's largest phase change between consecutive edges while its code steps is 5.38 ps against 4 ps, after three recorded attempts (interpolator fast-corner failure note). The project's own budgets for CI wall time and for the CPU time of the lane-length runs, the slicer bench and the flow are missed, each with its failure note, and the margins at the 1× wire load have not been run again since the eye was taken at the slicers' thresholds. A sign-off run with the release bars (`signoff run signoff/rx.toml --release`) has not been completed yet.
+Every figure not met yet is listed with its reason in `signoff/pending`, which `make test` prints after sign-off. Every specification row is met. The project's own budgets for CI wall time and for the CPU time of the lane-length runs, the slicer bench and the flow are missed, each with its failure note, and the margins at the 1× wire load have not been run again since the eye was taken at the slicers' thresholds. A sign-off run with the release bars (`signoff run signoff/rx.toml --release`) has not been completed yet.
