@@ -474,20 +474,20 @@ Signed fields read back sign-extended to 16 bits. The error and bit counters are
 
 ## CPU time and CI wall time
 
-CPU seconds of each sign-off bench, from the sign-off run in CI of 22 December 2026 on a clean clone with nothing else running, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`, `dfe_timing`) at a lower one. The slicer bench runs four seeds at a time and the flow eight threads, so the machine holds more simulations than cores (a load of 15 to 17 while the slicer benches ran), and CPU time under that load runs up to 1.8 times that of the same run on an idle machine. Budgets are the project's own.
+CPU seconds of each sign-off bench, from the sign-off run in CI of 22 December 2026 on 9b5b1c5 on a clean clone with nothing else running, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`, `dfe_timing`) at a lower one. The slicer bench runs four seeds at a time and the flow eight threads, so the machine holds more simulations than cores (a load of 15 to 17 while the slicer benches ran), and CPU time under that load runs up to 1.8 times that of the same run on an idle machine. Budgets are the project's own.
 
 | Bench | Budget a corner | tt | ss | ff |
 |---|---|---|---|---|
-| `lane`: block simulations and training | | 265 s | 259 s | 295 s |
-| `lane`: the lane-length run | at most 12 min | 724 s (12.1 min, **over**) | 665 s (11.1 min) | 1096 s (18.3 min, **over**) |
-| `lane_dfe`: training; the lane-length run | at most 12 min | | 268 s; 707 s (11.8 min) | |
-| `psij`: in all; the lane-length run | at most 12 min | | 1174 s; 902 s (15.0 min, **over**) | |
-| `model` | at most 10 min | 269 s | 291 s | 315 s |
-| `slicer` | at most 15 min | 1413 s (23.6 min, **over**) | 1611 s (26.8 min, **over**) | 1352 s (22.5 min, **over**) |
-| `pi` | at most 5 min | 142 s | 137 s | 230 s |
-| `dfe_timing` | | 121 s | 114 s | 112 s |
+| `lane`: block simulations and training | | 325 s | 317 s | 360 s |
+| `lane`: the lane-length run | at most 12 min | 872 s (14.5 min, **over**) | 805 s (13.4 min, **over**) | 1213 s (20.2 min, **over**) |
+| `lane_dfe`: training; the lane-length run | at most 12 min | | 319 s; 864 s (14.4 min, **over**) | |
+| `psij`: in all; the lane-length run | at most 12 min | | 1483 s; 1156 s (19.3 min, **over**) | |
+| `model` | at most 10 min | 369 s | 363 s | 383 s |
+| `slicer` | at most 15 min | 1403 s (23.4 min, **over**) | 1578 s (26.3 min, **over**) | 1333 s (22.2 min, **over**) |
+| `pi` | at most 5 min | 246 s | 239 s | 364 s (6.1 min, **over**) |
+| `dfe_timing` | | 112 s | 109 s | 113 s |
 | `logic` (one run, RTL in Icarus) | | 34 s | | |
-| `flow` (one run, eight threads) | at most 25 min | 3366 s (56.1 min, **over**) | | |
+| `flow` (one run, eight threads) | at most 25 min | 2299 s (38.3 min, **over**) | | |
 
 The `demux` and `pdn` decks and the `wire_view` bench print no CPU time. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, on 9b5b1c5 with the thermometer interpolators) took 2384 s, 39.7 minutes, against the 30-minute budget, which is **missed** (CI wall time failure note). The lane-length run at ff takes a 1.5 ps largest step, against 2 ps at tt and ss, and every lane-length run is 225 to 228 UI long against 208.8 before its window followed the channel. The slicer bench now trims and measures four slicers a seed at a 1 ps largest step, where it trimmed two at 2 ps (slicer CPU budget failure note). These budgets are listed as open in `signoff/pending`.
 
