@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was handed, with the requirements, to reviewers who had no part in it. Each worked concrete cases through the whole design, one kind of failure each (ordinary operation, limits and mode changes, budgets), and reported only faults with a failing case. A second reading of the first transistor lane gave R11 to R17, and a second reading of the plan gave the cases S1 to S3, which were worked out on paper and then each simulated here at the shortest bench that shows it. A reading of the trained lane gave R18 to R25, found on the sign-off run's raw files with a reader and an eye fold written apart from the project's code. The plan was fixed for every finding below and no requirement was eased. The last column says whether the test or run that covers a finding is built, and what it showed. Figures name their run; "model" marks a figure of the link model, every other figure is from the transistor schematics.
+The plan was handed, with the requirements, to reviewers who had no part in it. Each worked concrete cases through the whole design, one kind of failure each (ordinary operation, limits and mode changes, budgets), and reported only faults with a failing case. A second reading of the first transistor lane gave R11 to R17, and a second reading of the plan gave the cases S1 to S3, which were worked out on paper and then each simulated here at the shortest bench that shows it. A reading of the trained lane gave R18 to R25, found on the sign-off run's raw files with a reader and an eye fold written apart from the project's code. The plan was fixed for every finding below and no requirement was eased. The last column says whether the test or run that covers a finding is built, and what it showed. Figures name their bench; unless a row names another run, a figure is from the sign-off run in CI on 9b5b1c5 of 22 December 2026, which the release run of the same day on the same sources repeated figure for figure; "model" marks a figure of the link model, every other figure is from the transistor schematics.
 
 .. list-table::
    :header-rows: 1
@@ -30,19 +30,19 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - A bench pre-bias source at each mesh node carries the mean clocked current and is switched off as the clocks start.
      - Row ``supply_settled`` (lane, ``supply_drift_mv``). The ``pdn`` bench prints the settling time.
-     - built: met at every corner with the seed (0.010 mV at tt, 0.052 mV at ss and 0.014 mV at ff in the sign-off ``lane`` bench of 22 December 2026)
+     - built: met at every corner with the seed (0.039 mV at tt, 0.060 mV at ss and 0.027 mV at ff in the sign-off ``lane`` bench)
    * - R4
      - No bench stepped an interpolator code. At a quadrant crossing five code bits change together and a quadrant switched first gives a 29 ps jump and a runt edge.
      - medium
      - ``rx_pi`` takes a Gray code through two flip-flops on its own divided clock, and the quadrant polarity and the unit slice switch on the same registered edge (R16, S1).
      - ``pi`` bench stepping every code both ways across the wrap with an unrelated update clock. Row ``pi_code_step``.
-     - built: 3.31 ps at tt and 3.33 ps at ss; 5.38 ps at ff is over the 4 ps limit and stays open after three recorded attempts
+     - built: met at every corner on the thermometer interpolator, as R23 (3.20, 3.63 and 3.80 ps at tt, ss and ff, sign-off ``pi``). The binary interpolator had given 3.31, 3.33 and 5.38 ps, over the limit at ff (interpolator fast-corner failure note)
    * - R5
      - The edge slicers sampled the gain stage and the data slicers the summer, so the summer delay moved the data samples off the summer-eye centre.
      - high
      - The edge slicers take a replica summer with its taps off and the same load. The CDR adds a signed skew.
      - Lane wiring (replica summer). The lane prints the data sampling instant against the summer-eye centre beside the model's. Row ``model_phase_agreement``.
-     - built: the lane's sampling instant, against the eye centre at the slicers' thresholds, lies within 0.024, 0.032 and 0.060 UI of the model's at tt, ss and ff (sign-off ``lane`` bench of 22 December 2026)
+     - built: the lane's sampling instant, against the eye centre at the slicers' thresholds, lies within 0.031, 0.014 and 0.057 UI of the model's at tt, ss and ff (sign-off ``lane`` bench)
    * - R6
      - A resolved decision was valid for only one UI after the mux, so the demux window shrank to 15 ps and tap 2 could take the wrong sign.
      - high
@@ -54,13 +54,13 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - The model takes the data and edge clock-path delays from block simulations at the corner, inside the same bench.
      - Row ``model_phase_agreement``. The lane reports the early/late balance of the counted edge samples.
-     - built: the lane's sampling instant, against the eye centre at the slicers' thresholds, lies within 0.024, 0.032 and 0.060 UI of the model's at tt, ss and ff (sign-off ``lane`` bench of 22 December 2026)
+     - built: the lane's sampling instant, against the eye centre at the slicers' thresholds, lies within 0.031, 0.014 and 0.057 UI of the model's at tt, ss and ff (sign-off ``lane`` bench)
    * - R8
      - Votes taken on 32-bit words reached the interpolator 3 to 4 words late, and the bang-bang dither ate most of the slow-corner eye.
      - high
      - The proportional path votes on each 8-bit ``clk_2g`` chunk, so an edge sample reaches the interpolator within 3 ns.
      - Logic bench latency print. Rows ``jtol_4mhz``, ``jtol_100mhz``, ``frequency_offset_tolerance``.
-     - built: sample-to-code latency 1.20 to 2.73 ns in the logic bench; tolerance rows met on the model at every corner (1.5 UIpp at 4 MHz, 0.6 UIpp at 100 MHz and 600 ppm, sign-off ``model`` bench of 22 December 2026)
+     - built: sample-to-code latency 1.20 to 2.73 ns in the logic bench; tolerance rows met on the model at every corner (1.5 UIpp at 4 MHz at every corner, 0.6, 0.45 and 0.6 UIpp at 100 MHz at tt, ss and ff, and 600 ppm, sign-off ``model`` bench)
    * - R9
      - With the package decap beyond L1, a 1 % match to the analytic anti-resonance and a 50 % peak reduction could not both be met.
      - high
@@ -84,7 +84,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - A signed offset DAC in ``rx_gain`` (current into the loads of the stage ahead), trimmed first under ``cal_en``; each slicer trims the rest.
      - Row ``offset_range``. The seeded lane prints the front-end offset before and after its trim.
-     - built: 5.11, 4.62 and 5.59 σ at tt, ss and ff on the doubled loads, the smallest of the data, edge and front-end parts (sign-off ``slicer`` bench of 22 December 2026), after the gain-stage DAC was enlarged twice, the range was read at the summer's balance and the edge slicers took a coarser step; the seeded lane trims the front end from −60, −38 and −70 mV to within 5.4 mV
+     - built: 5.11, 4.62 and 5.59 σ at tt, ss and ff on the doubled loads, the smallest of the data, edge and front-end parts (sign-off ``slicer`` bench of 22 December 2026), after the gain-stage DAC was enlarged twice, the range was read at the summer's balance and the edge slicers took a coarser step; the seeded lane trims the front end from −60, −38 and −70 mV to within 5.6 mV (sign-off ``lane``)
    * - R13
      - The threshold DAC's aux nodes settle with τ of 2.3 to 3.3 ns, so a search that moves one code a word stops late, and a model that treats the DAC as static passes at any dwell.
      - medium
@@ -102,7 +102,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - ``lane_dfe`` at ss sets the CTLE lower and takes h1 and h2 from the model.
      - Rows ``prbs_bits_dfe``, ``prbs_errors_dfe``, ``dfe_h1``, ``eye_height_dfe_ss``.
-     - built: at ss on the doubled loads, 128 bits with 0 errors, h1 26.3 mV at the summer output and a 67.1 mV eye at the slicers' thresholds, at CTLE code 0 with h1 code 7 and h2 code 3 (sign-off ``lane_dfe`` of 22 December 2026). The CTLE's weakest code first left only 15.7 mV on the model, so its fixed boost capacitor was removed (CTLE floor failure note)
+     - built: at ss on the doubled loads, 128 bits with 0 errors, h1 26.3 mV at the summer output and a 67.3 mV eye at the slicers' thresholds, at CTLE code 0 with h1 code 7 and h2 code 3 (sign-off ``lane_dfe``). The CTLE's weakest code first left only 15.7 mV on the model, so its fixed boost capacitor was removed (CTLE floor failure note)
    * - R16
      - In ``rx_pi`` the I unit slice turned on one or two gates after the code register at codes 15↔16 and 47↔48, but the polarity flipped later, so for about 20 ps the output took a wrong code's phase.
      - medium
@@ -114,43 +114,43 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - medium
      - The supply-jitter bench carries its ideal-supply replica inside its one lane run. No lane-length run passes 20 CPU minutes.
      - CI wall time recorded in the datasheet.
-     - built: the ``psij`` bench carries the ideal-supply copy of rx_pi and rx_clkbuf with the lane's loads, and two copies on supply models with the aggressors off and in phase, inside its one lane run; 0.31 ps peak to peak at ss against 3 ps (0.17 ps with the aggressors off and in phase; sign-off of 22 December 2026). In one sign-off run in CI the lane-length runs took 18.0, 16.2 and 18.4 CPU minutes at tt, ss and ff and 16.3 for ``lane_dfe``, within 20, and in the last, with the flow added, 21.3, 19.8, 21.7 and 19.8; the ``psij`` run took 22.2, 25.0 and 25.0, and CI took 40.2 and 47.5 minutes and, with the flow, 79.3 against 30; these budgets are listed as open (CI wall time failure note). In the sign-off run in CI of 22 December 2026 on a quiet machine the lane-length runs took 12.1, 11.1 and 18.3 CPU minutes at tt, ss and ff (1.5 ps largest step at ff), 11.8 for ``lane_dfe`` and 15.0 for ``psij``, and CI took 41.2 minutes
+     - built: the ``psij`` bench carries the ideal-supply copy of rx_pi and rx_clkbuf with the lane's loads, and two copies on supply models with the aggressors off and in phase, inside its one lane run; 0.30 ps peak to peak at ss against 3 ps (0.16 ps with the aggressors off and in phase; sign-off ``psij``). In one sign-off run in CI the lane-length runs took 18.0, 16.2 and 18.4 CPU minutes at tt, ss and ff and 16.3 for ``lane_dfe``, within 20, and in the last, with the flow added, 21.3, 19.8, 21.7 and 19.8; the ``psij`` run took 22.2, 25.0 and 25.0, and CI took 40.2 and 47.5 minutes and, with the flow, 79.3 against 30; these budgets are listed as open (CI wall time failure note). In the sign-off run in CI on 9b5b1c5, on a quiet machine with the thermometer interpolators, the lane-length runs took 14.5, 13.4 and 20.2 CPU minutes at tt, ss and ff (1.5 ps largest step at ff), 14.4 for ``lane_dfe`` and 19.3 for ``psij``, against 12, and CI took 39.7 minutes; these budgets stand in ``signoff/pending`` with their attempts
    * - R18
      - The conditioned summer eye let its level follow the phase, opening from the highest zero to the lowest one at each phase. Conditioned on the previous bit those stay apart before the crossing, so the width read 1.27, 1.24 and 1.25 UI at tt, ss and ff, the centre leaned early, and a slicer far off its condition's centre cost the eye nothing.
      - high
      - The eye is taken at each slicer's own threshold (trained code times its DAC step plus its own offset), one level for every phase, each half at its own dn and dp slicers, in the lane and the model by the same function. The threshold-free eye is printed beside it.
      - Unit tests in ``tests/test_measure.py``: a plateau eye that must read at most 1 UI, a threshold 20 mV off its centre that must cost 40 mV, each half at its own thresholds. Rows ``eye_height_ss``, ``eye_width_ss`` and the agreement rows.
-     - built: the tests pass. The eye at the thresholds reads 209.9, 155.8 and 230.0 mV and 0.875, 0.818 and 0.897 UI at tt, ss and ff, against 207.8, 159.6 and 226.9 mV and 1.247, 1.239 and 1.242 UI free of thresholds, and the model agrees within 5.4 % on height, 6.5 % on width and 0.060 UI in phase (sign-off ``lane`` of 22 December 2026)
+     - built: the tests pass. The eye at the thresholds reads 201.5, 155.5 and 230.0 mV and 0.883, 0.816 and 0.892 UI at tt, ss and ff, against 208.1, 159.5 and 226.6 mV and 1.260, 1.238 and 1.230 UI free of thresholds, and the model agrees within 5.0 % on height, 0.8 % on width and 0.057 UI in phase (sign-off ``lane``)
    * - R19
      - The mission residual search spanned ±8 mV around the expected flip point in 5 halvings, so no slicer could read more than 7.75 mV whatever its trim did, and window hits were held to nothing. Only dp0 and the monitor were simulated.
      - high
      - The search spans ±32 mV in 7 halvings, to 0.5 mV, and a search that ends at its window's edge counts as a hit. dn0 and one edge slicer on a replica summer join dp0 and the monitor, each trimmed as rx_offset_cal trims it.
      - Rows ``slicer_residual_window`` (hits, 0) and ``slicer_offset_trimmed`` over dp0, dn0, e0 and the monitor and 20 seeds. Unit tests that plant a 20 mV residual, which the old window could not read, and residuals beyond the new window, which must count as hits.
-     - built: 4.0, 4.0 and 5.0 mV at tt, ss and ff over 80 slicers, no window hit (sign-off ``slicer``). The wider window first showed residuals up to 16.75 mV at ff, which a 2 ps time step had made (bench time step failure note). The edge slicer trims the replica summer's offset as well, and its range over σ read 3.99 at ss, so the edge slicers now take a DAC step 1.15 times the data slicers' (edge trim range failure note)
+     - built: 6.0, 4.0 and 5.0 mV at tt, ss and ff over 80 slicers, no window hit (sign-off ``slicer``). The wider window first showed residuals up to 16.75 mV at ff, which a 2 ps time step had made (bench time step failure note). The edge slicer trims the replica summer's offset as well, and its range over σ read 3.99 at ss, so the edge slicers now take a DAC step 1.15 times the data slicers' (edge trim range failure note)
    * - R20
      - The interpolator's codes, monotonicity and INL were taken on rising ``clk`` alone, where the odd half samples on rising ``clkb``, and the model took the complement skew of code 0 at every code.
      - medium
      - The ``pi`` bench takes every row figure on rising ``clk`` and on rising ``clkb`` and prints the worse. The characterisation sweeps each clock copy through eight codes and carries the complement skew at every code.
      - Rows ``pi_codes``, ``pi_monotonic``, ``pi_inl`` and ``pi_code_step`` on both edges. Unit tests in ``tests/test_pi.py`` with a worse ``clkb``, a worse ``clk``, a swapped and a missing ``clkb``.
-     - built: the worse edge gives 64 codes, no backward step and INL 5.64°, 5.00° and 9.68° at tt, ss and ff (``clkb`` at tt and ss, ``clk`` at ff), and code steps as R4 (sign-off ``pi`` of 22 December 2026). The complement's skew settles only five periods after a code change, so the sweep now holds each code twelve periods (complement skew failure note); it runs from −1.4 to −0.1 ps on the data copy at tt
+     - built: the worse edge gives 64 codes, no backward step and INL 5.25°, 5.10° and 9.45° at tt, ss and ff (``clkb`` at tt and ss, ``clk`` at ff), and code steps as R4 (sign-off ``pi``). The complement's skew settles only five periods after a code change, so the sweep now holds each code twelve periods (complement skew failure note); it runs from −2.0 to −1.2 ps on the data copy at tt (sign-off ``pi``)
    * - R21
      - The model was held to the transistors only where both taps were zero, and the lane's edge samples took the new bit on 9 % of transitions at tt and 66 % at ff, so where a bang-bang loop on these transistors would lock was not where the model locked it.
      - medium
      - The lane prints the median data crossing at the replica summer output, at each edge slicer's threshold, against the edge clock, and it is held within 0.1 UI. ``lane_dfe`` is held to the three agreement rows. The model's edge clocks take the edge copy's own code table and complement skew, and the data clock path carries rx_div and rx_dfe_select.
      - Rows ``cdr_lock_agreement``, ``model_eye_height_agreement_dfe``, ``model_eye_width_agreement_dfe`` and ``model_phase_agreement_dfe``. Unit tests of ``measure.crossing_phase`` with known offsets, a level off the middle, swapped directions and an edge clock on the bit centres.
-     - built: before the mend the crossing lay 0.086 UI after the edge clock at tt (``make lane``); after it the edge clock lies +0.028, +0.030 and −0.005 UI from the median crossing at tt, ss and ff (sign-off ``lane`` of 22 December 2026; edge clock path failure note). ``lane_dfe`` agrees with the model within 0.2 % on height, 18.0 % on width and 0.057 UI in phase
+     - built: before the mend the crossing lay 0.086 UI after the edge clock at tt (``make lane``); after it the median crossing lies −0.017, +0.034 and +0.017 UI from the edge clock at tt, ss and ff (sign-off ``lane``; edge clock path failure note). ``lane_dfe`` agrees with the model within 0.7 % on height, 10.4 % on width and 0.064 UI in phase
    * - R22
      - The margin at 1e-12 assumed every slicer within half a DAC step of its centre, where 8 mV is allowed, and was read around the bathtub's own optimum, not where rx_core locks.
      - medium
      - The CTLE, h1 and h2 are chosen with every data slicer 8 mV off its centre. After training the margin is read left and right of the phases where rx_core locked, each half's, with each data slicer's residual from its trim and the model's slicer characterisation, and it is twice the smaller side.
      - Stretch row ``margin_1e12``. Unit tests of ``link.lock_margin`` with the lock centred, late, early and outside the bathtub, and one slicer off its centre. The bathtub plots mark the locked phases.
-     - built: 0.591, 0.548 and 0.557 UI at tt, ss and ff, the right side the smaller (0.296, 0.274 and 0.278 UI), with residuals of −0.3 to +3.8 mV (sign-off ``model`` of 22 December 2026); 0.698, 0.674 and 0.700 UI around the optimum with 8 mV on every slicer
+     - built: 0.646, 0.514 and 0.510 UI at tt, ss and ff, the right side the smaller (0.323, 0.257 and 0.255 UI), with residuals of −0.2 to +3.8 mV (sign-off ``model``); 0.698, 0.674 and 0.700 UI around the optimum with 8 mV on every slicer
    * - R23
      - At ff the interpolator's code step was 5.38 ps against 4, and 6.06 ps at ff_rc_high. Where all four binary weight bits changed (7 to 8 within a quadrant), a falling edge first moved the wrong way while the old slices turned off and the new ones turned on.
      - high
      - Each bank is 16 unit slices. Fifteen follow a thermometer decode of the folded weight and the sixteenth moves at the quadrant boundaries, so every code step moves one slice. Each slice has its own slave latch and an enable pair that switches together and crosses at mid-rail, so each half makes the new slice before it breaks the old one.
      - Row ``pi_code_step`` at every corner on both clock edges. The ``pi`` bench at ff_rc_high and ff_hot_low (``python3 benches/pi.py --corner <crossing>``), outside CI.
-     - built: 3.20, 3.63 and 3.80 ps at tt, ss and ff, worse edge, with INL 5.25°, 5.10° and 9.45° (sign-off ``pi`` of 22 December 2026), and 3.21 ps at ff_rc_high and 3.54 ps at ff_hot_low (``pi`` bench outside CI). What is left at ff is the bow of the phase curve, and at ss a 1.1 ps overshoot of the first falling edge after a step. Four variants tried on the thermometer interpolator are recorded in the interpolator fast-corner failure note. The interpolator grew from 448 to 728 devices, and the ``psij`` deck, which holds six of them, now runs without KLU (supply-jitter solver failure note)
+     - built: 3.20, 3.63 and 3.80 ps at tt, ss and ff, worse edge, with INL 5.25°, 5.10° and 9.45° (sign-off ``pi``), and 3.21 ps at ff_rc_high and 3.54 ps at ff_hot_low (``pi`` bench outside CI). What is left at ff is the bow of the phase curve, and at ss a 1.1 ps overshoot of the first falling edge after a step. Four variants tried on the thermometer interpolator are recorded in the interpolator fast-corner failure note. The interpolator grew from 448 to 728 devices, and the ``psij`` deck, which holds six of them, now runs without KLU (supply-jitter solver failure note)
    * - R24
      - The budget rows reported CI at 79 minutes and the flow at 141 CPU minutes, figures taken beside other heavy jobs, and the flow was the largest bench.
      - medium

@@ -15,7 +15,7 @@ def test_table_puts_both_views_side_by_side(tmp_path):
     single = margins.read_run(write_run(tmp_path / "single", {("lane", "ss"): "eye_height_mv = 120.4\nbits = 128\n"}))
     doubled = margins.read_run(write_run(tmp_path / "doubled", {("lane", "ss"): "eye_height_mv = 101.6\n"}))
     text = margins.table(single, doubled)
-    assert "| Lane eye height, conditioned | ss | at least 40 mV | 120 mV | 102 mV |" in text
+    assert "| Lane eye height at the slicers' thresholds, conditioned | ss | at least 40 mV at ss | 120 mV | 102 mV |" in text
     # a figure the run did not print and a bench that did not run are said plainly
     assert "| Lane bits counted | ss | at least 127 | 128 | no figure |" in text
     assert "| Lane bits counted | tt | at least 127 | not run | not run |" in text

@@ -8,10 +8,11 @@ Runs are named as follows.
 
 - **sign-off**: `.ci/run` (`make test`) on a clean clone with an empty HOME and nothing else running, 22 December 2026, which runs `signoff run signoff/rx.toml`; the bench is named in each table. Simulations are deterministic, so its figures are those of the same benches run outside it; only CPU times differ with the machine's load.
 - **lane run**: `make lane` (and `CORNER=ss make lane`), the same script as sign-off's `lane` bench, run outside sign-off. The eye plots and bathtubs are drawn from sign-off's own raw files and trainings (`benches/lane.py --measure-only --plot`, with `--stage model` for the bathtubs).
-- **jtol run**: `make jtol` at tt, on the block simulations of a lane run of 21 December 2026, before the eye at the thresholds and the model's clock paths were changed.
+- **jtol run**: `make jtol` at tt, 22 December 2026, on the present circuits: the block simulations and the model's training at tt that the eye-scan run made (`--parameters build/eyescan/tt/parameters.json`), the same as those of the `lane` bench at tt. 92.7 CPU s.
 - **crossed run**: `make crossed`, each block's shortest bench at the crossed corners.
-- **eye-scan run**: `make eyescan`, the eye scan on the seeded transistor lane at tt, 21 December 2026, on the lane of that day (threshold-free summer eye, 8 ns pad pulse, the model's clock paths before they were mended).
-- **1× run**: `make view-1x`, the specification benches of sign-off on the 1× view (`RX_WIRE_VIEW=1x signoff run signoff/rx.toml --only spec`), run once on 21 December 2026 on the final circuits, before the `psij` bench was added to the configuration, so it has no supply-jitter figure. Under that run's load the interpolator bench at tt passed the 15-minute limit of one ngspice run (since raised to 35) and gave no figure there.
+- **eye-scan run**: `make eyescan`, the eye scan on the seeded transistor lane at tt, 22 December 2026, on the present lane (thermometer interpolators, summer eye at the slicers' thresholds), beside a sign-off run on three processes.
+- **1× run**: `make view-1x`, the specification benches of sign-off on the 1× view (`RX_WIRE_VIEW=1x signoff run signoff/rx.toml --only spec`), 22 December 2026, on the present circuits, on three processes (`-j 3`) beside the eye-scan run.
+- **release run**: `signoff run signoff/rx.toml --release` on a clone of 4d4b9bb, 22 December 2026, the whole sign-off with the release bars, beside the end of the 1× run (see Release below).
 
 Model figures are estimates. The model adds 1.5 mV rms noise at every slicer input and 0.5 ps rms random jitter on every sampling clock edge, from the fixed seeds noise-wren and jitter-finch, and takes the channel's pulse, the CTLE, gain and summer responses, the h2 weight, the DAC step and settling, every slicer's offset and step, the front-end offset and trim step, the interpolator's phase table and the clock-path delays from block simulations at the corner, inside the same bench.
 
@@ -164,33 +165,40 @@ The supply moves the data clock by −0.155 ps/mV, so the lane's 0.37 mV of supp
 
 ## Eye scan on the transistor lane
 
-rx_eyescan's scan was run on the seeded transistor lane at tt (`make eyescan`, outside CI, 21 December 2026). rx_core moves the monitor phase one code a word, far too slowly to simulate, so the bench runs one lane a monitor phase, with the monitor interpolator code fixed from time 0 as rx_eyescan leaves it after its move, and steps `thr_mon` inside the run to rx_core's value for each offset. Each point has one word of dwell and two counted words, 32 monitor bits against the data slicer on the matching speculative path (rx_eyescan's rule: monitor bit k against data bit 2k + align, split by the bit before). The grid is 5 phases (−24 to +24 codes, 0.375 UI apart) by 5 offsets (−148 to +148 mV, 74 mV apart), five lane runs of 592.8 UI with 512 bits each and 0 PRBS errors in each, 17343 CPU s in all.
+rx_eyescan's scan was run on the seeded transistor lane at tt (`make eyescan`, outside CI, eye-scan run). rx_core moves the monitor phase one code a word, far too slowly to simulate, so the bench runs one lane a monitor phase, with the monitor interpolator code fixed from time 0 as rx_eyescan leaves it after its move, and steps `thr_mon` inside the run to rx_core's value for each offset. Each point has one word of dwell and two counted words, 32 monitor bits against the data slicer on the matching speculative path (rx_eyescan's rule: monitor bit k against data bit 2k + align, split by the bit before). The grid is 5 phases (−24 to +24 codes, 0.375 UI apart) by 5 offsets (−154 to +154 mV, 77 mV apart), five lane runs of 611.9 UI with 512 bits each and 0 PRBS errors in each, 9829 CPU s in all.
 
-| Figure | Scan | Threshold-free summer eye, same runs |
+| Figure | Scan | Summer eye at the slicers' thresholds, same runs |
 |---|---|---|
-| Height | 221.8 mV (open from −74 to +74 mV, closed at ±148 mV) | 206.7 mV |
-| Width | 1.125 UI (open from −0.375 to +0.375 UI, closed at ±0.75 UI) | 1.219 UI |
+| Height | 231.4 mV (open from −77 to +77 mV at phase 0, closed at ±154 mV) | 201.5 mV |
+| Width | 1.125 UI (open from −0.375 to +0.375 UI at offset 0, closed at ±0.75 UI) | 0.857 UI |
 | Align with the fewest disagreements | 0, so `mout[k]` is the bit of `dout[2k]` | |
 
-The grid brackets the opening, so the scan agrees with the threshold-free summer eye to within one step on each axis. The scan has not been run again on the present lane, and its summer eye is the threshold-free one of that day. Reading the summer output at the monitor clock on the bits that each point counted gives the same open or closed answer at all 50 points and conditions. At phases before the data clock the monitor decision arrives within a few picoseconds of the data clock edge, so the scan retimes it on `clkb` there (MODE.mon_edge = 1) and on `clk` from phase 0 on. rx_eyescan does not switch MODE.mon_edge itself, so software sets it to 1 before a scan moves to a negative phase and back to 0 after.
+The grid brackets the opening, so the scan agrees with the summer eye to within one step on each axis. Reading the summer output at the monitor clock on the bits that each point counted gives the same open or closed answer at all 50 points and conditions. At phases before the data clock the monitor decision arrives within a few picoseconds of the data clock edge, so the scan retimes it on `clkb` there (MODE.mon_edge = 1) and on `clk` from phase 0 on. rx_eyescan does not switch MODE.mon_edge itself, so software sets it to 1 before a scan moves to a negative phase and back to 0 after. The counts at every point and the clock and decision delays of each run are in the eye-scan note (`doc/eyescan.md`).
 
 ![Eye scan at tt](plots/eye_scan_tt.png)
 
 ## Margins at both wire loads
 
-Each margin below is from the 1× run and from the sign-off run in CI of 21 December 2026 (doubled view), on the same circuits and benches of that day. Both predate the eye at the slicers' thresholds, the model's mended clock paths, the slicer bench's four slicers and wider search and the edge slicers' coarser DAC, so both columns hold the earlier figures: the eye here is the threshold-free one and the slicer offset is over dp0 and the monitor. The 1× run has not been repeated on the present lane, and that is listed as open in `signoff/pending`. The doubled view's present figures are in the sections above.
+Each margin below is from the 1× run and from the release run (doubled view), both of 22 December 2026 on the present circuits and benches. The release run is sign-off's whole run on the same sources as the sign-off run in CI, and its figures are those of CI: the simulations are deterministic. In the 1× run every row of the specification was met except `dfe_wire_view`, which holds the DFE slicer block's nets at the doubled load and so counts all 163 of them off it in the 1× view, as it should.
 
-<!-- This table is generated by `python3 -m model.margins build/views/1x build/views/doubled` from the logs of the two runs; edit the generator, not the table. -->
+<!-- This table is generated by `python3 -m model.margins build/views/1x <doubled run>/build/signoff/rx/spec` from the logs of the two runs; edit the generator, not the table. -->
 
-1× view: 1× run (make view-1x), 21 December 2026. Doubled view: sign-off in CI on a clean clone, 21 December 2026.
+1× view: 1× run (make view-1x), 22 December 2026, on the present circuits. Doubled view: release run (signoff run signoff/rx.toml --release), 22 December 2026, on 4d4b9bb, the same sources as the sign-off run in CI.
 
 | Margin | Corner | Limit | 1× view | Doubled view |
 |---|---|---|---|---|
-| Lane eye height, conditioned | ss | at least 40 mV | 158 mV | 158 mV |
-| Lane eye width, conditioned | ss | at least 0.35 UI | 1.24 UI | 1.24 UI |
-| Data clock against the eye centre | tt |  | +0.119 UI | +0.120 UI |
-| Data clock against the eye centre | ss |  | +0.140 UI | +0.170 UI |
-| Data clock against the eye centre | ff |  | +0.132 UI | +0.159 UI |
+| Lane eye height at the slicers' thresholds, conditioned | tt | at least 40 mV at ss | 205 mV | 202 mV |
+| Lane eye height at the slicers' thresholds, conditioned | ss | at least 40 mV at ss | 152 mV | 156 mV |
+| Lane eye height at the slicers' thresholds, conditioned | ff | at least 40 mV at ss | 231 mV | 230 mV |
+| Lane eye width, the same eye | tt | at least 0.35 UI at ss | 0.88 UI | 0.88 UI |
+| Lane eye width, the same eye | ss | at least 0.35 UI at ss | 0.81 UI | 0.82 UI |
+| Lane eye width, the same eye | ff | at least 0.35 UI at ss | 0.90 UI | 0.89 UI |
+| Data clock against the eye centre | tt |  | +0.005 UI | +0.005 UI |
+| Data clock against the eye centre | ss |  | +0.044 UI | +0.047 UI |
+| Data clock against the eye centre | ff |  | +0.047 UI | +0.051 UI |
+| Data crossing against the edge clock, where the loop would lock | tt | at most 0.1 UI either way | -0.017 UI | -0.017 UI |
+| Data crossing against the edge clock, where the loop would lock | ss | at most 0.1 UI either way | +0.034 UI | +0.034 UI |
+| Data crossing against the edge clock, where the loop would lock | ff | at most 0.1 UI either way | +0.017 UI | +0.017 UI |
 | Lane bits counted | tt | at least 127 | 128 | 128 |
 | Lane bits counted | ss | at least 127 | 128 | 128 |
 | Lane bits counted | ff | at least 127 | 128 | 128 |
@@ -198,28 +206,32 @@ Each margin below is from the 1× run and from the sign-off run in CI of 21 Dece
 | Lane bit errors | ss | 0 | 0 | 0 |
 | Lane bit errors | ff | 0 | 0 | 0 |
 | Lane with both DFE taps active: bit errors | ss | 0 | 0 | 0 |
-| Lane with both DFE taps active: h1 at the summer output | ss | at least 20 mV | 26.5 mV | 26.5 mV |
-| Lane with both DFE taps active: eye height | ss | at least 40 mV | 65 mV | 65 mV |
+| Lane with both DFE taps active: h1 at the summer output | ss | at least 20 mV | 26.4 mV | 26.3 mV |
+| Lane with both DFE taps active: eye height | ss | at least 40 mV | 64 mV | 67 mV |
+| Supply-induced jitter of the data clock, peak to peak | ss | at most 3 ps | 0.34 ps | 0.30 ps |
+| Interpolator phase change while stepping | tt | at most 4 ps | 3.20 ps | 3.20 ps |
+| Interpolator phase change while stepping | ss | at most 4 ps | 3.63 ps | 3.63 ps |
+| Interpolator phase change while stepping | ff | at most 4 ps | 3.80 ps | 3.80 ps |
 | Slicer clock to latch output, 5 mV in | ss | at most 48 ps | 34.4 ps | 43.7 ps |
 | Unrolled loop: mux settled before the hold latch shuts | ss | at least 0 ps | 82.5 ps | 70.0 ps |
 | Unrolled loop: mux settled before the hold latch shuts | ff | at least 0 ps | 102.5 ps | 98.5 ps |
 | Tap-2 loop: summer settled before the next decision | ss | at least 0 ps | 29.8 ps | 25.8 ps |
 | Tap-2 loop: summer settled before the next decision | ff | at least 0 ps | 42.9 ps | 41.9 ps |
-| Slicer offset after trim, worst of 20 seeds | tt | at most 8 mV | 5.50 mV | 6.00 mV |
-| Slicer offset after trim, worst of 20 seeds | ss | at most 8 mV | 6.00 mV | 4.00 mV |
-| Slicer offset after trim, worst of 20 seeds | ff | at most 8 mV | 5.25 mV | 6.00 mV |
+| Slicer offset after trim, worst of 20 seeds | tt | at most 8 mV | 6.00 mV | 6.00 mV |
+| Slicer offset after trim, worst of 20 seeds | ss | at most 8 mV | 4.00 mV | 4.00 mV |
+| Slicer offset after trim, worst of 20 seeds | ff | at most 8 mV | 5.00 mV | 5.00 mV |
 | Jitter tolerance at 4 MHz (model) | tt | at least 0.6 UIpp | 1.50 UIpp | 1.50 UIpp |
 | Jitter tolerance at 4 MHz (model) | ss | at least 0.6 UIpp | 1.50 UIpp | 1.50 UIpp |
 | Jitter tolerance at 4 MHz (model) | ff | at least 0.6 UIpp | 1.50 UIpp | 1.50 UIpp |
 | Jitter tolerance at 100 MHz (model) | tt | at least 0.1 UIpp | 0.45 UIpp | 0.60 UIpp |
-| Jitter tolerance at 100 MHz (model) | ss | at least 0.1 UIpp | 0.60 UIpp | 0.60 UIpp |
-| Jitter tolerance at 100 MHz (model) | ff | at least 0.1 UIpp | 0.60 UIpp | 0.45 UIpp |
-| Timing margin at 1e-12 (model) | tt | at least 0.15 UI | 0.730 UI | 0.730 UI |
-| Timing margin at 1e-12 (model) | ss | at least 0.15 UI | 0.721 UI | 0.721 UI |
-| Timing margin at 1e-12 (model) | ff | at least 0.15 UI | 0.728 UI | 0.728 UI |
-| Energy | tt | at most 1.0 pJ/bit | 0.412 pJ/bit | 0.413 pJ/bit |
+| Jitter tolerance at 100 MHz (model) | ss | at least 0.1 UIpp | 0.45 UIpp | 0.45 UIpp |
+| Jitter tolerance at 100 MHz (model) | ff | at least 0.1 UIpp | 0.60 UIpp | 0.60 UIpp |
+| Timing margin at 1e-12 (model) | tt | at least 0.15 UI | 0.654 UI | 0.646 UI |
+| Timing margin at 1e-12 (model) | ss | at least 0.15 UI | 0.519 UI | 0.514 UI |
+| Timing margin at 1e-12 (model) | ff | at least 0.15 UI | 0.517 UI | 0.510 UI |
+| Energy | tt | at most 1.0 pJ/bit | 0.414 pJ/bit | 0.415 pJ/bit |
 
-No margin falls below its limit on the doubled loads. The slicer's clock to latch at ss grows by 9.3 ps, and the tap-2 and unrolled loops lose 4 and 12.5 ps at ss. The lane's eye at ss does not move, and its data clock lands 0.03 UI later against the eye centre at ss and ff. The model's tolerance at 100 MHz moves by one ladder point at tt and ff; the two runs differ only in the wire load of the DFE slicer block, which reaches the model through its block simulations at the corner. The slicer bench's worst trimmed offset over 40 slicers moves by up to 2 mV either way between the views.
+No margin falls below its limit in either view. On the doubled loads the slicer's clock to latch at ss grows by 9.3 ps, and the unrolled and tap-2 loops lose 12.5 and 4 ps at ss and 4 and 1 ps at ff. The lane's eye at the thresholds moves by at most 4 mV and 0.01 UI, its data clock lands up to 0.004 UI later against the eye centre, and the edge phase does not move. The eye with both taps active gains 3 mV and the supply-induced jitter falls by 0.04 ps. The interpolator bench and the slicer bench print the same figures in both views. The model's tolerance at 100 MHz at tt moves by one ladder point, and its margin at 1e-12 by at most 0.008 UI; the two runs differ only in the wire load of the DFE slicer block, which reaches the model through its block simulations at the corner.
 
 ## Link model and rx_core
 
@@ -242,7 +254,7 @@ rx_core runs in Icarus with the link model at each corner, in the sign-off bench
 
 Training time is set mostly by the sequencer's dwell and count lengths, which are counted in words, not by the analog figures. The locked phases lie −0.01 to +0.09 UI from the pulse peak, where the bang-bang loop balances its edge votes, and the margin to the right is the smaller at every corner. The chosen CTLE codes leave both post-cursors within 6.4 mV of zero, so the model keeps h1 and h2 at 0 and the speculative pairs share one threshold. The run with both taps active is described above.
 
-The jitter tolerance sweep at tt (jtol run, on the block simulations of a lane run at tt of 21 December 2026, before the model's clock paths were mended, and not run again since; its own ladders at each frequency) tolerated 5, 3, 1.5, 0.8, 0.6, 0.6, 0.5 and 0.6 UIpp at 1, 2, 4, 10, 20, 50, 100 and 200 MHz, each with zero errors in 100000 bits, and failed at the next ladder point each time.
+The jitter tolerance sweep at tt (jtol run, 22 December 2026, on the present circuits; its own ladders at each frequency, from 0.5 to 2.5 times a rough expected limit) tolerated 5, 3, 1.5, 0.8, 0.6, 0.6, 0.5 and 0.6 UIpp at 1, 2, 4, 10, 20, 50, 100 and 200 MHz, each with zero errors in 100000 bits, and failed at the next ladder point each time. These are estimates with 1.5 mV rms noise and 0.5 ps rms random jitter. At 100 MHz the sweep failed at 0.6 UIpp where the `model` bench at tt passed it: the two runs train and count through different ladders, so the noise and jitter draws at 0.6 UIpp differ, and 0.6 UIpp at 100 MHz lies at the edge of what the loop tolerates at tt. Both are far above the 0.1 UIpp limit.
 
 ## Slicer offsets and trims
 
@@ -491,7 +503,7 @@ CPU seconds of each sign-off bench, from the sign-off run in CI of 22 December 2
 
 The `demux` and `pdn` decks and the `wire_view` bench print no CPU time. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, on 9b5b1c5 with the thermometer interpolators) took 2384 s, 39.7 minutes, against the 30-minute budget, which is **missed** (CI wall time failure note). The lane-length run at ff takes a 1.5 ps largest step, against 2 ps at tt and ss, and every lane-length run is 225 to 228 UI long against 208.8 before its window followed the channel. The slicer bench now trims and measures four slicers a seed at a 1 ps largest step, where it trimmed two at 2 ps (slicer CPU budget failure note). These budgets are listed as open in `signoff/pending`.
 
-The eye scan on the transistor lane (`make eyescan`, outside CI, 21 December 2026) took 17343 CPU s for five lane runs of 592.8 UI, 58 minutes of wall time.
+The eye scan on the transistor lane (`make eyescan`, outside CI, eye-scan run) took 9829 CPU s for five lane runs of 611.9 UI, 38 minutes of wall time, five runs at once beside a sign-off run on three processes. The jitter tolerance sweep (`make jtol`, jtol run) took 92.7 CPU s.
 
 ## Plots
 
@@ -521,6 +533,10 @@ The bathtubs are the model's estimate at the chosen codes with each data slicer'
 
 Jitter tolerance and the training trace are from the jtol run at tt: the model with rx_core in Icarus, 100000 bits a point, with the noise and jitter above.
 
+## Release
+
+The release run (`signoff run signoff/rx.toml --release`, on a clone of 4d4b9bb, 22 December 2026) ended in SIGNOFF PASS: the lock's 2 items, all 59 specification rows at every corner they name, and the 4 planted faults, each caught, with logic, liberty, arcs, reference, rebuilt and goals not applicable to a configuration of kind models with no Liberty and no goal. It took 44.2 minutes of wall time beside the end of the 1× run. Its figures are those of the sign-off run in CI on the same sources.
+
 ## Open items
 
-Every figure not met yet is listed with its reason in `signoff/pending`, which `make test` prints after sign-off. Every specification row is met. The project's own budgets for CI wall time and for the CPU time of the lane-length runs, the slicer bench and the flow are missed, each with its failure note, and the margins at the 1× wire load have not been run again since the eye was taken at the slicers' thresholds. A sign-off run with the release bars (`signoff run signoff/rx.toml --release`) has not been completed yet.
+Every figure not met yet is listed with its reason in `signoff/pending`, which `make test` prints after sign-off. Every specification row is met, at the release bars too. What stands open are the project's own budgets: CI wall time, and the CPU time of the lane-length and supply-jitter runs, the slicer bench, the flow and the interpolator bench at ff. Each row there gives its best figure and names the failure note where its attempts are recorded: four for the CI wall time and the lane runs, three for the supply-jitter run and the flow, seven for the slicer bench and three solver variants and the cuts looked for on the interpolator bench. No budget is a row of the specification, and no check, seed, window or step was cut to meet one.

@@ -36,7 +36,7 @@ The word clock's registers sit below the `clk_2g` tree, the divider and a second
 | `pi_data`, `pi_edge`, `pi_mon` | at most 250 ps from the register's clock pin | Gray codes that rx_pi takes through two flip-flops on its own clock |
 | `rst_n` | false path | asserted asynchronously, released through two flip-flops in each domain |
 
-The demux window is that of the demux bench's sign-off run of 21 December 2026 (fall to output 18.5 ps at ff, 49 ps at ss), written into the constraints. The bench does not run the demux deck itself: in the last sign-off run the deck took about two minutes of wall time at each corner, so the two runs would cost more than the two CPU minutes we allow for them.
+The demux window is that of the demux bench's sign-off run of 21 December 2026 (fall to output 18.5 ps at ff, 49 ps at ss), written into the constraints. The release run of 22 December 2026 on the present lane gave the same 18.5 and 49 ps. The bench does not run the demux deck itself: in the last sign-off run the deck took about two minutes of wall time at each corner, so the two runs would cost more than the two CPU minutes we allow for them.
 
 ## Timing after routing
 
@@ -67,4 +67,4 @@ Trial run 2 took 2301 CPU s and 16.3 minutes of wall time against the 25 CPU min
 
 ![Routed rx_core, routing layers M2 to M9](plots/flow_layout.png)
 
-The routed layout of the sign-off run with the earlier settings (LVT cells as well), routing layers only: M2 blue, M3 red, M4 green, M5 orange, M6 magenta, M7 cyan (`make flow-plot`). The power grid runs on M5 and M6.
+The routed layout of the release run of 22 December 2026 on the present settings (RVT and SLVT cells, 13,163 cells, the same layout as the sign-off run in CI on 9b5b1c5, drawn to the same file byte for byte), routing layers only: M2 blue, M3 red, M4 green, M5 orange, M6 magenta, M7 cyan (`make flow-plot`). The power grid runs on M5 and M6.
