@@ -486,22 +486,22 @@ Signed fields read back sign-extended to 16 bits. The error and bit counters are
 
 ## CPU time and CI wall time
 
-CPU seconds of each sign-off bench, from the sign-off run in CI of 22 December 2026 on 9b5b1c5 on a clean clone with nothing else running, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`, `dfe_timing`) at a lower one. The slicer bench runs four seeds at a time and the flow eight threads, so the machine holds more simulations than cores (a load of 15 to 17 while the slicer benches ran), and CPU time under that load runs up to 1.8 times that of the same run on an idle machine. Budgets are the project's own.
+CPU seconds of each sign-off bench, from the sign-off run in CI of 22 December 2026 on b588d2c, with those of the run in CI on 9b5b1c5 the same day in brackets, the same benches on the same circuits. Both ran on a clean clone with an empty HOME and nothing else running, in which sign-off runs eight benches at a time on 8 cores, the lane-length runs at normal priority and the block benches (`slicer`, `pi`, `model`, `dfe_timing`) at a lower one. The slicer bench runs four seeds at a time and the flow eight threads, so the machine holds more simulations than cores (a load of 15 to 17 while the slicer benches ran), and CPU time under that load runs up to 1.8 times that of the same run on an idle machine. Budgets are the project's own.
 
 | Bench | Budget a corner | tt | ss | ff |
 |---|---|---|---|---|
-| `lane`: block simulations and training | | 325 s | 317 s | 360 s |
-| `lane`: the lane-length run | at most 12 min | 872 s (14.5 min, **over**) | 805 s (13.4 min, **over**) | 1213 s (20.2 min, **over**) |
-| `lane_dfe`: training; the lane-length run | at most 12 min | | 319 s; 864 s (14.4 min, **over**) | |
-| `psij`: in all; the lane-length run | at most 12 min | | 1483 s; 1156 s (19.3 min, **over**) | |
-| `model` | at most 10 min | 369 s | 363 s | 383 s |
-| `slicer` | at most 15 min | 1403 s (23.4 min, **over**) | 1578 s (26.3 min, **over**) | 1333 s (22.2 min, **over**) |
-| `pi` | at most 5 min | 246 s | 239 s | 364 s (6.1 min, **over**) |
-| `dfe_timing` | | 112 s | 109 s | 113 s |
-| `logic` (one run, RTL in Icarus) | | 34 s | | |
-| `flow` (one run, eight threads) | at most 25 min | 2299 s (38.3 min, **over**) | | |
+| `lane`: block simulations and training | | 315 s (325 s) | 310 s (317 s) | 352 s (360 s) |
+| `lane`: the lane-length run | at most 12 min | 894 s, 14.9 min, **over** (872 s) | 800 s, 13.3 min, **over** (805 s) | 1217 s, 20.3 min, **over** (1213 s) |
+| `lane_dfe`: training; the lane-length run | at most 12 min | | 308 s; 844 s, 14.1 min, **over** (319 s; 864 s) | |
+| `psij`: in all; the lane-length run | at most 12 min | | 1504 s; 1186 s, 19.8 min, **over** (1483 s; 1156 s) | |
+| `model` | at most 10 min | 420 s (369 s) | 424 s (363 s) | 468 s (383 s) |
+| `slicer` | at most 15 min | 1460 s, 24.3 min, **over** (1403 s) | 1658 s, 27.6 min, **over** (1578 s) | 1389 s, 23.1 min, **over** (1333 s) |
+| `pi` | at most 5 min | 294 s (246 s) | 281 s (239 s) | 424 s, 7.1 min, **over** (364 s) |
+| `dfe_timing` | | 138 s (112 s) | 126 s (109 s) | 134 s (113 s) |
+| `logic` (one run, RTL in Icarus) | | 34 s (34 s) | | |
+| `flow` (one run, eight threads) | at most 25 min | 2518 s, 42.0 min, **over** (2299 s) | | |
 
-The `demux` and `pdn` decks and the `wire_view` bench print no CPU time. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores, on 9b5b1c5 with the thermometer interpolators) took 2384 s, 39.7 minutes, against the 30-minute budget, which is **missed** (CI wall time failure note). The lane-length run at ff takes a 1.5 ps largest step, against 2 ps at tt and ss, and every lane-length run is 225 to 228 UI long against 208.8 before its window followed the channel. The slicer bench now trims and measures four slicers a seed at a 1 ps largest step, where it trimmed two at 2 ps (slicer CPU budget failure note). These budgets are listed as open in `signoff/pending`.
+The `demux` and `pdn` decks and the `wire_view` bench print no CPU time. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2447 s, 40.8 minutes, on b588d2c and 2384 s, 39.7 minutes, on 9b5b1c5, against the 30-minute budget, which is **missed** (CI wall time failure note). Both ended in SIGNOFF PASS with 59 of 59 rows, 4 of 4 faults and 492 unit tests passing, and every figure of the run on b588d2c equals that of the release run. The lane-length run at ff takes a 1.5 ps largest step, against 2 ps at tt and ss, and every lane-length run is 225 to 228 UI long against 208.8 before its window followed the channel. The slicer bench now trims and measures four slicers a seed at a 1 ps largest step, where it trimmed two at 2 ps (slicer CPU budget failure note). These budgets are listed as open in `signoff/pending`.
 
 The eye scan on the transistor lane (`make eyescan`, outside CI, eye-scan run) took 9829 CPU s for five lane runs of 611.9 UI, 38 minutes of wall time, five runs at once beside a sign-off run on three processes. The jitter tolerance sweep (`make jtol`, jtol run) took 92.7 CPU s.
 

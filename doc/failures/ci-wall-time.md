@@ -19,3 +19,5 @@ What was tried:
 The budget stays open in `signoff/pending`.
 
 The sign-off run in CI of 22 December 2026, on a clean clone with an empty HOME and nothing else running, took 41.2 minutes and 16407 CPU s, with the slicer bench now trimming four slicers a seed at a 1 ps step, lane-length runs that follow the channel's tail and a 1.5 ps step at ff. The longest chain is the lane at ff: 295 CPU s of block simulations and training and 1096 CPU s of lane-length run.
+
+The sign-off run in CI on b588d2c, the same benches on the same circuits, took 40.8 minutes (2447 s) on a clean clone with nothing else running, and the release run on the same sources passed too. The budget stays open.
