@@ -1,4 +1,5 @@
-"""Supply-induced jitter of the data clock: the seeded lane on its supply model against its clock path on an ideal supply."""
+"""Supply-induced jitter of the data clock's rising `clk` edges (the even half; `clkb` is not timed): the seeded
+lane on its supply model against its clock path on an ideal supply."""
 
 import argparse
 import json
@@ -222,7 +223,7 @@ def supply_figures(times, wave, start, stop):
 
 
 def measure_psij(setting, raw_path, vdd):
-    """Jitter of the lane's data clock against the ideal copy, and of both supply copies against it."""
+    """Jitter of the lane's rising `clk` edges against the ideal copy's, and of both supply copies' against them."""
     times, vectors = raw.read(raw_path, ["v(xlane.clk_d)", "v(xlane.pi_d)", "v(vdd_rx)", *saved_vectors()])
     start, stop = lane.count_start(setting), lane.stop_time(setting) - lane.WORD
     level = vdd / 2

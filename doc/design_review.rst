@@ -114,7 +114,7 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - medium
      - The supply-jitter bench carries its ideal-supply replica inside its one lane run. No lane-length run passes 20 CPU minutes.
      - CI wall time recorded in the datasheet.
-     - built: the ``psij`` bench carries the ideal-supply copy of rx_pi and rx_clkbuf with the lane's loads, and two copies on supply models with the aggressors off and in phase, inside its one lane run; 0.30 ps peak to peak at ss against 3 ps (0.16 ps with the aggressors off and in phase; sign-off ``psij``). In one sign-off run in CI the lane-length runs took 18.0, 16.2 and 18.4 CPU minutes at tt, ss and ff and 16.3 for ``lane_dfe``, within 20, and in the last, with the flow added, 21.3, 19.8, 21.7 and 19.8; the ``psij`` run took 22.2, 25.0 and 25.0, and CI took 40.2 and 47.5 minutes and, with the flow, 79.3 against 30; these budgets are listed as open (CI wall time failure note). In the sign-off run in CI on 9b5b1c5, on a quiet machine with the thermometer interpolators, the lane-length runs took 14.5, 13.4 and 20.2 CPU minutes at tt, ss and ff (1.5 ps largest step at ff), 14.4 for ``lane_dfe`` and 19.3 for ``psij``, against 12, and CI took 39.7 minutes; these budgets stand in ``signoff/pending`` with their attempts
+     - built: the ``psij`` bench carries the ideal-supply copy of rx_pi and rx_clkbuf with the lane's loads, and two copies on supply models with the aggressors off and in phase, inside its one lane run; 0.30 ps peak to peak on rising ``clk`` (the even half; the bench does not time ``clkb``) at ss against 3 ps (0.16 ps with the aggressors off and in phase; sign-off ``psij``). In one sign-off run in CI the lane-length runs took 18.0, 16.2 and 18.4 CPU minutes at tt, ss and ff and 16.3 for ``lane_dfe``, within 20, and in the last, with the flow added, 21.3, 19.8, 21.7 and 19.8; the ``psij`` run took 22.2, 25.0 and 25.0, and CI took 40.2 and 47.5 minutes and, with the flow, 79.3 against 30; these budgets are listed as open (CI wall time failure note). In the sign-off run in CI on 9b5b1c5, on a quiet machine with the thermometer interpolators, the lane-length runs took 14.5, 13.4 and 20.2 CPU minutes at tt, ss and ff (1.5 ps largest step at ff), 14.4 for ``lane_dfe`` and 19.3 for ``psij``, against 12, and CI took 39.7 minutes; these budgets stand in ``signoff/pending`` with their attempts
    * - R18
      - The conditioned summer eye let its level follow the phase, opening from the highest zero to the lowest one at each phase. Conditioned on the previous bit those stay apart before the crossing, so the width read 1.27, 1.24 and 1.25 UI at tt, ss and ff, the centre leaned early, and a slicer far off its condition's centre cost the eye nothing.
      - high

@@ -42,7 +42,7 @@ Unless a row says otherwise, each figure is from the sign-off run of `make test`
 | Both DFE taps active: h1 at the summer output | at least 20 mV | | 26.3 mV | | transistors, doubled, `lane_dfe` |
 | Both DFE taps active: summer eye height at the slicers' thresholds, conditioned | at least 40 mV | | 67.3 mV | | transistors, doubled, `lane_dfe` |
 | Both DFE taps active, model against transistors: eye height, eye width, sampling instant | at most 20 %, 20 %, 0.1 UI | | 0.7 %, 10.4 %, 0.064 UI | | model and transistors, doubled, `lane_dfe` |
-| Supply-induced jitter of the data clock, seven aggressors, peak to peak | at most 3 ps | | 0.30 ps | | transistors, doubled, `psij` |
+| Supply-induced jitter of the data clock, rising edges of `clk` (the even half), seven aggressors, peak to peak | at most 3 ps | | 0.30 ps | | transistors, doubled, `psij` |
 | Data slicer clock to latch output, 5 mV in | at most 48 ps | 29.8 ps | 43.7 ps | 21.5 ps | transistors, doubled, `dfe_timing` |
 | Summer tap-2 and input-step settling to 90 % | at most 35 ps | 7.6, 5.5 ps | 10.2, 5.9 ps | 6.1, 5.2 ps | transistors, doubled, `dfe_timing` |
 | Unrolled loop: hold latch setup and hold slack at the slicer's delay | at least 0 | 89, 24.5 ps | 70, 35 ps | 98.5, 19 ps | transistors, doubled, `dfe_timing` |

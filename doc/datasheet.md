@@ -35,7 +35,7 @@ Model figures are estimates. The model adds 1.5 mV rms noise at every slicer inp
 | Both DFE taps active: h1 at the summer output | at least 20 mV | | 26.3 mV | | transistors, doubled, `lane_dfe` |
 | Both DFE taps active: summer eye height at the slicers' thresholds, conditioned | at least 40 mV | | 67.3 mV | | transistors, doubled, `lane_dfe` |
 | Both DFE taps active, model against transistors: eye height, eye width, sampling instant | at most 20 %, 20 %, 0.1 UI | | 0.7 %, 10.4 %, 0.064 UI | | model and transistors, doubled, `lane_dfe` |
-| Supply-induced jitter of the data clock, seven aggressors, peak to peak | at most 3 ps | | 0.30 ps | | transistors, doubled, `psij` |
+| Supply-induced jitter of the data clock, rising edges of `clk` (the even half), seven aggressors, peak to peak | at most 3 ps | | 0.30 ps | | transistors, doubled, `psij` |
 | Data slicer clock to latch output, 5 mV in | at most 48 ps | 29.8 ps | 43.7 ps | 21.5 ps | transistors, doubled, `dfe_timing` |
 | Summer tap-2 and input-step settling to 90 % | at most 35 ps | 7.6, 5.5 ps | 10.2, 5.9 ps | 6.1, 5.2 ps | transistors, doubled, `dfe_timing` |
 | Unrolled loop: hold latch setup and hold slack at the slicer's delay | at least 0 | 89, 24.5 ps | 70, 35 ps | 98.5, 19 ps | transistors, doubled, `dfe_timing` |
@@ -147,21 +147,21 @@ On the doubled loads the slicer first took 48.6 ps from clock to a falling outpu
 
 ## Supply-induced jitter
 
-The `psij` bench runs the seeded lane at ss on its trained codes, on the supply model with the seven aggressors, and counts 64 bits. In the same deck a copy of rx_pi and rx_clkbuf with the lane's data-clock loads (four data slicers, rx_dfe_select and rx_div, every device shifted as the lane's own) runs on an ideal supply. Two more copies run on supply models of their own, one with the aggressors off and one with them in phase, each drawing the lane's current less that of the copied clock path; they drive the interpolator bench's capacitor stand-in of 8 fF a phase, to keep the run's cost down. The jitter is the peak-to-peak difference between each copy's clock edges and the ideal copy's over the counted window. Figures are from sign-off.
+The `psij` bench runs the seeded lane at ss on its trained codes, on the supply model with the seven aggressors, and counts 64 bits. In the same deck a copy of rx_pi and rx_clkbuf with the lane's data-clock loads (four data slicers, rx_dfe_select and rx_div, every device shifted as the lane's own) runs on an ideal supply. Two more copies run on supply models of their own, one with the aggressors off and one with them in phase, each drawing the lane's current less that of the copied clock path; they drive the interpolator bench's capacitor stand-in of 8 fF a phase, to keep the run's cost down. The jitter is the peak-to-peak difference between the rising edges of each copy's `clk`, which clocks the even half's slicers, and those of the ideal copy's `clk` over the counted window. The bench does not time `clkb`, on whose rising edges the odd half samples, so the figures below are the even half's. Figures are from sign-off.
 
 | Figure | Limit | ss |
 |---|---|---|
-| Data clock against its ideal-supply copy, peak to peak, seven aggressors staggered | at most 3 ps | 0.31 ps (rms 0.11 ps, 36 edges) |
+| Rising `clk` against its ideal-supply copy, peak to peak, seven aggressors staggered | at most 3 ps | 0.31 ps (rms 0.11 ps, 36 edges) |
 | The same with the aggressors off; in phase (copies on the stand-in load) | | 0.17 ps; 0.17 ps |
 | Interpolator output alone against its copy, peak to peak | | 0.05 ps |
 | Lane supply ripple over the window, peak to peak; the copies' | | 0.37 mV; 0.33 mV off, 0.36 mV in phase |
 | Mean supply of the copies against the lane's, off and in phase | | +2.08 mV, −0.01 mV |
-| Data clock delay against the supply | | −0.155 ps/mV |
+| `clk` delay against the supply | | −0.155 ps/mV |
 | Lane bits, errors | | 72, 0 |
 
 ![Supply-induced jitter at ss](plots/psij_ss.png)
 
-The supply moves the data clock by −0.155 ps/mV, so the lane's 0.37 mV of supply ripple over the window accounts for about 0.06 ps. The rest of the difference between the lane and its ideal copy follows the clock buffer, where the lane's slicers decide on data while the copy's see a static input.
+The supply moves rising `clk` by −0.155 ps/mV, so the lane's 0.37 mV of supply ripple over the window accounts for about 0.06 ps. The rest of the difference between the lane and its ideal copy follows the clock buffer, where the lane's slicers decide on data while the copy's see a static input.
 
 ## Eye scan on the transistor lane
 
@@ -208,7 +208,7 @@ Each margin below is from the 1× run and from the release run (doubled view), b
 | Lane with both DFE taps active: bit errors | ss | 0 | 0 | 0 |
 | Lane with both DFE taps active: h1 at the summer output | ss | at least 20 mV | 26.4 mV | 26.3 mV |
 | Lane with both DFE taps active: eye height | ss | at least 40 mV | 64 mV | 67 mV |
-| Supply-induced jitter of the data clock, peak to peak | ss | at most 3 ps | 0.34 ps | 0.30 ps |
+| Supply-induced jitter of the data clock, rising `clk`, peak to peak | ss | at most 3 ps | 0.34 ps | 0.30 ps |
 | Interpolator phase change while stepping | tt | at most 4 ps | 3.20 ps | 3.20 ps |
 | Interpolator phase change while stepping | ss | at most 4 ps | 3.63 ps | 3.63 ps |
 | Interpolator phase change while stepping | ff | at most 4 ps | 3.80 ps | 3.80 ps |

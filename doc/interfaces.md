@@ -60,7 +60,7 @@ Each `rx_demux` turns one 8 Gb/s half-rate stream into 4 bits that change on the
 ## Port meaning
 
 - `rx_ctle`: a higher `code` switches in more degeneration capacitance and more boost at 8 GHz. `cal_en` high shorts the input pair's gates together through a transistor switch, behind the 200 Ω series resistors at the gates, so the line's common mode is not disturbed.
-- `rx_gain`: `t` is the offset trim (`fe_trim`), sign-magnitude like the slicer threshold. A positive value v raises outp − outn by v × fe_step. With the pair balanced, as after a trim, fe_step is 4.9 mV at tt, 3.5 mV at ss and 5.8 mV at ff (`gain_dac` bench), because it follows the tail currents and the stage's gain, as the front-end offset does. Full scale cancels an offset of ±311 mV at the gain output at tt, ±221 mV at ss and ±368 mV at ff. The DAC sinks its current (24 µA a step and 1.5 mA at full scale at tt) from `inn` for a positive value and from `inp` for a negative one, so it works through the 100 Ω loads of `rx_ctle`. Full scale lowers the common mode of `inp` and `inn` by 80 mV at tt and moves the output common mode by less than 6 mV.
+- `rx_gain`: `t` is the offset trim (`fe_trim`), sign-magnitude like the slicer threshold. A positive value v raises outp − outn by v × fe_step. fe_step follows the tail currents and the stage's gain, as the front-end offset does, so it changes with the corner. The DAC sinks its current from `inn` for a positive value and from `inp` for a negative one, so it works through the 100 Ω loads of `rx_ctle`, and at full scale it lowers the common mode of `inp` and `inn`. fe_step with the pair balanced, as after a trim, the offset that full scale cancels at the gain output, the DAC's full-scale current and that fall of the input common mode are the `gain_dac` bench's, given at tt and ss in the datasheet's table "Blocks at tt and ss", and the first three at ff in the line below that table.
 - `rx_summer`: out = in − h2·(2·d2 − 1), with h2 set by `h2c` (0 is no tap). Under `cal_en` the tap-2 gates follow the static `cal_sign` instead of `d2`, so out = in − h2·(2·cal_sign − 1) and the whole tap current flows in one device of the pair, as in mission mode. The output common mode does not move with `h2c`.
 - `rx_slicer`: `q` is 1 when inp − inn exceeds the threshold. The threshold is (−1)^t6 × step × (t5..t0). The step follows vdd and is 4.00 mV at tt, 3.93 mV at ss and 4.05 mV at ff with the input at vdd − 150 mV, so full scale is about ±252 mV, and every code lies within 0.6 mV of that line. The step also rises as the input common mode falls below the DAC's own, 0.786 vdd. Driven by `rx_summer`, whose output common mode sits 9 mV below it at tt, 2 mV above at ss and 18 mV below at ff, the step is 4.28 mV, 3.88 mV and 4.87 mV. Each slicer's mismatch moves its step by several per cent more (4.18 and 4.66 mV on the two slicers of one seed at tt). After any code change, full scale included, the threshold is within 1 mV of its new value 1.6 ns later at tt, 2.3 ns at ss and 1.1 ns at ff. Near its threshold a slicer alternates its decisions over a band about 2 mV wide. The DAC of each slicer draws about 50 µA at tt.
 - `rx_dfe_select`: `dp` slicers assume the previous bit was 1 (threshold +h1) and `dn` slicers assume 0 (threshold −h1). `sel_force1` high pins both muxes: to the `dp` slicers when `sel_force0` is high, else to the `dn` slicers. `mon` is the monitor slicer's `q`, retimed to the data clock on the rising edge of `clk` (`mon_edge` low) or `clkb` (high) and given out as `mon_rt`.

@@ -4,7 +4,7 @@ The project's budget for a lane-length run is 20 CPU minutes. The psij run at ss
 
 What was tried:
 
-1. The run counts 64 bits, half the lane's 128, because it proves no error rate and its row is the jitter of the data clock edges against the ideal copy. This is in the bench's settings.
+1. The run counts 64 bits, half the lane's 128, because it proves no error rate and its row is the jitter of the rising `clk` edges against the ideal copy. This is in the bench's settings.
 2. Only the ideal copy carries the real loads (the slicers, rx_dfe_select and rx_div). The two supply model copies drive a capacitor stand-in of the same load, and each draws the lane's current through a current-controlled source, so that its supply sees what the lane's does (psij meter failure note).
 3. The attempts on the lane deck itself, which the psij deck contains, are in the lane CPU budget failure note: a larger largest step and merged breakpoints each ended the run with a time step too small.
 
