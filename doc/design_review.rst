@@ -180,4 +180,4 @@ The plan was handed, with the requirements, to reviewers who had no part in it. 
      - high
      - ``rx_demux`` changes its outputs on the fall of ``clk_2g``, half a period before rx_core's rising capture. rx_core's inputs are constrained in the flow with the smallest and largest fall-to-output delays simulated at ss and ff.
      - ``demux`` bench (rows ``demux_launch_on_fall`` and ``demux_word_errors``), which prints the fall-to-output delays at every corner. Input delays of the flow's constraints, rows ``flow_setup_slack`` and ``flow_hold_slack``.
-     - fixed: no output change off a fall and no word error at any corner, 18.5 to 49 ps from the fall (``demux`` bench); the flow constrains rx_core's inputs with that window, and the routed rx_core holds +22.8 and +143.3 ps of setup and +18.5 and +10.1 ps of hold slack at the slow and fast corners with 5 % derate (sign-off ``flow``)
+     - fixed: no output change off a fall and no word error at any corner, 18.5 to 49 ps from the fall (``demux`` bench); the flow constrains rx_core's inputs with that window, and the routed rx_core holds +17.2 and +144.7 ps of setup and +12.5 and +2.2 ps of hold slack at the slow and fast corners with 5 % derate (``flow`` bench of ``.ci/run`` on 1e9d12c, 23 December 2026)

@@ -71,7 +71,7 @@ Unless a row says otherwise, each figure is from the sign-off run of `make test`
 | Channel loss at 8 GHz | 14.0 ± 0.3 dB | 14.00 dB | | | channel model, `make channel` |
 | Eye scan on the transistor lane against its summer eye at the slicers' thresholds: height, width | | 231 mV against 202 mV, 1.125 UI against 0.857 UI (within one grid step, 77 mV and 0.375 UI) | | | transistors, doubled, `make eyescan`, 22 December 2026, 5 runs of 512 bits |
 
-Each transistor lane counts 128 bits through pads, channel, slicers and demux, so it shows that the lane carries data on its codes and proves no error rate. Error rates are the model's: zero errors in 100032 bits after training, and zero in 100000 bits at each tolerance point. The datasheet (`doc/datasheet.md`) has the figures behind these rows, the margins at both wire loads, the block figures, the crossed corners, the CPU time of each bench and the plots. Every specification row is met, and sign-off with the release bars (`signoff run signoff/rx.toml --release`, 22 December 2026) ends in SIGNOFF PASS. The same benches on the estimated 1× wire load meet every row but the one that checks the doubled view (`make view-1x`); the datasheet gives the margins at both loads. Every figure not met is listed with its reason in `signoff/pending`, which `make test` prints, and today that holds only the project's own budgets, each with its best figure and the failure note that records its attempts: CI took 39.7 and 40.8 minutes on 8 cores in its last two runs against 30, the flow bench 38 CPU minutes against 25, the slicer bench 22.2 to 26.3 CPU minutes a corner against 15, the lane-length runs 13.4 to 20.2 CPU minutes and the supply-jitter run 19.3 against 12, and the interpolator bench 6.1 CPU minutes at ff against 5. The eye scan on the transistor lane, the routed layout and the latency are described in the datasheet.
+Each transistor lane counts 128 bits through pads, channel, slicers and demux, so it shows that the lane carries data on its codes and proves no error rate. Error rates are the model's: zero errors in 100032 bits after training, and zero in 100000 bits at each tolerance point. The datasheet (`doc/datasheet.md`) has the figures behind these rows, the margins at both wire loads, the block figures, the crossed corners, the CPU time of each bench and the plots. The 59 specification rows that the lane was built to are met, and sign-off with the release bars on those rows (`signoff run signoff/rx.toml --release`, 22 December 2026) ended in SIGNOFF PASS. The specification's 17 rows for a data clock centred on the summer eye, the second tap's weight, the link model's slicer thresholds against the slicer bench, rx_core's own adaptation and the 28 dB reach are not built yet, so sign-off now ends in SIGNOFF OPEN. The same benches on the estimated 1× wire load meet every row but the one that checks the doubled view (`make view-1x`); the datasheet gives the margins at both loads. Every figure not met is listed with its reason in `signoff/pending`, which `make test` prints, with those 17 rows and the project's own budgets, each budget with its best figure and the failure note that records its attempts: CI took 39.7 and 40.8 minutes on 8 cores in its last two runs against 30, the flow bench 38 CPU minutes against 25, the slicer bench 22.2 to 26.3 CPU minutes a corner against 15, the lane-length runs 13.4 to 20.2 CPU minutes and the supply-jitter run 19.3 against 12, and the interpolator bench 6.1 CPU minutes at ff against 5. The eye scan on the transistor lane, the routed layout and the latency are described in the datasheet.
 
 ## Tools
 

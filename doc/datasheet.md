@@ -101,7 +101,7 @@ The `lane` bench prints the latency from a bit at the pad to the word register t
 | Capture to the word register (rx_gearbox, RTL) | | 3.0 ns | 3.0 ns | 3.0 ns |
 | Latency | at most 10 ns | 3.98 ns | 4.00 ns | 3.97 ns |
 
-The RTL stages carry no gate delay, so the clock-to-output delay of the flip-flops and the word clock's tree are not in the figure. The routed rx_core balances `clk_word` against `clk_2g` to within 21 ps at the slow corner (see Logic flow).
+The RTL stages carry no gate delay, so the clock-to-output delay of the flip-flops and the word clock's tree are not in the figure. The routed rx_core balances `clk_word` against `clk_2g` to within 11 ps at the slow corner (see Logic flow).
 
 ## Lane with both DFE taps active
 
@@ -314,15 +314,16 @@ failures 0, cases 10.
 
 ## Logic flow
 
-rx_core goes through the kit's stock OpenROAD flow (platform asap7) by `flow/Makefile`, and the `flow` bench times the routed design with our own OpenSTA script, once with the slow and once with the fast Liberty corner loaded alone, with a 5 % derate early and late on every cell and net. Synthesis uses the slang front end built into Yosys and maps at the slow corner. Placement, clock tree and routing repair against both corners. The constraints are in ps. `dout`, `eout` and `mout` arrive from the fall of `clk_2g` within the demux's fall-to-output window simulated at ff and ss (18.5 to 49 ps, demux bench in sign-off). The word clock leaves its divider register through a kit buffer, because the clock tree builder fails on a generated clock defined on a register's own output, and after the tree is built the `clk_2g` tree is delayed until both domains' mean latencies agree. Figures are from sign-off.
+rx_core goes through the kit's stock OpenROAD flow (platform asap7) by `flow/Makefile`, and the `flow` bench times the routed design with our own OpenSTA script, once with the slow and once with the fast Liberty corner loaded alone, with a 5 % derate early and late on every cell and net. Synthesis uses the slang front end built into Yosys and maps at the slow corner. Placement, clock tree and routing repair against both corners. The constraints are in ps. `dout`, `eout` and `mout` arrive from the fall of `clk_2g` within the demux's fall-to-output window simulated at ff and ss (18.5 to 49 ps, demux bench in sign-off). The word clock leaves its divider register through a kit buffer, because the clock tree builder fails on a generated clock defined on a register's own output, and after the tree is built the `clk_2g` tree is delayed until both domains' mean latencies agree. Figures are from the `flow` bench of `.ci/run` on a clean clone of 1e9d12c, 23 December 2026, read from its two timing sessions' reports and the flow's logs. That run's sign-off ended in SIGNOFF FAIL on its lock check alone, because the project's copy of the specification's limits file was older than the locked one; its 59 rows and 4 faults passed. The design and the flow settings are those of the sign-off run in the Results table, whose worst slack of 0.0172 and 0.0022 ns they repeat.
 
 | Figure | Limit | Value |
 |---|---|---|
-| Worst setup slack, slow and fast corner | at least 0 | +22.8 ps, +143.3 ps |
-| Worst hold slack, slow and fast corner | at least 0 | +18.5 ps, +10.1 ps |
+| Worst setup slack, slow and fast corner | at least 0 | +17.2 ps, +144.7 ps |
+| Worst hold slack, slow and fast corner | at least 0 | +12.5 ps, +2.2 ps |
 | Derate; corners timed | at least 5 %; at least 2 | 5 %; 2 |
 | Detailed-route violations; antenna violations (nets, pins) | 0; 0 | 0; 0, 0 |
-| Cells of the routed design (fill, decap and tap cells aside); core area | | 13,142; 2872.4 µm² |
+| Cells of the routed design (fill, decap and tap cells aside); core area | | 13,163; 2866.6 µm² |
+| Mean `clk_2g` and `clk_word` register latency at the slow corner after the balance (clock tree step) | | 494.2 ps, 504.7 ps |
 
 The parasitics are the flow's estimate from placement, so the slack after detailed routing equals that after global routing. The flow's own repair, with both corners loaded in one session, still reports hold misses at the word clock's registers that neither corner shows alone: a generated clock's latency mixes the corners of one session.
 
@@ -539,4 +540,4 @@ The release run (`signoff run signoff/rx.toml --release`, on a clone of 4d4b9bb,
 
 ## Open items
 
-Every figure not met yet is listed with its reason in `signoff/pending`, which `make test` prints after sign-off. Every specification row is met, at the release bars too. What stands open are the project's own budgets: CI wall time, and the CPU time of the lane-length and supply-jitter runs, the slicer bench, the flow and the interpolator bench at ff. Each row there gives its best figure and names the failure note where its attempts are recorded: four for the CI wall time and the lane runs, three for the supply-jitter run and the flow, seven for the slicer bench and three solver variants and the cuts looked for on the interpolator bench. No budget is a row of the specification, and no check, seed, window or step was cut to meet one.
+Every figure not met yet is listed with its reason in `signoff/pending`, which `make test` prints after sign-off. The 59 rows that the lane above was built to are met, at the release bars too. The specification's 17 rows for a data clock centred on the summer eye, the second tap's weight, the link model's slicer thresholds against the slicer bench, rx_core's own adaptation and the 28 dB reach are not built yet and stand there as open, so sign-off ends in SIGNOFF OPEN until they are. The project's own budgets also stand open: CI wall time, and the CPU time of the lane-length and supply-jitter runs, the slicer bench, the flow and the interpolator bench at ff. Each row there gives its best figure and names the failure note where its attempts are recorded: four for the CI wall time and the lane runs, three for the supply-jitter run and the flow, seven for the slicer bench and three solver variants and the cuts looked for on the interpolator bench. No budget is a row of the specification, and no check, seed, window or step was cut to meet one.
