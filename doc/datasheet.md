@@ -147,21 +147,21 @@ On the doubled loads the slicer first took 48.6 ps from clock to a falling outpu
 
 ## Supply-induced jitter
 
-The `psij` bench runs the seeded lane at ss on its trained codes, on the supply model with the seven aggressors, and counts 64 bits. In the same deck a copy of rx_pi and rx_clkbuf with the lane's data-clock loads (four data slicers, rx_dfe_select and rx_div, every device shifted as the lane's own) runs on an ideal supply. Two more copies run on supply models of their own, one with the aggressors off and one with them in phase, each drawing the lane's current less that of the copied clock path; they drive the interpolator bench's capacitor stand-in of 8 fF a phase, to keep the run's cost down. The jitter is the peak-to-peak difference between the rising edges of each copy's `clk`, which clocks the even half's slicers, and those of the ideal copy's `clk` over the counted window. The bench does not time `clkb`, on whose rising edges the odd half samples, so the figures below are the even half's. Figures are from sign-off.
+The `psij` bench runs the seeded lane at ss on its trained codes, on the supply model with the seven aggressors, and counts 64 bits. In the same deck a copy of rx_pi and rx_clkbuf with the lane's data-clock loads (four data slicers, rx_dfe_select and rx_div, every device shifted as the lane's own) runs on an ideal supply. Two more copies run on supply models of their own, one with the aggressors off and one with them in phase, each drawing the lane's current less that of the copied clock path; they drive the interpolator bench's capacitor stand-in of 8 fF a phase, to keep the run's cost down. The jitter is the peak-to-peak difference between the rising edges of each copy's `clk`, which clocks the even half's slicers, and those of the ideal copy's `clk` over the counted window. The bench does not time `clkb`, on whose rising edges the odd half samples, so the figures below are the even half's. Figures are from the `psij` bench of `.ci/run` on a clean clone of 1e9d12c, 23 December 2026, on the circuits of the sign-off run, whose 0.30 ps in the Results table they repeat.
 
 | Figure | Limit | ss |
 |---|---|---|
-| Rising `clk` against its ideal-supply copy, peak to peak, seven aggressors staggered | at most 3 ps | 0.31 ps (rms 0.11 ps, 36 edges) |
-| The same with the aggressors off; in phase (copies on the stand-in load) | | 0.17 ps; 0.17 ps |
+| Rising `clk` against its ideal-supply copy, peak to peak, seven aggressors staggered | at most 3 ps | 0.30 ps (rms 0.11 ps, 36 edges) |
+| The same with the aggressors off; in phase (copies on the stand-in load) | | 0.16 ps; 0.16 ps |
 | Interpolator output alone against its copy, peak to peak | | 0.05 ps |
-| Lane supply ripple over the window, peak to peak; the copies' | | 0.37 mV; 0.33 mV off, 0.36 mV in phase |
-| Mean supply of the copies against the lane's, off and in phase | | +2.08 mV, −0.01 mV |
-| `clk` delay against the supply | | −0.155 ps/mV |
+| Lane supply ripple over the window, peak to peak; the copies' | | 0.39 mV; 0.33 mV off, 0.38 mV in phase |
+| Mean supply of the copies against the lane's, off and in phase | | +2.09 mV, −0.01 mV |
+| `clk` delay against the supply | | −0.158 ps/mV |
 | Lane bits, errors | | 72, 0 |
 
 ![Supply-induced jitter at ss](plots/psij_ss.png)
 
-The supply moves rising `clk` by −0.155 ps/mV, so the lane's 0.37 mV of supply ripple over the window accounts for about 0.06 ps. The rest of the difference between the lane and its ideal copy follows the clock buffer, where the lane's slicers decide on data while the copy's see a static input.
+The supply moves rising `clk` by −0.158 ps/mV, so the lane's 0.39 mV of supply ripple over the window accounts for about 0.06 ps. The rest of the difference between the lane and its ideal copy follows the clock buffer, where the lane's slicers decide on data while the copy's see a static input.
 
 ## Eye scan on the transistor lane
 
