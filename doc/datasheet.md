@@ -502,7 +502,7 @@ CPU seconds of each sign-off bench, from the sign-off run in CI of 22 December 2
 | `logic` (one run, RTL in Icarus) | | 34 s (34 s) | | |
 | `flow` (one run, eight threads) | at most 25 min | 2518 s, 42.0 min, **over** (2299 s) | | |
 
-The `demux` and `pdn` decks and the `wire_view` bench print no CPU time. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2447 s, 40.8 minutes, on b588d2c and 2384 s, 39.7 minutes, on 9b5b1c5, against the 30-minute budget, which is **missed** (CI wall time failure note). Both ended in SIGNOFF PASS with 59 of 59 rows, 4 of 4 faults and 492 unit tests passing, and every figure of the run on b588d2c equals that of the release run. The lane-length run at ff takes a 1.5 ps largest step, against 2 ps at tt and ss, and every lane-length run is 225 to 228 UI long against 208.8 before its window followed the channel. The slicer bench now trims and measures four slicers a seed at a 1 ps largest step, where it trimmed two at 2 ps (slicer CPU budget failure note). These budgets are listed as open in `signoff/pending`.
+The `demux` and `pdn` decks and the `wire_view` bench print no CPU time. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2447 s, 40.8 minutes, on b588d2c and 2384 s, 39.7 minutes, on 9b5b1c5, against the 30-minute budget, which is **missed** (CI wall time failure note). The run of `.ci/run` on a clean clone of 775ad1c, 23 December 2026, beside a copy of the locked limits with nothing else running, took 61.2 minutes of wall time and 442.8 CPU minutes (438.8 user, 4.1 system) on 8 cores, over the 200 CPU minutes that a 2-core machine has in two hours; on that machine every bench took 1.2 to 1.6 times its CPU time in the table (flow 3982 s, slicer 2151, 2433 and 2063 s at tt, ss and ff, `psij` 2370 s, lane-length runs 1206, 1149 and 1688 s). Both ended in SIGNOFF PASS with 59 of 59 rows, 4 of 4 faults and 492 unit tests passing, and every figure of the run on b588d2c equals that of the release run. The lane-length run at ff takes a 1.5 ps largest step, against 2 ps at tt and ss, and every lane-length run is 225 to 228 UI long against 208.8 before its window followed the channel. The slicer bench now trims and measures four slicers a seed at a 1 ps largest step, where it trimmed two at 2 ps (slicer CPU budget failure note). These budgets are listed as open in `signoff/pending`.
 
 The eye scan on the transistor lane (`make eyescan`, outside CI, eye-scan run) took 9829 CPU s for five lane runs of 611.9 UI, 38 minutes of wall time, five runs at once beside a sign-off run on three processes. The jitter tolerance sweep (`make jtol`, jtol run) took 92.7 CPU s.
 
